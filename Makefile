@@ -1,0 +1,27 @@
+# ocpwgen: set-up, demo and test suite. Everything installs into .venv.
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+OCPW   := $(VENV)/bin/ocpwgen
+VARIANT ?= humidity
+
+.PHONY: venv demo check clean
+
+$(VENV)/.stamp: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "Python 3.11+ needed"'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.stamp
+
+demo: venv
+	mkdir -p build && $(OCPW) spec $(VARIANT) > build/$(VARIANT).toml
+	@echo "wrote build/$(VARIANT).toml"
+
+check: venv
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,412 @@
+"""The interface parameters, the trim words, the frozen specification tables and the
+variants, with their TOML form. The specification table lives here and only here."""
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass, field, fields, replace
+from pathlib import Path
+
+from . import analysis as an
+
+
+class SpecError(ValueError):
+    """A value breaks a rule of the interface description."""
+
+
+def _positive(name: str, value: float) -> None:
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise SpecError(f"{name} = {value!r} must be a positive finite number")
+
+
+@dataclass(frozen=True)
+class UnitDac:
+    """Trim word made of unit elements: value = nominal * (base + code) / (base + nominal_code)."""
+    bits: int
+    base: int
+    nominal_code: int
+
+    def __post_init__(self):
+        if not (isinstance(self.bits, int) and 1 <= self.bits <= 8):
+            raise SpecError(f"bits = {self.bits!r} must be an integer from 1 to 8")
+        if not 0 <= self.nominal_code < 2 ** self.bits:
+            raise SpecError(f"nominal_code = {self.nominal_code} must lie in 0..{2 ** self.bits - 1}")
+        if self.base < 1:
+            raise SpecError(f"base = {self.base} must be at least 1 unit")
+
+    @property
+    def codes(self) -> int:
+        return 2 ** self.bits
+
+    def units(self, code: int) -> int:
+        if not (isinstance(code, int) and 0 <= code < self.codes):
+            raise SpecError(f"code = {code!r} must be an integer in 0..{self.codes - 1} ({self.bits} bits)")
+        return self.base + code
+
+    def factor(self, code: int) -> float:
+        return self.units(code) / self.units(self.nominal_code)
+
+
+@dataclass(frozen=True)
+class OffsetArray:
+    """5-bit cap_cmim offset array: correction dC = (code - nominal_code) * unit."""
+    bits: int
+    unit: float
+    nominal_code: int
+
+    def __post_init__(self):
+        _positive("offset unit", self.unit)
+        if not 0 <= self.nominal_code < 2 ** self.bits:
+            raise SpecError(f"offset nominal_code = {self.nominal_code} must lie in 0..{2 ** self.bits - 1}")
+
+    def correction(self, code: int) -> float:
+        if not (isinstance(code, int) and 0 <= code < 2 ** self.bits):
+            raise SpecError(f"offset code = {code!r} must be an integer in 0..{2 ** self.bits - 1}")
+        return (code - self.nominal_code) * self.unit
+
+
+@dataclass(frozen=True)
+class Interface:
+    """One C-to-pulse-width front end. Given quantities are fields; the rest is derived
+    by hand analysis (ocpwgen.analysis) and checked against the design conditions."""
+    fs: float                      # full-scale dC, F
+    cx0: float                     # sensor offset capacitance CX0, F
+    fck: float                     # clock frequency, Hz
+    dvs: float                     # ramp peak-to-peak, V
+    id_code: int = 16              # ID DAC code
+    id: float = 10e-9              # ID at the nominal ID code, A
+    dib: float = 20e-9             # dIB at the nominal dIB code, A
+    dib_code: int = 1
+    imi_code: int = 8
+    offset_code: int = 16
+    cr: float | None = None        # reference capacitor, F (default CX0)
+    cm: float = 2e-12              # ramp integrator capacitor, F
+    c0: float = 1e-12              # integrating capacitor C0 (two grounded 2*C0), F
+    alpha_z: float = 1000.0        # sensor / CA input impedance ratio, eq. 11
+    vov: float = 0.08              # CA overdrive (2 n UT in weak inversion), V
+    vdd_min: float = 1.08
+    vdd_max: float = 1.32
+    temp_min: float = -20.0
+    temp_max: float = 85.0
+    id_dac: UnitDac = UnitDac(5, 44, 16)
+    dib_dac: UnitDac = UnitDac(4, 7, 1)
+    imi_dac: UnitDac = UnitDac(4, 24, 8)
+    offset_array: OffsetArray = OffsetArray(5, 2.5e-15, 16)
+
+    def __post_init__(self):
+        for name in ("fs", "cx0", "fck", "dvs", "id", "dib", "cm", "c0", "alpha_z", "vov"):
+            _positive(name, getattr(self, name))
+        if self.cr is None:
+            object.__setattr__(self, "cr", self.cx0)
+        _positive("cr", self.cr)
+        if not 1.0 <= self.vdd_min <= 1.2 <= self.vdd_max <= 1.32:
+            raise SpecError(f"supply {self.vdd_min}..{self.vdd_max} V must include 1.2 V and stay "
+                            "within 1.0..1.32 V (sg13_lv devices)")
+        if not self.temp_min < 27.0 < self.temp_max:
+            raise SpecError(f"temperature {self.temp_min}..{self.temp_max} C must include 27 C")
+        if not self.dvs <= 0.6:
+            raise SpecError(f"dvs = {self.dvs} V exceeds 0.6 V, the ramp swing the Miller "
+                            "integrator holds at VDD = 1.08 V")
+        if not self.alpha_z >= 100:
+            raise SpecError(f"alpha_z = {self.alpha_z} must be at least 100 (eq. 11, |z_in| << 1/wCXM)")
+        for dac, code in ((self.id_dac, self.id_code), (self.dib_dac, self.dib_code),
+                          (self.imi_dac, self.imi_code)):
+            dac.units(code)
+        self.offset_array.correction(self.offset_code)
+        # Eq. 1 must hold at the set codes and at the worst trim corner (top ID, lowest dIB).
+        an.check_design_conditions(self.fs, self.dvs, self.fck, self.id_eff, self.dib_eff)
+        an.check_design_conditions(self.fs, self.dvs * self.imi_dac.factor(self.imi_dac.codes - 1),
+                                   self.fck, self.id * self.id_dac.factor(self.id_dac.codes - 1),
+                                   self.dib * self.dib_dac.factor(0))
+        an.check_design_conditions(self.fs, self.dvs * self.imi_dac.factor(self.imi_dac.codes - 1),
+                                   self.fck, self.id * self.id_dac.factor(0),
+                                   self.dib * self.dib_dac.factor(0))
+
+    # derived quantities ------------------------------------------------------------
+    @property
+    def period(self) -> float:
+        return 1.0 / self.fck
+
+    @property
+    def cxm(self) -> float:
+        return self.cx0 + self.fs
+
+    @property
+    def id_eff(self) -> float:
+        return self.id * self.id_dac.factor(self.id_code)
+
+    @property
+    def dib_eff(self) -> float:
+        return self.dib * self.dib_dac.factor(self.dib_code)
+
+    @property
+    def im1(self) -> float:
+        """IM1 that gives dvs at the nominal IMI code, eq. 6."""
+        return 2.0 * self.cm * self.dvs * self.fck
+
+    @property
+    def im1_eff(self) -> float:
+        return self.im1 * self.imi_dac.factor(self.imi_code)
+
+    @property
+    def dvs_eff(self) -> float:
+        return an.ramp_amplitude(self.im1_eff, self.cm, self.fck)
+
+    @property
+    def ibias(self) -> float:
+        return an.bias_current(self.alpha_z, self.vov, self.cxm, self.fck)
+
+    @property
+    def sensitivity(self) -> float:
+        return an.sensitivity(self.im1_eff, self.cm, self.id_eff, self.fck)
+
+    @property
+    def tau_fs(self) -> float:
+        return an.pulse_width(self.fs, self.dvs_eff, self.id_eff)
+
+    @property
+    def ica_max(self) -> float:
+        return an.ca_current(self.fs, self.dvs_eff, self.fck)
+
+    @property
+    def a_fs(self) -> float:
+        return an.filter_coefficient(self.dib_eff, self.ica_max, self.id_eff)
+
+    def derived(self) -> dict[str, float]:
+        return {"im1": self.im1, "ibias": self.ibias, "cxm": self.cxm,
+                "sensitivity": self.sensitivity, "tau_fs": self.tau_fs,
+                "ica_max": self.ica_max, "a_fs": self.a_fs,
+                "lowpass_corner": an.lowpass_corner(self.a_fs, self.fck)}
+
+    def with_codes(self, **codes) -> "Interface":
+        return replace(self, **codes)
+
+    def netlist(self) -> str:
+        """Hierarchical SPICE of the top cell and every cell below it."""
+        from .netlist import top_netlist
+        return top_netlist(self)
+
+
+@dataclass(frozen=True)
+class SpecRow:
+    """A row of the frozen specification table. brief is the brief's words (None where
+    the brief is silent); lo/hi are the frozen limits on the measured figure."""
+    name: str
+    unit: str
+    lo: float | None
+    hi: float | None
+    brief: str | None
+    reason: str
+    bench: str
+
+    def passes(self, measured: float | None) -> bool:
+        if measured is None or not math.isfinite(measured):
+            return False
+        return (self.lo is None or measured >= self.lo) and (self.hi is None or measured <= self.hi)
+
+    def limit_text(self) -> str:
+        if self.lo is not None and self.hi is not None:
+            return f"{self.lo:g} .. {self.hi:g} {self.unit}"
+        if self.hi is not None:
+            return f"<= {self.hi:g} {self.unit}"
+        return f">= {self.lo:g} {self.unit}"
+
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    description: str
+    interface: Interface
+    spec: tuple[SpecRow, ...]
+    reasons: tuple[str, ...] = field(default=())
+
+    def row(self, name: str) -> SpecRow:
+        for r in self.spec:
+            if r.name == name:
+                return r
+        raise KeyError(name)
+
+
+# ----------------------------------------------------------------------------------
+# The frozen specification tables (reviewed in docs/spec-review.md).
+
+def _rows(s_nom_us_pf: float, i_tot: float, i_ca: float, offset: float, resolution: float,
+          parasitic_pf: float, area: float, brief: dict[str, str]) -> tuple[SpecRow, ...]:
+    b = brief.get
+    return (
+        SpecRow("total_current", "uA", None, i_tot, b("total_current"),
+                "supply budget of the whole block at 1.32 V worst corner", "transfer"),
+        SpecRow("ca_current", "uA", None, i_ca, b("ca_current"),
+                "4 x IBIAS of eq. 13 plus common-mode control", "transfer"),
+        SpecRow("sensitivity_untrimmed", "%", -5.0, 5.0, None,
+                "untrimmed error against eq. 6 at typical; trim range is -20..+36 %", "transfer"),
+        SpecRow("sensitivity_trimmed", "us/pF", s_nom_us_pf * 0.99, s_nom_us_pf * 1.01,
+                b("sensitivity_trimmed"), "within 1 % after trim at every corner", "trim"),
+        SpecRow("offset_trimmed", "fF", -offset, offset, b("offset_trimmed"),
+                "offset array step is below twice this limit", "trim"),
+        SpecRow("inl", "%FS", None, 0.5, b("inl"), "end-point INL over 0..FS", "transfer"),
+        SpecRow("resolution", "fF", None, resolution, b("resolution"),
+                "rms of the 32-period mean pulse width, in fF", "jitter"),
+        SpecRow("drift_sensitivity", "ppm/C", -500.0, 500.0, b("drift"),
+                "sensitivity change from -20 to 85 C", "drift"),
+        SpecRow("drift_offset", "ppm/C", -500.0, 500.0, b("drift"),
+                "offset change -20..85 C in ppm of full scale per C", "drift"),
+        SpecRow("parasitic_shift", "%", -1.0, 1.0, b("parasitic_shift"),
+                f"sensitivity shift with {parasitic_pf:g} pF from either sensor node to ground",
+                "parasitic"),
+        SpecRow("area", "mm2", None, area, b("area"), "whole central block incl. references",
+                "layout"),
+        SpecRow("drc_errors", "count", None, 0.0, "0 on the full deck", "no rule waived", "drc"),
+        SpecRow("lvs_errors", "count", None, 0.0, "0, pins and sizes", "no black box", "lvs"),
+    )
+
+
+HUMIDITY_BRIEF = {
+    "total_current": "at most 15 uA",
+    "ca_current": "current amplifier at most 3 uA",
+    "sensitivity_trimmed": "25 us/pF within 1 % after trim at every corner",
+    "offset_trimmed": "at most 2 fF equivalent after trim",
+    "inl": "at most 0.5 % of full scale",
+    "resolution": "at most 1.6 fF rms over 32 clock periods",
+    "drift": "at most 500 ppm/C from -20 to 85 C",
+    "parasitic_shift": "at most 1 % with 5 pF from either sensor node to ground",
+    "area": "at most 0.08 mm2",
+}
+
+_HUMIDITY = Interface(fs=256e-15, cx0=1e-12, fck=30e3, dvs=0.5, id=10e-9, dib=20e-9,
+                      cm=2e-12, c0=1e-12, alpha_z=1000.0)
+_MEMS = Interface(fs=64e-15, cx0=0.5e-12, fck=30e3, dvs=0.5, id=2.5e-9, dib=5e-9,
+                  cm=2e-12, c0=0.25e-12, alpha_z=2000.0, id_code=32,
+                  id_dac=UnitDac(6, 88, 32), offset_array=OffsetArray(5, 1.25e-15, 16))
+_TOUCH = Interface(fs=2e-12, cx0=2e-12, fck=100e3, dvs=0.25, id=125e-9, dib=250e-9,
+                   cm=1e-12, c0=3e-12, alpha_z=300.0,
+                   offset_array=OffsetArray(5, 10e-15, 16))
+
+VARIANTS: dict[str, Variant] = {
+    "humidity": Variant(
+        "humidity", "relative-humidity sensor, 0-256 fF on CX0 = CR = 1 pF, 30 kHz",
+        _HUMIDITY,
+        _rows(25.0, 15.0, 3.0, 2.0, 1.6, 5.0, 0.08, HUMIDITY_BRIEF),
+        ("fck, dVS, ID, CX0 and range are the brief's",
+         "CM = 2 pF gives IM1 = 2 CM dVS fck = 60 nA (eq. 6), a current the mirrors hold well",
+         "dIB = 20 nA: a = 1.31 at full scale (eq. 21), lowpass corner 8.7 kHz",
+         "C0 = 1 pF: VC swing (dIB - ID + IA) T/2 / C0 = 0.23 V in interval A",
+         "alpha_z = 1000, Vov = 80 mV (weak inversion) give IBIAS = 0.52 uA (eq. 13)")),
+    "mems": Variant(
+        "mems", "MEMS differential sensor, 0-64 fF on CX0 = CR = 0.5 pF, 30 kHz, finer ID steps",
+        _MEMS,
+        _rows(100.0, 12.0, 2.0, 1.0, 0.8, 5.0, 0.08, {}),
+        ("ID = 2.5 nA keeps tau_FS = 6.4 us, 38 % of T/2 as in humidity: S = 100 us/pF",
+         "6-bit ID DAC, 88 + code units, nominal 32: 0.73..1.26 x ID, step <= 1.14 %",
+         "dIB = 5 nA (0.625 nA units, base 7): eq. 1 holds at top ID code, a = 1.31",
+         "C0 = 0.25 pF keeps the VC swing at 0.23 V",
+         "alpha_z = 2000 (IBIAS = 0.33 uA) so that 5 pF parasitic shifts S by < 0.5 %",
+         "offset unit 1.25 fF (two minimum cmim in series) for a 1 fF offset limit",
+         "resolution 0.8 fF: eq. 36 predicts 0.57 fF for the 32-period mean")),
+    "touch": Variant(
+        "touch", "touch electrode, 0-2 pF on CX0 = CR = 2 pF, 100 kHz",
+        _TOUCH,
+        _rows(1.0, 30.0, 15.0, 10.0, 5.0, 5.0, 0.12, {}),
+        ("fck = 100 kHz for a 3 kHz scan rate after 32 periods",
+         "dVS = 0.25 V halves the 2 pF signal current: max|ICA| = 50 nA",
+         "ID = 125 nA: tau_FS = 2 us, 40 % of T/2; S = 1 us/pF",
+         "dIB = 250 nA (31.25 nA units, base 7): eq. 1 at top ID code, a = 1.3",
+         "C0 = 3 pF keeps the VC swing at 0.29 V; CM = 1 pF, IM1 = 50 nA",
+         "alpha_z = 300: IBIAS = 3.0 uA per port, CA 15 uA, total 30 uA",
+         "offset unit 10 fF for a 10 fF (0.5 % FS) offset limit")),
+}
+
+
+# ----------------------------------------------------------------------------------
+# TOML form
+
+def _toml_value(v) -> str:
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, int):
+        return str(v)
+    if isinstance(v, float):
+        return repr(v)
+    if isinstance(v, str):
+        return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    raise TypeError(v)
+
+
+_SCALARS = ("fs", "cx0", "cr", "fck", "dvs", "id", "dib", "cm", "c0", "alpha_z", "vov",
+            "vdd_min", "vdd_max", "temp_min", "temp_max")
+_SECTIONS = {"sensor": ("fs", "cx0", "cr"), "clock": ("fck",), "ramp": ("dvs", "cm"),
+             "ca": ("id", "dib", "c0", "alpha_z", "vov"),
+             "supply": ("vdd_min", "vdd_max"), "temperature": ("temp_min", "temp_max")}
+
+
+def to_toml(v: Variant) -> str:
+    i = v.interface
+    out = [f"variant = {_toml_value(v.name)}", f"description = {_toml_value(v.description)}",
+           "reasons = [" + ", ".join(_toml_value(r) for r in v.reasons) + "]", ""]
+    for sec, keys in _SECTIONS.items():
+        out.append(f"[{sec}]")
+        out += [f"{k} = {_toml_value(float(getattr(i, k)))}" for k in keys]
+        out.append("")
+    out.append("[derived]  # computed by ocpwgen.analysis; checked on load, edit the inputs instead")
+    out += [f"{k} = {_toml_value(float(val))}" for k, val in i.derived().items()]
+    out.append("")
+    for name, dac, code in (("id", i.id_dac, i.id_code), ("dib", i.dib_dac, i.dib_code),
+                            ("imi", i.imi_dac, i.imi_code)):
+        lo, hi = dac.factor(0), dac.factor(dac.codes - 1)
+        out += [f"[trim.{name}]  # {lo:.4f} .. {hi:.4f} x nominal",
+                f"bits = {dac.bits}", f"base = {dac.base}",
+                f"nominal_code = {dac.nominal_code}", f"code = {code}", ""]
+    oa = i.offset_array
+    out += ["[trim.offset]  # dC correction = (code - nominal_code) * unit",
+            f"bits = {oa.bits}", f"unit = {_toml_value(oa.unit)}",
+            f"nominal_code = {oa.nominal_code}", f"code = {i.offset_code}", ""]
+    for r in v.spec:
+        out.append("[[spec]]")
+        for f in fields(SpecRow):
+            val = getattr(r, f.name)
+            if val is not None:
+                out.append(f"{f.name} = {_toml_value(float(val) if f.name in ('lo', 'hi') else val)}")
+        out.append("")
+    return "\n".join(out)
+
+
+def from_toml(text: str, source: str = "<toml>") -> Variant:
+    try:
+        d = tomllib.loads(text)
+        kw = {k: d[sec][k] for sec, keys in _SECTIONS.items() for k in keys}
+        t = d["trim"]
+        kw.update(
+            id_dac=UnitDac(t["id"]["bits"], t["id"]["base"], t["id"]["nominal_code"]),
+            dib_dac=UnitDac(t["dib"]["bits"], t["dib"]["base"], t["dib"]["nominal_code"]),
+            imi_dac=UnitDac(t["imi"]["bits"], t["imi"]["base"], t["imi"]["nominal_code"]),
+            offset_array=OffsetArray(t["offset"]["bits"], t["offset"]["unit"],
+                                     t["offset"]["nominal_code"]),
+            id_code=t["id"]["code"], dib_code=t["dib"]["code"], imi_code=t["imi"]["code"],
+            offset_code=t["offset"]["code"])
+        rows = tuple(SpecRow(r["name"], r["unit"], r.get("lo"), r.get("hi"), r.get("brief"),
+                             r["reason"], r["bench"]) for r in d["spec"])
+        name, desc, reasons = d["variant"], d["description"], tuple(d.get("reasons", ()))
+        derived_in = d["derived"]
+    except tomllib.TOMLDecodeError as e:
+        raise SpecError(f"{source}: not valid TOML ({e})") from None
+    except (KeyError, TypeError) as e:
+        raise SpecError(f"{source}: missing or malformed key {e}") from None
+    iface = Interface(**kw)
+    for k, val in iface.derived().items():
+        given = derived_in.get(k)
+        if given is None or not math.isclose(given, val, rel_tol=1e-9):
+            raise SpecError(f"{source}: derived.{k} = {given!r} does not match the value "
+                            f"{val:.6g} computed from the inputs; edit the inputs instead")
+    return Variant(name, desc, iface, rows, reasons)
+
+
+def load_variant(arg: str) -> Variant:
+    """A variant name or the path of a TOML file written by `ocpwgen spec`."""
+    if arg in VARIANTS:
+        return VARIANTS[arg]
+    p = Path(arg)
+    if p.suffix == ".toml" or p.exists():
+        if not p.is_file():
+            raise SpecError(f"variant file {arg!r} does not exist")
+        return from_toml(p.read_text(), str(p))
+    raise SpecError(f"variant {arg!r} is neither one of {', '.join(VARIANTS)} nor a .toml file")
