@@ -16,21 +16,33 @@ def _pos(cell: str, **vals: float) -> None:
             raise SpecError(f"{cell}.{k} = {v!r} must be positive")
 
 
+# Reference figures of the humidity sizing (measured at tt): NMOS line unit current
+# (w=1 l=10) and the CA port bias with 5 PMOS units.
+NMOS_UNIT_CURRENT = 32e-9
+CA_PORT_BIAS_5 = 0.5187e-6
+
+
 @dataclass(frozen=True)
 class Bias:
-    """Current reference and mirrors: IBIAS, IM1/IM2, ID, dIB from one source."""
-    iref: float
-    ibias: float
-    im1: float
-    im2_ratio: float
-    id_unit: float
-    dib_unit: float
+    """Current reference and the precision PMOS unit line: IM1, 2*ID, 2*dIB and IOFF are
+    counted in units of one line (so tau depends on unit ratios only, eq. 6)."""
+    iunit: float          # target unit current, A
+    feed_m: int           # NMOS feeders (w=1) of the unit-line diode (100 units)
+    feed_l: float         # their length, um
+    im1_units: int
+    id_units: int         # 2*ID
+    dib_units: int        # 2*dIB
+    ioff_units: int       # ck-steered offset current that removes the dead zone at dC = 0
 
     def __post_init__(self):
-        _pos("bias", iref=self.iref, ibias=self.ibias, im1=self.im1, id_unit=self.id_unit,
-             dib_unit=self.dib_unit)
-        if not 1.05 <= self.im2_ratio <= 2.0:
-            raise SpecError(f"bias.im2_ratio = {self.im2_ratio} must lie in 1.05..2 (IM2 > IM1, Fig. 3)")
+        _pos("bias", iunit=self.iunit, feed_l=self.feed_l)
+        for k in ("feed_m", "im1_units", "id_units", "dib_units", "ioff_units"):
+            v = getattr(self, k)
+            if not (isinstance(v, int) and 1 <= v <= 400):
+                raise SpecError(f"bias.{k} = {v!r} must be an integer number of units in 1..400")
+        if not self.dib_units > self.id_units:
+            raise SpecError(f"bias.dib_units = {self.dib_units} must exceed id_units = "
+                            f"{self.id_units} (eq. 1: dIB > ID + max|ICA|)")
 
 
 @dataclass(frozen=True)
@@ -51,12 +63,21 @@ class CurrentAmp:
     id: float
     dib: float
     cxm: float
+    port_m: int           # PMOS units biasing each input port (5 = humidity)
+    cc: float             # loop compensation Cc, F (scaled with CXM, eq. 12: w2 = 3 w0)
 
     def __post_init__(self):
-        _pos("ca", ibias=self.ibias, id=self.id, dib=self.dib, cxm=self.cxm)
+        _pos("ca", ibias=self.ibias, id=self.id, dib=self.dib, cxm=self.cxm, cc=self.cc)
         if not self.ibias > 4 * (self.id + self.dib):
             raise SpecError(f"ca.ibias = {self.ibias:.3g} A must exceed 4 (ID + dIB) = "
                             f"{4 * (self.id + self.dib):.3g} A to carry the steered currents")
+        if not (isinstance(self.port_m, int) and self.port_m >= 2):
+            raise SpecError(f"ca.port_m = {self.port_m!r} must be an integer >= 2")
+
+    @property
+    def scale(self) -> int:
+        """Multiplicity of the port devices relative to the humidity sizing."""
+        return max(1, round(self.port_m / 5))
 
 
 @dataclass(frozen=True)
@@ -124,13 +145,19 @@ class Cells:
 
 
 def cells_of(i: Interface) -> Cells:
-    id_unit = i.id / i.id_dac.units(i.id_dac.nominal_code)
-    dib_unit = i.dib / i.dib_dac.units(i.dib_dac.nominal_code)
+    id_units_nom = i.id_dac.units(i.id_dac.nominal_code)
+    iunit = 2 * i.id / id_units_nom
+    r = iunit / (NMOS_UNIT_CURRENT / 100)
+    feed_m, feed_l = (round(r), 10.0) if r >= 1 else (1, float(round(10 / r)))
     return Cells(
-        bias=Bias(iref=max(i.im1, 50e-9), ibias=i.ibias, im1=i.im1, im2_ratio=1.25,
-                  id_unit=id_unit, dib_unit=dib_unit),
+        bias=Bias(iunit=iunit, feed_m=feed_m, feed_l=feed_l,
+                  im1_units=round(i.im1_eff / iunit), id_units=i.id_dac.units(i.id_code),
+                  dib_units=round(2 * i.dib_eff / iunit),
+                  ioff_units=max(1, round(id_units_nom / 15))),
         rampgen=RampGen(cm=i.cm, im1=i.im1, dvs=i.dvs),
-        ca=CurrentAmp(ibias=i.ibias, id=i.id_eff, dib=i.dib_eff, cxm=i.cxm),
+        ca=CurrentAmp(ibias=i.ibias, id=i.id_eff, dib=i.dib_eff, cxm=i.cxm,
+                      port_m=max(2, round(5 * i.ibias / CA_PORT_BIAS_5)),
+                      cc=98.6e-15 * i.cxm / 1.256e-12),
         c0pair=C0Pair(c0=i.c0),
         comparator=Comparator(ibias=i.ibias),
         logic=Logic(fck=i.fck),

@@ -2,7 +2,9 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
+from pathlib import Path
 
 from .analysis import DesignError
 from .spec import SpecError, load_variant, to_toml
@@ -13,16 +15,56 @@ def _spec(args) -> int:
     return 0
 
 
+def _build(args) -> int:
+    from .build import build
+    v = load_variant(args.variant)
+    files = build(v, Path(args.out))
+    print(f"wrote {len(files)} files under {args.out}")
+    return 0
+
+
+def _sim(args) -> int:
+    from .report import plot_sim, print_table, sim_rows
+    from .sim import simulate
+    v = load_variant(args.variant)
+    out = Path(args.out or f"build/{v.name}")
+    res = simulate(v, out, [c.strip() for c in args.corners.split(",") if c.strip()],
+                   n_points=args.points, mc=args.mc, seed=args.seed, n_settle=args.settle,
+                   n_meas=args.periods)
+    rows = sim_rows(v, res)
+    (out / "results" / "sim_table.json").write_text(json.dumps(rows, indent=1))
+    plots = plot_sim(v, res, out / "results")
+    print_table(f"ocpwgen sim {v.name}: wall {res['wall_s']:.0f} s, cpu {res['cpu_s']:.0f} s", rows)
+    print("plots: " + ", ".join(str(p) for p in plots))
+    if res["failed_runs"]:
+        print(f"{len(res['failed_runs'])} runs gave no measurement, e.g. {res['failed_runs'][0]}")
+    return 0 if all(r["pass"] is not False for r in rows) and not res["failed_runs"] else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="ocpwgen", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
     s = sub.add_parser("spec", help="print the variant as TOML")
     s.add_argument("variant", help="humidity, mems, touch or a .toml file")
     s.set_defaults(func=_spec)
+    b = sub.add_parser("build", help="write netlists of every cell")
+    b.add_argument("variant")
+    b.add_argument("--out", required=True)
+    b.set_defaults(func=_build)
+    m = sub.add_parser("sim", help="closed-loop transfer curve over corners and Monte Carlo")
+    m.add_argument("variant")
+    m.add_argument("--out", default=None, help="default build/VARIANT")
+    m.add_argument("--corners", default="typ,slow,fast")
+    m.add_argument("--points", type=int, default=9, help="dC points from 0 to full scale")
+    m.add_argument("--mc", type=int, default=0, help="Monte Carlo samples (mismatch)")
+    m.add_argument("--seed", type=int, default=7)
+    m.add_argument("--settle", type=int, default=10, help="periods before measuring")
+    m.add_argument("--periods", type=int, default=32, help="measured periods")
+    m.set_defaults(func=_sim)
     args = p.parse_args(argv)
     try:
         return args.func(args)
-    except (SpecError, DesignError) as e:
+    except (SpecError, DesignError, ValueError, FileNotFoundError) as e:
         print(f"ocpwgen: error: {e}", file=sys.stderr)
         return 2
 

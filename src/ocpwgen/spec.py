@@ -90,7 +90,7 @@ class Interface:
     temp_max: float = 85.0
     id_dac: UnitDac = UnitDac(5, 44, 16)
     dib_dac: UnitDac = UnitDac(4, 7, 1)
-    imi_dac: UnitDac = UnitDac(4, 24, 8)
+    imi_dac: UnitDac = UnitDac(4, 22, 8)
     offset_array: OffsetArray = OffsetArray(5, 2.5e-15, 16)
 
     def __post_init__(self):
@@ -198,6 +198,10 @@ class SpecRow:
     brief: str | None
     reason: str
     bench: str
+    at: str = "all"        # "all" corners, or the one corner the row applies to
+
+    def applies(self, corner: str) -> bool:
+        return self.at == "all" or self.at == corner
 
     def passes(self, measured: float | None) -> bool:
         if measured is None or not math.isfinite(measured):
@@ -239,7 +243,8 @@ def _rows(s_nom_us_pf: float, i_tot: float, i_ca: float, offset: float, resoluti
         SpecRow("ca_current", "uA", None, i_ca, b("ca_current"),
                 "4 x IBIAS of eq. 13 plus common-mode control", "transfer"),
         SpecRow("sensitivity_untrimmed", "%", -5.0, 5.0, None,
-                "untrimmed error against eq. 6 at typical; trim range is -20..+36 %", "transfer"),
+                "untrimmed error against eq. 6 at typical; the +/-10 % cmim corner of CM is "
+                "left to trim (range -20..+36 %)", "transfer", at="typ"),
         SpecRow("sensitivity_trimmed", "us/pF", s_nom_us_pf * 0.99, s_nom_us_pf * 1.01,
                 b("sensitivity_trimmed"), "within 1 % after trim at every corner", "trim"),
         SpecRow("offset_trimmed", "fF", -offset, offset, b("offset_trimmed"),
@@ -276,7 +281,7 @@ HUMIDITY_BRIEF = {
 _HUMIDITY = Interface(fs=256e-15, cx0=1e-12, fck=30e3, dvs=0.5, id=10e-9, dib=20e-9,
                       cm=2e-12, c0=1e-12, alpha_z=1000.0)
 _MEMS = Interface(fs=64e-15, cx0=0.5e-12, fck=30e3, dvs=0.5, id=2.5e-9, dib=5e-9,
-                  cm=2e-12, c0=0.25e-12, alpha_z=2000.0, id_code=32,
+                  cm=0.25e-12, c0=0.25e-12, alpha_z=2000.0, id_code=32,
                   id_dac=UnitDac(6, 88, 32), offset_array=OffsetArray(5, 1.25e-15, 16))
 _TOUCH = Interface(fs=2e-12, cx0=2e-12, fck=100e3, dvs=0.25, id=125e-9, dib=250e-9,
                    cm=1e-12, c0=3e-12, alpha_z=300.0,
@@ -384,7 +389,7 @@ def from_toml(text: str, source: str = "<toml>") -> Variant:
             id_code=t["id"]["code"], dib_code=t["dib"]["code"], imi_code=t["imi"]["code"],
             offset_code=t["offset"]["code"])
         rows = tuple(SpecRow(r["name"], r["unit"], r.get("lo"), r.get("hi"), r.get("brief"),
-                             r["reason"], r["bench"]) for r in d["spec"])
+                             r["reason"], r["bench"], r.get("at", "all")) for r in d["spec"])
         name, desc, reasons = d["variant"], d["description"], tuple(d.get("reasons", ()))
         derived_in = d["derived"]
     except tomllib.TOMLDecodeError as e:

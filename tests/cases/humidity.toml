@@ -51,9 +51,9 @@ base = 7
 nominal_code = 1
 code = 1
 
-[trim.imi]  # 0.7500 .. 1.2188 x nominal
+[trim.imi]  # 0.7333 .. 1.2333 x nominal
 bits = 4
-base = 24
+base = 22
 nominal_code = 8
 code = 8
 
@@ -70,6 +70,7 @@ hi = 15.0
 brief = "at most 15 uA"
 reason = "supply budget of the whole block at 1.32 V worst corner"
 bench = "transfer"
+at = "all"
 
 [[spec]]
 name = "ca_current"
@@ -78,14 +79,16 @@ hi = 3.0
 brief = "current amplifier at most 3 uA"
 reason = "4 x IBIAS of eq. 13 plus common-mode control"
 bench = "transfer"
+at = "all"
 
 [[spec]]
 name = "sensitivity_untrimmed"
 unit = "%"
 lo = -5.0
 hi = 5.0
-reason = "untrimmed error against eq. 6 at typical; trim range is -20..+36 %"
+reason = "untrimmed error against eq. 6 at typical; the +/-10 % cmim corner of CM is left to trim (range -20..+36 %)"
 bench = "transfer"
+at = "typ"
 
 [[spec]]
 name = "sensitivity_trimmed"
@@ -95,6 +98,7 @@ hi = 25.25
 brief = "25 us/pF within 1 % after trim at every corner"
 reason = "within 1 % after trim at every corner"
 bench = "trim"
+at = "all"
 
 [[spec]]
 name = "offset_trimmed"
@@ -104,6 +108,7 @@ hi = 2.0
 brief = "at most 2 fF equivalent after trim"
 reason = "offset array step is below twice this limit"
 bench = "trim"
+at = "all"
 
 [[spec]]
 name = "inl"
@@ -112,6 +117,7 @@ hi = 0.5
 brief = "at most 0.5 % of full scale"
 reason = "end-point INL over 0..FS"
 bench = "transfer"
+at = "all"
 
 [[spec]]
 name = "resolution"
@@ -120,6 +126,7 @@ hi = 1.6
 brief = "at most 1.6 fF rms over 32 clock periods"
 reason = "rms of the 32-period mean pulse width, in fF"
 bench = "jitter"
+at = "all"
 
 [[spec]]
 name = "drift_sensitivity"
@@ -129,6 +136,7 @@ hi = 500.0
 brief = "at most 500 ppm/C from -20 to 85 C"
 reason = "sensitivity change from -20 to 85 C"
 bench = "drift"
+at = "all"
 
 [[spec]]
 name = "drift_offset"
@@ -138,6 +146,7 @@ hi = 500.0
 brief = "at most 500 ppm/C from -20 to 85 C"
 reason = "offset change -20..85 C in ppm of full scale per C"
 bench = "drift"
+at = "all"
 
 [[spec]]
 name = "parasitic_shift"
@@ -147,6 +156,7 @@ hi = 1.0
 brief = "at most 1 % with 5 pF from either sensor node to ground"
 reason = "sensitivity shift with 5 pF from either sensor node to ground"
 bench = "parasitic"
+at = "all"
 
 [[spec]]
 name = "area"
@@ -155,6 +165,7 @@ hi = 0.08
 brief = "at most 0.08 mm2"
 reason = "whole central block incl. references"
 bench = "layout"
+at = "all"
 
 [[spec]]
 name = "drc_errors"
@@ -163,6 +174,7 @@ hi = 0.0
 brief = "0 on the full deck"
 reason = "no rule waived"
 bench = "drc"
+at = "all"
 
 [[spec]]
 name = "lvs_errors"
@@ -171,3 +183,4 @@ hi = 0.0
 brief = "0, pins and sizes"
 reason = "no black box"
 bench = "lvs"
+at = "all"

@@ -12,7 +12,7 @@ fck = 30000.0
 
 [ramp]
 dvs = 0.5
-cm = 2e-12
+cm = 2.5e-13
 
 [ca]
 id = 2.5e-09
@@ -30,7 +30,7 @@ temp_min = -20.0
 temp_max = 85.0
 
 [derived]  # computed by ocpwgen.analysis; checked on load, edit the inputs instead
-im1 = 6e-08
+im1 = 7.5e-09
 ibias = 3.2939412094787283e-07
 cxm = 5.64e-13
 sensitivity = 100000000.0
@@ -51,9 +51,9 @@ base = 7
 nominal_code = 1
 code = 1
 
-[trim.imi]  # 0.7500 .. 1.2188 x nominal
+[trim.imi]  # 0.7333 .. 1.2333 x nominal
 bits = 4
-base = 24
+base = 22
 nominal_code = 8
 code = 8
 
@@ -69,6 +69,7 @@ unit = "uA"
 hi = 12.0
 reason = "supply budget of the whole block at 1.32 V worst corner"
 bench = "transfer"
+at = "all"
 
 [[spec]]
 name = "ca_current"
@@ -76,14 +77,16 @@ unit = "uA"
 hi = 2.0
 reason = "4 x IBIAS of eq. 13 plus common-mode control"
 bench = "transfer"
+at = "all"
 
 [[spec]]
 name = "sensitivity_untrimmed"
 unit = "%"
 lo = -5.0
 hi = 5.0
-reason = "untrimmed error against eq. 6 at typical; trim range is -20..+36 %"
+reason = "untrimmed error against eq. 6 at typical; the +/-10 % cmim corner of CM is left to trim (range -20..+36 %)"
 bench = "transfer"
+at = "typ"
 
 [[spec]]
 name = "sensitivity_trimmed"
@@ -92,6 +95,7 @@ lo = 99.0
 hi = 101.0
 reason = "within 1 % after trim at every corner"
 bench = "trim"
+at = "all"
 
 [[spec]]
 name = "offset_trimmed"
@@ -100,6 +104,7 @@ lo = -1.0
 hi = 1.0
 reason = "offset array step is below twice this limit"
 bench = "trim"
+at = "all"
 
 [[spec]]
 name = "inl"
@@ -107,6 +112,7 @@ unit = "%FS"
 hi = 0.5
 reason = "end-point INL over 0..FS"
 bench = "transfer"
+at = "all"
 
 [[spec]]
 name = "resolution"
@@ -114,6 +120,7 @@ unit = "fF"
 hi = 0.8
 reason = "rms of the 32-period mean pulse width, in fF"
 bench = "jitter"
+at = "all"
 
 [[spec]]
 name = "drift_sensitivity"
@@ -122,6 +129,7 @@ lo = -500.0
 hi = 500.0
 reason = "sensitivity change from -20 to 85 C"
 bench = "drift"
+at = "all"
 
 [[spec]]
 name = "drift_offset"
@@ -130,6 +138,7 @@ lo = -500.0
 hi = 500.0
 reason = "offset change -20..85 C in ppm of full scale per C"
 bench = "drift"
+at = "all"
 
 [[spec]]
 name = "parasitic_shift"
@@ -138,6 +147,7 @@ lo = -1.0
 hi = 1.0
 reason = "sensitivity shift with 5 pF from either sensor node to ground"
 bench = "parasitic"
+at = "all"
 
 [[spec]]
 name = "area"
@@ -145,6 +155,7 @@ unit = "mm2"
 hi = 0.08
 reason = "whole central block incl. references"
 bench = "layout"
+at = "all"
 
 [[spec]]
 name = "drc_errors"
@@ -153,6 +164,7 @@ hi = 0.0
 brief = "0 on the full deck"
 reason = "no rule waived"
 bench = "drc"
+at = "all"
 
 [[spec]]
 name = "lvs_errors"
@@ -161,3 +173,4 @@ hi = 0.0
 brief = "0, pins and sizes"
 reason = "no black box"
 bench = "lvs"
+at = "all"

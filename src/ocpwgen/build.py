@@ -1,0 +1,48 @@
+"""`ocpwgen build`: write every view of every cell of a variant under one directory.
+
+Writes into a temporary sibling directory and renames it into place, so a failure
+never leaves a half-written build directory behind."""
+from __future__ import annotations
+
+import shutil
+import tempfile
+from pathlib import Path
+
+from .cells import cells_of
+from .netlist import subckts
+from .spec import Variant, to_toml
+
+
+def build(v: Variant, out: Path) -> list[Path]:
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
+    try:
+        files = []
+        (tmp / "spice").mkdir()
+        cells = subckts(cells_of(v.interface))
+        for s in cells:
+            f = tmp / "spice" / f"{s.name}.spice"
+            f.write_text(s.spice())
+            files.append(f)
+        f = tmp / "spice" / f"{v.name}_top.spice"
+        f.write_text(f"* {v.name}: top cell and every cell below it\n"
+                     + "\n".join(s.spice() for s in cells))
+        files.append(f)
+        (tmp / f"{v.name}.toml").write_text(to_toml(v))
+        files.append(tmp / f"{v.name}.toml")
+        if out.exists():
+            for sub in ("spice",):
+                shutil.rmtree(out / sub, ignore_errors=True)
+            for f in tmp.rglob("*"):
+                if f.is_file():
+                    dest = out / f.relative_to(tmp)
+                    dest.parent.mkdir(parents=True, exist_ok=True)
+                    f.replace(dest)
+            shutil.rmtree(tmp)
+        else:
+            tmp.rename(out)
+        return [out / f.relative_to(tmp) for f in files]
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise

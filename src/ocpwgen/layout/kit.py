@@ -1,0 +1,60 @@
+"""Kit access: paths, layer numbers (from the kit's sg13g2.map / sg13g2.lyp), PCell loading."""
+from __future__ import annotations
+
+import os
+import sys
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+KLAYOUT_TECH = os.path.join(KIT, "libs.tech", "klayout")
+RUN_DRC = os.path.join(KLAYOUT_TECH, "tech", "drc", "run_drc.py")
+RUN_LVS = os.path.join(KLAYOUT_TECH, "tech", "lvs", "run_lvs.py")
+LYP = os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp")
+# the kit's run_drc.py / run_lvs.py need a Python with the klayout package: this one
+KLAYOUT_PYTHON = os.environ.get("OCPWGEN_KLAYOUT_PYTHON", sys.executable)
+
+# (layer, datatype), checked against sg13g2.map
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+    "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
+    "MIM": (36, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
+    "prBoundary": (189, 0),
+}
+ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+_loaded = False
+
+
+def load_pcells():
+    """Register the kit's SG13_dev PCell library in this process (idempotent).
+    PCell generation is not thread-safe: call draw() from one thread only."""
+    global _loaded
+    if _loaded:
+        return
+    for p in (os.path.join(KLAYOUT_TECH, "python"),
+              os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")):
+        if p not in sys.path:
+            sys.path.insert(0, p)
+    import io
+    import contextlib
+    with contextlib.redirect_stdout(io.StringIO()):
+        import sg13g2_pycell_lib  # noqa: F401  (registers library SG13_dev)
+    _loaded = True
+
+
+def kit_env():
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["PDK_ROOT"] = PDK_ROOT
+    env["KLAYOUT_PATH"] = KLAYOUT_TECH
+    return env

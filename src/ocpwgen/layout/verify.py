@@ -1,0 +1,157 @@
+"""Run the kit's full DRC deck and LVS (deep) and parse their results."""
+from __future__ import annotations
+
+import glob
+import os
+import re
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from typing import Dict, List
+
+from .kit import KLAYOUT_PYTHON, RUN_DRC, RUN_LVS, kit_env
+
+
+@dataclass
+class DrcResult:
+    cell: str
+    clean: bool
+    counts: Dict[str, int]          # category -> number of items (only categories with items)
+    lyrdb: str
+    seconds: float
+    returncode: int
+
+    def __str__(self):
+        s = "CLEAN" if self.clean else "FAIL " + ", ".join(f"{k}:{v}" for k, v in sorted(self.counts.items()))
+        return f"DRC {self.cell}: {s} ({self.seconds:.1f} s)"
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    match: bool
+    log: str
+    lvsdb: str
+    seconds: float
+    problems: List[str] = field(default_factory=list)   # mismatching devices / nets / pins
+    layout_devices: int = 0
+    schematic_devices: int = 0
+
+    def __str__(self):
+        s = "PASS" if self.match else "FAIL: " + "; ".join(self.problems[:8])
+        return f"LVS {self.cell}: {s} ({self.seconds:.1f} s)"
+
+
+def parse_lyrdb(path: str) -> Dict[str, int]:
+    counts: Dict[str, int] = {}
+    root = ET.parse(path).getroot()
+    items = root.find("items")
+    if items is None:
+        return counts
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def run_drc(gds: str, cell: str, run_dir: str = None, verbose: bool = True) -> DrcResult:
+    """Full deck (extra rules on), no density (block level)."""
+    run_dir = os.path.abspath(run_dir or os.path.join(os.path.dirname(gds), f"drc_{cell}"))
+    os.makedirs(run_dir, exist_ok=True)
+    for f in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+        os.remove(f)
+    cmd = [KLAYOUT_PYTHON, RUN_DRC, f"--path={os.path.abspath(gds)}", f"--run_dir={run_dir}",
+           f"--topcell={cell}", "--no_density"]
+    t = time.time()
+    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
+    dt = time.time() - t
+    with open(os.path.join(run_dir, "run.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb")) or glob.glob(os.path.join(run_dir, "*.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"DRC produced no lyrdb (rc={p.returncode}); see {run_dir}/run.log")
+    counts: Dict[str, int] = {}
+    for d in dbs:
+        for k, v in parse_lyrdb(d).items():
+            counts[k] = counts.get(k, 0) + v
+    r = DrcResult(cell, not counts, counts, dbs[0], dt, p.returncode)
+    if verbose:
+        print(r)
+    return r
+
+
+_STATUS = None
+
+
+def _lvsdb_problems(path: str) -> (List[str], int, int):
+    import klayout.db as db
+    out: List[str] = []
+    nl = ns = 0
+    try:
+        lvs = db.LayoutVsSchematic()
+        lvs.read(path)
+        xref = lvs.xref()
+        ok = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+        for cp in xref.each_circuit_pair():
+            for dp in xref.each_device_pair(cp):
+                a, b = dp.first(), dp.second()
+                if a is not None:
+                    nl += 1
+                if b is not None:
+                    ns += 1
+                if dp.status() not in ok:
+                    def dd(d):
+                        if d is None:
+                            return "-"
+                        ps = {p.name: d.parameter(p.name) for p in d.device_class().parameter_definitions()}
+                        keep = {k: round(v, 4) for k, v in ps.items() if k in ("W", "L", "ng", "m", "w", "l", "A", "P")}
+                        return f"{d.expanded_name()}[{d.device_class().name}]{keep}"
+                    out.append(f"device {dd(a)} <-> {dd(b)} ({dp.status()})")
+            for np_ in xref.each_net_pair(cp):
+                if np_.status() not in ok:
+                    a, b = np_.first(), np_.second()
+                    out.append(f"net {a.expanded_name() if a else '-'} <-> {b.expanded_name() if b else '-'} ({np_.status()})")
+            for pp in xref.each_pin_pair(cp):
+                a, b = pp.first(), pp.second()
+                if a is not None and b is not None and a.expanded_name().upper() != b.expanded_name().upper():
+                    out.append(f"pin name: layout {a.expanded_name()} <-> schematic {b.expanded_name()}")
+                if pp.status() not in ok:
+                    a, b = pp.first(), pp.second()
+                    out.append(f"pin {a.expanded_name() if a else '-'} <-> {b.expanded_name() if b else '-'} ({pp.status()})")
+    except Exception as e:  # pragma: no cover
+        out.append(f"(could not read lvsdb: {e})")
+    return out, nl, ns
+
+
+def run_lvs(gds: str, cdl: str, cell: str, run_dir: str = None, verbose: bool = True) -> LvsResult:
+    run_dir = os.path.abspath(run_dir or os.path.join(os.path.dirname(gds), f"lvs_{cell}"))
+    os.makedirs(run_dir, exist_ok=True)
+    for f in glob.glob(os.path.join(run_dir, "*.log")) + glob.glob(os.path.join(run_dir, "*.lvsdb")):
+        os.remove(f)   # the kit script re-reports errors from stale logs in run_dir
+    cmd = [KLAYOUT_PYTHON, RUN_LVS, f"--layout={os.path.abspath(gds)}", f"--netlist={os.path.abspath(cdl)}",
+           f"--run_dir={run_dir}", f"--topcell={cell}", "--run_mode=deep"]
+    t = time.time()
+    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
+    dt = time.time() - t
+    log = p.stdout + p.stderr
+    with open(os.path.join(run_dir, "run.log"), "w") as f:
+        f.write(log)
+    match = "Comparison mode: PASS" in log or re.search(r"Congratulations!? Netlists match", log) is not None
+    lvsdb = os.path.join(run_dir, f"{cell}.lvsdb")
+    if not os.path.exists(lvsdb):
+        cands = sorted(glob.glob(os.path.join(run_dir, "*.lvsdb")), key=os.path.getmtime)
+        lvsdb = cands[-1] if cands else lvsdb
+    problems, nl, ns = ([], 0, 0)
+    if os.path.exists(lvsdb):
+        problems, nl, ns = _lvsdb_problems(lvsdb)
+    else:
+        problems = ["no lvsdb: " + log[-400:]]
+    if not match and not problems:
+        problems = [ln.strip()[-120:] for ln in log.splitlines() if "ERROR :" in ln][:4]
+    # MOS/cap problems first, taps and nets after
+    problems.sort(key=lambda q: (not q.startswith("device"), "tap" in q.lower()))
+    r = LvsResult(cell, match, os.path.join(run_dir, "run.log"), lvsdb, dt, problems, nl, ns)
+    if verbose:
+        print(r)
+    return r

@@ -1,0 +1,101 @@
+"""Tables and plots of measured results, each figure beside its limit and the brief's words."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from .spec import Variant
+
+
+def sim_rows(v: Variant, res: dict) -> list[dict]:
+    """Rows of the spec table that the transfer/MC simulation measures, per corner."""
+    rows = []
+    s_nom = v.interface.sensitivity * 1e-6
+    for c, e in res["corners"].items():
+        fit = e.get("fit")
+        vals = {
+            "sensitivity_untrimmed": e.get("sensitivity_error_pct"),
+            "inl": None if fit is None else fit["inl_endpoint"],
+            "total_current": e.get("total_current_ua"),
+            "ca_current": e.get("ca_current_ua"),
+        }
+        for name, meas in vals.items():
+            r = v.row(name)
+            rows.append({"name": name, "unit": r.unit, "brief": r.brief, "limit": r.limit_text(),
+                         "corner": c, "measured": meas,
+                         "pass": r.passes(meas) if r.applies(c) else None})
+        if fit is not None:
+            rows.append({"name": "offset_untrimmed", "unit": "fF", "brief": None,
+                         "limit": "(trimmed later)", "corner": c,
+                         "measured": fit["offset_f"] * 1e15, "pass": None})
+            rows.append({"name": "sensitivity", "unit": "us/pF", "brief": None,
+                         "limit": f"eq. 6: {s_nom:.4g}", "corner": c,
+                         "measured": e["sensitivity_us_pf"], "pass": None})
+    mc = res.get("mc") or {}
+    if mc.get("n"):
+        o = np.asarray(mc["offset_ff"])
+        s = np.asarray(mc["sensitivity_us_pf"])
+        ok = mc["n_ok"] == mc["n"]
+        rows.append({"name": "mc_offset_sigma", "unit": "fF", "brief": None,
+                     "limit": "(trimmed later)", "corner": f"mc{mc['n']}",
+                     "measured": float(o.std(ddof=1)) if len(o) > 1 else None,
+                     "pass": None if ok else False})
+        rows.append({"name": "mc_sensitivity_sigma", "unit": "%", "brief": None,
+                     "limit": "(trimmed later)", "corner": f"mc{mc['n']}",
+                     "measured": float(s.std(ddof=1) / s.mean() * 100) if len(s) > 1 else None,
+                     "pass": None if ok else False})
+    return rows
+
+
+def print_table(title: str, rows: list[dict]) -> None:
+    from rich.console import Console
+    from rich.table import Table
+    t = Table(title=title)
+    for h in ("row", "corner", "measured", "unit", "limit", "brief", "result"):
+        t.add_column(h)
+    for r in rows:
+        m = r["measured"]
+        res = {True: "[green]PASS", False: "[red]FAIL", None: "info"}[r["pass"]]
+        t.add_row(r["name"], r["corner"], "missing" if m is None else f"{m:.4g}", r["unit"],
+                  r["limit"], r["brief"] or "-", res)
+    Console().print(t)
+
+
+def plot_sim(v: Variant, res: dict, out: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    out.mkdir(parents=True, exist_ok=True)
+    files = []
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(10, 4))
+    for c, e in res["corners"].items():
+        if not e.get("fit"):
+            continue
+        x = np.asarray(e["dc"]) * 1e15
+        y = np.asarray(e["tau"]) * 1e6
+        a1.plot(x, y, "o-", label=c)
+        f = e["fit"]
+        line = (f["sensitivity"] * np.asarray(e["dc"]) + f["offset_s"]) * 1e6
+        a2.plot(x, (y - line) / (y[-1] - y[0]) * 100, "o-", label=c)
+    xs = np.linspace(0, v.interface.fs, 5)
+    a1.plot(xs * 1e15, v.interface.sensitivity * xs * 1e6, "k--", label="eq. 6")
+    a1.set(xlabel="dC (fF)", ylabel="tau (us)", title=f"{v.name}: transfer curve")
+    a2.set(xlabel="dC (fF)", ylabel="best-fit INL (% FS)", title="INL")
+    a1.legend(), a2.legend()
+    fig.tight_layout()
+    files.append(out / "transfer.png")
+    fig.savefig(files[-1], dpi=110)
+    plt.close(fig)
+    mc = res.get("mc") or {}
+    if mc.get("n_ok", 0) > 1:
+        fig, (a1, a2) = plt.subplots(1, 2, figsize=(10, 4))
+        a1.hist(mc["offset_ff"], bins=12)
+        a1.set(xlabel="offset (fF)", title=f"MC offset, n={mc['n_ok']}, seed {mc['seed']}")
+        a2.hist(mc["sensitivity_us_pf"], bins=12)
+        a2.set(xlabel="sensitivity (us/pF)", title="MC sensitivity")
+        fig.tight_layout()
+        files.append(out / "mc.png")
+        fig.savefig(files[-1], dpi=110)
+        plt.close(fig)
+    return files
