@@ -1,5 +1,10 @@
 """`ocpwgen build`: write every view of every cell of a variant under one directory.
 
+    DIR/spice/<cell>.spice, DIR/spice/<variant>_top.spice, DIR/<variant>.toml
+    DIR/gds/<cell>.gds  (the cell and all cells below it; IHP SG13G2, ocpwgen.layout)
+    DIR/cdl/<cell>.cdl  (element-letter LVS netlist of the same Subckt, ptap1/ntap1 ties)
+    DIR/lef/<cell>.lef  (abstract: size, Metal3 pins on the bottom edge, obstructions)
+
 Writes into a temporary sibling directory and renames it into place, so a failure
 never leaves a half-written build directory behind."""
 from __future__ import annotations
@@ -13,7 +18,7 @@ from .netlist import subckts
 from .spec import Variant, to_toml
 
 
-def build(v: Variant, out: Path) -> list[Path]:
+def build(v: Variant, out: Path, layout: bool = True) -> list[Path]:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
@@ -31,8 +36,13 @@ def build(v: Variant, out: Path) -> list[Path]:
         files.append(f)
         (tmp / f"{v.name}.toml").write_text(to_toml(v))
         files.append(tmp / f"{v.name}.toml")
+        if layout:
+            from .layout import draw_library
+            res = draw_library(cells, str(tmp))
+            for r in res.values():
+                files += [Path(r.gds), Path(r.cdl_path), Path(r.lef_path)]
         if out.exists():
-            for sub in ("spice",):
+            for sub in ("spice", "gds", "cdl", "lef"):
                 shutil.rmtree(out / sub, ignore_errors=True)
             for f in tmp.rglob("*"):
                 if f.is_file():

@@ -30,13 +30,14 @@ class Bias:
     feed_m: int           # NMOS feeders (w=1) of the unit-line diode (100 units)
     feed_l: float         # their length, um
     im1_units: int
+    im1_w_mult: int       # IM1 unit devices are this many units wide (keeps device counts low)
     id_units: int         # 2*ID
     dib_units: int        # 2*dIB
     ioff_units: int       # ck-steered offset current that removes the dead zone at dC = 0
 
     def __post_init__(self):
         _pos("bias", iunit=self.iunit, feed_l=self.feed_l)
-        for k in ("feed_m", "im1_units", "id_units", "dib_units", "ioff_units"):
+        for k in ("feed_m", "im1_units", "im1_w_mult", "id_units", "dib_units", "ioff_units"):
             v = getattr(self, k)
             if not (isinstance(v, int) and 1 <= v <= 400):
                 raise SpecError(f"bias.{k} = {v!r} must be an integer number of units in 1..400")
@@ -149,9 +150,11 @@ def cells_of(i: Interface) -> Cells:
     iunit = 2 * i.id / id_units_nom
     r = iunit / (NMOS_UNIT_CURRENT / 100)
     feed_m, feed_l = (round(r), 10.0) if r >= 1 else (1, float(round(10 / r)))
+    im1_mult = max(1, round(i.im1 / iunit / 200))
     return Cells(
         bias=Bias(iunit=iunit, feed_m=feed_m, feed_l=feed_l,
-                  im1_units=round(i.im1_eff / iunit), id_units=i.id_dac.units(i.id_code),
+                  im1_units=round(i.im1_eff / iunit / im1_mult), im1_w_mult=im1_mult,
+                  id_units=i.id_dac.units(i.id_code),
                   dib_units=round(2 * i.dib_eff / iunit),
                   ioff_units=max(1, round(id_units_nom / 15))),
         rampgen=RampGen(cm=i.cm, im1=i.im1, dvs=i.dvs),

@@ -54,7 +54,7 @@ def bias(c: Bias) -> Subckt:
         Mos("O4", "IM2", "vn", "VSS", "VSS", N, 1, 10, m=3),
         Mos("O5", "vu", "vn", "VSS", "VSS", N, 1, c.feed_l, m=c.feed_m),
         Mos("U0", "vu", "vu", "VDD", "VDD", P, 0.5, 10, m=100),
-        Mos("UM", "IM1", "vu", "VDD", "VDD", P, 0.5, 10, m=c.im1_units),
+        Mos("UM", "IM1", "vu", "VDD", "VDD", P, 0.5 * c.im1_w_mult, 10, m=c.im1_units),
         Mos("UD", "I2ID", "vu", "VDD", "VDD", P, 0.5, 10, m=c.id_units),
         Mos("UO", "IOFF", "vu", "VDD", "VDD", P, 0.5, 10, m=c.ioff_units),
         Mos("UB", "I2DIB", "vu", "VDD", "VDD", P, 0.5, 10, m=c.dib_units),
@@ -63,7 +63,7 @@ def bias(c: Bias) -> Subckt:
     return Subckt("bias", ("VDD", "VSS", "IBCA", "IBCMP", "IBRG", "IM1", "IM2", "I2ID", "I2DIB",
                            "IOFF", "IKICK"), tuple(e),
                   f"bias: beta multiplier + start-up; unit line {c.iunit * 1e9:.4g} nA/unit\n"
-                  f"IM1 {c.im1_units} u, 2ID {c.id_units} u, 2dIB {c.dib_units} u, IOFF {c.ioff_units} u")
+                  f"IM1 {c.im1_units} x {c.im1_w_mult} u, 2ID {c.id_units} u, 2dIB {c.dib_units} u, IOFF {c.ioff_units} u")
 
 
 def rampgen(c: RampGen) -> Subckt:

@@ -281,7 +281,7 @@ HUMIDITY_BRIEF = {
 _HUMIDITY = Interface(fs=256e-15, cx0=1e-12, fck=30e3, dvs=0.5, id=10e-9, dib=20e-9,
                       cm=2e-12, c0=1e-12, alpha_z=1000.0)
 _MEMS = Interface(fs=64e-15, cx0=0.5e-12, fck=30e3, dvs=0.5, id=2.5e-9, dib=5e-9,
-                  cm=0.25e-12, c0=0.25e-12, alpha_z=2000.0, id_code=32,
+                  cm=1e-12, c0=0.25e-12, alpha_z=1200.0, id_code=32,
                   id_dac=UnitDac(6, 88, 32), offset_array=OffsetArray(5, 1.25e-15, 16))
 _TOUCH = Interface(fs=2e-12, cx0=2e-12, fck=100e3, dvs=0.25, id=125e-9, dib=250e-9,
                    cm=1e-12, c0=3e-12, alpha_z=300.0,
@@ -305,7 +305,8 @@ VARIANTS: dict[str, Variant] = {
          "6-bit ID DAC, 88 + code units, nominal 32: 0.73..1.26 x ID, step <= 1.14 %",
          "dIB = 5 nA (0.625 nA units, base 7): eq. 1 holds at top ID code, a = 1.31",
          "C0 = 0.25 pF keeps the VC swing at 0.23 V",
-         "alpha_z = 2000 (IBIAS = 0.33 uA) so that 5 pF parasitic shifts S by < 0.5 %",
+         "alpha_z = 1200 (IBIAS = 0.26 uA) so that 5 pF parasitic shifts S by < 0.75 %",
+         "CM = 1 pF: IM1 = 30 nA, IM1 units four unit-widths wide",
          "offset unit 1.25 fF (two minimum cmim in series) for a 1 fF offset limit",
          "resolution 0.8 fF: eq. 36 predicts 0.57 fF for the 32-period mean")),
     "touch": Variant(

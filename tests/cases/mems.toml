@@ -1,6 +1,6 @@
 variant = "mems"
 description = "MEMS differential sensor, 0-64 fF on CX0 = CR = 0.5 pF, 30 kHz, finer ID steps"
-reasons = ["ID = 2.5 nA keeps tau_FS = 6.4 us, 38 % of T/2 as in humidity: S = 100 us/pF", "6-bit ID DAC, 88 + code units, nominal 32: 0.73..1.26 x ID, step <= 1.14 %", "dIB = 5 nA (0.625 nA units, base 7): eq. 1 holds at top ID code, a = 1.31", "C0 = 0.25 pF keeps the VC swing at 0.23 V", "alpha_z = 2000 (IBIAS = 0.33 uA) so that 5 pF parasitic shifts S by < 0.5 %", "offset unit 1.25 fF (two minimum cmim in series) for a 1 fF offset limit", "resolution 0.8 fF: eq. 36 predicts 0.57 fF for the 32-period mean"]
+reasons = ["ID = 2.5 nA keeps tau_FS = 6.4 us, 38 % of T/2 as in humidity: S = 100 us/pF", "6-bit ID DAC, 88 + code units, nominal 32: 0.73..1.26 x ID, step <= 1.14 %", "dIB = 5 nA (0.625 nA units, base 7): eq. 1 holds at top ID code, a = 1.31", "C0 = 0.25 pF keeps the VC swing at 0.23 V", "alpha_z = 1200 (IBIAS = 0.26 uA) so that 5 pF parasitic shifts S by < 0.75 %", "CM = 1 pF: IM1 = 30 nA, IM1 units four unit-widths wide", "offset unit 1.25 fF (two minimum cmim in series) for a 1 fF offset limit", "resolution 0.8 fF: eq. 36 predicts 0.57 fF for the 32-period mean"]
 
 [sensor]
 fs = 6.4e-14
@@ -12,13 +12,13 @@ fck = 30000.0
 
 [ramp]
 dvs = 0.5
-cm = 2.5e-13
+cm = 1e-12
 
 [ca]
 id = 2.5e-09
 dib = 5e-09
 c0 = 2.5e-13
-alpha_z = 2000.0
+alpha_z = 1200.0
 vov = 0.08
 
 [supply]
@@ -30,8 +30,8 @@ temp_min = -20.0
 temp_max = 85.0
 
 [derived]  # computed by ocpwgen.analysis; checked on load, edit the inputs instead
-im1 = 7.5e-09
-ibias = 3.2939412094787283e-07
+im1 = 3e-08
+ibias = 2.551475889539486e-07
 cxm = 5.64e-13
 sensitivity = 100000000.0
 tau_fs = 6.4000000000000006e-06

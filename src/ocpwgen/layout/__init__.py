@@ -7,8 +7,9 @@
 The drawing and the CDL are made from the same Subckt objects as the SPICE netlist, so sizes
 cannot drift.  See docs/layout.md.
 """
-from .draw import LayoutResult, draw
+from .draw import LayoutResult, draw, draw_library
 from .verify import DrcResult, LvsResult, run_drc, run_lvs
+from .verify import CellCheck, verify_all
 from . import faults
 
-__all__ = ["draw", "LayoutResult", "run_drc", "run_lvs", "DrcResult", "LvsResult", "faults"]
+__all__ = ["draw", "draw_library", "verify_all", "CellCheck", "LayoutResult", "run_drc", "run_lvs", "DrcResult", "LvsResult", "faults"]

@@ -28,6 +28,7 @@ import klayout.db as db
 
 from ..circuit import Cmim, Mos, Res
 from .kit import L, load_pcells
+from .array import BUS_OFF, BUS_PITCH, BUS_W, RAIL_EVERY, ROW_PITCH_MARGIN, UnitArray, plan_arrays, shape_rows
 
 CONT = 160
 V = 190
@@ -237,7 +238,9 @@ class LeafBuilder:
 
     # ---------------- planning ----------------
     def make_items(self):
-        order, notes = unit_order(self.mos)
+        self.arrays, rest = plan_arrays(self.mos, {"n": self.vss, "p": self.vdd})
+        self.geo.matching += [a.notes for a in self.arrays]
+        order, notes = unit_order(rest)
         self.geo.matching += notes
         items = {"n": [], "p": []}
         for m, i in order:
@@ -266,6 +269,8 @@ class LeafBuilder:
         hb = 9000 + max([i.wf for i in items["n"]] + [0]) + max([i.wf for i in items["p"]] + [0])
         if self.max_row_um:
             wt = self.max_row_um * 1000
+        elif self.arrays:
+            wt = self._arr_w
         else:
             wt = max(60000, math.sqrt(Lmax * hb) * 1.3)
         wt = max(wt, wmax)
@@ -291,6 +296,12 @@ class LeafBuilder:
     # ---------------- build ----------------
     def build(self) -> Geometry:
         items, ritems = self.make_items()
+        # the largest array is about square; the others and the MOS rows take its width
+        self.arrays.sort(key=lambda a: -len(a.pairs) * a.l)
+        for a in self.arrays:
+            self._array_x(a, self.arrays[0].right - self.arrays[0].x0 if a is not self.arrays[0] else 0)
+        if self.arrays:
+            self._arr_w = self.arrays[0].right - X0
         bands = self.split_bands(items, ritems)
         vss, vdd = self.vss, self.vdd
         # x placement
@@ -302,7 +313,8 @@ class LeafBuilder:
                         self._res_geom(it)
                     it.x = x
                     x += it.width + (RES_GAP if it.kind == "r" else UNIT_GAP)
-        row_right = max([it.x + it.width for b in bands for it in b.n + b.p] + [X0])
+        row_right = max([it.x + it.width for b in bands for it in b.n + b.p] + [X0]
+                        + [a.right for a in self.arrays])
         # channels: (band index, 'A'|'C') -> net -> [(x, item, kind)]
         term: Dict[tuple, Dict[str, list]] = {}
         for bi, b in enumerate(bands):
@@ -311,8 +323,12 @@ class LeafBuilder:
                 for it in row:
                     for net, xc, k in it.terminals():
                         d.setdefault(net, []).append((xc, it, k))
-        rail_of = {"A": vss, "C": vdd}
-        has_p = {bi: bool(b.p) for bi, b in enumerate(bands)}
+        for ai, a in enumerate(self.arrays):
+            d = term.setdefault((("a", ai), "X"), {})
+            d.setdefault(a.gate, []).append((a.xg, None, "g"))
+            for (c, net), bx in a.bus_x.items():
+                d.setdefault(net, []).append((bx, None, "bus"))
+        rail_of = {"A": vss, "C": vdd, "X": None}
         track_nets = {key: [n for n in d if n != rail_of[key[1]]] for key, d in term.items()}
         cap_nets = []
         for c in self.caps:
@@ -320,8 +336,8 @@ class LeafBuilder:
                 if n not in cap_nets:
                     cap_nets.append(n)
         # rails present
-        n_ptap = len(bands)
-        n_ntap = sum(1 for b in bands if b.p)
+        n_ptap = len(bands) + sum(2 for a in self.arrays if a.kind == "n")
+        n_ntap = sum(1 for b in bands if b.p) + sum(2 for a in self.arrays if a.kind == "p")
         chan_count: Dict[str, int] = {}
         for key, nets in track_nets.items():
             for n in nets:
@@ -422,7 +438,12 @@ class LeafBuilder:
             if b.p:
                 self._draw_columns(b.p, "C", ytrk[(bi, "C")], trk[(bi, "C")], rails[vdd][-1],
                                    vdd, down=False)
-        y_top_bands = y - BAND_GAP if bands else 0
+        for ai, a in enumerate(self.arrays):
+            key = (("a", ai), "X")
+            ytrk[key] = [y + 600 + i * TRK_PITCH for i in range(max(ntrk.get(key, 0), 1))]
+            y = self._array_draw(a, ai, ytrk[key], trk[key], right, rails)
+            y += BAND_GAP
+        y_top_bands = y - BAND_GAP if (bands or self.arrays) else 0
 
         # tracks
         for key, sp in spans.items():
@@ -433,7 +454,7 @@ class LeafBuilder:
         # ---- caps ----
         ktrack = {}
         if self.caps:
-            yk0 = y_top_bands + 1500 if bands else 0
+            yk0 = y_top_bands + 1500 if (bands or self.arrays) else 0
             for i, n in enumerate(cap_nets):
                 ktrack[n] = yk0 + i * K_PITCH
             ycap = yk0 + (len(cap_nets) - 1) * K_PITCH + 2600 + 600
@@ -522,6 +543,112 @@ class LeafBuilder:
                                     tuple((b.left, b.right, b.bottom, b.top) for b in fing),
                                     (min(b.bottom for b in m1), max(b.top for b in m1)))
         it.wf, it.width, it.sd, it.fingers, it.m1 = self._geo_cache[key]
+
+    # ---------------- unit arrays ----------------
+    def _row_item(self, a: UnitArray, nf: int) -> Item:
+        it = Item(None, 0, a.kind)
+        if nf not in a.cells:
+            a.cells[nf] = self.pcell(a.kind + "mos", {"model": a.members[0].model,
+                                                      "w": fmt_um(a.w * nf), "l": fmt_um(a.l),
+                                                      "ng": str(nf)})
+        it.cell = a.cells[nf]
+        self._measure(it)
+        return it
+
+    def _array_x(self, a: UnitArray, width: int = 0):
+        probe = self._row_item(a, 2)
+        px = (probe.sd[2] - probe.sd[0]) // 2
+        fext = max(0, -min(f[2] for f in probe.fingers))
+        self._arr_py = probe.wf + STRAP_GAP + STRAP_H + ROW_PITCH_MARGIN + fext
+        shape_rows(a, px, self._arr_py, width)
+        a.x0 = X0 + GATE_DX + 400
+        full = self._row_item(a, 2 * max(len(r) for r in a.rows))
+        a.col_x = [a.x0 + x for x in full.sd]
+        rail = self.vss if a.kind == "n" else self.vdd
+        nets_at: Dict[int, List[str]] = {}
+        for r in range(len(a.rows)):
+            for c, net in enumerate(a.col_nets(r)):
+                if c % 2 == 0 and net == rail:
+                    continue            # source on the rail net: continuous Metal1 strip
+                if net not in nets_at.setdefault(c, []):
+                    nets_at[c].append(net)
+        a.bus_x = {}
+        for c, nets in nets_at.items():
+            for i, net in enumerate(nets):
+                bx = a.col_x[c] + BUS_OFF + i * BUS_PITCH
+                if c + 1 < len(a.col_x) and bx + BUS_W // 2 + 210 > a.col_x[c + 1] - 200:
+                    raise ValueError(f"{self.name}: {len(nets)} buses do not fit over a "
+                                     f"{a.l} um gate ({a.notes})")
+                a.bus_x[(c, net)] = bx
+        a.right = max([a.x0 + full.width] + [bx + BUS_W for bx in a.bus_x.values()]) + 300
+
+    def _array_draw(self, a: UnitArray, ai: int, ys, trk, right, rails) -> int:
+        """Draw the block above its channel (track y `ys`); returns the top y."""
+        rail = self.vss if a.kind == "n" else self.vdd
+        tapk = "ptap1" if a.kind == "n" else "ntap1"
+        well = self.geo.sub_net if a.kind == "n" else f"{self.geo.well_net}_a{ai}"
+        a.well = well
+        rx0 = a.xg + 300
+        rail_len = right - rx0
+        y = ys[-1] + 145 + 300 + 300
+        yb = y
+        rail_ys = []
+
+        def put_rail(y):
+            rail_ys.append(self.tap_rail(tapk, rx0, y, rail_len, rail, well))
+            return y + TAP_W
+        y = put_rail(y)
+        rows = []
+        for r, row in enumerate(a.rows):
+            it = self._row_item(a, 2 * len(row))
+            fext = max(0, -min(f[2] for f in it.fingers))
+            it.x, it.y = a.x0, y + 400 + fext
+            self.place(it.cell, db.Trans(db.Vector(it.x, it.y)))
+            self._gate(it, "p")                           # strap above every row
+            rows.append(it)
+            if a.kind == "p":
+                self.box("pSD", it.x - 180, it.y - 300, it.x + it.width + 180, it.y + it.wf + 300)
+                for dev in row:
+                    self.geo.unit_wells.setdefault(dev.name, []).extend([well, well])
+            y = it.y + it.wf + STRAP_GAP + STRAP_H
+            last = r == len(a.rows) - 1
+            if last or (r + 1) % RAIL_EVERY == 0:
+                y = put_rail(y + 400)
+            else:
+                y = y + ROW_PITCH_MARGIN - 400     # next row adds 400 + fext
+        ytop = y
+        # jogs and buses
+        bus_top: Dict[tuple, int] = {}
+        for r, it in enumerate(rows):
+            yv = it.y + it.wf // 2
+            for c, net in enumerate(a.col_nets(r)):
+                if (c, net) not in a.bus_x:
+                    continue
+                xc, bx = it.x + it.sd[c], a.bus_x[(c, net)]
+                self.via1(xc, yv, m1pad=True, m2pad=True)
+                self.via("Via2", xc, yv)
+                self.box("Metal3", xc - 150, yv - 100, bx + 150, yv + 100)
+                self.via("Via2", bx, yv)
+                bus_top[(c, net)] = max(bus_top.get((c, net), yv), yv)
+        for (c, net), bx in a.bus_x.items():
+            yt = ys[trk[net]]
+            self.box("Metal2", bx - BUS_W // 2, yb, bx + BUS_W // 2, bus_top[(c, net)] + 150)
+            self.via("Via2", bx, yb + 150)
+            self.box("Metal3", bx - 100, yt - 150, bx + 100, yb + 300)
+            self.via("Via2", bx, yt)
+        # source strips on the rail net
+        for c, xc in enumerate(a.col_x):
+            if c % 2 == 0 and a.source == rail:
+                self.box("Metal1", xc - 80, rail_ys[0], xc + 80, rail_ys[-1])
+        # gate column: all row contacts down to its channel track
+        xg = a.xg
+        ytop_c = rows[-1].y + rows[-1].wf + STRAP_GAP + STRAP_H // 2 + 80 + 60
+        self.box("Metal1", xg - 80, ys[trk[a.gate]], xg + 80, ytop_c)
+        self.via1(xg, ys[trk[a.gate]])
+        if a.kind == "p":
+            self.box("NWell", xg - 600, yb - 240, right + 240, ytop + 240)
+        rails.setdefault(rail, []).extend(rail_ys)
+        return ytop + 240
 
     def _gate(self, it: Item, r: str):
         down = r == "n"

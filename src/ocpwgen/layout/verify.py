@@ -92,6 +92,9 @@ def _lvsdb_problems(path: str) -> (List[str], int, int):
         lvs = db.LayoutVsSchematic()
         lvs.read(path)
         xref = lvs.xref()
+        def cname(cp):
+            a, b = cp.first(), cp.second()
+            return (a or b).name if (a or b) is not None else "?"
         ok = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
         for cp in xref.each_circuit_pair():
             for dp in xref.each_device_pair(cp):
@@ -107,18 +110,19 @@ def _lvsdb_problems(path: str) -> (List[str], int, int):
                         ps = {p.name: d.parameter(p.name) for p in d.device_class().parameter_definitions()}
                         keep = {k: round(v, 4) for k, v in ps.items() if k in ("W", "L", "ng", "m", "w", "l", "A", "P")}
                         return f"{d.expanded_name()}[{d.device_class().name}]{keep}"
-                    out.append(f"device {dd(a)} <-> {dd(b)} ({dp.status()})")
+                    out.append(f"{cname(cp)}: device {dd(a)} <-> {dd(b)} ({dp.status()})")
             for np_ in xref.each_net_pair(cp):
                 if np_.status() not in ok:
                     a, b = np_.first(), np_.second()
-                    out.append(f"net {a.expanded_name() if a else '-'} <-> {b.expanded_name() if b else '-'} ({np_.status()})")
+                    out.append(f"{cname(cp)}: net {a.expanded_name() if a else '-'} <-> {b.expanded_name() if b else '-'} ({np_.status()})")
             for pp in xref.each_pin_pair(cp):
                 a, b = pp.first(), pp.second()
-                if a is not None and b is not None and a.expanded_name().upper() != b.expanded_name().upper():
+                if (a is not None and b is not None and b.expanded_name().upper() != "SUB!"
+                        and a.expanded_name().upper() != b.expanded_name().upper()):
                     out.append(f"pin name: layout {a.expanded_name()} <-> schematic {b.expanded_name()}")
                 if pp.status() not in ok:
                     a, b = pp.first(), pp.second()
-                    out.append(f"pin {a.expanded_name() if a else '-'} <-> {b.expanded_name() if b else '-'} ({pp.status()})")
+                    out.append(f"{cname(cp)}: pin {a.expanded_name() if a else '-'} <-> {b.expanded_name() if b else '-'} ({pp.status()})")
     except Exception as e:  # pragma: no cover
         out.append(f"(could not read lvsdb: {e})")
     return out, nl, ns
@@ -150,8 +154,62 @@ def run_lvs(gds: str, cdl: str, cell: str, run_dir: str = None, verbose: bool = 
     if not match and not problems:
         problems = [ln.strip()[-120:] for ln in log.splitlines() if "ERROR :" in ln][:4]
     # MOS/cap problems first, taps and nets after
-    problems.sort(key=lambda q: (not q.startswith("device"), "tap" in q.lower()))
+    problems.sort(key=lambda q: ("device" not in q, "tap" in q.lower()))
     r = LvsResult(cell, match, os.path.join(run_dir, "run.log"), lvsdb, dt, problems, nl, ns)
     if verbose:
         print(r)
     return r
+
+
+@dataclass
+class CellCheck:
+    cell: str
+    drc: DrcResult
+    lvs: LvsResult
+
+    @property
+    def ok(self) -> bool:
+        return self.drc.clean and self.lvs.match
+
+    def __str__(self):
+        return f"{self.drc}\n{self.lvs}"
+
+
+def verify_all(build_dir, cells=None, jobs: int = None, verbose: bool = True) -> Dict[str, CellCheck]:
+    """DRC (full deck, --no_density) and LVS (deep) of every cell written by
+    `ocpwgen build` (<build_dir>/gds/<cell>.gds against <build_dir>/cdl/<cell>.cdl), all runs
+    in parallel (`jobs`, default nproc).  `cells`: names or Subckt objects (default: every
+    GDS in <build_dir>/gds).  Run directories: <build_dir>/verify/<cell>/{drc,lvs}.
+    Prints one line per check (failing rules with counts, mismatching devices/nets/pins)."""
+    from concurrent.futures import ThreadPoolExecutor
+    bd = os.path.abspath(str(build_dir))
+    if cells is None:
+        names = sorted(os.path.splitext(f)[0] for f in os.listdir(os.path.join(bd, "gds")) if f.endswith(".gds"))
+    else:
+        names = [getattr(c, "name", c) for c in cells]
+    jobs = jobs or os.cpu_count() or 2
+    tasks = []
+    for n in names:
+        gds, cdl = os.path.join(bd, "gds", n + ".gds"), os.path.join(bd, "cdl", n + ".cdl")
+        for f in (gds, cdl):
+            if not os.path.exists(f):
+                raise FileNotFoundError(f)
+        tasks.append((n, "drc", gds, cdl))
+        tasks.append((n, "lvs", gds, cdl))
+    # big cells first: the longest runs start early
+    tasks.sort(key=lambda t: -os.path.getsize(t[2]))
+
+    def run(t):
+        n, kind, gds, cdl = t
+        rd = os.path.join(bd, "verify", n, kind)
+        if kind == "drc":
+            r = run_drc(gds, n, rd, verbose=False)
+        else:
+            r = run_lvs(gds, cdl, n, rd, verbose=False)
+        if verbose:
+            print(r, flush=True)
+        return (n, kind), r
+
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        res = dict(ex.map(run, tasks))
+    return {n: CellCheck(n, res[(n, "drc")], res[(n, "lvs")]) for n in names}

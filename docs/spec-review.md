@@ -8,7 +8,7 @@ limit changes only with a written engineering reason added here.
 Common to all variants: supply 1.08-1.32 V, -20..85 C, corners tt, ss (1.08 V, 85 C), ff (1.32 V, -20 C).
 Trim: ID DAC ID = Iu (N0 + code) (humidity/touch 5 bit, N0 = 44, nominal 16: 0.733-1.25 x ID, i.e.
 sensitivity +36 %/-20 %; mems 6 bit, N0 = 88, nominal 32: 0.733-1.258 x, step <= 1.14 %); IMI trim
-4 bit, IM1 = Iu (24 + code), nominal 8 (0.75-1.22 x dVS); dIB 4 bit, 7 + code units; 5-bit offset
+4 bit, IM1 = 6 Iu (22 + code), nominal 8 (0.73-1.23 x dVS); dIB 4 bit, 7 + code units; 5-bit offset
 cmim array, correction (code - 16) x unit. Since S = IM1/(4 ID CM fck) (eq. 6), the (IMI, ID) pair is
 solved together: the finest gap between reachable ratios in 0.78-1.3 is 1.35 % (humidity, touch)
 and 0.86 % (mems), so the residual after trim is at most +/-0.68 % and +/-0.43 %.
@@ -24,7 +24,7 @@ Vov 80 mV). Eq. 1 holds at the worst trim corner: top ID 12.5 nA + ICA 4.7 nA (t
 |---|---|---|---|---|---|
 | total_current | at most 15 uA | <= 15 uA | CA 2.3 + ramp 1.5 + comparator 2 + bias/refs 1.5 = 7.3 uA | 2x | confirm |
 | ca_current | CA at most 3 uA | <= 3 uA | 4 IBIAS + CMFB = 2.3 uA | 23 % | confirm |
-| sensitivity_untrimmed | (silent) | +/-5 % of eq. 6 | ratio errors of mirrors and CM, < 2 % | 2.5x | added: issue 3 target; trim range covers it |
+| sensitivity_untrimmed | (silent) | +/-5 % of eq. 6, at typical only (the +/-10 % cmim corner of CM is trimmed) | ratio errors of mirrors and CM, < 2 % | 2.5x | added: issue 3 target; trim range covers it |
 | sensitivity_trimmed | 25 us/pF within 1 % after trim | 24.75-25.25 us/pF | residual <= 0.68 % (trim grid) | 0.32 % | confirm |
 | offset_trimmed | at most 2 fF after trim | +/-2 fF | residual <= 1.25 fF (2.5 fF unit) | 0.75 fF | confirm |
 | inl | at most 0.5 % FS | <= 0.5 %FS | eq. 5 is linear; z_in error 1/alpha_z = 0.1 % | 5x | confirm |
@@ -36,24 +36,26 @@ Vov 80 mV). Eq. 1 holds at the worst trim corner: top ID 12.5 nA + ICA 4.7 nA (t
 | drc_errors | 0 on the full deck | 0 | - | - | confirm |
 | lvs_errors | 0, pins and sizes | 0 | - | - | confirm |
 
-## mems (0-64 fF, CX0 = CR = 0.5 pF, 30 kHz, dVS 0.5 V, ID 2.5 nA, dIB 5 nA, CM 2 pF, C0 0.25 pF)
+## mems (0-64 fF, CX0 = CR = 0.5 pF, 30 kHz, dVS 0.5 V, ID 2.5 nA, dIB 5 nA, CM 1 pF, C0 0.25 pF)
 
 Choices: tau_FS = 6.4 us keeps the same 38 % duty use of T/2 as humidity, so S = 100 us/pF. 2.5 nA
 is 30x above the worst-case leakage of a long sg13_lv device at 85 C. a = 1.31; C0 = 0.25 pF keeps
 the VC swing at 0.23 V. alpha_z = 2000 because CXM is half of humidity's and the same 5 pF parasitic
-must shift S by under 1 %: IBIAS = 0.33 uA. Offset unit 1.25 fF (two minimum cmim in series).
+must shift S by under 1 %: alpha_z = 1200 gives IBIAS = 0.26 uA and a predicted 0.74 % shift
+(revised from 2000 during issue 3: at 2000 the CA drew 2.01 uA, over its 2 uA row). CM = 1 pF
+(IM1 = 30 nA, drawn as IM1 units four unit-widths wide). Offset unit 1.25 fF (two minimum cmim in series).
 
 | row | brief | frozen limit | prediction | margin | decision |
 |---|---|---|---|---|---|
 | total_current | - | <= 12 uA | 1.5 + 1.5 + 2 + 1.5 = 6.5 uA | 1.8x | derived |
-| ca_current | - | <= 2 uA | 4 x 0.33 + 0.2 = 1.5 uA | 25 % | derived |
+| ca_current | - | <= 2 uA | 4 x 0.26 + 0.6 fixed = 1.6 uA | 20 % | derived |
 | sensitivity_untrimmed | - | +/-5 % | < 2 % | 2.5x | derived |
 | sensitivity_trimmed | - | 99-101 us/pF | residual <= 0.43 % | 0.57 % | derived |
 | offset_trimmed | - | +/-1 fF | <= 0.63 fF | 0.37 fF | derived |
 | inl | - | <= 0.5 %FS | 0.1 % | 5x | derived |
 | resolution | - | <= 0.8 fF | eq. 36: 3.9 % single = 2.5 fF; mean of 32: 0.57 fF | 1.4x | derived |
 | drift_sensitivity / drift_offset | - | +/-500 ppm/C | < 100 ppm/C | 5x | derived |
-| parasitic_shift | - | +/-1 % with 5 pF | 5/(0.564 x 2000) = 0.44 % | 2.3x | derived |
+| parasitic_shift | - | +/-1 % with 5 pF | 5/(0.564 x 1200) = 0.74 % | 1.35x | derived |
 | area | - | <= 0.08 mm2 | smaller caps than humidity | >1.6x | derived |
 | drc_errors / lvs_errors | - | 0 | - | - | derived |
 
