@@ -17,8 +17,8 @@ $(VENV)/.stamp: pyproject.toml
 venv: $(VENV)/.stamp
 
 demo: venv
-	mkdir -p build && $(OCPW) spec $(VARIANT) > build/$(VARIANT).toml
-	@echo "wrote build/$(VARIANT).toml"
+	$(OCPW) build $(VARIANT) --out build/$(VARIANT)
+	$(OCPW) sim $(VARIANT) --out build/$(VARIANT) --corners typ,slow,fast --points 9 --settle 14 --periods 32
 
 check: venv
 	$(PY) -m pytest -q

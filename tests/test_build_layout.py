@@ -1,0 +1,104 @@
+"""`ocpwgen build` layout views: the humidity build writes gds/lef/cdl for every cell, its top
+(hierarchical, every own cell compared, none black-boxed) is DRC clean (kit full deck,
+--no_density) and LVS clean (deep), within the frozen area; the leaf cells of mems and touch
+are DRC/LVS clean too.  Outputs under build/test_build_layout/ (git-ignored)."""
+from __future__ import annotations
+
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+pytest.importorskip("klayout.db")
+
+from ocpwgen import VARIANTS  # noqa: E402
+from ocpwgen.build import build  # noqa: E402
+from ocpwgen.cells import cells_of  # noqa: E402
+from ocpwgen.netlist import subckts  # noqa: E402
+from ocpwgen.layout import run_drc, run_lvs  # noqa: E402
+from ocpwgen.layout.kit import RUN_DRC  # noqa: E402
+
+if not Path(RUN_DRC).exists():
+    pytest.skip("IHP SG13G2 kit not found ($PDK_ROOT)", allow_module_level=True)
+
+OUT = Path(__file__).resolve().parents[1] / "build" / "test_build_layout"
+AREA_MM2 = 0.08      # frozen spec row 'area' (humidity)
+
+
+def _leaves(v):
+    return [s for s in subckts(cells_of(VARIANTS[v].interface)) if not s.instances()]
+
+
+@pytest.fixture(scope="module")
+def checks():
+    if OUT.exists():
+        shutil.rmtree(OUT)
+    builds = {v: OUT / v for v in ("humidity", "mems", "touch")}
+    for v, d in builds.items():
+        build(VARIANTS[v], d)
+    jobs = [("humidity", "top")]
+    seen = set()
+    for v in ("mems", "touch"):
+        for s in _leaves(v):
+            key = (builds[v] / "cdl" / f"{s.name}.cdl").read_text()
+            if key in seen:          # same cell as in the other variant: checked once
+                continue
+            seen.add(key)
+            jobs.append((v, s.name))
+    tasks = [(k, v, c) for v, c in jobs for k in ("drc", "lvs")]
+    tasks.sort(key=lambda t: t[2] != "top")
+
+    def run(t):
+        k, v, c = t
+        d = builds[v]
+        gds, cdl = str(d / "gds" / f"{c}.gds"), str(d / "cdl" / f"{c}.cdl")
+        rd = str(d / "verify" / c / k)
+        r = run_drc(gds, c, rd, verbose=False) if k == "drc" else run_lvs(gds, cdl, c, rd, verbose=False)
+        return (k, v, c), r
+
+    with ThreadPoolExecutor(max(2, min(8, os.cpu_count() or 2))) as ex:
+        res = dict(ex.map(run, tasks))
+    for r in res.values():
+        print(r)
+    return builds, res, jobs
+
+
+def test_views_written(checks):
+    builds = checks[0]
+    d = builds["humidity"]
+    for s in subckts(cells_of(VARIANTS["humidity"].interface)):
+        for sub, ext in (("gds", "gds"), ("lef", "lef"), ("cdl", "cdl"), ("spice", "spice")):
+            assert (d / sub / f"{s.name}.{ext}").stat().st_size > 0, (sub, s.name)
+    cdl = (d / "cdl" / "top.cdl").read_text()
+    assert ".SUBCKT top VDD VDDCA VSS CK IN1 IN2 VS P\n" in cdl
+    assert "ptap1" in cdl and "ntap1" in cdl
+    assert "MACRO top" in (d / "lef" / "top.lef").read_text()
+    assert not list(OUT.glob(".humidity.*")), "temporary build directory left behind"
+
+
+def test_humidity_area(checks):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(checks[0]["humidity"] / "gds" / "top.gds"))
+    b = ly.cell("top").bbox_per_layer(ly.layer(189, 0))
+    area = b.width() * b.height() * 1e-12
+    assert area <= AREA_MM2, f"humidity top {area:.4f} mm2 > {AREA_MM2}"
+
+
+def test_drc_clean(checks):
+    bad = [str(r) for (k, v, c), r in checks[1].items() if k == "drc" and not r.clean]
+    assert not bad, bad
+
+
+def test_lvs_pass(checks):
+    bad = [f"{r} {r.problems[:4]}" for (k, v, c), r in checks[1].items() if k == "lvs" and not r.match]
+    assert not bad, bad
+
+
+def test_top_not_black_boxed(checks):
+    """Every own cell is compared: the top LVS holds the devices of all cells (bias alone has
+    hundreds of unit fingers) and the layout and schematic device counts agree."""
+    r = checks[1][("lvs", "humidity", "top")]
+    assert r.match and r.layout_devices > 50 and r.layout_devices == r.schematic_devices
