@@ -54,7 +54,8 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
              f"CX vs in1 {iface.cx0 + pt.dc:.6e}",
              f"CR vs in2 {iface.cr:.6e}",
              "XTOP vdd vddca vss ck in1 in2 vs p top",
-             ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17"]
+             ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
+             "itl4=100 gminsteps=20"]
     if pt.cpar1:
         lines.append(f"CP1 in1 0 {pt.cpar1:.6e}")
     if pt.cpar2:
