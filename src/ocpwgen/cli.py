@@ -47,7 +47,7 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("spec", help="print the variant as TOML")
     s.add_argument("variant", help="humidity, mems, touch or a .toml file")
     s.set_defaults(func=_spec)
-    b = sub.add_parser("build", help="write netlists of every cell")
+    b = sub.add_parser("build", help="write SPICE, CDL, GDS and LEF of every cell")
     b.add_argument("variant")
     b.add_argument("--out", required=True)
     b.set_defaults(func=_build)

@@ -1,9 +1,10 @@
-"""Hierarchical cells: children in one row above a Metal2/Metal3 routing channel.
+"""Hierarchical cells: children on shelves, each shelf above a Metal2 routing channel.
 
 Every cell (leaf or not) exposes each port as a Metal3 stub that ends on its bottom edge.
-A parent places its children side by side with their bottom edges on y = 0, drops each
-child pin in Metal3 into the channel below (Via2 onto the net's Metal2 track, left-edge
-track sharing) and brings its own ports to its bottom edge in a column left of the children.
+A parent sorts its children by height into shelves (width chosen for a small, not too
+elongated box), drops each child pin in Metal3 into the channel under its shelf (Via2 onto the
+net's Metal2 track, left-edge track sharing); nets in several shelves and the parent's ports
+get vertical Metal3 spines left of the children, port spines end on the bottom edge.
 Devices of a cell that also has instances are drawn as a leaf child `<cell>__core`
 (no schematic counterpart: the kit LVS flattens it into the parent during alignment).
 """

@@ -3,6 +3,19 @@
 `ocpwgen.layout` draws the `ocpwgen.circuit` `Subckt` objects (the same objects the SPICE
 writer uses) as IHP SG13G2 layout, and checks them with the kit's own DRC and LVS decks.
 
+`ocpwgen build VARIANT --out DIR` writes, next to the SPICE files, `DIR/gds/<cell>.gds` (the
+cell and everything below it), `DIR/cdl/<cell>.cdl` (element-letter LVS netlist with the
+`ptap1`/`ntap1` ties) and `DIR/lef/<cell>.lef` for every cell, from the same `Subckt` objects
+(`layout.draw_library`, about 1 s for a whole variant). Check a build with
+
+```python
+from ocpwgen import layout
+res = layout.verify_all("build/humidity", cells=None, jobs=None)   # all cells, nproc runs in parallel
+# {cell: CellCheck(drc, lvs)}; prints e.g. "DRC bias: CLEAN (72 s)" / "LVS top: FAIL: bias: device ..."
+```
+
+Single cells:
+
 ```python
 from ocpwgen import layout
 res = layout.draw(subckt, library)            # library: {cell name: Subckt} for Inst children
@@ -44,8 +57,8 @@ net's Metal2 track (left-edge track sharing). A net found in more than one chann
 several bands, in the cap channel, or on a port gets one vertical Metal3 spine right of the rows
 (Via2 on its tracks, Via1+Via2 stacks on its rails, Via3 on its Metal4 cap track).
 
-Devices: every one of the `m` units of a `Mos` is its own PCell with `ng` fingers (no diffusion
-sharing). The PCell geometry (S/D columns, poly fingers, dog-bone heads of narrow devices) is
+Devices: outside unit arrays (below) every one of the `m` units of a `Mos` is its own PCell
+with `ng` fingers. The PCell geometry (S/D columns, poly fingers, dog-bone heads of narrow devices) is
 measured, not assumed. PMOS units of one device may fall into several bands: each band's NWell
 is its own net, so the CDL splits that device into one line per well (`MP_w0 ... m=k`), which
 the LVS combines again. A `Cmim` with `m > 1` is drawn as `m` caps.
@@ -58,24 +71,60 @@ The PCell length is iterated until the kit's LVS measurement of the drawing equa
 the CDL line carries `l=l_seg ps=0.18u b=b`. (If the lead adds `b` to `Res`, the SPICE and the
 CDL line would be literally equal.)
 
+## Unit arrays (bias)
+
+![bias](img/layout_bias.png)
+
+Devices with the same kind, W, L (>= 4 um), gate and source and `ng = 1` (current-mirror
+branches: the bias PMOS line MU0/MUM/MUD/MUO/MUB/MUK, the NMOS outputs MN1/MS2/MO1-4, MN2,
+MP1/MP2) with 16 or more units together form a unit array: rows of one multi-finger PCell each
+(`ng` = fingers of the row, shared diffusion), columns S D S D ... S. Each drain column holds
+the two fingers beside it, so a device gives its units in pairs; an odd unit left over goes to
+the ordinary rows (the CDL still has one line per device and NWell, the kit LVS adds the
+parallel fingers and compares total W and L). Source columns on the rail net are continuous
+Metal1 strips from tap rail to tap rail; every other column lands (Via1/Via2) on a short Metal3
+jog running right over the gate of its finger to a vertical Metal2 bus of its net; buses drop
+onto the array's channel below. One Metal1 column joins all gate contacts on the left. Tap rails
+(`ntap1` in the array's own NWell / `ptap1`) below, above and every 10 rows (LU.a/LU.b 20 um).
+The largest array is about square; the other arrays and MOS rows of the cell take its width.
+bias went from 0.081 to 0.021 mm2 (humidity).
+
+The SPICE writer needs no change: `w=W l=L ng=1 m=k` stays right (the layout draws `k`
+fingers, the LVS sums them). Writing them as `ng=k` would be wrong for SPICE (one device with
+shared diffusion, different parasitics) and would not change the LVS result.
+
 ## Hierarchy
-
-![hier2](img/layout_hier2.png)
-
-A cell with `Inst` elements places its children side by side on y = 0, drops every child pin
-(Metal3, bottom edge) into a routing channel below (Metal2 tracks, Via2) and brings its own
-ports to its bottom edge in columns left of the children. Devices of a cell that also has
-instances (`cmp`, `rampgen`, the test cell `hier2`) are drawn as a leaf child `<cell>__core`;
-it has no schematic counterpart, so the kit LVS flattens it into the parent during alignment.
-Own cells are never black-boxed: LVS compares every level. The substrate is one net over the
-whole hierarchy, so in the CDL every nested cell that touches it gets a `sub!` pin (the top
-cell keeps `sub!` internal, tied to VSS through its `ptap1` lines).
 
 ![top](img/layout_top.png)
 
-The top (above) is a single row: bias (left, tall: 460 PMOS units of 0.5/10 um plus the 245 um
-rhigh), rampgen, ca, c0pair, cmp, logic. It is DRC/LVS clean but not yet a floorplan anyone
-should tape out; see "Not done".
+A cell with `Inst` elements places its children on shelves (sorted by height; the shelf width
+is the one of 13 candidates that gives the smallest, least elongated box). Under every shelf is
+a channel of Metal2 tracks; each child pin (Metal3, bottom edge) drops onto its net's track
+(Via2). A net found under several shelves, and every port of the parent, gets a vertical Metal3
+spine left of the children with Via2 on each of its tracks; port spines end on the bottom edge
+(pin). Devices of a cell that also has instances (`cmp`, `rampgen`) are drawn as a leaf child
+`<cell>__core`; it has no schematic counterpart, so the kit LVS flattens it into the parent
+during alignment. Own cells are never black-boxed: LVS compares every level. The substrate is
+one net over the whole hierarchy, so in the CDL every nested cell that touches it gets a
+`sub!` pin (the top cell keeps `sub!` internal, tied to VSS through its `ptap1` lines).
+
+The picture is the humidity top (213.7 x 331.5 um = 0.071 mm2): bias (bottom left, the big
+PMOS unit array), ca (bottom right, caps on top), rampgen (middle left) and logic (middle
+right), c0pair (top left) and cmp (top right).
+
+| cell | humidity mm2 | mems mm2 | touch mm2 |
+|---|---|---|---|
+| tl_inv | 0.0001 | 0.0001 | 0.0001 |
+| tl_nor2 | 0.0001 | 0.0001 | 0.0001 |
+| bias | 0.0205 | 0.0288 | 0.0164 |
+| rampgen | 0.0083 | 0.0074 | 0.0074 |
+| ca | 0.0075 | 0.0076 | 0.0220 |
+| c0pair | 0.0034 | 0.0010 | 0.0092 |
+| cmp | 0.0013 | 0.0013 | 0.0013 |
+| logic | 0.0049 | 0.0049 | 0.0049 |
+| **top** | **0.0708** | **0.0771** | **0.0866** |
+
+All cells and tops of the three variants: DRC 0 (full deck, `--no_density`), LVS pass (deep).
 
 ## Matching, dummies, guard rings
 
@@ -85,11 +134,13 @@ should tape out; see "Not done".
   `(k+0.5)*T/m` of the group's `T` units: every member's centroid is the group centre
   (e.g. the bias PMOS line MU0/MUM/MUD/MUB, 100/180/60/120 units; the ca mirrors; the cmp input
   pair). When a row wraps into several bands the sequence is cut in order, so centroids stay
-  matched in x but not in y (no 2-D common centroid yet).
+  matched in x but not in y. In unit arrays the pair sequence is the same interleave, laid into
+  the rows as a snake: each member is spread evenly over the block, its centroid near the block
+  centre in x and y (approximate 2-D common centroid, not an exact one).
 - **Dummies.** The generator never adds devices that are not in the Subckt (the CDL and the
   SPICE would differ). Put dummies in the Subckt (name starting `DUM`, or d = g = s); the
   placer moves them to the row ends.
-- **Guard rings / taps.** Every band has a full-width `ptap1` rail under its NMOS row and an
+- **Guard rings / taps.** Unit arrays have tap rails every 10 rows (above). Every band has a full-width `ptap1` rail under its NMOS row and an
   `ntap1` rail over its PMOS row (latch-up LU.a/LU.b clean, the substrate tie is in the CDL as
   the kit wants). These are rails, not closed rings: there is no ring around the rhigh
   resistor or the comparator inputs yet.
@@ -106,12 +157,18 @@ M1.b), a 0.40 um slot through a MIM plate (MIM.b), a device drawn at 1.5x W (LVS
 Via2 on a port spine (open net, LVS fail) and a Metal3 bar between two pins (short, LVS fail).
 `ocpwgen.layout.faults` also has `swap_labels` (pin-name check).
 
+## Tests
+
+`tests/test_layout.py` (demo cells + planted faults) and `tests/test_build_layout.py` (builds
+humidity, mems and touch; DRC/LVS of the humidity top and of the distinct leaf cells of mems
+and touch; humidity area <= 0.08 mm2) take 7 min together on 2 cores
+(`taskset -c 0,1 pytest tests/test_layout.py tests/test_build_layout.py`).
+
 ## Not done
 
-- Top floorplan: one row of children with one routing channel (area dominated by empty space
-  above the short children); power in 0.2 um Metal2 tracks. Needs a shelf/2-D placement and a
-  power grid.
-- No diffusion sharing, no 2-D common centroid, no closed guard rings, no shielding of
-  sensitive nets; the c0pair caps are not interleaved.
-- bias: 460 separate PMOS units; `ng` fingers per unit or shared diffusion would shrink it.
+- Power: VDD/VSS are 0.2 um Metal2 tracks and Metal3 spines (no grid, no width for current).
+- No closed guard rings (rails only), no shielding of sensitive nets; the c0pair caps are not
+  interleaved; unit arrays are only an approximate 2-D common centroid; no dummies at array ends.
+- touch `ca` (scale 6, W/L 2/4 units) is not arrayed (L < 4 um) and is 0.022 mm2; mems top is
+  elongated (156 x 493 um); the shelf packer leaves space above short children.
 - No parasitic extraction in the flow (see kit notes: klayout-pex / Magic).
