@@ -25,12 +25,17 @@ def _build(args) -> int:
 
 def _sim(args) -> int:
     from .report import plot_sim, print_table, sim_rows
-    from .sim import simulate
+    from .sim import parasitic_sweep, simulate, startup
     v = load_variant(args.variant)
     out = Path(args.out or f"build/{v.name}")
     res = simulate(v, out, [c.strip() for c in args.corners.split(",") if c.strip()],
                    n_points=args.points, mc=args.mc, seed=args.seed, n_settle=args.settle,
                    n_meas=args.periods)
+    if "parasitic" in args.benches:
+        res["parasitic"] = parasitic_sweep(v, out)
+    if "startup" in args.benches:
+        res["startup"] = startup(v, out)
+    (out / "results" / "sim.json").write_text(json.dumps(res, indent=1))
     rows = sim_rows(v, res)
     (out / "results" / "sim_table.json").write_text(json.dumps(rows, indent=1))
     plots = plot_sim(v, res, out / "results")
@@ -60,6 +65,7 @@ def main(argv: list[str] | None = None) -> int:
     m.add_argument("--seed", type=int, default=7)
     m.add_argument("--settle", type=int, default=10, help="periods before measuring")
     m.add_argument("--periods", type=int, default=32, help="measured periods")
+    m.add_argument("--benches", default="", help="extra benches: parasitic,startup")
     m.set_defaults(func=_sim)
     args = p.parse_args(argv)
     try:

@@ -102,7 +102,7 @@ def run_deck(deck: Path, timeout: float = 3600.0) -> RunResult:
 def run_many(decks: list[Path], label: str = "ngspice", jobs: int | None = None) -> list[RunResult]:
     """Run decks in parallel over all cores with a progress bar; results in input order."""
     from rich.progress import Progress
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     results: list[RunResult | None] = [None] * len(decks)
     with Progress(transient=False) as prog, ThreadPoolExecutor(jobs) as pool:
         task = prog.add_task(f"{label} ({len(decks)} runs, {jobs} jobs)", total=len(decks))

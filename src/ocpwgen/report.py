@@ -32,6 +32,22 @@ def sim_rows(v: Variant, res: dict) -> list[dict]:
             rows.append({"name": "sensitivity", "unit": "us/pF", "brief": None,
                          "limit": f"eq. 6: {s_nom:.4g}", "corner": c,
                          "measured": e["sensitivity_us_pf"], "pass": None})
+    par = res.get("parasitic")
+    if par:
+        r = v.row("parasitic_shift")
+        for node, shift in par["shift_pct"].items():
+            rows.append({"name": "parasitic_shift", "unit": r.unit, "brief": r.brief,
+                         "limit": r.limit_text() + f" (eq. 11: {par['prediction_pct']:.2f})",
+                         "corner": f"typ {node}", "measured": shift, "pass": r.passes(shift)})
+    st = res.get("startup")
+    if st:
+        for case in st["cases"]:
+            s = case["settled_period"]
+            rows.append({"name": "startup_periods", "unit": "periods", "brief": None,
+                         "limit": "settles (no lock-up)",
+                         "corner": f"dC {case['dc'] * 1e15:g} fF, VC0 "
+                                   f"{case['vc_init'][0] - case['vc_init'][1]:+.2f} V",
+                         "measured": s, "pass": s is not None})
     mc = res.get("mc") or {}
     if mc.get("n"):
         o = np.asarray(mc["offset_ff"])

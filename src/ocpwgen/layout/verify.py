@@ -187,7 +187,7 @@ def verify_all(build_dir, cells=None, jobs: int = None, verbose: bool = True) ->
         names = sorted(os.path.splitext(f)[0] for f in os.listdir(os.path.join(bd, "gds")) if f.endswith(".gds"))
     else:
         names = [getattr(c, "name", c) for c in cells]
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or len(os.sched_getaffinity(0)) or 2
     tasks = []
     for n in names:
         gds, cdl = os.path.join(bd, "gds", n + ".gds"), os.path.join(bd, "cdl", n + ".cdl")
