@@ -19,6 +19,7 @@ venv: $(VENV)/.stamp
 demo: venv
 	$(OCPW) build $(VARIANT) --out build/$(VARIANT)
 	$(OCPW) sim $(VARIANT) --out build/$(VARIANT) --corners typ,slow,fast --points 9 --settle 14 --periods 32
+	$(OCPW) verify $(VARIANT) --out build/$(VARIANT)
 
 check: venv
 	$(PY) -m pytest -q

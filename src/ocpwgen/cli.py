@@ -46,6 +46,35 @@ def _sim(args) -> int:
     return 0 if all(r["pass"] is not False for r in rows) and not res["failed_runs"] else 1
 
 
+def _verify(args) -> int:
+    import re
+    from .build import build
+    from .layout import verify_all
+    from .report import print_table
+    v = load_variant(args.variant)
+    out = Path(args.out or f"build/{v.name}")
+    build(v, out)
+    checks = verify_all(out)
+    rows = []
+    for cell, c in checks.items():
+        rows.append({"name": "drc_errors", "unit": "count", "brief": v.row("drc_errors").brief,
+                     "limit": "0", "corner": cell, "measured": float(sum(c.drc.counts.values())),
+                     "pass": c.drc.clean})
+        rows.append({"name": "lvs_errors", "unit": "count", "brief": v.row("lvs_errors").brief,
+                     "limit": "0", "corner": cell, "measured": float(len(c.lvs.problems)
+                                                                     or (0 if c.lvs.match else 1)),
+                     "pass": c.lvs.match})
+    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", (out / "lef" / "top.lef").read_text())
+    area = float(m.group(1)) * float(m.group(2)) * 1e-6 if m else None
+    r = v.row("area")
+    rows.append({"name": "area", "unit": r.unit, "brief": r.brief, "limit": r.limit_text(),
+                 "corner": "top", "measured": area, "pass": r.passes(area)})
+    (out / "results").mkdir(parents=True, exist_ok=True)
+    (out / "results" / "verify.json").write_text(json.dumps(rows, indent=1))
+    print_table(f"ocpwgen verify {v.name}: DRC (full deck) and LVS (deep) of every cell", rows)
+    return 0 if all(r["pass"] for r in rows) else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="ocpwgen", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -56,6 +85,10 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("variant")
     b.add_argument("--out", required=True)
     b.set_defaults(func=_build)
+    f = sub.add_parser("verify", help="build, then DRC and LVS of every cell and area")
+    f.add_argument("variant")
+    f.add_argument("--out", default=None, help="default build/VARIANT")
+    f.set_defaults(func=_verify)
     m = sub.add_parser("sim", help="closed-loop transfer curve over corners and Monte Carlo")
     m.add_argument("variant")
     m.add_argument("--out", default=None, help="default build/VARIANT")

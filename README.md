@@ -17,6 +17,10 @@ Needs Python 3.11+, ngspice 45, KLayout 0.30 and the kit at $PDK_ROOT/ihp-sg13g2
     ocpwgen spec humidity > tests/cases/humidity.toml   # full TOML description of a variant
     ocpwgen spec tests/cases/humidity.toml              # any command takes a name or such a file
 
+    ocpwgen build humidity --out build/humidity        # spice/, cdl/, gds/, lef/ of every cell
+    ocpwgen sim humidity --corners typ,slow,fast --mc 40 --seed 7 [--benches parasitic,startup]
+    ocpwgen verify humidity                             # DRC (full deck) + LVS (deep) of every cell, area
+
 From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fck=30e3, dvs=0.5, id_code=16)`.
 
 ## Layout of the package
@@ -24,5 +28,11 @@ From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fc
 - `ocpwgen.analysis`: hand analysis (eqs. of reference 000), plain functions in SI units
 - `ocpwgen.spec`: Interface, trim words, the frozen specification tables, variants, TOML
 - `ocpwgen.cells`: one typed frozen dataclass per cell
+- `ocpwgen.circuit`: device-level Subckt shared by the SPICE, CDL and layout writers
+- `ocpwgen.netlist`: one SPICE writer per cell (bias, rampgen, ca, c0pair, cmp, logic, top)
+- `ocpwgen.benches`, `ocpwgen.ngspice`, `ocpwgen.sim`, `ocpwgen.report`: generated ngspice benches,
+  corners, parallel runs, tables and plots
+- `ocpwgen.layout`: GDS/CDL/LEF writers on the kit's SG13_dev PCells, DRC/LVS with the kit decks
+- `ocpwgen.build`: `ocpwgen build` (atomic: no half-written build directory)
 - `ocpwgen.cli`: the `ocpwgen` command
 - `docs/spec-review.md`: milestone 1, prediction and decision for every row
