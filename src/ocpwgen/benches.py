@@ -62,7 +62,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         lines.append(f"CP2 in2 0 {pt.cpar2:.6e}")
     if pt.vc_init is not None:
         lines.append(f".ic v(xtop.vc1)={pt.vc_init[0]} v(xtop.vc2)={pt.vc_init[1]}")
-    lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {T / 660:.4e}" + (" uic" if pt.vc_init else ""))
+    lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {T / 660:.4e}")  # .ic holds VC during the op
     lines.append(f".meas tran pmean avg v(p) from={t0:.6e} to={t1:.6e}")
     lines.append(f".meas tran itot avg i(VDD) from={t0:.6e} to={t1:.6e}")
     lines.append(f".meas tran ica avg i(VDDCA) from={t0:.6e} to={t1:.6e}")
