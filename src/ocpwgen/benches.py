@@ -21,11 +21,32 @@ class TransferPoint:
     cpar1: float = 0.0                # parasitic from IN1 to ground, F
     cpar2: float = 0.0
     vc_init: tuple[float, float] | None = None
-    codes: dict = field(default_factory=dict)
+    temp: float | None = None         # overrides the corner's temperature (drift bench)
+    vdd_step: float | None = None     # supply stepped to this value after n_settle/2 periods
+    noise: tuple[int, float] | None = None   # (seed, one-sided A^2/Hz) across VC1-VC2
+    chop: bool = True                 # False: SA1/SA1b gates held straight-through
+    cal: str = "sensor"               # input mux: sensor, zero or full reference
+    codes: tuple[tuple[str, int], ...] = ()  # trim codes, e.g. (("id_code", 20),)
+    label: str = ""                   # bench name, part of the run directory
+    solver: int = 0                   # index into SOLVER_OPTIONS (retry after a failed op)
 
     @property
     def tag(self) -> str:
-        t = f"{self.corner.name}_dc{self.dc * 1e15:07.2f}fF"
+        t = f"{self.label + '_' if self.label else ''}{self.corner.name}_dc{self.dc * 1e15:07.2f}fF"
+        if self.temp is not None:
+            t += f"_t{self.temp:g}"
+        if self.vdd_step is not None:
+            t += f"_step{self.vdd_step:g}"
+        if self.noise is not None:
+            t += f"_n{self.noise[0]}"
+        if not self.chop:
+            t += "_nochop"
+        if self.cal != "sensor":
+            t += f"_cal{self.cal}"
+        for k, c in self.codes:
+            t += f"_{k.replace('_code', '')}{c}"
+        if self.solver:
+            t += f"_s{self.solver}"
         if self.mc_seed is not None:
             t += f"_mc{self.mc_seed}"
         if self.cpar1 or self.cpar2:
@@ -35,31 +56,102 @@ class TransferPoint:
         return t
 
 
+# Solver options; the second set is tried once when the first finds no operating point
+# (seen: mos_tt at -20 C, where 20 static gmin steps end in NaN; dynamic gmin works).
+SOLVER_OPTIONS = ("gminsteps=20", "gminsteps=1 srcsteps=50")
+
+BENCH_NETS = {"VDD": "vdd", "VDDCA": "vddca", "VSS": "vss", "CK": "ck", "IN1": "in1",
+              "IN2": "in2", "VS": "vs", "P": "p"}
+
+
+def xtop_line(iface: Interface, cal: str = "sensor") -> str:
+    """Instance of the top cell: analog ports to bench nets, trim and calibration
+    ports (when the top has them) to vdd/vss from the interface's codes."""
+    from . import netlist as nl
+    levels = nl.trim_port_levels(iface, cal=cal) if hasattr(nl, "trim_port_levels") else {}
+    if cal != "sensor" and not levels:
+        raise ValueError(f"cal = {cal!r} needs the calibration mux, which this top lacks")
+    nets = []
+    for port in nl.TOP_PORTS:
+        if port in BENCH_NETS:
+            nets.append(BENCH_NETS[port])
+        elif port in levels:
+            nets.append("vdd" if levels[port] else "vss")
+        else:
+            raise ValueError(f"top port {port} has no bench connection")
+    return "XTOP " + " ".join(nets) + " top"
+
+
+def straight_through(netlist: str) -> str:
+    """Copy of the netlist with the CA instance's chopper gates CH/CHB tied to VDD/VSS
+    (SA1 and SA1b held in one position); the cells themselves are unchanged."""
+    lines = netlist.splitlines()
+    ca_ports = next((ln.split()[2:] for ln in lines if ln.lower().startswith(".subckt ca ")), None)
+    if ca_ports is None or "CH" not in ca_ports or "CHB" not in ca_ports:
+        raise ValueError("the ca cell has no CH/CHB chopper ports")
+    ca_ports = [p for p in ca_ports if "=" not in p]
+    out, in_top = [], False
+    for ln in lines:
+        low = ln.lower()
+        if low.startswith(".subckt top "):
+            in_top = True
+        elif low.startswith(".ends"):
+            in_top = False
+        w = ln.split()
+        if in_top and w and w[0].upper() == "XCA":
+            nets = w[1:1 + len(ca_ports)]
+            vdd = nets[ca_ports.index("VDD")]
+            vss = nets[ca_ports.index("VSS")]
+            nets[ca_ports.index("CH")] = vdd
+            nets[ca_ports.index("CHB")] = vss
+            ln = " ".join([w[0]] + nets + w[1 + len(ca_ports):])
+        out.append(ln)
+    return "\n".join(out)
+
+
+def step_period(pt: TransferPoint) -> int | None:
+    return None if pt.vdd_step is None else (pt.n_settle + pt.n_meas) // 2
+
+
 def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[str, str | None]:
     """Return (bench text, MC driver text or None). Measures, with .meas avg, the mean
     pulse width over the last n_meas periods and each period's width."""
+    iface = iface.with_codes(**dict(pt.codes)) if pt.codes else iface
+    if not pt.chop:
+        netlist = straight_through(netlist)
     T = 1.0 / iface.fck
     vdd = pt.corner.vdd
+    temp = pt.corner.temp if pt.temp is None else pt.temp
     t0 = pt.n_settle * T
     t1 = (pt.n_settle + pt.n_meas) * T
     tr = min(20e-9, T / 200)
     lines = [f"* transfer bench {pt.tag}",
              pt.corner.lib_lines(mismatch=pt.mc_seed is not None).rstrip(),
              netlist,
-             f".temp {pt.corner.temp}",
-             f"VDD vdd 0 {vdd}",
-             f"VDDCA vddca 0 {vdd}",
+             f".temp {temp}"]
+    if pt.vdd_step is None:
+        lines += [f"VDD vdd 0 {vdd}", f"VDDCA vddca 0 {vdd}"]
+    else:   # 10 us supply edge at the start of the middle period of the run
+        ts = step_period(pt) * T
+        pwl = f"PWL(0 {vdd} {ts:.6e} {vdd} {ts + 10e-6:.6e} {pt.vdd_step})"
+        lines += [f"VDD vdd 0 {pwl}", f"VDDCA vddca 0 {pwl}"]
+    lines += [
              "VSS vss 0 0",
              f"VCK ck 0 PULSE(0 {vdd} {T / 2} {tr} {tr} {T / 2 - tr} {T})",
              f"CX vs in1 {iface.cx0 + pt.dc:.6e}",
              f"CR vs in2 {iface.cr:.6e}",
-             "XTOP vdd vddca vss ck in1 in2 vs p top",
+             xtop_line(iface, pt.cal),
              ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
-             "itl4=100 gminsteps=20"]
+             f"itl4=100 {SOLVER_OPTIONS[pt.solver]}"]
     if pt.cpar1:
         lines.append(f"CP1 in1 0 {pt.cpar1:.6e}")
     if pt.cpar2:
         lines.append(f"CP2 in2 0 {pt.cpar2:.6e}")
+    if pt.noise is not None:   # white current noise of the CA outputs and ID, from .noise
+        seed, psd = pt.noise
+        nt = 2 * tr                          # one-sided psd of held samples: 2 rms^2 nt
+        lines.append(f"INZ xtop.vc1 xtop.vc2 dc 0 trnoise({(psd / (2 * nt)) ** 0.5:.4e} "
+                     f"{nt:.4e} 0 0)")
     if pt.vc_init is not None:
         lines.append(f".ic v(xtop.vc1)={pt.vc_init[0]} v(xtop.vc2)={pt.vc_init[1]}")
     lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {T / 660:.4e}")  # .ic holds VC during the op
@@ -70,16 +162,21 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         lines.append(f".meas tran pw{k} avg v(p) from={k * T:.6e} to={(k + 1) * T:.6e}")
     lines.append(".end")
     bench = "\n".join(lines) + "\n"
-    if pt.mc_seed is None:
+    if pt.mc_seed is None and pt.noise is None:
         return bench, None
-    driver = (f"* mc driver seed {pt.mc_seed}\n.control\nsetseed {pt.mc_seed}\n"
+    seed = pt.mc_seed if pt.noise is None else (pt.mc_seed or 0) * 1000 + pt.noise[0]
+    driver = (f"* driver, seed {seed} (mismatch and/or trnoise)\n.control\nsetseed {seed}\n"
               "source bench.cir\nrun\nquit\n.endc\n.end\n")
     return bench, driver
 
 
-def write_point(iface: Interface, pt: TransferPoint, netlist: str, root: Path) -> Path:
+def write_point(iface: Interface, pt: TransferPoint, netlist: str | None, root: Path) -> Path:
+    """Write the point's deck under root/tag; netlist None: the schematic of the
+    interface with the point's trim codes."""
     d = root / pt.tag
     d.mkdir(parents=True, exist_ok=True)
+    if netlist is None:
+        netlist = (iface.with_codes(**dict(pt.codes)) if pt.codes else iface).netlist()
     bench, driver = transfer_deck(iface, pt, netlist)
     (d / "bench.cir").write_text(bench)
     if driver is None:
@@ -101,8 +198,9 @@ def parse_point(iface: Interface, pt: TransferPoint, values: dict[str, float],
                 seconds: float) -> Measured:
     T, vdd = 1.0 / iface.fck, pt.corner.vdd
     pm = values.get("pmean")
-    widths = [values[f"pw{k}"] / vdd * T for k in range(pt.n_settle, pt.n_settle + pt.n_meas)
-              if f"pw{k}" in values]
+    ks = step_period(pt)
+    widths = [values[f"pw{k}"] / (pt.vdd_step if ks is not None and k >= ks else vdd) * T
+              for k in range(pt.n_settle, pt.n_settle + pt.n_meas) if f"pw{k}" in values]
     itot = values.get("itot")
     ica = values.get("ica")
     return Measured(None if pm is None else pm / vdd * T, widths,
@@ -126,3 +224,42 @@ def fit_transfer(dcs: list[float], taus: list[float]) -> LineFit:
     inl_ep = float(np.max(np.abs(y - end_line)) / abs(span) * 100)
     inl_bf = float(np.max(np.abs(y - (slope * x + icpt))) / abs(span) * 100)
     return LineFit(float(slope), float(icpt), float(icpt / slope), inl_ep, inl_bf)
+
+
+def static_deck(iface: Interface, corner: Corner, netlist: str | None = None) -> str:
+    """Clock held high (interval A, the CA integrating), ramp stopped, VC1/VC2 held at DC
+    through 1 GH inductors (noiseless, open at the frequencies of interest).
+    Measures the CA input impedance at fck at IN1 and IN2 (.ac, eq. 11 of ref. 000) and the
+    short-circuit noise current across VC1-VC2 (.noise; input-referred to a current source
+    there), averaged over fck/2 .. 2 fck where the chopped CA noise lands."""
+    netlist = iface.netlist() if netlist is None else netlist
+    fck, vdd = iface.fck, corner.vdd
+    return "\n".join([
+        f"* static ac/noise bench {corner.name}",
+        corner.lib_lines().rstrip(),
+        netlist,
+        f".temp {corner.temp}",
+        f"VDD vdd 0 {vdd}", f"VDDCA vddca 0 {vdd}", "VSS vss 0 0",
+        f"VCK ck 0 {vdd}", f"VVS vs 0 {vdd / 2}",
+        xtop_line(iface),
+        "LV1 xtop.vc1 vcm 1e9", "LV2 xtop.vc2 vcm 1e9", f"VCM vcm 0 {vdd / 2}",
+        "IAC xtop.vc1 xtop.vc2 dc 0 ac 0",
+        "IZ1 0 in1 dc 0 ac 0", "IZ2 0 in2 dc 0 ac 0",
+        ".options gminsteps=20",
+        ".control",
+        "op",
+        "alter IZ1 acmag=1",
+        f"ac lin 1 {fck} {fck}",
+        "let zin1 = mag(v(in1))",
+        "print zin1",
+        "alter IZ1 acmag=0",
+        "alter IZ2 acmag=1",
+        f"ac lin 1 {fck} {fck}",
+        "let zin2 = mag(v(in2))",
+        "print zin2",
+        "alter IZ2 acmag=0",
+        "alter IAC acmag=1",
+        f"noise v(xtop.vc1,xtop.vc2) IAC lin 16 {fck / 2} {2 * fck}",
+        "print inoise_total",       # rms over the band: psd = inoise_total^2 / (1.5 fck)
+        ".endc",
+        ".end"]) + "\n"

@@ -75,6 +75,52 @@ def _verify(args) -> int:
     return 0 if all(r["pass"] for r in rows) else 1
 
 
+def _check(args) -> int:
+    from .checker import FORMS, all_pass, margins, run_checks, write_results
+    from .report import print_table
+    v = load_variant(args.variant)
+    out = Path(args.out or f"build/{v.name}")
+    res = run_checks(v, out, FORMS[args.form])
+    margins(v, res["rows"])
+    f = write_results(out, res)
+    print_table(f"ocpwgen check {v.name} ({args.form} form): {res['info']['runs']} runs, "
+                f"wall {res['info']['wall_s']:.0f} s", res["rows"])
+    print(f"written: {f}")
+    return 0 if all_pass(res["rows"]) else 1
+
+
+def _trim(args) -> int:
+    from .ngspice import corners_of
+    from .trim import calibrate
+    from dataclasses import replace
+    v = load_variant(args.variant)
+    i = v.interface
+    cd = corners_of(i)
+    if args.corner not in cd:
+        raise ValueError(f"corner {args.corner!r} is not one of {', '.join(cd)}")
+    out = Path(args.out or f"build/{v.name}") / "trim" / f"{args.corner}_{args.temp}"
+    corner = cd[args.corner] if args.temp is None else replace(cd[args.corner], temp=args.temp)
+    r = calibrate(i, corner, out, n_settle=args.settle, n_meas=args.periods)
+    sol = r["solution"]
+    print(f"corner {r['corner']} at {r['temp']} C")
+    print(f"before: S = {sol['sensitivity_before'] * 1e-6:.4f} us/pF, offset = "
+          f"{sol['offset_before'] * 1e15:.2f} fF")
+    print(f"codes: id {sol['id_code']}, dib {sol['dib_code']}, offset {sol['offset_code']}"
+          + (f" (clipped: {', '.join(sol['clipped'])})" if sol["clipped"] else ""))
+    print(f"predicted: S = {sol['sensitivity_predicted'] * 1e-6:.4f} us/pF, offset = "
+          f"{sol['offset_predicted'] * 1e15:.2f} fF")
+    s, o = r.get("sensitivity_after"), r.get("offset_after")
+    if s is None:
+        print("re-simulation gave no pulse width")
+        return 1
+    rs, ro = v.row("sensitivity_trimmed"), v.row("offset_trimmed")
+    ok = rs.passes(s * 1e-6) and ro.passes(o * 1e15)
+    print(f"re-simulated: S = {s * 1e-6:.4f} us/pF ({rs.limit_text()}), offset = {o * 1e15:.2f} fF "
+          f"({ro.limit_text()}): {'PASS' if ok else 'FAIL'}")
+    (out / "trim.json").write_text(json.dumps(r, indent=1))
+    return 0 if ok else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="ocpwgen", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -100,6 +146,19 @@ def main(argv: list[str] | None = None) -> int:
     m.add_argument("--periods", type=int, default=32, help="measured periods")
     m.add_argument("--benches", default="", help="extra benches: parasitic,startup")
     m.set_defaults(func=_sim)
+    k = sub.add_parser("check", help="every bench against the frozen spec table; results/spec.json")
+    k.add_argument("variant")
+    k.add_argument("--out", default=None, help="default build/VARIANT")
+    k.add_argument("--form", choices=("short", "full"), default="full")
+    k.set_defaults(func=_check)
+    t = sub.add_parser("trim", help="two-point calibration at one corner, re-simulated")
+    t.add_argument("variant")
+    t.add_argument("--corner", default="typ")
+    t.add_argument("--temp", type=float, default=None, help="override the corner's temperature")
+    t.add_argument("--out", default=None, help="default build/VARIANT")
+    t.add_argument("--settle", type=int, default=12)
+    t.add_argument("--periods", type=int, default=8)
+    t.set_defaults(func=_trim)
     args = p.parse_args(argv)
     try:
         return args.func(args)

@@ -68,13 +68,20 @@ def print_table(title: str, rows: list[dict]) -> None:
     from rich.console import Console
     from rich.table import Table
     t = Table(title=title)
-    for h in ("row", "corner", "measured", "unit", "limit", "brief", "result"):
-        t.add_column(h)
+    extra = any("predicted" in r for r in rows)
+    heads = ("row", "corner", "measured", "unit", "limit", "brief") + (
+        ("predicted", "margin") if extra else ()) + ("result",)
+    for h in heads:
+        t.add_column(h, overflow="fold", max_width=28 if h == "brief" else None)
+    f = lambda x: "-" if x is None else f"{x:.4g}"
     for r in rows:
         m = r["measured"]
         res = {True: "[green]PASS", False: "[red]FAIL", None: "info"}[r["pass"]]
-        t.add_row(r["name"], r["corner"], "missing" if m is None else f"{m:.4g}", r["unit"],
-                  r["limit"], r["brief"] or "-", res)
+        cells = [r["name"], r["corner"], "missing" if m is None else f"{m:.4g}", r["unit"],
+                 r["limit"], r["brief"] or "-"]
+        if extra:
+            cells += [f(r.get("predicted")), f(r.get("margin"))]
+        t.add_row(*cells, res)
     Console().print(t)
 
 

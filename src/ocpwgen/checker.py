@@ -1,0 +1,467 @@
+"""Specification checker: every bench of the brief in one campaign of ngspice runs, every
+row of the frozen table at typical and the two extreme corners plus the Monte Carlo
+figures. A row that could not be measured fails. Writes DIR/results/spec.json.
+
+Benches (each figure printed beside its hand-analysis prediction):
+  transfer   eq. 6 sensitivity, end-point/best-fit INL, supply currents
+  parasitic  5 pF from IN1 or IN2 to ground (eq. 11)
+  zin        CA input impedance at fck, |z_in| w CXM against 1/alpha_z (eq. 11)
+  noise      .noise of CA + ID at the VC nodes; sizes the trnoise of the jitter bench
+  jitter     rms of the 32-period mean pulse width, in fF, and its spectrum
+  drift      sensitivity and offset from temp_min to temp_max, ppm/C
+  linestep   supply 1.08 <-> 1.32 V while running; settling in periods
+  startup    from VC1 - VC2 = +/-0.3 V; settling in periods, no lock-up
+  trim       two-point calibration (ocpwgen.trim), re-simulated
+  trimrange  ID and offset words at their ends: monotonic, range covers the need
+  mc         fixed-seed Monte Carlo with SA1 chopping and held straight-through
+"""
+from __future__ import annotations
+
+import json
+import math
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import benches as bn
+from .ngspice import Corner, corners_of, run_deck, run_many
+from .sim import dc_points
+from .spec import Variant
+from .trim import reference_points, solve_codes
+
+
+@dataclass(frozen=True)
+class Form:
+    name: str
+    corners: tuple[str, ...]
+    n_points: int
+    n_settle: int
+    n_meas: int
+    mc: int
+    seed: int
+    startup_periods: int
+    jitter_seeds: int
+    jitter_periods: int
+    drift_corners: tuple[str, ...]
+    full_trimrange: bool
+
+
+SHORT = Form("short", ("typ", "slow", "fast"), 3, 8, 4, 3, 7, 16, 1, 32, ("typ",), False)
+FULL = Form("full", ("typ", "slow", "fast"), 9, 14, 32, 16, 7, 30, 2, 64,
+            ("typ", "slow", "fast"), True)
+FORMS = {"short": SHORT, "full": FULL}
+
+
+@dataclass
+class Figure:
+    row: str
+    corner: str
+    measured: float | None
+    predicted: float | None = None
+    note: str = ""
+
+
+class Campaign:
+    """Collects transient points from every bench, runs each distinct one once."""
+
+    def __init__(self, v: Variant, root: Path):
+        self.v, self.iface, self.root = v, v.interface, root
+        self.points: dict[str, bn.TransferPoint] = {}
+        self.meas: dict[str, bn.Measured] = {}
+        self.errors: dict[str, str] = {}     # points that could not be written
+        self.retried: list[str] = []          # points measured with the second solver set
+
+    def add(self, pts: list[bn.TransferPoint]) -> list[bn.TransferPoint]:
+        for p in pts:
+            self.points.setdefault(p.tag, p)
+        return pts
+
+    def run(self, label: str) -> None:
+        todo, decks = [], []
+        for t, p in self.points.items():
+            if t in self.meas:
+                continue
+            try:
+                deck = bn.write_point(self.iface, p, None, self.root)
+            except ValueError as e:   # e.g. a bench option the cells do not offer
+                self.errors[t] = str(e)
+                self.meas[t] = bn.Measured(None, [], None, None, 0.0)
+                continue
+            cached = _cached(deck)
+            if cached is not None:    # same deck text already run in this directory
+                self.meas[t] = bn.parse_point(self.iface, p, cached["values"], cached["seconds"])
+            else:
+                decks.append(deck)
+                todo.append(p)
+        runs = run_many(decks, label=label)
+        retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
+        if retry:   # once more with the second solver option set (same circuit and bench)
+            alt = [replace(todo[k], solver=1) for k in retry]
+            alt_decks = [bn.write_point(self.iface, p, None, self.root) for p in alt]
+            for k, d, r in zip(retry, alt_decks, run_many(alt_decks, label=label + " (retry)")):
+                if "pmean" in r.values:
+                    self.retried.append(todo[k].tag)
+                    decks[k], runs[k] = d, r
+        for p, d, r in zip(todo, decks, runs):
+            self.meas[p.tag] = bn.parse_point(self.iface, p, r.values, r.seconds)
+            if r.values:
+                (d.parent / "result.json").write_text(json.dumps(
+                    {"hash": _deck_hash(d), "values": r.values, "seconds": r.seconds}))
+
+    def tau(self, p: bn.TransferPoint) -> float | None:
+        m = self.meas.get(p.tag)
+        return None if m is None else m.tau_mean
+
+    def widths(self, p: bn.TransferPoint) -> list[float]:
+        m = self.meas.get(p.tag)
+        return [] if m is None else m.widths
+
+
+def _deck_hash(deck: Path) -> str:
+    import hashlib
+    h = hashlib.sha256()
+    for f in sorted(deck.parent.glob("*.cir")) + sorted(deck.parent.glob("*.sp")):
+        h.update(f.read_bytes())
+    return h.hexdigest()
+
+
+def _cached(deck: Path) -> dict | None:
+    f = deck.parent / "result.json"
+    if not f.exists():
+        return None
+    d = json.loads(f.read_text())
+    return d if d.get("hash") == _deck_hash(deck) else None
+
+
+def _line(c: Campaign, p0, p1) -> tuple[float | None, float | None]:
+    """(sensitivity s/F, offset F) from two points at dC = p0.dc and p1.dc."""
+    t0, t1 = c.tau(p0), c.tau(p1)
+    if t0 is None or t1 is None or p1.dc == p0.dc or t1 == t0:
+        return None, None
+    s = (t1 - t0) / (p1.dc - p0.dc)
+    return s, (t0 - s * p0.dc) / s
+
+
+def _settled(w: list[float], tol: float, start: int = 0) -> int | None:
+    """First period index >= start after which every width is within tol of the last."""
+    if len(w) < start + 4:
+        return None
+    ok = [abs(x - w[-1]) <= tol for x in w]
+    if not all(ok[-4:]):
+        return None
+    return next(k for k in range(start, len(w)) if all(ok[k:])) - start
+
+
+def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | None = None) -> dict:
+    """Run every bench in the form; return {"rows": [...], "figures": {...}}."""
+    iface = v.interface
+    cd = corners_of(iface)
+    T, fs = iface.period, iface.fs
+    cam = Campaign(v, out / "check")
+    t_start = time.time()
+    figs: list[Figure] = []
+    info: dict = {"form": form.name}
+    ns, nm = form.n_settle, form.n_meas
+    P = lambda dc, corner, **kw: bn.TransferPoint(dc, corner, kw.pop("n_settle", ns),
+                                                 kw.pop("n_meas", nm), **kw)
+
+    # ---- static .ac / .noise (quick, one deck per corner) --------------------------
+    static = {}
+    for c in form.corners:
+        d = out / "check" / f"static_{c}"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "bench.cir").write_text(bn.static_deck(iface, cd[c]))
+        static[c] = run_deck(d / "bench.cir").values
+    psd = {}
+    for c in form.corners:
+        vals = static[c]
+        w = 2 * math.pi * iface.fck
+        for port in ("zin1", "zin2"):
+            z = vals.get(port)
+            figs.append(Figure(f"zin_{port[-1]}", c, None if z is None else z * w * iface.cxm,
+                               1 / iface.alpha_z, "|z_in| w CXM at fck; eq. 11 target 1/alpha_z"))
+        tot = vals.get("inoise_total")
+        psd[c] = None if tot is None else tot ** 2 / (1.5 * iface.fck)
+
+    # ---- stage 1: every bench that needs no earlier result ----------------------------
+    pts_tr = {c: cam.add([P(dc, cd[c]) for dc in dc_points(fs, form.n_points)])
+              for c in form.corners}
+    typ = cd["typ"]
+    pts_par = {k: cam.add([P(dc, typ, **{f"cpar{k}": 5e-12}) for dc in (0.0, fs)])
+               for k in (1, 2)}
+    n_su = form.startup_periods
+    pts_su = cam.add([P(dc, typ, n_settle=0, n_meas=n_su, vc_init=(0.6 + d / 2, 0.6 - d / 2))
+                      for d in (-0.3, 0.3)
+                      for dc in ((0.0, fs) if form.name == "full" else (0.0,))])
+    lo, hi = iface.vdd_min, iface.vdd_max
+    pts_ls = cam.add([P(fs / 2, replace(typ, vdd=a), n_settle=0, n_meas=n_su, vdd_step=b)
+                      for a, b in ((lo, hi), (hi, lo))])
+    pts_dr = {c: {t: cam.add([P(dc, cd[c], temp=None if t == cd[c].temp else t)
+                              for dc in (0.0, fs)]) for t in (iface.temp_min, iface.temp_max)}
+              for c in form.drift_corners}
+    pts_ref = {c: cam.add(reference_points(iface, cd[c], ns, nm)) for c in form.corners}
+    pts_mc = [cam.add([P(dc, typ, mc_seed=form.seed + k) for dc in (0.0, fs)])
+              for k in range(form.mc)]
+    pts_nc = [cam.add([P(0.0, typ, mc_seed=form.seed + k, chop=False)])
+              for k in range(form.mc)]
+    pts_jt = {c: [cam.add([P(fs / 2, cd[c], n_meas=form.jitter_periods,
+                             noise=(s + 1, psd[c]))]) for s in range(form.jitter_seeds)]
+              for c in form.corners if psd.get(c)}
+    id_ends = [0, iface.id_dac.codes - 1]
+    off_ends = [0, 2 ** iface.offset_array.bits - 1]
+    pts_trr = {"id": {k: cam.add([P(dc, typ, codes=(("id_code", k),)) for dc in (0.0, fs)])
+                      for k in id_ends},
+               "offset": {k: cam.add([P(0.0, typ, codes=(("offset_code", k),))])
+                          for k in off_ends}}
+    if form.full_trimrange:
+        pts_trr["imi"] = {k: cam.add([P(dc, typ, codes=(("imi_code", k),)) for dc in (0.0, fs)])
+                          for k in (0, iface.imi_dac.codes - 1)}
+        pts_trr["dib"] = {k: cam.add([P(fs, typ, codes=(("dib_code", k),))])
+                          for k in (0, iface.dib_dac.codes - 1)}
+    cam.run(f"check {v.name} ({form.name}): stage 1")
+
+    # ---- transfer --------------------------------------------------------------------
+    s_nom = iface.sensitivity
+    for c in form.corners:
+        pts = pts_tr[c]
+        taus = [cam.tau(p) for p in pts]
+        ms = [cam.meas.get(p.tag) for p in pts]
+        ok = None not in taus
+        fit = bn.fit_transfer([p.dc for p in pts], taus) if ok else None
+        info.setdefault("transfer", {})[c] = {"dc": [p.dc for p in pts], "tau": taus}
+        figs.append(Figure("sensitivity_untrimmed", c,
+                           None if fit is None else (fit.sensitivity / s_nom - 1) * 100, 0.0,
+                           f"S = {fit.sensitivity * 1e-6:.4g} us/pF; eq. 6: {s_nom * 1e-6:.4g}"
+                           if fit else ""))
+        figs.append(Figure("inl", c, None if fit is None else fit.inl_endpoint, 0.0,
+                           f"best-fit {fit.inl_bestfit:.3g} %FS" if fit else ""))
+        itot = [m.itot + m.ica for m in ms if m and m.itot is not None and m.ica is not None]
+        ica = [m.ica for m in ms if m and m.ica is not None]
+        full = len(itot) == len(pts)
+        figs.append(Figure("total_current", c, max(itot) * 1e6 if full else None, None,
+                           "max over the transfer points"))
+        figs.append(Figure("ca_current", c, max(ica) * 1e6 if full else None,
+                           4 * iface.ibias * 1e6, "prediction 4 IBIAS (eq. 13)"))
+        if fit:
+            figs.append(Figure("offset_untrimmed", c, fit.offset_f * 1e15, None, "fF, info"))
+    # ---- parasitic ---------------------------------------------------------------------
+    s0, _ = _line(cam, pts_tr["typ"][0], pts_tr["typ"][-1])
+    pred = 5e-12 / (iface.cxm * iface.alpha_z) * 100
+    for k in (1, 2):
+        s1, _ = _line(cam, *pts_par[k])
+        figs.append(Figure("parasitic_shift", f"typ in{k}",
+                           None if s0 is None or s1 is None else (s1 / s0 - 1) * 100, pred,
+                           "eq. 11 bound Cp / (CXM alpha_z)"))
+    # ---- start-up and line step ------------------------------------------------------
+    tol = 0.005 * iface.tau_fs
+    for p in pts_su:
+        w = cam.widths(p)
+        k = _settled(w, tol) if len(w) == n_su else None
+        figs.append(Figure("startup_periods", f"typ dC {p.dc * 1e15:g} fF VC0 "
+                           f"{p.vc_init[0] - p.vc_init[1]:+.1f} V", k, None,
+                           "periods to 0.5 %FS; none = lock-up"))
+    for p in pts_ls:
+        w = cam.widths(p)
+        half = n_su // 2   # the step is at mid-run (benches.transfer_deck)
+        k = _settled(w, tol, half) if len(w) == n_su else None
+        shift = (w[-1] - w[half - 1]) / (iface.sensitivity * fs) * 100 if len(w) == n_su else None
+        figs.append(Figure("linestep_periods", f"typ {p.corner.vdd:g}->{p.vdd_step:g} V", k,
+                           None, "periods to 0.5 %FS after the step"))
+        figs.append(Figure("linestep_shift", f"typ {p.corner.vdd:g}->{p.vdd_step:g} V", shift,
+                           0.0, "%FS change of the settled width"))
+    # ---- drift -------------------------------------------------------------------------
+    dt = iface.temp_max - iface.temp_min
+    for c in form.drift_corners:
+        (sa, oa), (sb, ob) = (_line(cam, *pts_dr[c][t]) for t in (iface.temp_min, iface.temp_max))
+        okd = None not in (sa, sb)
+        figs.append(Figure("drift_sensitivity", c,
+                           (sb - sa) / (0.5 * (sa + sb)) / dt * 1e6 if okd else None, None,
+                           f"S {sa * 1e-6:.4g} -> {sb * 1e-6:.4g} us/pF" if okd else ""))
+        figs.append(Figure("drift_offset", c, (ob - oa) / fs / dt * 1e6 if okd else None, None,
+                           f"offset {oa * 1e15:.3g} -> {ob * 1e15:.3g} fF" if okd else ""))
+    # ---- jitter ------------------------------------------------------------------------
+    for c in form.corners:
+        if c not in pts_jt:
+            figs.append(Figure("resolution", c, None, None, "no noise psd from .noise"))
+            continue
+        seqs = [cam.widths(p[0]) for p in pts_jt[c]]
+        seqs = [np.asarray(w) for w in seqs if len(w) == form.jitter_periods]
+        pred = math.sqrt(psd[c] * T / (2 * 32)) / iface.dvs
+        res = _mean32_rms(seqs) / iface.sensitivity if seqs else None
+        info.setdefault("jitter", {})[c] = {"psd": psd[c], "widths": [w.tolist() for w in seqs]}
+        figs.append(Figure("resolution", c, None if res is None else res * 1e15, pred * 1e15,
+                           f"trnoise {math.sqrt(psd[c]) * 1e15:.3g} fA/rtHz from .noise; "
+                           "prediction sqrt(psd T / 64) / dVS"))
+    # ---- Monte Carlo: chopping ---------------------------------------------------------
+    offs, sens, offs_nc = [], [], []
+    for k in range(form.mc):
+        s, o = _line(cam, *pts_mc[k])
+        if s is not None:
+            sens.append(s)
+            offs.append(o)
+            t_nc = cam.tau(pts_nc[k][0])
+            offs_nc.append(None if t_nc is None else t_nc / s)
+    n_ok = len(offs)
+    info["mc"] = {"seed": form.seed, "n": form.mc, "offset_ff": [o * 1e15 for o in offs],
+                  "offset_nochop_ff": [None if o is None else o * 1e15 for o in offs_nc],
+                  "sensitivity_us_pf": [s * 1e-6 for s in sens]}
+    figs.append(Figure("mc_runs_ok", f"mc{form.mc}", float(n_ok), float(form.mc),
+                       "samples that produced a transfer line"))
+    if n_ok > 1:
+        figs.append(Figure("mc_offset_sigma", f"mc{form.mc} chop", float(np.std(offs, ddof=1)) * 1e15,
+                           None, "fF; trim covers it if mean +/- 3 sigma is in the array range"))
+        figs.append(Figure("mc_sensitivity_sigma", f"mc{form.mc}",
+                           float(np.std(sens, ddof=1) / np.mean(sens) * 100), None, "%"))
+        nc = [o for o in offs_nc if o is not None]
+        figs.append(Figure("mc_offset_sigma", f"mc{form.mc} SA1 straight",
+                           float(np.std(nc, ddof=1)) * 1e15 if len(nc) > 1 else None, None,
+                           "same seeds, SA1/SA1b held; bench option"))
+    # ---- trim range ----------------------------------------------------------------------
+    s_id = {k: _line(cam, *pts_trr["id"][k])[0] for k in id_ends}
+    if None not in s_id.values() and s0:
+        lo_f, hi_f = s_id[id_ends[-1]] / s0, s_id[id_ends[0]] / s0   # S at top / bottom ID code
+        figs.append(Figure("trimrange_id", "typ", (hi_f - lo_f) * 100, None,
+                           f"S x{lo_f:.3f} .. x{hi_f:.3f} of the nominal code"))
+        # corner c is covered if S_c lo_f <= S(eq. 6) <= S_c hi_f (S ~ 1/ID at every corner)
+        for c in form.corners:
+            sc, _ = _line(cam, pts_tr[c][0], pts_tr[c][-1])
+            ok = sc is not None and lo_f < 1 < hi_f and sc * lo_f <= s_nom <= sc * hi_f
+            figs.append(Figure("trimrange_id_covers", c, 1.0 if ok else 0.0, 1.0,
+                               "" if sc is None else f"needs x{s_nom / sc:.3f}"))
+    else:
+        figs.append(Figure("trimrange_id_covers", "typ", None, 1.0, "runs missing"))
+    t_off = {k: cam.tau(pts_trr["offset"][k][0]) for k in off_ends}
+    if None not in t_off.values() and s0:
+        o_lo, o_hi = (t_off[k] / s0 for k in off_ends)
+        figs.append(Figure("trimrange_offset", "typ", (o_lo - o_hi) * 1e15,
+                           (off_ends[1] - off_ends[0]) * iface.offset_array.unit * 1e15,
+                           f"reading {o_lo * 1e15:.3g} fF at code 0, {o_hi * 1e15:.3g} fF at top"))
+    for word in ("imi", "dib"):
+        if word in pts_trr:
+            ks = sorted(pts_trr[word])
+            vals = [cam.tau(pts_trr[word][k][-1]) for k in ks]
+            figs.append(Figure(f"trimrange_{word}", "typ",
+                               None if None in vals else (vals[1] / vals[0] - 1) * 100, None,
+                               "% change of the full-scale width from code 0 to top"))
+
+    # ---- stage 2: calibration, re-simulated -------------------------------------------
+    sols, pts_ver = {}, {}
+    for c in form.corners:
+        taus = [cam.tau(p) for p in pts_ref[c]]
+        if None in taus or not taus[1] > taus[0]:
+            continue
+        sols[c] = solve_codes(iface, *taus)
+        pts_ver[c] = cam.add(reference_points(iface, cd[c], ns, nm, sols[c].codes(),
+                                              label="trimmed"))
+    cam.run(f"check {v.name} ({form.name}): stage 2 (trimmed)")
+    for c in form.corners:
+        sol = sols.get(c)
+        s, o = _line(cam, *pts_ver[c]) if c in pts_ver else (None, None)
+        note = "" if sol is None else (f"codes id {sol.id_code} dib {sol.dib_code} offset "
+                                       f"{sol.offset_code}; before {sol.sensitivity_before * 1e-6:.4g} "
+                                       f"us/pF, {sol.offset_before * 1e15:.3g} fF"
+                                       + (f"; clipped {','.join(sol.clipped)}" if sol.clipped else ""))
+        figs.append(Figure("sensitivity_trimmed", c, None if s is None else s * 1e-6,
+                           None if sol is None else sol.sensitivity_predicted * 1e-6, note))
+        figs.append(Figure("offset_trimmed", c, None if o is None else o * 1e15,
+                           None if sol is None else sol.offset_predicted * 1e15, ""))
+    info["wall_s"] = time.time() - t_start
+    info["runs"] = len(cam.meas)
+    info["failed_runs"] = [t for t, m in cam.meas.items() if m.tau_mean is None]
+    info["unwritable"] = cam.errors
+    info["retried_with_second_solver"] = cam.retried
+    rows = evaluate(v, figs, form, with_layout)
+    return {"rows": rows, "info": info}
+
+
+def _mean32_rms(seqs: list[np.ndarray]) -> float:
+    """rms deviation of the 32-period mean width. From the autocovariance R(k) of the
+    per-period widths (mean and linear trend removed per run): var = sum_{|k|<32} (32-|k|) R(k) / 32^2.
+    This keeps the loop's noise shaping; it needs no ensemble of 32-period runs."""
+    n = 32
+    r = np.zeros(n)
+    for k in range(n):
+        acc, cnt = 0.0, 0
+        for w in seqs:
+            k_ = np.arange(len(w))
+            x = w - np.polyval(np.polyfit(k_, w, 1), k_)   # remove mean and settling slope
+            if len(x) > k:
+                acc += float(np.dot(x[:len(x) - k], x[k:]))
+                cnt += len(x) - k
+        r[k] = acc / cnt if cnt else 0.0
+    var = (n * r[0] + 2 * sum((n - k) * r[k] for k in range(1, n))) / n ** 2
+    return math.sqrt(max(var, 0.0))
+
+
+# rows of the frozen table measured by benches, and extra checks that must hold
+EXTRA = {"startup_periods": lambda m: m is not None,
+         "linestep_periods": lambda m: m is not None,
+         "mc_runs_ok": None, "trimrange_id_covers": lambda m: m == 1.0}
+
+
+def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) -> list[dict]:
+    """One output row per (spec row, corner) and per extra figure. Spec rows that apply
+    at a corner of the form and have no figure are reported as missing (FAIL)."""
+    rows = []
+    have = {(f.row, f.corner.split()[0]) for f in figs}
+    for f in figs:
+        try:
+            sr = v.row(f.row)
+        except KeyError:
+            sr = None
+        if sr is not None:
+            applies = sr.applies(f.corner.split()[0])
+            ok = sr.passes(f.measured) if applies else None
+            rows.append(_row(f, sr.unit, sr.brief, sr.limit_text(), ok))
+        elif f.row in EXTRA:
+            rule = EXTRA[f.row]
+            ok = (f.measured == f.predicted) if rule is None else bool(rule(f.measured))
+            rows.append(_row(f, "", None, "must hold", ok))
+        else:
+            rows.append(_row(f, "", None, "info", None))
+    for sr in v.spec:
+        if sr.bench in ("layout", "drc", "lvs"):
+            continue
+        corners = form.drift_corners if sr.bench == "drift" else form.corners
+        for c in corners:
+            if sr.applies(c) and (sr.name, c) not in have:
+                rows.append(_row(Figure(sr.name, c, None), sr.unit, sr.brief, sr.limit_text(), False))
+    for r in (layout or {}).get("rows", []):
+        rows.append(r)
+    return rows
+
+
+def _row(f: Figure, unit, brief, limit, ok) -> dict:
+    margin = None
+    return {"name": f.row, "unit": unit, "brief": brief, "limit": limit, "corner": f.corner,
+            "view": "schematic", "measured": f.measured, "predicted": f.predicted,
+            "note": f.note, "pass": ok, "margin": margin}
+
+
+def margins(v: Variant, rows: list[dict]) -> None:
+    """Distance to the nearer limit, in the row's unit (negative: outside)."""
+    for r in rows:
+        try:
+            sr = v.row(r["name"])
+        except KeyError:
+            continue
+        m = r["measured"]
+        if m is None:
+            continue
+        ds = [x for x in ((m - sr.lo) if sr.lo is not None else None,
+                          (sr.hi - m) if sr.hi is not None else None) if x is not None]
+        r["margin"] = min(ds) if ds else None
+
+
+def write_results(out: Path, result: dict) -> Path:
+    (out / "results").mkdir(parents=True, exist_ok=True)
+    f = out / "results" / "spec.json"
+    f.write_text(json.dumps(result["rows"], indent=1))
+    (out / "results" / "check_info.json").write_text(json.dumps(result["info"], indent=1))
+    return f
+
+
+def all_pass(rows: list[dict]) -> bool:
+    return all(r["pass"] is not False for r in rows) and any(r["pass"] for r in rows)

@@ -1,0 +1,57 @@
+"""Closed-form calibration (no simulator): widths made from eq. 5/6 with a known gain error
+and offset must give back the codes that cancel them."""
+import pytest
+
+from ocpwgen import VARIANTS
+from ocpwgen.trim import solve_codes
+
+
+def widths(iface, gain: float, offset: float) -> tuple[float, float]:
+    s = iface.sensitivity * gain
+    return s * offset, s * (iface.fs + offset)
+
+
+@pytest.mark.parametrize("gain,offset", [(1.0, 0.0), (0.871, 20e-15), (1.075, -30e-15),
+                                         (0.9, 35e-15)])
+def test_solution_cancels_known_errors(gain, offset):
+    i = VARIANTS["humidity"].interface
+    sol = solve_codes(i, *widths(i, gain, offset))
+    assert sol.sensitivity_before == pytest.approx(i.sensitivity * gain)
+    assert sol.offset_before == pytest.approx(offset)
+    # the ID word has a 1-unit step: quantisation leaves at most half a step
+    step = 1 / i.id_dac.units(sol.id_code)
+    assert abs(sol.sensitivity_predicted / i.sensitivity - 1) <= step / 2 + 1e-12
+    assert abs(sol.offset_predicted) <= i.offset_array.unit / 2 + 1e-21
+    # ID moves against the gain error, dIB follows ID
+    if gain < 1:
+        assert sol.id_code < i.id_code
+    if gain > 1:
+        assert sol.id_code > i.id_code
+
+
+def test_halved_full_scale_reference_misses_the_row():
+    """The planted fault of issue 5: a full-scale reference of half its value reads half
+    the span; the trimmed S then misses 25 us/pF by far more than 1 %."""
+    v = VARIANTS["humidity"]
+    i = v.interface
+    t0, t1 = widths(i, 1.0, 0.0)
+    t1_half = t0 + (t1 - t0) / 2
+    sol = solve_codes(i, t0, t1_half)
+    true_s_after = i.sensitivity * i.id_dac.units(i.id_code) / i.id_dac.units(sol.id_code)
+    assert not v.row("sensitivity_trimmed").passes(true_s_after * 1e-6)
+    assert "id" in sol.clipped
+
+
+def test_offset_beyond_the_array_is_reported_clipped():
+    i = VARIANTS["humidity"].interface
+    arr = i.offset_array
+    big = (2 ** arr.bits - arr.nominal_code + 3) * arr.unit
+    sol = solve_codes(i, *widths(i, 1.0, big))
+    assert "offset" in sol.clipped and sol.offset_code == 2 ** arr.bits - 1
+    assert sol.offset_predicted == pytest.approx(3 * arr.unit + arr.unit, rel=1e-6)
+
+
+def test_reversed_references_are_refused():
+    i = VARIANTS["humidity"].interface
+    with pytest.raises(ValueError, match="must exceed"):
+        solve_codes(i, 2e-6, 1e-6)
