@@ -71,8 +71,13 @@ def xtop_line(iface: Interface, cal: str = "sensor") -> str:
     levels = nl.trim_port_levels(iface, cal=cal) if hasattr(nl, "trim_port_levels") else {}
     if cal != "sensor" and not levels:
         raise ValueError(f"cal = {cal!r} needs the calibration mux, which this top lacks")
+    if hasattr(nl, "top_ports"):
+        from .cells import cells_of
+        ports = nl.top_ports(cells_of(iface))
+    else:
+        ports = nl.TOP_PORTS
     nets = []
-    for port in nl.TOP_PORTS:
+    for port in ports:
         if port in BENCH_NETS:
             nets.append(BENCH_NETS[port])
         elif port in levels:

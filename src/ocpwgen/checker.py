@@ -46,10 +46,14 @@ class Form:
     jitter_periods: int
     drift_corners: tuple[str, ...]
     full_trimrange: bool
+    benches: frozenset = frozenset(("transfer", "parasitic", "zin", "jitter", "drift", "linestep",
+                                    "startup", "trim", "trimrange", "mc"))
 
 
-SHORT = Form("short", ("typ", "slow", "fast"), 3, 8, 4, 3, 7, 16, 1, 32, ("typ",), False)
-FULL = Form("full", ("typ", "slow", "fast"), 9, 14, 32, 16, 7, 30, 2, 64,
+# short: what `make check` runs (about 40 transient runs of 11-24 periods);
+# full: what `ocpwgen check` runs by default.
+SHORT = Form("short", ("typ", "slow", "fast"), 3, 8, 3, 2, 7, 14, 1, 16, ("typ",), False)
+FULL = Form("full", ("typ", "slow", "fast"), 9, 14, 16, 16, 7, 30, 2, 64,
             ("typ", "slow", "fast"), True)
 FORMS = {"short": SHORT, "full": FULL}
 
@@ -66,16 +70,19 @@ class Figure:
 class Campaign:
     """Collects transient points from every bench, runs each distinct one once."""
 
-    def __init__(self, v: Variant, root: Path):
+    def __init__(self, v: Variant, root: Path, benches: frozenset, netlist: str | None = None):
         self.v, self.iface, self.root = v, v.interface, root
+        self.benches, self.netlist = benches, netlist
         self.points: dict[str, bn.TransferPoint] = {}
         self.meas: dict[str, bn.Measured] = {}
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured with the second solver set
 
-    def add(self, pts: list[bn.TransferPoint]) -> list[bn.TransferPoint]:
-        for p in pts:
-            self.points.setdefault(p.tag, p)
+    def add(self, pts: list[bn.TransferPoint], bench: str) -> list[bn.TransferPoint]:
+        """Register the points if the bench is part of this run (else they stay unmeasured)."""
+        if bench in self.benches:
+            for p in pts:
+                self.points.setdefault(p.tag, p)
         return pts
 
     def run(self, label: str) -> None:
@@ -84,7 +91,7 @@ class Campaign:
             if t in self.meas:
                 continue
             try:
-                deck = bn.write_point(self.iface, p, None, self.root)
+                deck = bn.write_point(self.iface, p, self.netlist, self.root)
             except ValueError as e:   # e.g. a bench option the cells do not offer
                 self.errors[t] = str(e)
                 self.meas[t] = bn.Measured(None, [], None, None, 0.0)
@@ -99,7 +106,7 @@ class Campaign:
         retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
         if retry:   # once more with the second solver option set (same circuit and bench)
             alt = [replace(todo[k], solver=1) for k in retry]
-            alt_decks = [bn.write_point(self.iface, p, None, self.root) for p in alt]
+            alt_decks = [bn.write_point(self.iface, p, self.netlist, self.root) for p in alt]
             for k, d, r in zip(retry, alt_decks, run_many(alt_decks, label=label + " (retry)")):
                 if "pmean" in r.values:
                     self.retried.append(todo[k].tag)
@@ -154,12 +161,14 @@ def _settled(w: list[float], tol: float, start: int = 0) -> int | None:
     return next(k for k in range(start, len(w)) if all(ok[k:])) - start
 
 
-def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | None = None) -> dict:
-    """Run every bench in the form; return {"rows": [...], "figures": {...}}."""
+def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | None = None,
+               netlist: str | None = None, view: str = "schematic") -> dict:
+    """Run every bench in the form; return {"rows": [...], "info": {...}}. netlist: a
+    netlist defining `top` (e.g. extracted) in place of the schematic."""
     iface = v.interface
     cd = corners_of(iface)
     T, fs = iface.period, iface.fs
-    cam = Campaign(v, out / "check")
+    cam = Campaign(v, out / "check", form.benches, netlist)
     t_start = time.time()
     figs: list[Figure] = []
     info: dict = {"form": form.name}
@@ -168,11 +177,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                                                  kw.pop("n_meas", nm), **kw)
 
     # ---- static .ac / .noise (quick, one deck per corner) --------------------------
-    static = {}
-    for c in form.corners:
+    static = {c: {} for c in form.corners}
+    for c in (form.corners if {"zin", "jitter"} & form.benches else ()):
         d = out / "check" / f"static_{c}"
         d.mkdir(parents=True, exist_ok=True)
-        (d / "bench.cir").write_text(bn.static_deck(iface, cd[c]))
+        (d / "bench.cir").write_text(bn.static_deck(iface, cd[c], netlist))
         static[c] = run_deck(d / "bench.cir").values
     psd = {}
     for c in form.corners:
@@ -186,39 +195,45 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         psd[c] = None if tot is None else tot ** 2 / (1.5 * iface.fck)
 
     # ---- stage 1: every bench that needs no earlier result ----------------------------
-    pts_tr = {c: cam.add([P(dc, cd[c]) for dc in dc_points(fs, form.n_points)])
+    pts_tr = {c: cam.add([P(dc, cd[c]) for dc in dc_points(fs, form.n_points)], "transfer")
               for c in form.corners}
     typ = cd["typ"]
-    pts_par = {k: cam.add([P(dc, typ, **{f"cpar{k}": 5e-12}) for dc in (0.0, fs)])
+    pts_par = {k: cam.add([P(dc, typ, **{f"cpar{k}": 5e-12}) for dc in (0.0, fs)], "parasitic")
                for k in (1, 2)}
     n_su = form.startup_periods
+    full = form.name == "full"
     pts_su = cam.add([P(dc, typ, n_settle=0, n_meas=n_su, vc_init=(0.6 + d / 2, 0.6 - d / 2))
-                      for d in (-0.3, 0.3)
-                      for dc in ((0.0, fs) if form.name == "full" else (0.0,))])
+                      for d in ((-0.3, 0.3) if full else (-0.3,))
+                      for dc in ((0.0, fs) if full else (0.0,))], "startup")
     lo, hi = iface.vdd_min, iface.vdd_max
     pts_ls = cam.add([P(fs / 2, replace(typ, vdd=a), n_settle=0, n_meas=n_su, vdd_step=b)
-                      for a, b in ((lo, hi), (hi, lo))])
+                      for a, b in (((lo, hi), (hi, lo)) if full else ((lo, hi),))], "linestep")
     pts_dr = {c: {t: cam.add([P(dc, cd[c], temp=None if t == cd[c].temp else t)
-                              for dc in (0.0, fs)]) for t in (iface.temp_min, iface.temp_max)}
+                              for dc in (0.0, fs)], "drift")
+                  for t in (iface.temp_min, iface.temp_max)}
               for c in form.drift_corners}
-    pts_ref = {c: cam.add(reference_points(iface, cd[c], ns, nm)) for c in form.corners}
-    pts_mc = [cam.add([P(dc, typ, mc_seed=form.seed + k) for dc in (0.0, fs)])
+    pts_ref = {c: cam.add(reference_points(iface, cd[c], ns, nm), "trim") for c in form.corners}
+    pts_mc = [cam.add([P(dc, typ, mc_seed=form.seed + k) for dc in (0.0, fs)], "mc")
               for k in range(form.mc)]
-    pts_nc = [cam.add([P(0.0, typ, mc_seed=form.seed + k, chop=False)])
+    pts_nc = [cam.add([P(0.0, typ, mc_seed=form.seed + k, chop=False)], "mc")
               for k in range(form.mc)]
     pts_jt = {c: [cam.add([P(fs / 2, cd[c], n_meas=form.jitter_periods,
-                             noise=(s + 1, psd[c]))]) for s in range(form.jitter_seeds)]
+                             noise=(s + 1, psd[c]))], "jitter")
+                  for s in range(form.jitter_seeds)]
               for c in form.corners if psd.get(c)}
     id_ends = [0, iface.id_dac.codes - 1]
     off_ends = [0, 2 ** iface.offset_array.bits - 1]
-    pts_trr = {"id": {k: cam.add([P(dc, typ, codes=(("id_code", k),)) for dc in (0.0, fs)])
+    # S ratio from the full-scale width alone: tau(fs) = S (fs + offset), offset in F
+    # independent of ID (eq. 5/6), so tau(fs) scales as S
+    pts_trr = {"id": {k: cam.add([P(fs, typ, codes=(("id_code", k),))], "trimrange")
                       for k in id_ends},
-               "offset": {k: cam.add([P(0.0, typ, codes=(("offset_code", k),))])
+               "offset": {k: cam.add([P(0.0, typ, codes=(("offset_code", k),))], "trimrange")
                           for k in off_ends}}
     if form.full_trimrange:
-        pts_trr["imi"] = {k: cam.add([P(dc, typ, codes=(("imi_code", k),)) for dc in (0.0, fs)])
+        pts_trr["imi"] = {k: cam.add([P(dc, typ, codes=(("imi_code", k),)) for dc in (0.0, fs)],
+                                     "trimrange")
                           for k in (0, iface.imi_dac.codes - 1)}
-        pts_trr["dib"] = {k: cam.add([P(fs, typ, codes=(("dib_code", k),))])
+        pts_trr["dib"] = {k: cam.add([P(fs, typ, codes=(("dib_code", k),))], "trimrange")
                           for k in (0, iface.dib_dac.codes - 1)}
     cam.run(f"check {v.name} ({form.name}): stage 1")
 
@@ -319,9 +334,10 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            float(np.std(nc, ddof=1)) * 1e15 if len(nc) > 1 else None, None,
                            "same seeds, SA1/SA1b held; bench option"))
     # ---- trim range ----------------------------------------------------------------------
-    s_id = {k: _line(cam, *pts_trr["id"][k])[0] for k in id_ends}
-    if None not in s_id.values() and s0:
-        lo_f, hi_f = s_id[id_ends[-1]] / s0, s_id[id_ends[0]] / s0   # S at top / bottom ID code
+    t_id = {k: cam.tau(pts_trr["id"][k][0]) for k in id_ends}
+    t_nom = cam.tau(pts_tr["typ"][-1])
+    if None not in t_id.values() and t_nom and s0:
+        lo_f, hi_f = t_id[id_ends[-1]] / t_nom, t_id[id_ends[0]] / t_nom   # S at top / bottom code
         figs.append(Figure("trimrange_id", "typ", (hi_f - lo_f) * 100, None,
                            f"S x{lo_f:.3f} .. x{hi_f:.3f} of the nominal code"))
         # corner c is covered if S_c lo_f <= S(eq. 6) <= S_c hi_f (S ~ 1/ID at every corner)
@@ -353,8 +369,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         if None in taus or not taus[1] > taus[0]:
             continue
         sols[c] = solve_codes(iface, *taus)
-        pts_ver[c] = cam.add(reference_points(iface, cd[c], ns, nm, sols[c].codes(),
-                                              label="trimmed"))
+        # verified with the external sensor at dC = 0 and fs, not with the references,
+        # so a wrong on-chip reference shows as a trimmed-sensitivity error
+        codes = tuple(sorted(sols[c].codes().items()))
+        pts_ver[c] = cam.add([P(dc, cd[c], codes=codes, label="trimmed") for dc in (0.0, fs)],
+                             "trim")
     cam.run(f"check {v.name} ({form.name}): stage 2 (trimmed)")
     for c in form.corners:
         sol = sols.get(c)
@@ -373,6 +392,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     info["unwritable"] = cam.errors
     info["retried_with_second_solver"] = cam.retried
     rows = evaluate(v, figs, form, with_layout)
+    for r in rows:
+        r["view"] = view
     return {"rows": rows, "info": info}
 
 
@@ -401,10 +422,23 @@ EXTRA = {"startup_periods": lambda m: m is not None,
          "mc_runs_ok": None, "trimrange_id_covers": lambda m: m == 1.0}
 
 
+def bench_of(v: Variant, row: str) -> str:
+    try:
+        return v.row(row).bench
+    except KeyError:
+        pass
+    for prefix, bench in (("zin", "zin"), ("startup", "startup"), ("linestep", "linestep"),
+                          ("mc_", "mc"), ("trimrange", "trimrange"), ("offset_untrimmed", "transfer")):
+        if row.startswith(prefix):
+            return bench
+    return "other"
+
+
 def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) -> list[dict]:
     """One output row per (spec row, corner) and per extra figure. Spec rows that apply
     at a corner of the form and have no figure are reported as missing (FAIL)."""
     rows = []
+    figs = [f for f in figs if bench_of(v, f.row) in form.benches]
     have = {(f.row, f.corner.split()[0]) for f in figs}
     for f in figs:
         try:
@@ -422,7 +456,7 @@ def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) ->
         else:
             rows.append(_row(f, "", None, "info", None))
     for sr in v.spec:
-        if sr.bench in ("layout", "drc", "lvs"):
+        if sr.bench not in form.benches:
             continue
         corners = form.drift_corners if sr.bench == "drift" else form.corners
         for c in corners:

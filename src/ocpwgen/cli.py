@@ -25,16 +25,12 @@ def _build(args) -> int:
 
 def _sim(args) -> int:
     from .report import plot_sim, print_table, sim_rows
-    from .sim import parasitic_sweep, simulate, startup
+    from .sim import simulate
     v = load_variant(args.variant)
     out = Path(args.out or f"build/{v.name}")
     res = simulate(v, out, [c.strip() for c in args.corners.split(",") if c.strip()],
                    n_points=args.points, mc=args.mc, seed=args.seed, n_settle=args.settle,
                    n_meas=args.periods)
-    if "parasitic" in args.benches:
-        res["parasitic"] = parasitic_sweep(v, out)
-    if "startup" in args.benches:
-        res["startup"] = startup(v, out)
     (out / "results" / "sim.json").write_text(json.dumps(res, indent=1))
     rows = sim_rows(v, res)
     (out / "results" / "sim_table.json").write_text(json.dumps(rows, indent=1))
@@ -83,6 +79,8 @@ def _check(args) -> int:
     res = run_checks(v, out, FORMS[args.form])
     margins(v, res["rows"])
     f = write_results(out, res)
+    from .report import plot_check
+    plot_check(v, res["info"], out / "results")
     print_table(f"ocpwgen check {v.name} ({args.form} form): {res['info']['runs']} runs, "
                 f"wall {res['info']['wall_s']:.0f} s", res["rows"])
     print(f"written: {f}")
@@ -121,6 +119,26 @@ def _trim(args) -> int:
     return 0 if ok else 1
 
 
+def _signoff(args) -> int:
+    from .report import plot_check, print_table
+    from .signoff import signoff
+    v = load_variant(args.variant)
+    out = Path(args.out or f"build/{v.name}")
+    res = signoff(v, out, args.form)
+    plot_check(v, res["schematic"], out / "results")
+    from .signoff import write_datasheet
+    write_datasheet(v, out, res)
+    print_table(f"ocpwgen signoff {v.name} ({args.form} form): schematic, extracted, layout",
+                res["rows"])
+    d = res["fom"].get("design")
+    if d:
+        print(f"FoM (ref. 001 eq. 18): {d['fom_pj']:.3g} pJ at SNR_cap {d['snr_db']:.1f} dB; "
+              f"reference prototype {res['fom']['reference']['fom_pj']:.3g} pJ")
+    print(f"written: {out / 'results' / 'spec.json'}, {out / 'datasheet.md'}")
+    ok = all(r["pass"] is not False for r in res["rows"])
+    return 0 if ok else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="ocpwgen", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -144,13 +162,17 @@ def main(argv: list[str] | None = None) -> int:
     m.add_argument("--seed", type=int, default=7)
     m.add_argument("--settle", type=int, default=10, help="periods before measuring")
     m.add_argument("--periods", type=int, default=32, help="measured periods")
-    m.add_argument("--benches", default="", help="extra benches: parasitic,startup")
     m.set_defaults(func=_sim)
     k = sub.add_parser("check", help="every bench against the frozen spec table; results/spec.json")
     k.add_argument("variant")
     k.add_argument("--out", default=None, help="default build/VARIANT")
     k.add_argument("--form", choices=("short", "full"), default="full")
     k.set_defaults(func=_check)
+    g = sub.add_parser("signoff", help="DRC, LVS, extraction, re-simulation, spec table, datasheet")
+    g.add_argument("variant")
+    g.add_argument("--out", default=None, help="default build/VARIANT")
+    g.add_argument("--form", choices=("short", "full"), default="full")
+    g.set_defaults(func=_signoff)
     t = sub.add_parser("trim", help="two-point calibration at one corner, re-simulated")
     t.add_argument("variant")
     t.add_argument("--corner", default="typ")

@@ -85,31 +85,37 @@ def print_table(title: str, rows: list[dict]) -> None:
     Console().print(t)
 
 
-def plot_sim(v: Variant, res: dict, out: Path) -> list[Path]:
+def plot_transfer(v: Variant, series: dict, out: Path) -> Path:
+    """Transfer curve and best-fit INL per corner; series: {corner: (dc list, tau list)}."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    out.mkdir(parents=True, exist_ok=True)
-    files = []
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(10, 4))
-    for c, e in res["corners"].items():
-        if not e.get("fit"):
-            continue
-        x = np.asarray(e["dc"]) * 1e15
-        y = np.asarray(e["tau"]) * 1e6
+    for c, (dc, tau) in series.items():
+        x, y = np.asarray(dc) * 1e15, np.asarray(tau) * 1e6
         a1.plot(x, y, "o-", label=c)
-        f = e["fit"]
-        line = (f["sensitivity"] * np.asarray(e["dc"]) + f["offset_s"]) * 1e6
-        a2.plot(x, (y - line) / (y[-1] - y[0]) * 100, "o-", label=c)
+        k = np.polyfit(x, y, 1)
+        a2.plot(x, (y - np.polyval(k, x)) / (y[-1] - y[0]) * 100, "o-", label=c)
     xs = np.linspace(0, v.interface.fs, 5)
     a1.plot(xs * 1e15, v.interface.sensitivity * xs * 1e6, "k--", label="eq. 6")
     a1.set(xlabel="dC (fF)", ylabel="tau (us)", title=f"{v.name}: transfer curve")
     a2.set(xlabel="dC (fF)", ylabel="best-fit INL (% FS)", title="INL")
     a1.legend(), a2.legend()
     fig.tight_layout()
-    files.append(out / "transfer.png")
-    fig.savefig(files[-1], dpi=110)
+    f = out / "transfer.png"
+    fig.savefig(f, dpi=110)
     plt.close(fig)
+    return f
+
+
+def plot_sim(v: Variant, res: dict, out: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    out.mkdir(parents=True, exist_ok=True)
+    files = []
+    series = {c: (e["dc"], e["tau"]) for c, e in res["corners"].items() if e.get("fit")}
+    files.append(plot_transfer(v, series, out))
     mc = res.get("mc") or {}
     if mc.get("n_ok", 0) > 1:
         fig, (a1, a2) = plt.subplots(1, 2, figsize=(10, 4))
@@ -117,6 +123,53 @@ def plot_sim(v: Variant, res: dict, out: Path) -> list[Path]:
         a1.set(xlabel="offset (fF)", title=f"MC offset, n={mc['n_ok']}, seed {mc['seed']}")
         a2.hist(mc["sensitivity_us_pf"], bins=12)
         a2.set(xlabel="sensitivity (us/pF)", title="MC sensitivity")
+        fig.tight_layout()
+        files.append(out / "mc.png")
+        fig.savefig(files[-1], dpi=110)
+        plt.close(fig)
+    return files
+
+
+def plot_check(v: Variant, info: dict, out: Path) -> list[Path]:
+    """Transfer curve and INL per corner, jitter spectrum of the per-period widths,
+    Monte Carlo offset histograms (chopping on and SA1 held)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    out.mkdir(parents=True, exist_ok=True)
+    files = []
+    tr = info.get("transfer") or {}
+    series = {c: (e["dc"], e["tau"]) for c, e in tr.items() if None not in e["tau"]}
+    if series:
+        files.append(plot_transfer(v, series, out))
+    jt = info.get("jitter") or {}
+    if jt:
+        fig, ax = plt.subplots(figsize=(6, 4))
+        T = v.interface.period
+        for c, e in jt.items():
+            for w in e["widths"]:
+                w = np.asarray(w)
+                k = np.arange(len(w))
+                x = w - np.polyval(np.polyfit(k, w, 1), k)
+                f = np.fft.rfftfreq(len(x), T)[1:]
+                p = (np.abs(np.fft.rfft(x)) ** 2 * 2 * T / len(x))[1:]
+                ax.loglog(f, np.sqrt(p) / v.interface.sensitivity * 1e15, label=c)
+        ax.set(xlabel="frequency (Hz)", ylabel="fF / sqrt(Hz)",
+               title="spectrum of the per-period pulse width (trnoise)")
+        ax.legend()
+        fig.tight_layout()
+        files.append(out / "jitter.png")
+        fig.savefig(files[-1], dpi=110)
+        plt.close(fig)
+    mc = info.get("mc") or {}
+    if len(mc.get("offset_ff", [])) > 1:
+        fig, ax = plt.subplots(figsize=(6, 4))
+        ax.hist(mc["offset_ff"], bins=10, alpha=0.7, label="SA1 chopping")
+        nc = [o for o in mc.get("offset_nochop_ff", []) if o is not None]
+        if len(nc) > 1:
+            ax.hist(nc, bins=10, alpha=0.5, label="SA1 held straight")
+        ax.set(xlabel="offset (fF)", title=f"Monte Carlo, {mc['n']} seeds from {mc['seed']}")
+        ax.legend()
         fig.tight_layout()
         files.append(out / "mc.png")
         fig.savefig(files[-1], dpi=110)

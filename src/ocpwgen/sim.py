@@ -1,4 +1,5 @@
-"""`ocpwgen sim`: closed-loop transfer curve per corner and a fixed-seed Monte Carlo."""
+"""`ocpwgen sim`: closed-loop transfer curve per corner and a fixed-seed Monte Carlo.
+The other benches and the spec table are in ocpwgen.checker (`ocpwgen check`)."""
 from __future__ import annotations
 
 import json
@@ -73,57 +74,4 @@ def simulate(v: Variant, out: Path, corners: list[str], n_points: int = 9, mc: i
     out.mkdir(parents=True, exist_ok=True)
     (out / "results").mkdir(exist_ok=True)
     (out / "results" / "sim.json").write_text(json.dumps(res, indent=1))
-    return res
-
-
-
-def parasitic_sweep(v: Variant, out: Path, cpar: float = 5e-12, n_settle: int = 12,
-                    n_meas: int = 4) -> dict:
-    """Sensitivity shift with cpar from either sensor node to ground (typ corner).
-    Hand prediction: |shift| <= Cp / (CXM alpha_z) (eq. 11)."""
-    iface = v.interface
-    typ = corners_of(iface)["typ"]
-    cases = {"none": (0.0, 0.0), "in1": (cpar, 0.0), "in2": (0.0, cpar)}
-    pts = [bn.TransferPoint(dc, typ, n_settle, n_meas, cpar1=c1, cpar2=c2)
-           for c1, c2 in cases.values() for dc in (0.0, iface.fs)]
-    netlist = iface.netlist()
-    decks = [bn.write_point(iface, p, netlist, out / "parasitic") for p in pts]
-    runs = run_many(decks, label=f"parasitic {v.name}")
-    taus = [bn.parse_point(iface, p, r.values, r.seconds).tau_mean for p, r in zip(pts, runs)]
-    res: dict = {"cpar": cpar, "prediction_pct": cpar / (iface.cxm * iface.alpha_z) * 100}
-    sens = {}
-    for k, name in enumerate(cases):
-        t0, t1 = taus[2 * k], taus[2 * k + 1]
-        sens[name] = None if t0 is None or t1 is None else (t1 - t0) / iface.fs
-    res["sensitivity"] = sens
-    res["shift_pct"] = {n: None if sens[n] is None or sens["none"] is None
-                        else (sens[n] / sens["none"] - 1) * 100 for n in ("in1", "in2")}
-    return res
-
-
-def startup(v: Variant, out: Path, vcs: tuple[float, ...] = (-0.3, 0.3), n_periods: int = 30,
-            tol_fs: float = 0.005) -> dict:
-    """Start-up from VC1 - VC2 = each of vcs (both nodes set by .ic about 0.6 V) at zero
-    and full scale: periods until every later pulse is within tol_fs of the final one."""
-    iface = v.interface
-    typ = corners_of(iface)["typ"]
-    pts = [bn.TransferPoint(dc, typ, 0, n_periods, vc_init=(0.6 + d / 2, 0.6 - d / 2))
-           for d in vcs for dc in (0.0, iface.fs)]
-    netlist = iface.netlist()
-    decks = [bn.write_point(iface, p, netlist, out / "startup") for p in pts]
-    runs = run_many(decks, label=f"startup {v.name}")
-    tau_fs = iface.tau_fs
-    res = {"tol_fs": tol_fs, "cases": []}
-    for p, r in zip(pts, runs):
-        w = bn.parse_point(iface, p, r.values, r.seconds).widths
-        settled = None
-        if len(w) == n_periods:
-            final = w[-1]
-            ok = [abs(x - final) <= tol_fs * tau_fs for x in w]
-            # first period from which all later pulses are within tolerance (the last
-            # four must agree, or the run never settled)
-            if all(ok[-4:]):
-                settled = next(k for k in range(n_periods) if all(ok[k:]))
-        res["cases"].append({"dc": p.dc, "vc_init": p.vc_init, "widths": w,
-                             "settled_period": settled})
     return res

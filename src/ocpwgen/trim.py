@@ -86,7 +86,7 @@ def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
 def calibrate(iface: Interface, corner, out: Path, n_settle: int = 12, n_meas: int = 8,
               temp: float | None = None) -> dict:
     """Simulate the references at the corner, solve the codes, re-simulate with them."""
-    from .benches import parse_point, write_point
+    from .benches import TransferPoint, parse_point, write_point
     from .ngspice import run_many
     base = {"id_code": iface.id_code, "dib_code": iface.dib_code,
             "offset_code": iface.offset_code}
@@ -96,7 +96,10 @@ def calibrate(iface: Interface, corner, out: Path, n_settle: int = 12, n_meas: i
     if None in taus:
         raise RuntimeError(f"reference run gave no pulse width: see {runs[taus.index(None)].deck}")
     sol = solve_codes(iface, *taus)
-    pts2 = reference_points(iface, corner, n_settle, n_meas, sol.codes(), temp, label="trimmed")
+    # verification with the sensor (dC = 0 and fs), independent of the references
+    c2 = tuple(sorted(sol.codes().items()))
+    pts2 = [TransferPoint(dc, corner, n_settle, n_meas, codes=c2, temp=temp, label="trimmed")
+            for dc in (0.0, iface.fs)]
     runs2 = run_many([write_point(iface, p, None, out) for p in pts2], label="calibrate: verify")
     t2 = [parse_point(iface, p, r.values, r.seconds).tau_mean for p, r in zip(pts2, runs2)]
     res = {"corner": corner.name, "temp": corner.temp if temp is None else temp,

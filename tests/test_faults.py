@@ -1,0 +1,80 @@
+"""Planted faults (issue 7): each is made on a generated copy and must make a named check
+fail. Netlist faults are simulated through the specification checker; layout faults on
+humidity's own cells go through the kit's full DRC deck and LVS. A table of fault,
+expected check and caught is printed; the test fails unless every fault is caught."""
+from __future__ import annotations
+
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from ocpwgen import VARIANTS
+from ocpwgen import faults as nf
+from ocpwgen.checker import SHORT, run_checks
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+V = VARIANTS["humidity"]
+TYP2 = replace(SHORT, corners=("typ",), n_points=2, mc=0, drift_corners=())
+
+# fault, transform, benches run, row that must FAIL with a measured value
+NETLIST_FAULTS = [
+    ("SA1 wired straight-through", nf.sa1_straight, {"transfer"}, "sensitivity_untrimmed"),
+    ("CA input devices M1/M2 shrunk 4x", nf.ca_input_shrunk, {"transfer", "parasitic"},
+     "parasitic_shift"),
+    ("full-scale reference halved", nf.full_reference_halved, {"trim"}, "sensitivity_trimmed"),
+]
+
+
+def _caught_by_sim(tmp: Path, transform, benches, row) -> tuple[bool, str]:
+    net = transform(V.interface.netlist())
+    res = run_checks(V, tmp, replace(TYP2, benches=frozenset(benches)), netlist=net)
+    rows = [r for r in res["rows"] if r["name"] == row]
+    measured = [r for r in rows if r["measured"] is not None]
+    caught = bool(measured) and any(r["pass"] is False for r in measured)
+    figs = ", ".join(f"{r['corner']} {r['measured']:.4g}" for r in measured) or "not measured"
+    return caught, figs
+
+
+def _layout_faults(tmp: Path) -> list[tuple[str, str, bool, str]]:
+    pytest.importorskip("klayout.db")
+    from ocpwgen import layout
+    from ocpwgen.cells import cells_of
+    from ocpwgen.layout import faults as lf
+    from ocpwgen.netlist import subckts
+    cells = {s.name: s for s in subckts(cells_of(V.interface))}
+    d = tmp / "layout"
+    c0 = layout.draw(cells["c0pair"], {}, str(d))
+    cmp_ = layout.draw(cells["cmp"], cells, str(d))
+    bad = layout.draw(lf.missize(cells["c0pair"], "1", 1.5), {}, str(d / "missized"))
+    out = []
+    r = layout.run_drc(lf.mim_cut(c0.gds, str(d / "mim.gds"), "c0pair"), "c0pair",
+                       str(d / "drc_mim"), verbose=False)
+    out.append(("MIM spacing cut (c0pair)", "DRC MIM.b", r.counts.get("MIM.b", 0) > 0,
+                ", ".join(f"{k} {v}" for k, v in sorted(r.counts.items()))))
+    r = layout.run_lvs(bad.gds, c0.cdl_path, "c0pair", str(d / "lvs_missize"), verbose=False)
+    out.append(("C0 cap 1.5x wide (c0pair)", "LVS", not r.match, f"match={r.match}"))
+    r = layout.run_lvs(lf.open_net(cmp_.gds, str(d / "open.gds"), "cmp", "OUT"), cmp_.cdl_path,
+                       "cmp", str(d / "lvs_open"), verbose=False)
+    out.append(("net OUT opened (cmp)", "LVS", not r.match, f"match={r.match}"))
+    r = layout.run_lvs(lf.short_nets(cmp_.gds, str(d / "short.gds"), "cmp", "INP", "INM"),
+                       cmp_.cdl_path, "cmp", str(d / "lvs_short"), verbose=False)
+    out.append(("INP shorted to INM (cmp)", "LVS", not r.match, f"match={r.match}"))
+    return out
+
+
+def test_every_planted_fault_is_caught(tmp_path):
+    table = []
+    for name, transform, benches, row in NETLIST_FAULTS:
+        caught, figs = _caught_by_sim(tmp_path / name.split()[0], transform, benches, row)
+        table.append((name, f"{row} FAIL", caught, figs))
+    table += _layout_faults(tmp_path)
+    w = max(len(t[0]) for t in table)
+    print(f"\n{'fault':<{w}}  {'expected check':<28}  caught  measured")
+    for name, check, caught, figs in table:
+        print(f"{name:<{w}}  {check:<28}  {'yes' if caught else 'NO':<6}  {figs}")
+    missed = [t[0] for t in table if not t[2]]
+    assert not missed, f"faults not caught: {missed}"
+

@@ -7,7 +7,8 @@ closes the loop: tau = dC dVS / (2 ID). Variants: humidity, mems, touch.
 
 ## Set-up (fresh machine)
 
-    make demo     # installs into .venv, writes the humidity variant
+    make demo     # installs into .venv; builds, simulates and signs off the humidity variant
+                  # (ocpwgen signoff humidity --form short: about 20 min on 8 cores)
     make check    # the test suite (what CI runs through .ci/run)
 
 Needs Python 3.11+, ngspice 45, KLayout 0.30 and the kit at $PDK_ROOT/ihp-sg13g2.
@@ -20,6 +21,14 @@ Needs Python 3.11+, ngspice 45, KLayout 0.30 and the kit at $PDK_ROOT/ihp-sg13g2
     ocpwgen build humidity --out build/humidity        # spice/, cdl/, gds/, lef/ of every cell
     ocpwgen sim humidity --corners typ,slow,fast --mc 40 --seed 7 [--benches parasitic,startup]
     ocpwgen verify humidity                             # DRC (full deck) + LVS (deep) of every cell, area
+    ocpwgen check humidity [--form short|full]          # every bench vs the frozen table -> results/spec.json
+    ocpwgen trim humidity --corner slow --temp 85       # two-point calibration, re-simulated
+    ocpwgen signoff humidity [--form short|full]        # DRC, LVS, extraction, both views, datasheet.md
+
+The short form is what `make check` runs (3 dC points, 8 + 4 periods, 3 Monte Carlo seeds); the full
+form is 9 points, 14 + 32 periods, 16 seeds, drift at every corner. Every row of results/spec.json
+carries the hand-analysis prediction beside the measurement where there is one; a row that could
+not be measured is a FAIL.
 
 From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fck=30e3, dvs=0.5, id_code=16)`.
 
@@ -34,5 +43,10 @@ From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fc
   corners, parallel runs, tables and plots
 - `ocpwgen.layout`: GDS/CDL/LEF writers on the kit's SG13_dev PCells, DRC/LVS with the kit decks
 - `ocpwgen.build`: `ocpwgen build` (atomic: no half-written build directory)
+- `ocpwgen.checker`: the specification checker (all benches in one campaign, spec.json)
+- `ocpwgen.trim`: closed-form two-point calibration (usable with silicon widths) and its re-simulation
+- `ocpwgen.extract`: Magic extraction of the top as an ngspice netlist
+- `ocpwgen.signoff`: layout checks, both views, figure of merit, datasheet
+- `ocpwgen.veriloga`: Verilog-A model of the interface (OpenVAF), characterised from transistor level
 - `ocpwgen.cli`: the `ocpwgen` command
 - `docs/spec-review.md`: milestone 1, prediction and decision for every row
