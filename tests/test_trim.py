@@ -11,7 +11,7 @@ def widths(iface, gain: float, offset: float) -> tuple[float, float]:
     return s * offset, s * (iface.fs + offset)
 
 
-@pytest.mark.parametrize("gain,offset", [(1.0, 0.0), (0.871, 20e-15), (1.075, -30e-15),
+@pytest.mark.parametrize("gain,offset", [(1.0, 0.0), (0.871, 20e-15), (1.075, -15e-15),
                                          (0.9, 35e-15)])
 def test_solution_cancels_known_errors(gain, offset):
     i = VARIANTS["humidity"].interface
@@ -21,6 +21,7 @@ def test_solution_cancels_known_errors(gain, offset):
     # the ID word has a 1-unit step: quantisation leaves at most half a step
     step = 1 / i.id_dac.units(sol.id_code)
     assert abs(sol.sensitivity_predicted / i.sensitivity - 1) <= step / 2 + 1e-12
+    # the reading at dC = 0 goes to the designed zero-scale reading, within half a step
     assert abs(sol.offset_predicted) <= i.offset_array.unit / 2 + 1e-21
     # ID moves against the gain error, dIB follows ID
     if gain < 1:
@@ -45,10 +46,10 @@ def test_halved_full_scale_reference_misses_the_row():
 def test_offset_beyond_the_array_is_reported_clipped():
     i = VARIANTS["humidity"].interface
     arr = i.offset_array
-    big = (2 ** arr.bits - arr.nominal_code + 3) * arr.unit
+    big = (2 ** arr.bits - 1 - arr.nominal_code + arr.zero_units + 3) * arr.unit
     sol = solve_codes(i, *widths(i, 1.0, big))
     assert "offset" in sol.clipped and sol.offset_code == 2 ** arr.bits - 1
-    assert sol.offset_predicted == pytest.approx(3 * arr.unit + arr.unit, rel=1e-6)
+    assert sol.offset_predicted == pytest.approx(3 * arr.unit, rel=1e-6)
 
 
 def test_reversed_references_are_refused():

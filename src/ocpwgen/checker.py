@@ -46,6 +46,7 @@ class Form:
     jitter_periods: int
     drift_corners: tuple[str, ...]
     full_trimrange: bool
+    trim_temps: tuple = ()    # extra (corner, temperature) trim cases beyond the corners
     benches: frozenset = frozenset(("transfer", "parasitic", "zin", "jitter", "drift", "linestep",
                                     "startup", "trim", "trimrange", "mc"))
 
@@ -54,7 +55,8 @@ class Form:
 # full: what `ocpwgen check` runs by default.
 SHORT = Form("short", ("typ", "slow", "fast"), 3, 8, 3, 2, 7, 14, 1, 16, ("typ",), False)
 FULL = Form("full", ("typ", "slow", "fast"), 9, 14, 16, 16, 7, 30, 2, 64,
-            ("typ", "slow", "fast"), True)
+            ("typ", "slow", "fast"), True,
+            (("typ", -20.0), ("typ", 85.0), ("slow", -20.0), ("fast", 85.0)))
 FORMS = {"short": SHORT, "full": FULL}
 
 
@@ -212,7 +214,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                               for dc in (0.0, fs)], "drift")
                   for t in (iface.temp_min, iface.temp_max)}
               for c in form.drift_corners}
-    pts_ref = {c: cam.add(reference_points(iface, cd[c], ns, nm), "trim") for c in form.corners}
+    # trim cases: each corner at its own temperature, plus the form's extra temperatures
+    tcases = {c: (cd[c], None) for c in form.corners}
+    tcases.update({f"{c}@{t:g}C": (cd[c], t) for c, t in form.trim_temps})
+    pts_ref = {k: cam.add(reference_points(iface, cn, ns, nm, temp=t), "trim")
+               for k, (cn, t) in tcases.items()}
     pts_mc = [cam.add([P(dc, typ, mc_seed=form.seed + k) for dc in (0.0, fs)], "mc")
               for k in range(form.mc)]
     pts_nc = [cam.add([P(0.0, typ, mc_seed=form.seed + k, chop=False)], "mc")
@@ -364,7 +370,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
 
     # ---- stage 2: calibration, re-simulated -------------------------------------------
     sols, pts_ver = {}, {}
-    for c in form.corners:
+    for c, (cn, t) in tcases.items():
         taus = [cam.tau(p) for p in pts_ref[c]]
         if None in taus or not taus[1] > taus[0]:
             continue
@@ -372,10 +378,10 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         # verified with the external sensor at dC = 0 and fs, not with the references,
         # so a wrong on-chip reference shows as a trimmed-sensitivity error
         codes = tuple(sorted(sols[c].codes().items()))
-        pts_ver[c] = cam.add([P(dc, cd[c], codes=codes, label="trimmed") for dc in (0.0, fs)],
-                             "trim")
+        pts_ver[c] = cam.add([P(dc, cn, codes=codes, temp=t, label="trimmed")
+                              for dc in (0.0, fs)], "trim")
     cam.run(f"check {v.name} ({form.name}): stage 2 (trimmed)")
-    for c in form.corners:
+    for c in tcases:
         sol = sols.get(c)
         s, o = _line(cam, *pts_ver[c]) if c in pts_ver else (None, None)
         note = "" if sol is None else (f"codes id {sol.id_code} dib {sol.dib_code} offset "
@@ -384,7 +390,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                                        + (f"; clipped {','.join(sol.clipped)}" if sol.clipped else ""))
         figs.append(Figure("sensitivity_trimmed", c, None if s is None else s * 1e-6,
                            None if sol is None else sol.sensitivity_predicted * 1e-6, note))
-        figs.append(Figure("offset_trimmed", c, None if o is None else o * 1e15,
+        z = iface.offset_array.zero_reading
+        figs.append(Figure("offset_trimmed", c, None if o is None else (o - z) * 1e15,
                            None if sol is None else sol.offset_predicted * 1e15, ""))
     info["wall_s"] = time.time() - t_start
     info["runs"] = len(cam.meas)

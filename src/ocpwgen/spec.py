@@ -49,15 +49,28 @@ class UnitDac:
 
 @dataclass(frozen=True)
 class OffsetArray:
-    """5-bit cap_cmim offset array: correction dC = (code - nominal_code) * unit."""
+    """5-bit cap_cmim offset array: correction dC = (code - nominal_code) * unit.
+    zero_units: the designed reading at dC = 0 after trim, in units. The PWM loop has a
+    dead zone (measured, humidity typ: with the reading trimmed below about 9 fF the loop
+    settles at a wrong point at dC = 0), so trim brings the zero-scale reading to
+    zero_units * unit, a known constant the user subtracts, not to zero."""
     bits: int
     unit: float
     nominal_code: int
+    zero_units: int = 8
 
     def __post_init__(self):
         _positive("offset unit", self.unit)
         if not 0 <= self.nominal_code < 2 ** self.bits:
             raise SpecError(f"offset nominal_code = {self.nominal_code} must lie in 0..{2 ** self.bits - 1}")
+        if not (isinstance(self.zero_units, int) and 0 <= self.zero_units < 2 ** self.bits):
+            raise SpecError(f"offset zero_units = {self.zero_units!r} must be an integer in "
+                            f"0..{2 ** self.bits - 1}")
+
+    @property
+    def zero_reading(self) -> float:
+        """Designed reading at dC = 0 after trim, F."""
+        return self.zero_units * self.unit
 
     def correction(self, code: int) -> float:
         if not (isinstance(code, int) and 0 <= code < 2 ** self.bits):
@@ -248,7 +261,9 @@ def _rows(s_nom_us_pf: float, i_tot: float, i_ca: float, offset: float, resoluti
         SpecRow("sensitivity_trimmed", "us/pF", s_nom_us_pf * 0.99, s_nom_us_pf * 1.01,
                 b("sensitivity_trimmed"), "within 1 % after trim at every corner", "trim"),
         SpecRow("offset_trimmed", "fF", -offset, offset, b("offset_trimmed"),
-                "offset array step is below twice this limit", "trim"),
+                "reading at dC = 0 minus the designed zero-scale reading (zero_units x unit: "
+                "the PWM dead zone forbids trimming to 0); array step below twice this limit",
+                "trim"),
         SpecRow("inl", "%FS", None, 0.5, b("inl"), "end-point INL over 0..FS", "transfer"),
         SpecRow("resolution", "fF", None, resolution, b("resolution"),
                 "rms of the 32-period mean pulse width, in fF", "jitter"),
@@ -363,9 +378,11 @@ def to_toml(v: Variant) -> str:
                 f"bits = {dac.bits}", f"base = {dac.base}",
                 f"nominal_code = {dac.nominal_code}", f"code = {code}", ""]
     oa = i.offset_array
-    out += ["[trim.offset]  # dC correction = (code - nominal_code) * unit",
+    out += ["[trim.offset]  # dC correction = (code - nominal_code) * unit; trimmed reading at "
+            "dC = 0 is zero_units * unit",
             f"bits = {oa.bits}", f"unit = {_toml_value(oa.unit)}",
-            f"nominal_code = {oa.nominal_code}", f"code = {i.offset_code}", ""]
+            f"nominal_code = {oa.nominal_code}", f"zero_units = {oa.zero_units}",
+            f"code = {i.offset_code}", ""]
     for r in v.spec:
         out.append("[[spec]]")
         for f in fields(SpecRow):
@@ -386,7 +403,7 @@ def from_toml(text: str, source: str = "<toml>") -> Variant:
             dib_dac=UnitDac(t["dib"]["bits"], t["dib"]["base"], t["dib"]["nominal_code"]),
             imi_dac=UnitDac(t["imi"]["bits"], t["imi"]["base"], t["imi"]["nominal_code"]),
             offset_array=OffsetArray(t["offset"]["bits"], t["offset"]["unit"],
-                                     t["offset"]["nominal_code"]),
+                                     t["offset"]["nominal_code"], t["offset"]["zero_units"]),
             id_code=t["id"]["code"], dib_code=t["dib"]["code"], imi_code=t["imi"]["code"],
             offset_code=t["offset"]["code"])
         rows = tuple(SpecRow(r["name"], r["unit"], r.get("lo"), r.get("hi"), r.get("brief"),

@@ -20,7 +20,7 @@ class TrimSolution:
     sensitivity_before: float      # s/F, measured at the codes the widths were taken with
     offset_before: float           # F (reading at dC = 0)
     sensitivity_predicted: float   # s/F after trim, from the closed form
-    offset_predicted: float        # F after trim
+    offset_predicted: float        # F after trim, relative to the designed zero-scale reading
     clipped: tuple[str, ...] = ()  # words that hit the end of their range
 
     def codes(self) -> dict[str, int]:
@@ -29,7 +29,8 @@ class TrimSolution:
 
 
 def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolution:
-    """Codes that bring the sensitivity to eq. 6 and the offset to zero.
+    """Codes that bring the sensitivity to eq. 6 and the reading at dC = 0 to the array's
+    designed zero-scale reading (zero_units x unit; the PWM loop has a dead zone at 0).
 
     tau_zero, tau_full: mean pulse widths (s) with the zero-scale (dC = 0) and full-scale
     (dC = fs) references, taken at the interface's present codes."""
@@ -58,12 +59,12 @@ def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolut
     # offset: the array reads (code - nominal) * unit less, independent of ID
     arr = iface.offset_array
     present = arr.correction(iface.offset_code)
-    offset_code = arr.nominal_code + round((off_meas + present) / arr.unit)
+    offset_code = arr.nominal_code + round((off_meas + present - arr.zero_reading) / arr.unit)
     if not 0 <= offset_code < 2 ** arr.bits:
         clipped.append("offset")
         offset_code = min(max(offset_code, 0), 2 ** arr.bits - 1)
     s_pred = s_meas * u_now / u_new
-    off_pred = off_meas + present - arr.correction(offset_code)
+    off_pred = off_meas + present - arr.correction(offset_code) - arr.zero_reading
     return TrimSolution(id_code, dib_code, offset_code, s_meas, off_meas, s_pred, off_pred,
                         tuple(clipped))
 

@@ -57,10 +57,11 @@ base = 22
 nominal_code = 8
 code = 8
 
-[trim.offset]  # dC correction = (code - nominal_code) * unit
+[trim.offset]  # dC correction = (code - nominal_code) * unit; trimmed reading at dC = 0 is zero_units * unit
 bits = 5
 unit = 2.5e-15
 nominal_code = 16
+zero_units = 8
 code = 16
 
 [[spec]]
@@ -106,7 +107,7 @@ unit = "fF"
 lo = -2.0
 hi = 2.0
 brief = "at most 2 fF equivalent after trim"
-reason = "offset array step is below twice this limit"
+reason = "reading at dC = 0 minus the designed zero-scale reading (zero_units x unit: the PWM dead zone forbids trimming to 0); array step below twice this limit"
 bench = "trim"
 at = "all"
 

@@ -79,3 +79,16 @@ a larger alpha_z would cost current linearly with sqrt(alpha_z) for no brief nee
 | parasitic_shift | - | +/-1 % with 5 pF | 5/(4 x 300) = 0.42 % | 2.4x | derived |
 | area | - | <= 0.12 mm2 | caps 19.6 pF = 0.02 mm2 + larger CA devices | ~1.5x | derived |
 | drc_errors / lvs_errors | - | 0 | - | - | derived |
+
+## Revision (issue 5): what "offset after trim" is measured against
+
+The offset rows keep their limits (humidity +/-2 fF, mems +/-1 fF, touch +/-10 fF). What changed is
+the point they are measured from. The PWM loop has a dead zone near tau = 0: with the humidity
+pedestal trimmed away (offset code 31, reading about 9 fF expected), the loop settled at a wrong
+point at dC = 0 (2.7 us instead of about 0.2 us; transfer still linear down to dC = 16 fF). A
+two-point calibration cannot use a zero point inside the dead zone. Trim therefore brings the
+reading at dC = 0 to a designed zero-scale reading, `zero_units x unit` of the offset array (8
+units: humidity 20 fF, mems 10 fF, touch 80 fF), a constant of the design that the user's
+microcontroller subtracts. The offset row measures the trimmed reading minus that constant. The
+fixed cap of the array (cells.OffsetCaps.fixed) moves the expected untrimmed reading to the same
+constant, so the array's +/-16 codes are centred on it.
