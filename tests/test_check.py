@@ -39,7 +39,8 @@ def test_spec_json_has_every_row_at_every_corner(short_check):
     for sr in v.spec:
         if sr.bench in ("layout", "drc", "lvs"):
             continue
-        for c in (SHORT.drift_corners if sr.bench == "drift" else SHORT.corners):
+        for c in {"drift": SHORT.drift_corners,
+                  "parasitic": SHORT.parasitic_corners}.get(sr.bench, SHORT.corners):
             if sr.applies(c):
                 assert (sr.name, c) in names, (sr.name, c)
 
@@ -52,7 +53,7 @@ def _rows(res, name):
                                   "parasitic_shift", "drift_sensitivity", "drift_offset",
                                   "resolution", "sensitivity_trimmed", "offset_trimmed",
                                   "startup_periods", "linestep_periods", "mc_runs_ok",
-                                  "trimrange_id_covers"])
+                                  "trimrange_id_covers", "trimrange_offset_ok"])
 def test_row_passes(short_check, name):
     _, _, res = short_check
     rows = _rows(res, name)

@@ -47,16 +47,18 @@ class Form:
     drift_corners: tuple[str, ...]
     full_trimrange: bool
     trim_temps: tuple = ()    # extra (corner, temperature) trim cases beyond the corners
+    parasitic_corners: tuple = ("typ",)
     benches: frozenset = frozenset(("transfer", "parasitic", "zin", "jitter", "drift", "linestep",
                                     "startup", "trim", "trimrange", "mc"))
 
 
 # short: what `make check` runs (about 40 transient runs of 11-24 periods);
 # full: what `ocpwgen check` runs by default.
-SHORT = Form("short", ("typ", "slow", "fast"), 3, 8, 3, 2, 7, 14, 1, 16, ("typ",), False)
+SHORT = Form("short", ("typ", "slow", "fast"), 3, 8, 3, 2, 7, 20, 1, 16, ("typ",), False)
 FULL = Form("full", ("typ", "slow", "fast"), 9, 14, 16, 16, 7, 30, 2, 64,
             ("typ", "slow", "fast"), True,
-            (("typ", -20.0), ("typ", 85.0), ("slow", -20.0), ("fast", 85.0)))
+            (("typ", -20.0), ("typ", 85.0), ("slow", -20.0), ("fast", 85.0)),
+            ("typ", "slow", "fast"))
 FORMS = {"short": SHORT, "full": FULL}
 
 
@@ -200,8 +202,9 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     pts_tr = {c: cam.add([P(dc, cd[c]) for dc in dc_points(fs, form.n_points)], "transfer")
               for c in form.corners}
     typ = cd["typ"]
-    pts_par = {k: cam.add([P(dc, typ, **{f"cpar{k}": 5e-12}) for dc in (0.0, fs)], "parasitic")
-               for k in (1, 2)}
+    pts_par = {(c, k): cam.add([P(dc, cd[c], **{f"cpar{k}": 5e-12}) for dc in (0.0, fs)],
+                               "parasitic")
+               for c in form.parasitic_corners for k in (1, 2)}
     n_su = form.startup_periods
     full = form.name == "full"
     pts_su = cam.add([P(dc, typ, n_settle=0, n_meas=n_su, vc_init=(0.6 + d / 2, 0.6 - d / 2))
@@ -228,7 +231,10 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                   for s in range(form.jitter_seeds)]
               for c in form.corners if psd.get(c)}
     id_ends = [0, iface.id_dac.codes - 1]
-    off_ends = [0, 2 ** iface.offset_array.bits - 1]
+    # offset word: code 0 and half-way from nominal to the designed zero-scale reading (the
+    # top codes would push a nominal part into the PWM dead zone; see spec.OffsetArray)
+    oa = iface.offset_array
+    off_ends = [0, oa.nominal_code + oa.zero_units // 2]
     # S ratio from the full-scale width alone: tau(fs) = S (fs + offset), offset in F
     # independent of ID (eq. 5/6), so tau(fs) scales as S
     pts_trr = {"id": {k: cam.add([P(fs, typ, codes=(("id_code", k),))], "trimrange")
@@ -270,10 +276,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     # ---- parasitic ---------------------------------------------------------------------
     s0, _ = _line(cam, pts_tr["typ"][0], pts_tr["typ"][-1])
     pred = 5e-12 / (iface.cxm * iface.alpha_z) * 100
-    for k in (1, 2):
-        s1, _ = _line(cam, *pts_par[k])
-        figs.append(Figure("parasitic_shift", f"typ in{k}",
-                           None if s0 is None or s1 is None else (s1 / s0 - 1) * 100, pred,
+    for (c, k), pts in pts_par.items():
+        sc, _ = _line(cam, pts_tr[c][0], pts_tr[c][-1])
+        s1, _ = _line(cam, *pts)
+        figs.append(Figure("parasitic_shift", f"{c} in{k}",
+                           None if sc is None or s1 is None else (s1 / sc - 1) * 100, pred,
                            "eq. 11 bound Cp / (CXM alpha_z)"))
     # ---- start-up and line step ------------------------------------------------------
     tol = 0.005 * iface.tau_fs
@@ -308,7 +315,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
             figs.append(Figure("resolution", c, None, None, "no noise psd from .noise"))
             continue
         seqs = [cam.widths(p[0]) for p in pts_jt[c]]
-        seqs = [np.asarray(w) for w in seqs if len(w) == form.jitter_periods]
+        # a run without a pulse in every period is a malfunction, not a quiet output
+        seqs = [np.asarray(w) for w in seqs if len(w) == form.jitter_periods and min(w) > 0.01 * T]
         pred = math.sqrt(psd[c] * T / (2 * 32)) / iface.dvs
         res = _mean32_rms(seqs) / iface.sensitivity if seqs else None
         info.setdefault("jitter", {})[c] = {"psd": psd[c], "widths": [w.tolist() for w in seqs]}
@@ -357,9 +365,15 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     t_off = {k: cam.tau(pts_trr["offset"][k][0]) for k in off_ends}
     if None not in t_off.values() and s0:
         o_lo, o_hi = (t_off[k] / s0 for k in off_ends)
-        figs.append(Figure("trimrange_offset", "typ", (o_lo - o_hi) * 1e15,
-                           (off_ends[1] - off_ends[0]) * iface.offset_array.unit * 1e15,
-                           f"reading {o_lo * 1e15:.3g} fF at code 0, {o_hi * 1e15:.3g} fF at top"))
+        step = (o_lo - o_hi) / (off_ends[1] - off_ends[0])
+        figs.append(Figure("trimrange_offset_step", "typ", step * 1e15, oa.unit * 1e15,
+                           f"reading {o_lo * 1e15:.3g} fF at code 0, {o_hi * 1e15:.3g} fF at "
+                           f"code {off_ends[1]}; monotonic {o_lo > o_hi}"))
+        figs.append(Figure("trimrange_offset_ok", "typ",
+                           1.0 if o_lo > o_hi and abs(step / oa.unit - 1) < 0.1 else 0.0, 1.0,
+                           "monotonic, step within 10 % of the unit (so half a step <= limit)"))
+    else:
+        figs.append(Figure("trimrange_offset_ok", "typ", None, 1.0, "runs missing"))
     for word in ("imi", "dib"):
         if word in pts_trr:
             ks = sorted(pts_trr[word])
@@ -426,7 +440,8 @@ def _mean32_rms(seqs: list[np.ndarray]) -> float:
 # rows of the frozen table measured by benches, and extra checks that must hold
 EXTRA = {"startup_periods": lambda m: m is not None,
          "linestep_periods": lambda m: m is not None,
-         "mc_runs_ok": None, "trimrange_id_covers": lambda m: m == 1.0}
+         "mc_runs_ok": None, "trimrange_id_covers": lambda m: m == 1.0,
+         "trimrange_offset_ok": lambda m: m == 1.0}
 
 
 def bench_of(v: Variant, row: str) -> str:
@@ -465,7 +480,8 @@ def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) ->
     for sr in v.spec:
         if sr.bench not in form.benches:
             continue
-        corners = form.drift_corners if sr.bench == "drift" else form.corners
+        corners = {"drift": form.drift_corners,
+                   "parasitic": form.parasitic_corners}.get(sr.bench, form.corners)
         for c in corners:
             if sr.applies(c) and (sr.name, c) not in have:
                 rows.append(_row(Figure(sr.name, c, None), sr.unit, sr.brief, sr.limit_text(), False))
