@@ -17,9 +17,7 @@ $(VENV)/.stamp: pyproject.toml
 venv: $(VENV)/.stamp
 
 demo: venv
-	$(OCPW) build $(VARIANT) --out build/$(VARIANT)
-	$(OCPW) sim $(VARIANT) --out build/$(VARIANT) --corners typ,slow,fast --points 9 --settle 14 --periods 32
-	$(OCPW) verify $(VARIANT) --out build/$(VARIANT)
+	$(OCPW) signoff $(VARIANT) --out build/$(VARIANT) --form short
 
 check: venv
 	$(PY) -m pytest -q

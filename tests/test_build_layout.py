@@ -16,7 +16,7 @@ pytest.importorskip("klayout.db")
 from ocpwgen import VARIANTS  # noqa: E402
 from ocpwgen.build import build  # noqa: E402
 from ocpwgen.cells import cells_of  # noqa: E402
-from ocpwgen.netlist import subckts  # noqa: E402
+from ocpwgen.netlist import TOP_PORTS, subckts  # noqa: E402
 from ocpwgen.layout import run_drc, run_lvs  # noqa: E402
 from ocpwgen.layout.kit import RUN_DRC  # noqa: E402
 
@@ -72,7 +72,7 @@ def test_views_written(checks):
         for sub, ext in (("gds", "gds"), ("lef", "lef"), ("cdl", "cdl"), ("spice", "spice")):
             assert (d / sub / f"{s.name}.{ext}").stat().st_size > 0, (sub, s.name)
     cdl = (d / "cdl" / "top.cdl").read_text()
-    assert ".SUBCKT top VDD VDDCA VSS CK IN1 IN2 VS P\n" in cdl
+    assert f".SUBCKT top {' '.join(TOP_PORTS)}\n" in cdl
     assert "ptap1" in cdl and "ntap1" in cdl
     assert "MACRO top" in (d / "lef" / "top.lef").read_text()
     assert not list(OUT.glob(".humidity.*")), "temporary build directory left behind"
@@ -102,3 +102,18 @@ def test_top_not_black_boxed(checks):
     hundreds of unit fingers) and the layout and schematic device counts agree."""
     r = checks[1][("lvs", "humidity", "top")]
     assert r.match and r.layout_devices > 50 and r.layout_devices == r.schematic_devices
+
+
+def test_sa1_straight_fails_lvs_against_the_true_schematic(checks, tmp_path):
+    """Planted fault (issue 7): SA1 wired straight-through in the CDL of the top; LVS of
+    the true layout against it must fail."""
+    from ocpwgen.faults import sa1_straight
+    builds, _, _ = checks
+    d = builds["humidity"]
+    cdl = (d / "cdl" / "top.cdl").read_text()
+    bad = tmp_path / "top_sa1.cdl"
+    bad.write_text(sa1_straight(cdl))
+    assert bad.read_text() != cdl
+    r = run_lvs(str(d / "gds" / "top.gds"), str(bad), "top", str(tmp_path / "lvs"), verbose=False)
+    print(r)
+    assert not r.match

@@ -9,7 +9,7 @@ from ocpwgen.cells import cells_of
 from ocpwgen.netlist import subckts
 
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rhigh", "rppd"}
-CELLS = {"tl_inv", "tl_nor2", "bias", "rampgen", "ca", "c0pair", "cmp", "logic", "top"}
+CELLS = {"tl_inv", "tl_nor2", "bias", "rampgen", "ca", "c0pair", "cmp", "logic", "trimcal", "top"}
 
 
 def _elements(text):
@@ -64,6 +64,25 @@ def test_trim_codes_change_unit_counts():
     lo = cells_of(i.with_codes(id_code=0)).bias
     hi = cells_of(i.with_codes(id_code=31)).bias
     assert (lo.id_units, hi.id_units) == (44, 75)
+
+
+@pytest.mark.parametrize("name", list(VARIANTS))
+def test_trim_dacs_reproduce_static_unit_counts(name):
+    """The switched DACs give, at every code, the unit counts of the static design
+    (ID, dIB exactly; IMI exactly where its step is a whole number of units) and grow
+    monotonically with the code."""
+    i = VARIANTS[name].interface
+    b = cells_of(i).bias
+    for code in range(i.id_dac.codes):
+        assert b.id_line.units(code) == i.id_dac.units(code)
+    for code in range(i.dib_dac.codes):
+        want = 2 * i.dib * i.dib_dac.factor(code) / b.iunit
+        assert abs(b.dib_line.units(code) - want) < 1e-6 * want
+    imi = [b.im1_line.units(code) / b.im1_w_mult for code in range(i.imi_dac.codes)]
+    want = [i.im1 * i.imi_dac.factor(code) / b.iunit / b.im1_w_mult for code in range(i.imi_dac.codes)]
+    assert all(abs(a - w) < 1e-6 * w for a, w in zip(imi, want))
+    assert all(x < y for x, y in zip(imi, imi[1:]))
+    assert b.im1_units == round(want[i.imi_code])
 
 
 def test_failed_build_leaves_nothing(tmp_path, monkeypatch):

@@ -4,6 +4,7 @@
     DIR/gds/<cell>.gds  (the cell and all cells below it; IHP SG13G2, ocpwgen.layout)
     DIR/cdl/<cell>.cdl  (element-letter LVS netlist of the same Subckt, ptap1/ntap1 ties)
     DIR/lef/<cell>.lef  (abstract: size, Metal3 pins on the bottom edge, obstructions)
+    DIR/veriloga/<variant>_top.va, _corners.lib, .osdi (OpenVAF; ocpwgen.veriloga)
 
 Writes into a temporary sibling directory and renames it into place, so a failure
 never leaves a half-written build directory behind."""
@@ -36,13 +37,15 @@ def build(v: Variant, out: Path, layout: bool = True) -> list[Path]:
         files.append(f)
         (tmp / f"{v.name}.toml").write_text(to_toml(v))
         files.append(tmp / f"{v.name}.toml")
+        from .veriloga import openvaf_available, write_model   # issue 8: Verilog-A model
+        files += write_model(v, tmp / "veriloga", compile_=openvaf_available())
         if layout:
             from .layout import draw_library
             res = draw_library(cells, str(tmp))
             for r in res.values():
                 files += [Path(r.gds), Path(r.cdl_path), Path(r.lef_path)]
         if out.exists():
-            for sub in ("spice", "gds", "cdl", "lef"):
+            for sub in ("spice", "gds", "cdl", "lef", "veriloga"):
                 shutil.rmtree(out / sub, ignore_errors=True)
             for f in tmp.rglob("*"):
                 if f.is_file():

@@ -29,7 +29,7 @@ from . import benches as bn
 from .ngspice import Corner, corners_of, run_deck, run_many
 from .sim import dc_points
 from .spec import Variant
-from .trim import reference_points, solve_codes
+from .trim import MEASURE_OFFSET_CODE, reference_points, solve_codes
 
 
 @dataclass(frozen=True)
@@ -388,7 +388,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         taus = [cam.tau(p) for p in pts_ref[c]]
         if None in taus or not taus[1] > taus[0]:
             continue
-        sols[c] = solve_codes(iface, *taus)
+        sols[c] = solve_codes(iface.with_codes(offset_code=MEASURE_OFFSET_CODE), *taus)
         # verified with the external sensor at dC = 0 and fs, not with the references,
         # so a wrong on-chip reference shows as a trimmed-sensitivity error
         codes = tuple(sorted(sols[c].codes().items()))

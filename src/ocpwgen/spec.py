@@ -51,13 +51,13 @@ class UnitDac:
 class OffsetArray:
     """5-bit cap_cmim offset array: correction dC = (code - nominal_code) * unit.
     zero_units: the designed reading at dC = 0 after trim, in units. The PWM loop has a
-    dead zone (measured, humidity typ: with the reading trimmed below about 9 fF the loop
-    settles at a wrong point at dC = 0), so trim brings the zero-scale reading to
-    zero_units * unit, a known constant the user subtracts, not to zero."""
+    dead zone (measured, humidity typ: below a reading of about 15 fF pulses go missing and
+    the loop settles at a wrong point), so trim brings the zero-scale reading to
+    zero_units * unit (humidity 25 fF), a known constant the user subtracts, not to zero."""
     bits: int
     unit: float
     nominal_code: int
-    zero_units: int = 8
+    zero_units: int = 10
 
     def __post_init__(self):
         _positive("offset unit", self.unit)

@@ -28,6 +28,11 @@ class TrimSolution:
                 "offset_code": self.offset_code}
 
 
+# The references are measured at offset code 0 (largest reading, about +40 fF above the
+# nominal code) so that a part with a low untrimmed offset stays out of the PWM dead zone.
+MEASURE_OFFSET_CODE = 0
+
+
 def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolution:
     """Codes that bring the sensitivity to eq. 6 and the reading at dC = 0 to the array's
     designed zero-scale reading (zero_units x unit; the PWM loop has a dead zone at 0).
@@ -72,11 +77,15 @@ def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolut
 def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
                      codes: dict | None = None, temp: float | None = None, label: str = "trim"):
     """The two transient points of one calibration measurement (zero and full reference
-    through the on-chip mux when the top has it, else the sensor at dC = 0 and fs)."""
+    through the on-chip mux when the top has it, else the sensor at dC = 0 and fs).
+    codes None: the interface's codes with the offset word at MEASURE_OFFSET_CODE."""
     from . import netlist as nl
     from .benches import TransferPoint
     mux = hasattr(nl, "trim_port_levels") and "CAL0" in nl.TOP_PORTS
-    c = tuple(sorted((codes or {}).items()))
+    if codes is None:
+        codes = {"id_code": iface.id_code, "dib_code": iface.dib_code,
+                 "offset_code": MEASURE_OFFSET_CODE}
+    c = tuple(sorted(codes.items()))
     if mux:
         return [TransferPoint(0.0, corner, n_settle, n_meas, cal=k, codes=c, temp=temp,
                               label=label) for k in ("zero", "full")]
@@ -89,14 +98,12 @@ def calibrate(iface: Interface, corner, out: Path, n_settle: int = 12, n_meas: i
     """Simulate the references at the corner, solve the codes, re-simulate with them."""
     from .benches import TransferPoint, parse_point, write_point
     from .ngspice import run_many
-    base = {"id_code": iface.id_code, "dib_code": iface.dib_code,
-            "offset_code": iface.offset_code}
-    pts = reference_points(iface, corner, n_settle, n_meas, base, temp)
+    pts = reference_points(iface, corner, n_settle, n_meas, None, temp)
     runs = run_many([write_point(iface, p, None, out) for p in pts], label="calibrate: references")
     taus = [parse_point(iface, p, r.values, r.seconds).tau_mean for p, r in zip(pts, runs)]
     if None in taus:
         raise RuntimeError(f"reference run gave no pulse width: see {runs[taus.index(None)].deck}")
-    sol = solve_codes(iface, *taus)
+    sol = solve_codes(iface.with_codes(offset_code=MEASURE_OFFSET_CODE), *taus)
     # verification with the sensor (dC = 0 and fs), independent of the references
     c2 = tuple(sorted(sol.codes().items()))
     pts2 = [TransferPoint(dc, corner, n_settle, n_meas, codes=c2, temp=temp, label="trimmed")

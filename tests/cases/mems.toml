@@ -61,7 +61,7 @@ code = 8
 bits = 5
 unit = 1.25e-15
 nominal_code = 16
-zero_units = 8
+zero_units = 10
 code = 16
 
 [[spec]]

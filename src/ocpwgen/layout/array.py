@@ -29,7 +29,7 @@ from ..circuit import Mos
 
 ARRAY_MIN = 16         # fingers (units) needed to make an array
 ROW_PITCH_MARGIN = 420
-RAIL_EVERY = 10        # rows between tap rails (LU.a/LU.b: 20 um)
+RAIL_EVERY = 24        # at most this many rows between tap rails (fewer if LU.a/LU.b need it)
 BUS_W, BUS_PITCH, BUS_OFF = 200, 500, 700
 
 
@@ -50,6 +50,7 @@ class UnitArray:
     right: int = 0
     well: str = ""
     notes: str = ""
+    rail_every: int = RAIL_EVERY                            # rows between tap rails
 
     @property
     def xg(self):

@@ -34,7 +34,7 @@ CONT = 160
 V = 190
 VPAD_W, VPAD_H = 210, 290
 TRK_W, TRK_PITCH = 200, 500
-SPINE_W, SPINE_PITCH = 200, 600
+SPINE_W, SPINE_PITCH = 200, 500
 TRK_END, TRK_MIN_LEN = 160, 800
 GATE_DX = 260
 STRAP_H, STRAP_GAP = 330, 150
@@ -48,6 +48,7 @@ RES_GAP = 1200           # between resistor meanders
 CAP_GAP = 3000
 K_PITCH, K_W = 900, 400  # Metal4 cap tracks
 RES_SEG = 20.0
+LU_REACH = 17000         # nm: design reach of a tap rail (kit LU.a/LU.b limit 20 um)
 RSIL_DW = 0.01           # um per rhigh/rppd meander segment (target)
 
 
@@ -298,8 +299,20 @@ class LeafBuilder:
         items, ritems = self.make_items()
         # the largest array is about square; the others and the MOS rows take its width
         self.arrays.sort(key=lambda a: -len(a.pairs) * a.l)
+        w0 = 0
+        if len(self.arrays) > 1 or (self.arrays and (items["n"] or items["p"])):
+            # several blocks stacked: the common width from their total area (about square)
+            tot = 0
+            for a in self.arrays:
+                self._array_x(a)
+                tot += (a.right - a.x0) * len(a.rows) * self._arr_py
+            tot += sum((i.width + UNIT_GAP + GATE_DX) * (i.wf + 4000) for k in items for i in items[k])
+            w0 = int(math.sqrt(tot) * 1.1)
+            if self.max_row_um:
+                w0 = int(self.max_row_um * 1000)
         for a in self.arrays:
-            self._array_x(a, self.arrays[0].right - self.arrays[0].x0 if a is not self.arrays[0] else 0)
+            self._array_x(a, (self.arrays[0].right - self.arrays[0].x0 if a is not self.arrays[0]
+                              else w0))
         if self.arrays:
             self._arr_w = self.arrays[0].right - X0
         bands = self.split_bands(items, ritems)
@@ -560,6 +573,8 @@ class LeafBuilder:
         px = (probe.sd[2] - probe.sd[0]) // 2
         fext = max(0, -min(f[2] for f in probe.fingers))
         self._arr_py = probe.wf + STRAP_GAP + STRAP_H + ROW_PITCH_MARGIN + fext
+        # rows between tap rails: every row within LU_REACH of a rail (LU.a/LU.b: 20 um)
+        a.rail_every = max(1, min(RAIL_EVERY, int(2 * LU_REACH // self._arr_py)))
         shape_rows(a, px, self._arr_py, width)
         a.x0 = X0 + GATE_DX + 400
         full = self._row_item(a, 2 * max(len(r) for r in a.rows))
@@ -612,7 +627,7 @@ class LeafBuilder:
                     self.geo.unit_wells.setdefault(dev.name, []).extend([well, well])
             y = it.y + it.wf + STRAP_GAP + STRAP_H
             last = r == len(a.rows) - 1
-            if last or (r + 1) % RAIL_EVERY == 0:
+            if last or (r + 1) % a.rail_every == 0:
                 y = put_rail(y + 400)
             else:
                 y = y + ROW_PITCH_MARGIN - 400     # next row adds 400 + fext
@@ -697,8 +712,9 @@ class LeafBuilder:
                 pc = self.pcell("cmim", {"w": fmt_um(c.w), "l": fmt_um(c.l)})
                 self.place(pc, db.Trans(db.Vector(x, ycap)))
                 tm = pc.bbox_per_layer(self.li["TopMetal1"])
-                # bottom plate: Metal5 stub from the plate (Metal5 is MIM + 0.6) down
-                xn = x - 300
+                # bottom plate: Metal5 stub from the plate (Metal5 is MIM + 0.6) down;
+                # on small caps (side < 1.5 um) shifted left to keep M5.b from the top-plate island
+                xn = min(x - 300, x + tm.right - 820 - 500 - 210 - 200)
                 yn = ktrack[c.n]
                 self.box("Metal5", xn - 200, yn - 300, xn + 200, ycap - 500)
                 self.via("Via4", xn, yn)

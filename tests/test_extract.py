@@ -1,0 +1,127 @@
+"""Parasitic extraction (Magic, kit tech file): a lone cap_cmim extracts to its model value
+with no spurious plate-to-substrate cap (kit issue #802); the humidity top extracts to a
+netlist with the layout build's ports, the schematic's device totals and named sensitive
+nets that ngspice accepts. The post-layout transfer comparison (4 transients, ~several
+minutes on one core) runs only with OCPWGEN_POSTLAYOUT=1.
+Outputs under build/test_extract/ (git-ignored)."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+pytest.importorskip("klayout.db")
+
+from ocpwgen.extract import (MAGICRC, SENSITIVE, build_schematic, cmim_check, device_totals,  # noqa: E402
+                             extract, pre_post_transfer, schematic_totals)
+from ocpwgen.circuit import Cmim  # noqa: E402
+from ocpwgen.spec import load_variant  # noqa: E402
+
+if shutil.which("magic") is None or not MAGICRC.exists():
+    pytest.skip("magic or the IHP SG13G2 magicrc not found", allow_module_level=True)
+
+OUT = Path(__file__).resolve().parents[1] / "build" / "test_extract"
+
+
+def test_lone_cmim_matches_model():
+    r = cmim_check(20.0, 20.0, OUT / "cmim")
+    drawn = Cmim("c", "a", "b", 20.0, 20.0).value
+    assert "cap_cmim" in r.device_line and "w=20u" in r.device_line and "l=20u" in r.device_line
+    assert abs(r.model_c / drawn - 1) < 0.005, (r.model_c, drawn)
+    # everything seen at the top plate (device + parasitics, bottom plate and substrate at 0)
+    assert abs(r.extracted_c / r.model_c - 1) < 0.01, r
+    # issue #802 would put ~the MIM value from a plate to the substrate
+    assert r.c_top_sub < 0.01 * r.model_c, r
+    assert r.c_bot_sub < 0.02 * r.model_c, r
+
+
+@pytest.fixture(scope="module")
+def humidity():
+    from ocpwgen.build import build
+    v = load_variant("humidity")
+    d = OUT / "humidity"
+    if d.exists():
+        shutil.rmtree(d)
+    build(v, d)
+    return v, d, extract(v, d)
+
+
+def test_top_extraction_netlist(humidity):
+    v, d, e = humidity
+    sch = build_schematic(v, d)
+    head = next(ln for ln in e.netlist.splitlines() if ln.lower().startswith(".subckt"))
+    assert head.split()[1:] == ["top", *sch["top"].ports]
+    assert e.netlist.rstrip().endswith(".ends top")
+    # same devices as the schematic: total W*m per (model, L), MIM area, resistor leff
+    a, b = schematic_totals(v, d), device_totals(e.netlist)
+    assert set(a) == set(b), (set(a) ^ set(b))
+    for k in a:
+        assert abs(b[k] / a[k] - 1) < 1e-3, (k, a[k], b[k])
+    # sensitive nets carry their schematic names and some, not absurd, parasitic C
+    for n in SENSITIVE:
+        c = e.caps[n]
+        assert 1e-15 < c.total < 2e-12, (n, c)
+    assert e.n_caps > 0
+
+
+def test_top_extraction_runs_in_ngspice(humidity, tmp_path):
+    """Operating point of the extracted top in ngspice (typ): ngspice accepts every line."""
+    from ocpwgen.ngspice import corners_of, ngspice_path, write_spiceinit
+    v, d, e = humidity
+    typ = corners_of(v.interface)["typ"]
+    ports = e.ports
+    conn = {"VDD": "vdd", "VDDCA": "vdd", "CK": "0"}
+    deck = "\n".join(["* op of the extracted top", typ.lib_lines().rstrip(), e.netlist,
+                      "VDD vdd 0 1.2",
+                      "XTOP " + " ".join(conn.get(p, "0" if p == "VSS" else f"n_{p}") for p in ports) + " top",
+                      *[f"R_{p} n_{p} 0 1g" for p in ports if p not in conn and p != "VSS"],
+                      ".op", ".control", "run", "print i(VDD)", ".endc", ".end", ""])
+    (tmp_path / "op.cir").write_text(deck)
+    write_spiceinit(tmp_path)
+    p = subprocess.run([ngspice_path(), "-b", "op.cir"], cwd=tmp_path, capture_output=True, text=True,
+                       env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=600)
+    log = p.stdout + p.stderr
+    assert "i(vdd)" in log.lower(), log[-2000:]
+    i = float(log.lower().split("i(vdd) =")[1].split()[0])
+    assert -50e-6 < i < 0, i          # the whole front end draws a few uA from VDD
+
+
+@pytest.mark.skipif(os.environ.get("OCPWGEN_POSTLAYOUT") != "1",
+                    reason="post-layout transfer (4 transients): set OCPWGEN_POSTLAYOUT=1")
+def test_post_layout_transfer(humidity):
+    """typ, dC = 0 and full scale, 12 settle + 4 measured periods: the extracted netlist keeps
+    the sensitivity within 1 % and the offset within 2 fF of the schematic's."""
+    v, d, e = humidity
+    r = pre_post_transfer(v, d, OUT / "prepost", extraction=e)
+    print(r)
+    s0, s1 = r.sensitivity["schematic"], r.sensitivity["extracted"]
+    o0, o1 = r.offset_f["schematic"], r.offset_f["extracted"]
+    assert None not in (s0, s1, o0, o1), r
+    assert abs(s1 / s0 - 1) < 0.01, (s0, s1)
+    assert abs(o1 - o0) < 2e-15, (o0, o1)
+
+
+@pytest.mark.skipif(os.environ.get("OCPWGEN_POSTLAYOUT") != "1",
+                    reason="extracted top simulates ~10x slower than the schematic (2767 C): "
+                           "set OCPWGEN_POSTLAYOUT=1")
+def test_post_layout_transfer_rows_at_three_corners(humidity, tmp_path):
+    """Issue 7: the extracted top through the specification checker's transfer bench at
+    typ, slow and fast (dC = 0 and full scale, short form): every transfer row of the frozen
+    table holds post-layout (untrimmed sensitivity within 5 % of eq. 6 at typ)."""
+    import shutil as sh
+    from dataclasses import replace
+    from ocpwgen.checker import SHORT, run_checks
+    if sh.which("ngspice") is None:
+        pytest.skip("ngspice not installed")
+    v, d, e = humidity
+    form = replace(SHORT, n_points=2, benches=frozenset({"transfer"}))
+    post = run_checks(v, tmp_path / "post", form, netlist=e.netlist, view="extracted")
+    for r in post["rows"]:
+        print(r["name"], r["corner"], r["view"], r["measured"], r["pass"])
+    bad = [r for r in post["rows"] if r["pass"] is False]
+    assert not bad, bad
+    s = {r["corner"]: r["measured"] for r in post["rows"] if r["name"] == "sensitivity_untrimmed"}
+    assert None not in s.values() and abs(s["typ"]) < 5, s

@@ -85,7 +85,9 @@ parallel fingers and compares total W and L). Source columns on the rail net are
 Metal1 strips from tap rail to tap rail; every other column lands (Via1/Via2) on a short Metal3
 jog running right over the gate of its finger to a vertical Metal2 bus of its net; buses drop
 onto the array's channel below. One Metal1 column joins all gate contacts on the left. Tap rails
-(`ntap1` in the array's own NWell / `ptap1`) below, above and every 10 rows (LU.a/LU.b 20 um).
+(`ntap1` in the array's own NWell / `ptap1`) below, above and every n rows, n = 2 x 17 um / row pitch
+(at most 24; LU.a/LU.b 20 um: long-L PMOS arrays with wide rows get a rail every few rows).
+Several arrays in one cell share one width, about the square root of their total area.
 The largest array is about square; the other arrays and MOS rows of the cell take its width.
 bias went from 0.081 to 0.021 mm2 (humidity).
 
@@ -97,11 +99,16 @@ shared diffusion, different parasitics) and would not change the LVS result.
 
 ![top](img/layout_top.png)
 
-A cell with `Inst` elements places its children on shelves (sorted by height; the shelf width
-is the one of 13 candidates that gives the smallest, least elongated box). Under every shelf is
+A cell with `Inst` elements places its children on shelves of columns. Under every shelf is
 a channel of Metal2 tracks; each child pin (Metal3, bottom edge) drops onto its net's track
-(Via2). A net found under several shelves, and every port of the parent, gets a vertical Metal3
-spine left of the children with Via2 on each of its tracks; port spines end on the bottom edge
+(Via2). A column may hold a stack of children: every upper child sits over its own small
+channel (Metal2 tracks between it and the child below) whose tracks run right to local Metal3
+spines in the gap right of the column; the local spines drop onto the shelf channel like pins.
+Candidates (25 shelf widths x three sort orders (height, area, width) x no stacking / stacking /
+stacking only of children not wider than the column base) are placed without drawing and the
+one with the smallest box wins (aspect ratios beyond 3 are penalised). A net found under several
+shelves, and every port of the parent, gets a vertical Metal3 spine left of the children with
+Via2 on each of its tracks; port spines end on the bottom edge
 (pin). Devices of a cell that also has instances (`cmp`, `rampgen`) are drawn as a leaf child
 `<cell>__core`; it has no schematic counterpart, so the kit LVS flattens it into the parent
 during alignment. Own cells are never black-boxed: LVS compares every level. The substrate is
@@ -140,7 +147,7 @@ All cells and tops of the three variants: DRC 0 (full deck, `--no_density`), LVS
 - **Dummies.** The generator never adds devices that are not in the Subckt (the CDL and the
   SPICE would differ). Put dummies in the Subckt (name starting `DUM`, or d = g = s); the
   placer moves them to the row ends.
-- **Guard rings / taps.** Unit arrays have tap rails every 10 rows (above). Every band has a full-width `ptap1` rail under its NMOS row and an
+- **Guard rings / taps.** Unit arrays have tap rails every n rows (above). Every band has a full-width `ptap1` rail under its NMOS row and an
   `ntap1` rail over its PMOS row (latch-up LU.a/LU.b clean, the substrate tie is in the CDL as
   the kit wants). These are rails, not closed rings: there is no ring around the rhigh
   resistor or the comparator inputs yet.
@@ -169,6 +176,8 @@ and touch; humidity area <= 0.08 mm2) take 7 min together on 2 cores
 - Power: VDD/VSS are 0.2 um Metal2 tracks and Metal3 spines (no grid, no width for current).
 - No closed guard rings (rails only), no shielding of sensitive nets; the c0pair caps are not
   interleaved; unit arrays are only an approximate 2-D common centroid; no dummies at array ends.
-- touch `ca` (scale 6, W/L 2/4 units) is not arrayed (L < 4 um) and is 0.022 mm2; mems top is
-  elongated (156 x 493 um); the shelf packer leaves space above short children.
+- touch `ca` (scale 6, W/L 2/4 units) is not arrayed (L < 4 um) and is 0.022 mm2; humidity and mems tops
+  exceed 0.08 mm2 (see the area table in the report): the cells alone sum to ~0.064/0.072 mm2,
+  `bias` (trim DAC unit arrays, 0.026-0.040 mm2) dominates; stacking is limited to one column
+  base width band per shelf, no full 2-D bin packing.
 - No parasitic extraction in the flow (see kit notes: klayout-pex / Magic).

@@ -87,8 +87,10 @@ the point they are measured from. The PWM loop has a dead zone near tau = 0: wit
 pedestal trimmed away (offset code 31, reading about 9 fF expected), the loop settled at a wrong
 point at dC = 0 (2.7 us instead of about 0.2 us; transfer still linear down to dC = 16 fF). A
 two-point calibration cannot use a zero point inside the dead zone. Trim therefore brings the
-reading at dC = 0 to a designed zero-scale reading, `zero_units x unit` of the offset array (8
-units: humidity 20 fF, mems 10 fF, touch 80 fF), a constant of the design that the user's
+reading at dC = 0 to a designed zero-scale reading, `zero_units x unit` of the offset array (10
+units: humidity 25 fF, mems 12.5 fF, touch 100 fF; the humidity dead zone was measured to start
+near 15 fF, and the references are measured at offset code 0, 40 fF above nominal, so that a part
+with a low untrimmed offset stays clear of it), a constant of the design that the user's
 microcontroller subtracts. The offset row measures the trimmed reading minus that constant. The
 fixed cap of the array (cells.OffsetCaps.fixed) moves the expected untrimmed reading to the same
 constant, so the array's +/-16 codes are centred on it.
