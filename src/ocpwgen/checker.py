@@ -94,13 +94,16 @@ class Campaign:
         for t, p in self.points.items():
             if t in self.meas:
                 continue
+            d = self.root / p.tag
+            before = {f.name: f.read_text() for f in (d.glob("*.cir") if d.exists() else [])}
+            before.update({f.name: f.read_text() for f in (d.glob("*.sp") if d.exists() else [])})
             try:
                 deck = bn.write_point(self.iface, p, self.netlist, self.root)
             except ValueError as e:   # e.g. a bench option the cells do not offer
                 self.errors[t] = str(e)
                 self.meas[t] = bn.Measured(None, [], None, None, 0.0)
                 continue
-            cached = _cached(deck)
+            cached = _cached(deck, before)
             if cached is not None:    # same deck text already run in this directory
                 self.meas[t] = bn.parse_point(self.iface, p, cached["values"], cached["seconds"])
             else:
@@ -138,12 +141,23 @@ def _deck_hash(deck: Path) -> str:
     return h.hexdigest()
 
 
-def _cached(deck: Path) -> dict | None:
+def _cached(deck: Path, before: dict[str, str] | None = None) -> dict | None:
+    """Values of an earlier run of the same deck text: result.json, or the ngspice log of
+    a run interrupted before result.json was written (deck text unchanged)."""
     f = deck.parent / "result.json"
-    if not f.exists():
-        return None
-    d = json.loads(f.read_text())
-    return d if d.get("hash") == _deck_hash(deck) else None
+    if f.exists():
+        d = json.loads(f.read_text())
+        if d.get("hash") == _deck_hash(deck):
+            return d
+    log = deck.parent / (deck.stem + ".log")
+    if before and log.exists() and all(
+            (deck.parent / n).exists() and (deck.parent / n).read_text() == t
+            for n, t in before.items()):
+        from .ngspice import _MEAS
+        vals = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log.read_text())}
+        if "pmean" in vals:
+            return {"values": vals, "seconds": 0.0}
+    return None
 
 
 def _line(c: Campaign, p0, p1) -> tuple[float | None, float | None]:
