@@ -247,8 +247,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     id_ends = [0, iface.id_dac.codes - 1]
     # offset word: code 0 and half-way from nominal to the designed zero-scale reading (the
     # top codes would push a nominal part into the PWM dead zone; see spec.OffsetArray)
-    oa = iface.offset_array
-    off_ends = [0, oa.nominal_code + oa.zero_units // 2]
+    arr = iface.offset_array
+    off_ends = [0, arr.nominal_code + arr.zero_units // 2]
     # S ratio from the full-scale width alone: tau(fs) = S (fs + offset), offset in F
     # independent of ID (eq. 5/6), so tau(fs) scales as S
     pts_trr = {"id": {k: cam.add([P(fs, typ, codes=(("id_code", k),))], "trimrange")
@@ -380,11 +380,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     if None not in t_off.values() and s0:
         o_lo, o_hi = (t_off[k] / s0 for k in off_ends)
         step = (o_lo - o_hi) / (off_ends[1] - off_ends[0])
-        figs.append(Figure("trimrange_offset_step", "typ", step * 1e15, oa.unit * 1e15,
+        figs.append(Figure("trimrange_offset_step", "typ", step * 1e15, arr.unit * 1e15,
                            f"reading {o_lo * 1e15:.3g} fF at code 0, {o_hi * 1e15:.3g} fF at "
                            f"code {off_ends[1]}; monotonic {o_lo > o_hi}"))
         figs.append(Figure("trimrange_offset_ok", "typ",
-                           1.0 if o_lo > o_hi and abs(step / oa.unit - 1) < 0.1 else 0.0, 1.0,
+                           1.0 if o_lo > o_hi and abs(step / arr.unit - 1) < 0.1 else 0.0, 1.0,
                            "monotonic, step within 10 % of the unit (so half a step <= limit)"))
     else:
         figs.append(Figure("trimrange_offset_ok", "typ", None, 1.0, "runs missing"))
