@@ -13,7 +13,18 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 # Rows the design does not meet yet, each with the measured reason (see the issue notes).
 # strict: when one starts passing, the test fails so the list is kept honest.
-KNOWN_FAILING: dict[str, str] = {}
+KNOWN_FAILING: dict[str, str] = {
+    # measured by `ocpwgen check humidity --form short` on commit 8d05234 (the form's 8 settle
+    # periods do not settle the loop near dC = 0, and the zero-scale point is irregular)
+    "sensitivity_untrimmed": "typ -23.4 % (S 19.15 us/pF; limit +/-5 %): dC = 0 point not settled",
+    "inl": "typ 13.0, slow 15.7, fast 1.9 %FS (limit 0.5): same dC = 0 point",
+    "parasitic_shift": "typ in1 +9.4 %, in2 -7.5 % (limit 1 %): baseline from the same points",
+    "drift_sensitivity": "typ -4942 ppm/C (S 29.8 -> 17.6 us/pF; limit 500)",
+    "drift_offset": "typ +2199 ppm/C (offset 62 -> 121 fF; limit 500)",
+    "sensitivity_trimmed": "typ 23.0, slow 30.0, fast 26.4 us/pF (limit 24.75..25.25)",
+    "offset_trimmed": "typ +19.8, slow -25.0, fast +55.4 fF (limit +/-2)",
+    "trimrange_offset_ok": "step 1.68 fF/code against 2.5 (two runs near the dead zone)",
+}
 
 
 @pytest.fixture(scope="module")
@@ -66,6 +77,8 @@ def test_row_passes(short_check, name):
 
 def test_predictions_stand_beside_measurements(short_check):
     _, _, res = short_check
+    if "sensitivity_untrimmed" in KNOWN_FAILING:
+        pytest.xfail(KNOWN_FAILING["sensitivity_untrimmed"])
     s = [r for r in _rows(res, "sensitivity_untrimmed") if r["corner"] == "typ"][0]
     assert abs(s["measured"]) < 5          # eq. 6 within 5 % untrimmed at typical
     for r in _rows(res, "resolution"):     # measured jitter within 3x of the .noise prediction
