@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches as bn
-from .ngspice import Corner, corners_of, run_deck, run_many
+from .ngspice import corners_of, run_many
 from .sim import dc_points
 from .spec import Variant
 from .trim import MEASURE_OFFSET_CODE, reference_points, solve_codes
@@ -196,11 +196,15 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
 
     # ---- static .ac / .noise (quick, one deck per corner) --------------------------
     static = {c: {} for c in form.corners}
-    for c in (form.corners if {"zin", "jitter"} & form.benches else ()):
+    sc = list(form.corners) if {"zin", "jitter"} & form.benches else []
+    decks = []
+    for c in sc:
         d = out / "check" / f"static_{c}"
         d.mkdir(parents=True, exist_ok=True)
         (d / "bench.cir").write_text(bn.static_deck(iface, cd[c], netlist))
-        static[c] = run_deck(d / "bench.cir").values
+        decks.append(d / "bench.cir")
+    for c, r in zip(sc, run_many(decks, label="static .ac/.noise") if decks else []):
+        static[c] = r.values
     psd = {}
     for c in form.corners:
         vals = static[c]

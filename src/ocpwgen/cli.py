@@ -43,28 +43,13 @@ def _sim(args) -> int:
 
 
 def _verify(args) -> int:
-    import re
     from .build import build
-    from .layout import verify_all
     from .report import print_table
+    from .signoff import layout_rows
     v = load_variant(args.variant)
     out = Path(args.out or f"build/{v.name}")
     build(v, out)
-    checks = verify_all(out)
-    rows = []
-    for cell, c in checks.items():
-        rows.append({"name": "drc_errors", "unit": "count", "brief": v.row("drc_errors").brief,
-                     "limit": "0", "corner": cell, "measured": float(sum(c.drc.counts.values())),
-                     "pass": c.drc.clean})
-        rows.append({"name": "lvs_errors", "unit": "count", "brief": v.row("lvs_errors").brief,
-                     "limit": "0", "corner": cell, "measured": float(len(c.lvs.problems)
-                                                                     or (0 if c.lvs.match else 1)),
-                     "pass": c.lvs.match})
-    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", (out / "lef" / "top.lef").read_text())
-    area = float(m.group(1)) * float(m.group(2)) * 1e-6 if m else None
-    r = v.row("area")
-    rows.append({"name": "area", "unit": r.unit, "brief": r.brief, "limit": r.limit_text(),
-                 "corner": "top", "measured": area, "pass": r.passes(area)})
+    rows = layout_rows(v, out)
     (out / "results").mkdir(parents=True, exist_ok=True)
     (out / "results" / "verify.json").write_text(json.dumps(rows, indent=1))
     print_table(f"ocpwgen verify {v.name}: DRC (full deck) and LVS (deep) of every cell", rows)
