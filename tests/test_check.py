@@ -12,7 +12,7 @@ from ocpwgen.checker import SHORT, Figure, all_pass, evaluate, run_checks, write
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 # Rows the design does not meet yet, each with the measured reason (see the issue notes).
-# strict: when one starts passing, the test fails so the list is kept honest.
+# a listed row xfails only while it fails; once it passes, its test passes (remove it here).
 KNOWN_FAILING: dict[str, str] = {
     # measured by `ocpwgen check humidity --form short` on commit 8d05234 (the form's 8 settle
     # periods do not settle the loop near dC = 0, and the zero-scale point is irregular)
@@ -69,9 +69,9 @@ def test_row_passes(short_check, name):
     _, _, res = short_check
     rows = _rows(res, name)
     assert rows, f"no {name} row"
-    if name in KNOWN_FAILING:
-        pytest.xfail(KNOWN_FAILING[name])
     bad = [r for r in rows if r["pass"] is not True]
+    if bad and name in KNOWN_FAILING:      # a known miss xfails only while it still fails
+        pytest.xfail(KNOWN_FAILING[name])
     assert not bad, bad
 
 
@@ -102,3 +102,17 @@ def test_out_of_limit_fails():
     v = VARIANTS["humidity"]
     rows = evaluate(v, [Figure("inl", "typ", 0.51)], SHORT, None)
     assert [r["pass"] for r in rows if r["name"] == "inl" and r["corner"] == "typ"] == [False]
+
+
+def test_mean32_bound_on_known_sequences():
+    import math
+
+    import numpy as np
+
+    from ocpwgen.checker import _mean32_rms_bound
+    rng = np.random.default_rng(1)
+    seqs = [1e-6 + 2e-9 * rng.standard_normal(400) + 1e-10 * np.arange(400)]   # white + drift
+    res, single = _mean32_rms_bound(seqs)
+    assert abs(single / 2e-9 - 1) < 0.1
+    assert abs(res / (2e-9 / math.sqrt(32)) - 1) < 0.1
+    assert _mean32_rms_bound([np.ones(3)]) == (None, None)     # too few periods: not measured

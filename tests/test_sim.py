@@ -13,7 +13,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 def test_sim_typ_two_points_and_one_mc_seed(tmp_path):
     v = VARIANTS["humidity"]
-    res = simulate(v, tmp_path, ["typ"], n_points=2, mc=1, seed=7, n_settle=8, n_meas=2)
+    res = simulate(v, tmp_path, ["typ"], n_points=2, mc=1, seed=7, n_settle=13, n_meas=2)
     assert res["failed_runs"] == []
     e = res["corners"]["typ"]
     assert e["tau"][1] > e["tau"][0] > 0
@@ -23,6 +23,5 @@ def test_sim_typ_two_points_and_one_mc_seed(tmp_path):
                                                                  "mc_sensitivity_sigma"]
     # eq. 6 beside the measurement: 25 us/pF within the untrimmed 5 %
     s = (e["tau"][1] - e["tau"][0]) / v.interface.fs
-    if abs(s / v.interface.sensitivity - 1) > 0.05:
-        pytest.xfail(f"known miss: S = {s * 1e-6:.2f} us/pF (measured 18.23 in the clean-clone "
-                     "run): the dC = 0 point is irregular after 8 + 2 periods (dead zone)")
+    # (13 settle periods: the ramp needs about 6 from power-up, the loop about 4 more at dC = 0)
+    assert abs(s / v.interface.sensitivity - 1) <= 0.05, f"S = {s * 1e-6:.3f} us/pF"

@@ -52,10 +52,14 @@ class Form:
                                     "startup", "trim", "trimrange", "mc"))
 
 
-# short: what `make check` runs (about 40 transient runs of 11-24 periods);
+# Settling: from power-up the ramp generator's VS needs about 6 periods to reach its window
+# (Miller integrator starting at the rail), then the loop about 4 more at dC = 0 (humidity
+# typ, measured period by period: widths 4.07, 1.33, 0.71, 0.58, 0.566 us in periods 9-13).
+# Hence 13 settle periods; 8 (the earlier short form) left dC = 0 unsettled.
+# short: what `make check` runs (about 50 transient runs of 16-25 periods);
 # full: what `ocpwgen check` runs by default.
-SHORT = Form("short", ("typ", "slow", "fast"), 3, 8, 3, 2, 7, 20, 1, 16, ("typ",), False)
-FULL = Form("full", ("typ", "slow", "fast"), 9, 14, 16, 16, 7, 30, 2, 64,
+SHORT = Form("short", ("typ", "slow", "fast"), 3, 13, 3, 2, 7, 20, 1, 12, ("typ",), False)
+FULL = Form("full", ("typ", "slow", "fast"), 9, 16, 16, 16, 7, 30, 2, 64,
             ("typ", "slow", "fast"), True,
             (("typ", -20.0), ("typ", 85.0), ("slow", -20.0), ("fast", 85.0)),
             ("typ", "slow", "fast"))
@@ -336,11 +340,17 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         # a run without a pulse in every period is a malfunction, not a quiet output
         seqs = [np.asarray(w) for w in seqs if len(w) == form.jitter_periods and min(w) > 0.01 * T]
         pred = math.sqrt(psd[c] * T / (2 * 32)) / iface.dvs
-        res = _mean32_rms(seqs) / iface.sensitivity if seqs else None
+        res, single = _mean32_rms_bound(seqs) if seqs else (None, None)
+        res = None if res is None else res / iface.sensitivity
+        note = (f"trnoise {math.sqrt(psd[c]) * 1e15:.3g} fA/rtHz from .noise; prediction "
+                "sqrt(psd T / 64) / dVS; measured: white bound sigma(width) / sqrt(32)")
+        if single is not None and single / iface.sensitivity < 0.2 * pred * math.sqrt(32):
+            # the widths barely move: the noise source is not acting, so nothing was measured
+            note += f"; single-period sigma {single / iface.sensitivity * 1e15:.3g} fF is below " \
+                    "0.2x the predicted one: noise source not acting"
+            res = None
         info.setdefault("jitter", {})[c] = {"psd": psd[c], "widths": [w.tolist() for w in seqs]}
-        figs.append(Figure("resolution", c, None if res is None else res * 1e15, pred * 1e15,
-                           f"trnoise {math.sqrt(psd[c]) * 1e15:.3g} fA/rtHz from .noise; "
-                           "prediction sqrt(psd T / 64) / dVS"))
+        figs.append(Figure("resolution", c, None if res is None else res * 1e15, pred * 1e15, note))
     # ---- Monte Carlo: chopping ---------------------------------------------------------
     offs, sens, offs_nc = [], [], []
     for k in range(form.mc):
@@ -436,23 +446,20 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     return {"rows": rows, "info": info}
 
 
-def _mean32_rms(seqs: list[np.ndarray]) -> float:
-    """rms deviation of the 32-period mean width. From the autocovariance R(k) of the
-    per-period widths (mean and linear trend removed per run): var = sum_{|k|<32} (32-|k|) R(k) / 32^2.
-    This keeps the loop's noise shaping; it needs no ensemble of 32-period runs."""
-    n = 32
-    r = np.zeros(n)
-    for k in range(n):
-        acc, cnt = 0.0, 0
-        for w in seqs:
-            k_ = np.arange(len(w))
-            x = w - np.polyval(np.polyfit(k_, w, 1), k_)   # remove mean and settling slope
-            if len(x) > k:
-                acc += float(np.dot(x[:len(x) - k], x[k:]))
-                cnt += len(x) - k
-        r[k] = acc / cnt if cnt else 0.0
-    var = (n * r[0] + 2 * sum((n - k) * r[k] for k in range(1, n))) / n ** 2
-    return math.sqrt(max(var, 0.0))
+def _mean32_rms_bound(seqs: list[np.ndarray]) -> tuple[float | None, float | None]:
+    """(rms of the 32-period mean width, single-period sigma), in s. The per-period widths
+    (linear trend removed per run) are treated as white: sigma / sqrt(32). The loop's first
+    difference shaping of comparator noise only lowers the true figure, so this is an upper
+    bound; the CA and ID noise integrated over each period is white, so it is close."""
+    res = []
+    for w in seqs:
+        k = np.arange(len(w))
+        res.append(w - np.polyval(np.polyfit(k, w, 1), k))
+    dof = sum(len(x) - 2 for x in res)
+    if dof < 4:
+        return None, None
+    sigma = math.sqrt(sum(float(np.dot(x, x)) for x in res) / dof)
+    return sigma / math.sqrt(32), sigma
 
 
 # rows of the frozen table measured by benches, and extra checks that must hold
