@@ -229,7 +229,7 @@ def comparator(c: Comparator) -> Subckt:
 
 
 def logic(c: Logic) -> Subckt:
-    """p = NOT(ck) AND cmp; clock phases; missing-pulse watchdog: flag f is set by p and
+    """p = NOT(ck) AND cmp, one pulse per low phase; clock phases; missing-pulse watchdog: flag f is set by p and
     cleared by y = ck AND ck5 (late rise, early fall); latch q samples f, closed while ck4
     is high; KICK = y AND NOT q. Ordering (inverter delays): on ck rise the latch closes
     (5) before f clears (7) and KICK opens (8); on ck fall KICK closes (4) before the
@@ -240,7 +240,14 @@ def logic(c: Logic) -> Subckt:
                             "KICK"), (
         i("I1", "CK", "ckb1"), i("I2", "ckb1", "ck2"), i("I3", "ck2", "C1B"), i("I4", "ckb1", "C1"),
         i("I5", "ck2", "CKRB"), i("I6", "ckb1", "CKR"), i("I7", "CMP", "cmpb"),
-        nor("N1", "ck2", "cmpb", "pn"),
+        # one pulse per low phase: latch dn is set when cmp falls after a pulse (f set) and
+        # cleared while ck is high; P = NOT(ck) AND cmp AND NOT(dn). Without it the
+        # comparator re-fired late in the phase at the fast corner (VC1 - VC2 drifting back
+        # over the threshold: 86-257 ns extra pulses, INL 2.2 %FS).
+        nor("G1", "cmpb", "dn", "g"), i("I15", "g", "gb"),
+        nor("N1", "ck2", "gb", "pn"),
+        nor("S1", "fb", "CMP", "sd"),
+        nor("L1", "ck2", "dnb", "dn"), nor("L2", "sd", "dn", "dnb"),
         i("I8", "pn", "pnb"), i("I9", "pnb", "P"), i("I10", "pn", "PB"),
         i("I11", "ck2", "ck3b"), i("I12", "ck3b", "ck4"), i("I13", "ck4", "ck5b"),
         nor("Y1", "ckb1", "ck5b", "y"), i("I14", "y", "yb"),
@@ -248,7 +255,7 @@ def logic(c: Logic) -> Subckt:
         nor("D1", "fb", "ck4", "ds"), nor("D2", "f", "ck4", "dr"),
         nor("D3", "dr", "qb", "q"), nor("D4", "ds", "q", "qb"),
         nor("K1", "yb", "q", "KICK")),
-        "logic: p = NOT(ck) AND cmp; phases C1/C1B (SA1, SA1b) and CKR/CKRB (ramp);\n"
+        "logic: p = NOT(ck) AND cmp (first pulse of the phase only); phases C1/C1B (SA1, SA1b) and CKR/CKRB (ramp);\n"
         "KICK = ck AND (no pulse in the previous low phase): start-up aid")
 
 

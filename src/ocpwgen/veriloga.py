@@ -53,7 +53,7 @@ class StepPoint:
     dc0: float
     dc1: float
     corner: Corner
-    n_settle: int = 10
+    n_settle: int = 13     # ramp start-up (~6 periods) + loop settling (~4)
     n_meas: int = 8
 
     @property
@@ -108,7 +108,7 @@ def _widths(v: Variant, pt: bn.TransferPoint, values: dict) -> list[float]:
 # characterisation of the transistor-level circuit
 
 def characterise(v: Variant, out: Path, corners: tuple[str, ...] = ("typ", "slow", "fast"),
-                 fractions: tuple[float, ...] = (0.125, 0.5, 1.0), n_settle: int = 12,
+                 fractions: tuple[float, ...] = (0.125, 0.5, 1.0), n_settle: int = 13,
                  n_meas: int = 4, step_corners: tuple[str, ...] = ("typ",),
                  write: bool = True) -> dict:
     """Run the transistor-level transfer bench (dC = fractions x FS per corner) and a dC step

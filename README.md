@@ -25,8 +25,9 @@ Needs Python 3.11+, ngspice 45, KLayout 0.30 and the kit at $PDK_ROOT/ihp-sg13g2
     ocpwgen trim humidity --corner slow --temp 85       # two-point calibration, re-simulated
     ocpwgen signoff humidity [--form short|full]        # DRC, LVS, extraction, both views, datasheet.md
 
-The short form is what `make check` runs (3 dC points, 8 + 4 periods, 3 Monte Carlo seeds); the full
-form is 9 points, 14 + 32 periods, 16 seeds, drift at every corner. Every row of results/spec.json
+The short form is what `make check` runs (3 dC points, 13 settle + 3 measured periods, 2 Monte Carlo
+seeds); the full form is 9 points, 16 + 16 periods, 16 seeds, drift at every corner. From power-up the
+ramp needs about 6 periods to reach its window and the loop about 4 more, hence the 13 settle periods. Every row of results/spec.json
 carries the hand-analysis prediction beside the measurement where there is one; a row that could
 not be measured is a FAIL.
 
