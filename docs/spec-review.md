@@ -94,3 +94,20 @@ with a low untrimmed offset stays clear of it), a constant of the design that th
 microcontroller subtracts. The offset row measures the trimmed reading minus that constant. The
 fixed cap of the array (cells.OffsetCaps.fixed) moves the expected untrimmed reading to the same
 constant, so the array's +/-16 codes are centred on it.
+
+## Revision (session 3): the "dead zone" was start-up, and a re-firing comparator
+
+Measured period by period (humidity typ, dC = 0, VS min/max and pulse width per period): from
+power-up the ramp generator's VS sits at the rail and climbs about 0.15 V per period, reaching its
+window (0.32-0.80 V) in period 6; the first pulses follow (4.07, 1.33, 0.71, 0.58, 0.566 us in
+periods 9-13) and the width is constant from period 13. The short form's 8 settle periods measured
+dC = 0 during this start-up, which is what had been read as a dead zone. With 13 settle periods the
+untrimmed reading at dC = 0 is regular (typ 24.1 fF, fast 20.9 fF) and the transfer is linear
+(INL typ 0.007 %FS). An `.ic` on VS alone does not shorten the start-up: the integrator runs VS into
+the rail in the first half period. The designed zero-scale reading (zero_units) is kept: the PWM
+needs a positive width at dC = 0.
+
+At the fast corner (ff, 1.32 V, -20 C) VC1 - VC2 drifted back over the comparator threshold late in
+the phase after the pulse, and the comparator fired again (86-257 ns extra pulses, INL 2.22 %FS).
+The logic now passes only the first pulse of each low phase (latch set when cmp falls after a
+pulse, cleared while ck is high): fast INL 0.046 %FS. No limit changed.
