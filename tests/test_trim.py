@@ -18,9 +18,13 @@ def test_solution_cancels_known_errors(gain, offset):
     sol = solve_codes(i, *widths(i, gain, offset))
     assert sol.sensitivity_before == pytest.approx(i.sensitivity * gain)
     assert sol.offset_before == pytest.approx(offset)
-    # the ID word has a 1-unit step: quantisation leaves at most half a step
+    # S ~ IM1 / ID: the joint (ID, IMI) grid leaves at most half an ID step (IMI only refines)
     step = 1 / i.id_dac.units(sol.id_code)
     assert abs(sol.sensitivity_predicted / i.sensitivity - 1) <= step / 2 + 1e-12
+    s_after = (i.sensitivity * gain * i.id_dac.units(i.id_code) / i.id_dac.units(sol.id_code)
+               * i.imi_dac.units(sol.imi_code) / i.imi_dac.units(i.imi_code))
+    assert s_after == pytest.approx(sol.sensitivity_predicted)
+    assert abs(sol.imi_code - i.imi_code) <= 2
     # the reading at dC = 0 goes to the designed zero-scale reading, within half a step
     assert abs(sol.offset_predicted) <= i.offset_array.unit / 2 + 1e-21
     # ID moves against the gain error, dIB follows ID
@@ -38,7 +42,8 @@ def test_halved_full_scale_reference_misses_the_row():
     t0, t1 = widths(i, 1.0, 0.0)
     t1_half = t0 + (t1 - t0) / 2
     sol = solve_codes(i, t0, t1_half)
-    true_s_after = i.sensitivity * i.id_dac.units(i.id_code) / i.id_dac.units(sol.id_code)
+    true_s_after = (i.sensitivity * i.id_dac.units(i.id_code) / i.id_dac.units(sol.id_code)
+                    * i.imi_dac.units(sol.imi_code) / i.imi_dac.units(i.imi_code))
     assert not v.row("sensitivity_trimmed").passes(true_s_after * 1e-6)
     assert "id" in sol.clipped
 
@@ -56,3 +61,18 @@ def test_reversed_references_are_refused():
     i = VARIANTS["humidity"].interface
     with pytest.raises(ValueError, match="must exceed"):
         solve_codes(i, 2e-6, 1e-6)
+
+
+def test_joint_grid_beats_id_alone(monkeypatch):
+    """Over a sweep of gain errors (0.8-1.25) the worst residual of the (ID, IMI) solve is
+    below that of the ID word alone, and below 0.8 % (limit 1 %)."""
+    from ocpwgen import trim
+    i = VARIANTS["humidity"].interface
+
+    def worst():
+        return max(abs(solve_codes(i, *widths(i, 0.8 + 0.45 * k / 199, 0.0))
+                       .sensitivity_predicted / i.sensitivity - 1) for k in range(200))
+    joint = worst()
+    monkeypatch.setattr(trim, "IMI_SPAN", 0)
+    id_alone = worst()
+    assert joint < 0.008 and joint < id_alone - 0.001, (joint, id_alone)

@@ -253,10 +253,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                   for s in range(form.jitter_seeds)]
               for c in form.corners if psd.get(c)}
     id_ends = [0, iface.id_dac.codes - 1]
-    # offset word: code 0 and half-way from nominal to the designed zero-scale reading (the
-    # top codes would push a nominal part into the PWM dead zone; see spec.OffsetArray)
+    # offset word: code 0 and the nominal code (readings about 64 and 24 fF at typ). Codes
+    # above nominal bring the reading below about 15 fF, where widths go irregular (measured
+    # at code 21: 0.0596, 0.0188, 0 V averages in three periods); see spec.OffsetArray
     arr = iface.offset_array
-    off_ends = [0, arr.nominal_code + arr.zero_units // 2]
+    off_ends = [0, arr.nominal_code]
     # S ratio from the full-scale width alone: tau(fs) = S (fs + offset), offset in F
     # independent of ID (eq. 5/6), so tau(fs) scales as S
     pts_trr = {"id": {k: cam.add([P(fs, typ, codes=(("id_code", k),))], "trimrange")

@@ -6,6 +6,7 @@ so S is proportional to 1/ID; the offset in farads does not depend on ID).
 `calibrate` simulates the references at one corner, solves, and re-simulates once."""
 from __future__ import annotations
 
+import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -17,6 +18,7 @@ class TrimSolution:
     id_code: int
     dib_code: int
     offset_code: int
+    imi_code: int
     sensitivity_before: float      # s/F, measured at the codes the widths were taken with
     offset_before: float           # F (reading at dC = 0)
     sensitivity_predicted: float   # s/F after trim, from the closed form
@@ -25,12 +27,13 @@ class TrimSolution:
 
     def codes(self) -> dict[str, int]:
         return {"id_code": self.id_code, "dib_code": self.dib_code,
-                "offset_code": self.offset_code}
+                "offset_code": self.offset_code, "imi_code": self.imi_code}
 
 
 # The references are measured at offset code 0 (largest reading, about +40 fF above the
 # nominal code) so that a part with a low untrimmed offset stays out of the PWM dead zone.
 MEASURE_OFFSET_CODE = 0
+IMI_SPAN = 2    # IMI codes either side of the present one that the solve may use
 
 
 def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolution:
@@ -45,14 +48,25 @@ def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolut
     s_meas = (tau_full - tau_zero) / iface.fs
     off_meas = tau_zero / s_meas                       # F; the array's reading at dC = 0
     clipped = []
-    # ID: S ~ 1/ID, so units_new = units_now * S_meas / S_target
-    dac = iface.id_dac
-    u_now = dac.units(iface.id_code)
-    u_want = u_now * s_meas / iface.sensitivity
-    id_code = round(u_want) - dac.base
-    if not 0 <= id_code < dac.codes:
+    # S ~ IM1 / ID (eq. 6): the (ID, IMI) pair closest to the target. IMI is held within
+    # IMI_SPAN codes of its present code (dVS, hence the ramp window, moves little); its
+    # 3.3 % step between the 1.7 % steps of ID halves the residual of ID alone.
+    dac, mdac = iface.id_dac, iface.imi_dac
+    u_now, m_now = dac.units(iface.id_code), mdac.units(iface.imi_code)
+    imi_codes = [k for k in range(iface.imi_code - IMI_SPAN, iface.imi_code + IMI_SPAN + 1)
+                 if 0 <= k < mdac.codes]
+    best = None
+    for k in imi_codes:
+        u_want = u_now * s_meas / iface.sensitivity * mdac.units(k) / m_now
+        for c in {math.floor(u_want) - dac.base, math.ceil(u_want) - dac.base}:
+            c_in = min(max(c, 0), dac.codes - 1)
+            s_new = s_meas * u_now / dac.units(c_in) * mdac.units(k) / m_now
+            key = (abs(s_new / iface.sensitivity - 1), abs(k - iface.imi_code))
+            if best is None or key < best[0]:
+                best = (key, c_in, k, c != c_in, s_new)
+    _, id_code, imi_code, id_clipped, s_pred = best
+    if id_clipped and best[0][0] > 0.005:
         clipped.append("id")
-        id_code = min(max(id_code, 0), dac.codes - 1)
     u_new = dac.units(id_code)
     # dIB follows ID, keeping the low-pass factor a of eq. 21
     ddac = iface.dib_dac
@@ -68,9 +82,8 @@ def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolut
     if not 0 <= offset_code < 2 ** arr.bits:
         clipped.append("offset")
         offset_code = min(max(offset_code, 0), 2 ** arr.bits - 1)
-    s_pred = s_meas * u_now / u_new
     off_pred = off_meas + present - arr.correction(offset_code) - arr.zero_reading
-    return TrimSolution(id_code, dib_code, offset_code, s_meas, off_meas, s_pred, off_pred,
+    return TrimSolution(id_code, dib_code, offset_code, imi_code, s_meas, off_meas, s_pred, off_pred,
                         tuple(clipped))
 
 
