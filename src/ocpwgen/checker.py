@@ -427,7 +427,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     for c in tcases:
         sol = sols.get(c)
         s, o = _line(cam, *pts_ver[c]) if c in pts_ver else (None, None)
-        note = "" if sol is None else (f"codes id {sol.id_code} dib {sol.dib_code} offset "
+        note = "" if sol is None else (f"codes id {sol.id_code} imi {sol.imi_code} dib {sol.dib_code} offset "
                                        f"{sol.offset_code}; before {sol.sensitivity_before * 1e-6:.4g} "
                                        f"us/pF, {sol.offset_before * 1e15:.3g} fF"
                                        + (f"; clipped {','.join(sol.clipped)}" if sol.clipped else ""))

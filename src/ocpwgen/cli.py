@@ -88,7 +88,7 @@ def _trim(args) -> int:
     print(f"corner {r['corner']} at {r['temp']} C")
     print(f"before: S = {sol['sensitivity_before'] * 1e-6:.4f} us/pF, offset = "
           f"{sol['offset_before'] * 1e15:.2f} fF")
-    print(f"codes: id {sol['id_code']}, dib {sol['dib_code']}, offset {sol['offset_code']}"
+    print(f"codes: id {sol['id_code']}, dib {sol['dib_code']}, offset {sol['offset_code']}, imi {sol['imi_code']}"
           + (f" (clipped: {', '.join(sol['clipped'])})" if sol["clipped"] else ""))
     print(f"predicted: S = {sol['sensitivity_predicted'] * 1e-6:.4f} us/pF, offset = "
           f"{sol['offset_predicted'] * 1e15:.2f} fF")
