@@ -14,14 +14,14 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 # Rows the design does not meet yet, each with the measured reason (see the issue notes).
 # a listed row xfails only while it fails; once it passes, its test passes (remove it here).
 KNOWN_FAILING: dict[str, str] = {
-    # measured by `ocpwgen check humidity --form short` on commit f40df0a (13 + 3 periods):
-    # the on-chip zero reference misreads at the extremes (slow: 0.1186 V average against
-    # 0.0552 at typ, i.e. 154 fF; fast: missing pulses, 0 / 3.97 us / 0), so the solve there
-    # is wrong; typ trims to 24.75 us/pF and -0.72 fF
-    "sensitivity_trimmed": "slow 11.24, fast 36.5 us/pF (limit 24.75..25.25): zero reference",
-    "offset_trimmed": "slow +205.9, fast -10.3 fF (limit +/-2): zero reference misreads",
-    "trimrange_offset_ok": "step 1.61 fF/code against 2.5 (code 21 in the irregular zone; "
-                           "ends now 0 and nominal, not yet re-measured)",
+    # measured by `ocpwgen check humidity --form short` (13 + 3 periods, ID+IMI solve and one
+    # verification step on the zero reference): the on-chip references misread at the
+    # extremes (slow: zero reference 0.1186 V average against 0.0552 at typ, i.e. 154 fF
+    # instead of about 66; full reference about 130 fF high too; fast: zero reference with
+    # missing pulses, 0 / 3.97 us / 0), so the solve there is wrong. typ trims to 24.83 us/pF
+    # and -0.29 fF (PASS).
+    "sensitivity_trimmed": "slow 11.60, fast 38.93 us/pF (limit 24.75..25.25): references",
+    "offset_trimmed": "slow +186.5, fast -4.03 fF (limit +/-2): references misread",
 }
 
 

@@ -76,3 +76,17 @@ def test_joint_grid_beats_id_alone(monkeypatch):
     monkeypatch.setattr(trim, "IMI_SPAN", 0)
     id_alone = worst()
     assert joint < 0.008 and joint < id_alone - 0.001, (joint, id_alone)
+
+
+def test_verification_step_moves_the_offset_code():
+    """Zero reference read 3.4 units above target at the solved codes: the code moves by 3
+    and the predicted residual is the remaining 0.4 unit."""
+    from ocpwgen.trim import offset_step
+    i = VARIANTS["humidity"].interface
+    sol = solve_codes(i, *widths(i, 1.0, 0.0))
+    arr = i.offset_array
+    tz = sol.sensitivity_predicted * (arr.zero_reading + 3.4 * arr.unit)
+    new = offset_step(i, sol, tz)
+    assert new.offset_code == sol.offset_code + 3
+    assert new.offset_predicted == pytest.approx(0.4 * arr.unit)
+    assert (new.id_code, new.imi_code) == (sol.id_code, sol.imi_code)

@@ -29,7 +29,7 @@ from . import benches as bn
 from .ngspice import corners_of, run_many
 from .sim import dc_points
 from .spec import Variant
-from .trim import MEASURE_OFFSET_CODE, reference_points, solve_codes
+from .trim import MEASURE_OFFSET_CODE, offset_step, reference_points, solve_codes
 
 
 @dataclass(frozen=True)
@@ -360,10 +360,13 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
             sens.append(s)
             offs.append(o)
             t_nc = cam.tau(pts_nc[k][0])
-            offs_nc.append(None if t_nc is None else t_nc / s)
+            # a width of (nearly) the whole half period is the PWM saturated, not an offset
+            offs_nc.append(None if t_nc is None else
+                           float("inf") if t_nc >= 0.95 * T / 2 else t_nc / s)
     n_ok = len(offs)
     info["mc"] = {"seed": form.seed, "n": form.mc, "offset_ff": [o * 1e15 for o in offs],
-                  "offset_nochop_ff": [None if o is None else o * 1e15 for o in offs_nc],
+                  "offset_nochop_ff": [None if o is None else o * 1e15 if math.isfinite(o)
+                                       else "saturated" for o in offs_nc],
                   "sensitivity_us_pf": [s * 1e-6 for s in sens]}
     figs.append(Figure("mc_runs_ok", f"mc{form.mc}", float(n_ok), float(form.mc),
                        "samples that produced a transfer line"))
@@ -372,7 +375,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            None, "fF; trim covers it if mean +/- 3 sigma is in the array range"))
         figs.append(Figure("mc_sensitivity_sigma", f"mc{form.mc}",
                            float(np.std(sens, ddof=1) / np.mean(sens) * 100), None, "%"))
-        nc = [o for o in offs_nc if o is not None]
+        nc = [o for o in offs_nc if o is not None and math.isfinite(o)]
+        n_sat = sum(1 for o in offs_nc if o is not None and not math.isfinite(o))
+        figs.append(Figure("mc_nochop_saturated", f"mc{form.mc} SA1 straight", float(n_sat), None,
+                           "samples whose width fills the half period without chopping "
+                           f"(offset above {0.95 * T / 2 / s_nom * 1e15:.0f} fF)"))
         figs.append(Figure("mc_offset_sigma", f"mc{form.mc} SA1 straight",
                            float(np.std(nc, ddof=1)) * 1e15 if len(nc) > 1 else None, None,
                            "same seeds, SA1/SA1b held; bench option"))
@@ -411,19 +418,32 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                                None if None in vals else (vals[1] / vals[0] - 1) * 100, None,
                                "% change of the full-scale width from code 0 to top"))
 
-    # ---- stage 2: calibration, re-simulated -------------------------------------------
-    sols, pts_ver = {}, {}
+    # ---- stage 2: calibration; one verification step on the zero reference ------------
+    # The closed form assumes the offset in farads does not move with ID/IMI; a comparator
+    # delay (a time offset) breaks that (typ, ID+IMI solve: predicted -1.08 fF, read +2.24).
+    # So the zero reference is read once more at the solved codes and the offset code is
+    # corrected from it (the same step a user does on silicon with the on-chip references).
+    sols, pts_vz, pts_ver = {}, {}, {}
     for c, (cn, t) in tcases.items():
         taus = [cam.tau(p) for p in pts_ref[c]]
         if None in taus or not taus[1] > taus[0]:
             continue
         sols[c] = solve_codes(iface.with_codes(offset_code=MEASURE_OFFSET_CODE), *taus)
+        pts_vz[c] = cam.add(reference_points(iface, cn, ns, nm, codes=sols[c].codes(),
+                                             temp=t, label="trimstep")[:1], "trim")
+    cam.run(f"check {v.name} ({form.name}): stage 2 (verification step)")
+    for c, (cn, t) in tcases.items():
+        if c not in sols:
+            continue
+        tz = cam.tau(pts_vz[c][0])
+        if tz is not None:
+            sols[c] = offset_step(iface, sols[c], tz)
         # verified with the external sensor at dC = 0 and fs, not with the references,
         # so a wrong on-chip reference shows as a trimmed-sensitivity error
         codes = tuple(sorted(sols[c].codes().items()))
         pts_ver[c] = cam.add([P(dc, cn, codes=codes, temp=t, label="trimmed")
                               for dc in (0.0, fs)], "trim")
-    cam.run(f"check {v.name} ({form.name}): stage 2 (trimmed)")
+    cam.run(f"check {v.name} ({form.name}): stage 3 (trimmed)")
     for c in tcases:
         sol = sols.get(c)
         s, o = _line(cam, *pts_ver[c]) if c in pts_ver else (None, None)

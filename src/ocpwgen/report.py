@@ -165,7 +165,7 @@ def plot_check(v: Variant, info: dict, out: Path) -> list[Path]:
     if len(mc.get("offset_ff", [])) > 1:
         fig, ax = plt.subplots(figsize=(6, 4))
         ax.hist(mc["offset_ff"], bins=10, alpha=0.7, label="SA1 chopping")
-        nc = [o for o in mc.get("offset_nochop_ff", []) if o is not None]
+        nc = [o for o in mc.get("offset_nochop_ff", []) if isinstance(o, (int, float))]
         if len(nc) > 1:
             ax.hist(nc, bins=10, alpha=0.5, label="SA1 held straight")
         ax.set(xlabel="offset (fF)", title=f"Monte Carlo, {mc['n']} seeds from {mc['seed']}")

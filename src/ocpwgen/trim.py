@@ -7,7 +7,7 @@ so S is proportional to 1/ID; the offset in farads does not depend on ID).
 from __future__ import annotations
 
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from .spec import Interface
@@ -87,6 +87,20 @@ def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolut
                         tuple(clipped))
 
 
+def offset_step(iface: Interface, sol: TrimSolution, tau_zero: float) -> TrimSolution:
+    """The one verification step: tau_zero is the zero reference's width at the solved codes.
+    Its reading (tau_zero / predicted S) corrects the offset code; S is left as solved."""
+    arr = iface.offset_array
+    err = tau_zero / sol.sensitivity_predicted - arr.zero_reading     # F above the target
+    code = sol.offset_code + round(err / arr.unit)
+    clipped = tuple(x for x in sol.clipped if x != "offset")
+    if not 0 <= code < 2 ** arr.bits:
+        clipped += ("offset",)
+        code = min(max(code, 0), 2 ** arr.bits - 1)
+    off_pred = err - arr.correction(code) + arr.correction(sol.offset_code)
+    return replace(sol, offset_code=code, offset_predicted=off_pred, clipped=clipped)
+
+
 def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
                      codes: dict | None = None, temp: float | None = None, label: str = "trim"):
     """The two transient points of one calibration measurement (zero and full reference
@@ -117,6 +131,12 @@ def calibrate(iface: Interface, corner, out: Path, n_settle: int = 12, n_meas: i
     if None in taus:
         raise RuntimeError(f"reference run gave no pulse width: see {runs[taus.index(None)].deck}")
     sol = solve_codes(iface.with_codes(offset_code=MEASURE_OFFSET_CODE), *taus)
+    # one verification step: the zero reference at the solved codes corrects the offset code
+    pz = reference_points(iface, corner, n_settle, n_meas, sol.codes(), temp, "trimstep")[:1]
+    rz = run_many([write_point(iface, p, None, out) for p in pz], label="calibrate: step")
+    tz = parse_point(iface, pz[0], rz[0].values, rz[0].seconds).tau_mean
+    if tz is not None:
+        sol = offset_step(iface, sol, tz)
     # verification with the sensor (dC = 0 and fs), independent of the references
     c2 = tuple(sorted(sol.codes().items()))
     pts2 = [TransferPoint(dc, corner, n_settle, n_meas, codes=c2, temp=temp, label="trimmed")
