@@ -45,7 +45,9 @@ From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fc
 - `ocpwgen.layout`: GDS/CDL/LEF writers on the kit's SG13_dev PCells, DRC/LVS with the kit decks
 - `ocpwgen.build`: `ocpwgen build` (atomic: no half-written build directory)
 - `ocpwgen.checker`: the specification checker (all benches in one campaign, spec.json)
-- `ocpwgen.trim`: closed-form two-point calibration (usable with silicon widths) and its re-simulation
+- `ocpwgen.trim`: two-point calibration usable with silicon widths: `solve_codes` (ID and IMI
+  together, dIB following ID, offset code) from the zero/full reference widths, then `offset_step`
+  from one more zero-reference width at the solved codes; `calibrate` re-simulates the whole flow
 - `ocpwgen.extract`: Magic extraction of the top as an ngspice netlist
 - `ocpwgen.signoff`: layout checks, both views, figure of merit, datasheet
 - `ocpwgen.veriloga`: Verilog-A model of the interface (OpenVAF), characterised from transistor level
