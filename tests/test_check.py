@@ -67,7 +67,10 @@ def test_row_passes(short_check, name):
     _, _, res = short_check
     rows = _rows(res, name)
     assert rows, f"no {name} row"
-    bad = [r for r in rows if r["pass"] is not True]
+    # pass None: the row does not apply at that corner (e.g. untrimmed S is held at typ only)
+    bad = [r for r in rows if r["pass"] is False]
+    if not bad:
+        assert any(r["pass"] is True for r in rows), f"{name}: applies at no corner"
     if bad and name in KNOWN_FAILING:      # a known miss xfails only while it still fails
         pytest.xfail(KNOWN_FAILING[name])
     assert not bad, bad
