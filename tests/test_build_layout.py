@@ -78,8 +78,6 @@ def test_views_written(checks):
     assert not list(OUT.glob(".humidity.*")), "temporary build directory left behind"
 
 
-@pytest.mark.xfail(strict=True, reason="known miss, measured 0.0944 mm2 > 0.08 (frozen): the trim "
-                   "DACs, offset array and references grew bias/ca/trimcal; cells alone 0.064 mm2")
 def test_humidity_area(checks):
     import klayout.db as db
     ly = db.Layout()

@@ -1,17 +1,21 @@
 """Hierarchical cells: children on shelves, each shelf above a Metal2 routing channel.
 
 Every cell (leaf or not) exposes each port as a Metal3 stub that ends on its bottom edge.
-A parent sorts its children by height into shelves (width chosen for a small, not too
-elongated box), drops each child pin in Metal3 into the channel under its shelf (Via2 onto the
-net's Metal2 track, left-edge track sharing); nets in several shelves and the parent's ports
-get vertical Metal3 spines left of the children, port spines end on the bottom edge.
+A parent arranges its children in shelves of columns (heuristic candidates, then a bounded
+local search for the smallest, not too elongated box), drops each child pin in Metal3 into
+the channel under its shelf (Via2 onto the net's Metal2 track, left-edge track sharing); nets
+in several shelves and the parent's ports climb from channel to channel on vertical Metal4
+segments routed over the children wherever they have no Metal4 (else left of them), port
+pins end on the bottom edge.
 Devices of a cell that also has instances are drawn as a leaf child `<cell>__core`
 (no schematic counterpart: the kit LVS flattens it into the parent during alignment).
 """
 from __future__ import annotations
 
+import bisect
 import math
 import os
+import time
 from dataclasses import dataclass, field
 from typing import Dict, List, Tuple
 
@@ -27,6 +31,10 @@ CHILD_GAP = 2000
 SHELF_GAP = 1000       # top of a shelf -> first track of the next channel
 PORT_PITCH = 500
 PIN_LEN = 600
+PIN_VIA_Y = 400        # Via3 of a port spine on its Metal3 pin stub (0 .. PIN_STUB)
+PIN_STUB = 800
+M4_CLEAR = 420         # spine centre -> a child's Metal4 (0.1 half width + 0.21 space + margin)
+DROP_CLEAR = 500       # spine centre -> another net's Metal3 drop in a channel it lands in
 SPINE_X0 = -1500
 ASPECT_MAX = 3.0       # floorplans up to this aspect ratio compete on area alone
 
@@ -83,6 +91,117 @@ def _col_bw(col: List[Placed]) -> int:
     return max(c.geo.bbox.width() for c in col)
 
 
+def _m4_x(cell: db.Cell) -> List[Tuple[int, int]]:
+    """x intervals (cell coordinates) holding Metal4 anywhere in the cell's hierarchy: a
+    parent's Metal4 spine may pass over the cell only outside them."""
+    ly = cell.layout()
+    r = db.Region()
+    for nm in ("Metal4", "Metal4.pin"):
+        r += db.Region(cell.begin_shapes_rec(ly.layer(*L[nm])))
+    iv = db.Region([db.Box(p.bbox().left, 0, p.bbox().right, 1) for p in r.each()]).merged()
+    return sorted((p.bbox().left, p.bbox().right) for p in iv.each())
+
+
+def _route_xs(ports, shelf_drops, blocked, wmax):
+    """Global routing over the children.  A net found in several shelves (or a port) climbs
+    from channel to channel: crossing shelf i (channel i -> channel i+1) it gets a vertical
+    Metal4 segment at an x clear of every Metal4 of that shelf's children; in each channel
+    where it lands (Via2 + Metal3 pad + Via3 on its track) the x keeps clear of the other nets'
+    Metal3 drops; segments crossing the same or a neighbouring shelf keep one pitch apart.  A
+    port ends on the bottom edge: a port of shelf 0 by a Metal3 drop from its channel-0 track
+    down to the edge, any other by its first Metal4 segment onto a Metal3 pin stub.  Where no
+    x over the children fits, the segment goes left of them (x < 0).
+    Returns (pin x per port, {(net, i): x of the segment crossing shelf i})."""
+    ns = len(shelf_drops)
+    sh: Dict[str, List[int]] = {}
+    for i, d in enumerate(shelf_drops):
+        for n in d:
+            sh.setdefault(n, []).append(i)
+    # Metal3 points of each channel: (x, net)
+    pts = [[(x, n) for n, xs in d.items() for x in xs] for d in shelf_drops]
+    lo_x, hi_x = PORT_PITCH, wmax - PORT_PITCH
+
+    def pick(pref, forb):
+        """x nearest `pref` outside the open intervals `forb`, over the children if possible,
+        else the first free place left of them."""
+        forb = sorted(forb)
+        merged: List[List[int]] = []
+        for a, b in forb:
+            if merged and a < merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], b)
+            else:
+                merged.append([a, b])
+        starts = [m[0] for m in merged]
+
+        def free(x):
+            i = bisect.bisect_right(starts, x - 1) - 1     # last interval starting below x
+            return i < 0 or x >= merged[i][1]
+        pref = max(lo_x, min(hi_x, (pref // 10) * 10))
+        cands = [pref] + [v for m in merged for v in m]
+        ok = [x for x in cands if lo_x <= x <= hi_x and free(x)]
+        if ok:
+            return min(ok, key=lambda x: (abs(x - pref), x))
+        x = SPINE_X0
+        while not free(x):
+            x -= PORT_PITCH
+        return x
+
+    def drops_forb(k, n, clr=DROP_CLEAR):
+        """Other nets' Metal3 of channel k: keep `clr` away; the net's own: land exactly on
+        it or keep `clr` away (no partly overlapping vias)."""
+        if k >= ns:
+            return []
+        out = []
+        for x, m in pts[k]:
+            out += [(x - clr, x + clr)] if m != n else [(x - clr, x), (x, x + clr)]
+        return out
+
+    pin: Dict[str, int] = {}
+    seg: Dict[Tuple[str, int], int] = {}
+    segs_at: List[List[Tuple[str, int]]] = [[] for _ in range(ns + 1)]
+    # ports of shelf 0: a drop-like pin near their channel-0 drops
+    for p in ports:
+        if 0 in sh.get(p, []):
+            own = sorted(shelf_drops[0][p])
+            forb = drops_forb(0, p) + [(u - PORT_PITCH, u + PORT_PITCH) for u in pin.values()]
+            x = pick(own[len(own) // 2], forb)
+            pin[p] = x
+            pts[0].append((x, p))
+    need = {}
+    for n, s_ in sh.items():
+        lo, hi = (0 if n in ports else min(s_)), max(s_)
+        if hi > lo:
+            need[n] = (lo, hi)
+    for i in range(ns - 1):
+        nets = sorted((n for n, (lo, hi) in need.items() if lo <= i < hi),
+                      key=lambda n: (n not in ports, n))
+        for n in nets:
+            if (n, i - 1) in seg:
+                pref = seg[(n, i - 1)]
+            elif n in pin:
+                pref = pin[n]
+            else:
+                own = sorted(shelf_drops[i + 1].get(n, []) + shelf_drops[i].get(n, []))
+                pref = own[len(own) // 2] if own else wmax // 2
+            bottom_pin = i == 0 and n in ports and n not in pin
+            forb = [(a - M4_CLEAR, b + M4_CLEAR) for a, b in blocked[i]]
+            forb += [(u - PORT_PITCH, u + PORT_PITCH) for j in (i - 1, i) if j >= 0
+                     for m, u in segs_at[j] if m != n]
+            own = [seg[(n, i - 1)]] if (n, i - 1) in seg else []
+            own += [pin[n]] if i == 0 and n in pin else []
+            for u in own:
+                forb += [(u - PORT_PITCH, u), (u, u + PORT_PITCH)]
+            if bottom_pin:
+                forb += [(u - PORT_PITCH, u + PORT_PITCH) for u in pin.values()]
+            forb += drops_forb(i, n) + drops_forb(i + 1, n)
+            x = pick(pref, forb)
+            seg[(n, i)] = x
+            segs_at[i].append((n, x))
+            if bottom_pin:
+                pin[n] = x
+    return pin, seg
+
+
 def _shelves(children: List[Placed], width: int, stack=True, key=None) -> List[List[List[Placed]]]:
     """Shelves of columns: tallest first; a child that fits on top of an existing column of
     the current shelf (not wider than its base, not above the shelf's tallest) is stacked
@@ -117,6 +236,72 @@ def _shelves(children: List[Placed], width: int, stack=True, key=None) -> List[L
     return shelves
 
 
+LOCAL_MAX = 10         # local search of the floorplan for parents with at most this many children
+LOCAL_EVALS = 3000
+
+
+def _neighbours(shelves):
+    """Floorplans one move away: a child moved into another column (any height), into a new
+    column (any shelf, any position) or a new shelf; two shelves or two columns swapped."""
+    def clean(sh):
+        return [[col for col in s if col] for s in sh if any(col for col in s)]
+    for si, s in enumerate(shelves):
+        for ci, col in enumerate(s):
+            for k, c in enumerate(col):
+                base = [[list(cc) for cc in ss] for ss in shelves]
+                del base[si][ci][k]
+                for sj, s2 in enumerate(base):
+                    for cj, col2 in enumerate(s2):
+                        for pos in range(len(col2) + 1):
+                            nb = [[list(cc) for cc in ss] for ss in base]
+                            nb[sj][cj].insert(pos, c)
+                            yield clean(nb)
+                    for pos in range(len(s2) + 1):
+                        nb = [[list(cc) for cc in ss] for ss in base]
+                        nb[sj].insert(pos, [c])
+                        yield clean(nb)
+                for pos in range(len(base) + 1):
+                    nb = [[list(cc) for cc in ss] for ss in base]
+                    nb.insert(pos, [[c]])
+                    yield clean(nb)
+    for a in range(len(shelves)):
+        for b in range(a + 1, len(shelves)):
+            nb = list(shelves)
+            nb[a], nb[b] = nb[b], nb[a]
+            yield nb
+        s = shelves[a]
+        for i in range(len(s)):
+            for j in range(i + 1, len(s)):
+                ns = list(s)
+                ns[i], ns[j] = ns[j], ns[i]
+                nb = list(shelves)
+                nb[a] = ns
+                yield nb
+
+
+def _improve(shelves, area):
+    """Best-improvement local search over `_neighbours` (deterministic, bounded)."""
+    def key(sh):
+        return repr([[[c.inst for c in col] for col in s] for s in sh])
+    seen = {key(shelves): area(shelves)}
+    cur, best = shelves, seen[key(shelves)]
+    while len(seen) < LOCAL_EVALS:
+        nxt = None
+        for nb in _neighbours(cur):
+            k = key(nb)
+            if k in seen:
+                continue
+            seen[k] = a = area(nb)
+            if a < best:
+                nxt, best = nb, a
+            if len(seen) >= LOCAL_EVALS:
+                break
+        if nxt is None:
+            break
+        cur = nxt
+    return cur
+
+
 def _cost(shelves) -> float:
     w = max(sum(_col_w(k) + CHILD_GAP for k in s) for s in shelves)
     h = 0
@@ -127,11 +312,12 @@ def _cost(shelves) -> float:
 
 
 def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Placed]) -> Geometry:
-    """Shelf floorplan: children in rows (shelves, tallest first); under every shelf a channel
+    """Shelf floorplan: children in rows (shelves) of columns; under every shelf a channel
     of Metal2 tracks; every child pin drops in Metal3 onto its net's track; a net found in
-    several shelves, or a port, gets a vertical Metal3 spine left of the children (Via2 on each
-    of its tracks); port spines end on the bottom edge (pin).  The shelf width is chosen from a
-    few candidates for the smallest (and least elongated) bounding box."""
+    several shelves, or a port, climbs on Metal4 segments over the children (`_route_xs`;
+    Via2 + Metal3 pad + Via3 on each track it lands on); port pins end on the bottom edge.
+    The floorplan is the best of a few shelf-packing candidates, improved by local search
+    (`_improve`), for the smallest (and least elongated) bounding box."""
     top = ly.create_cell(name)
     li = {k: ly.layer(*v) for k, v in L.items()}
     geo = Geometry(name)
@@ -142,12 +328,16 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
     for p in ports:
         if not any(p in c.nets.values() for c in children):
             raise ValueError(f"{name}: port {p} not connected to any instance")
+    m4 = {c.inst: _m4_x(c.cell) for c in children}
     widths = [c.geo.bbox.width() for c in children]
     tot = sum(widths) + CHILD_GAP * len(children)
     cands = sorted({max(widths)} | {int(max(widths) + k * (tot - max(widths)) / 24) for k in range(25)})
     keys = [lambda c: (-c.geo.bbox.height(), -c.geo.bbox.width()),
             lambda c: -c.geo.bbox.width() * c.geo.bbox.height(),
             lambda c: (-c.geo.bbox.width(), -c.geo.bbox.height())]
+
+    def pin_xs(c, x):
+        return [(c.nets[port], pb.center().x - c.geo.bbox.left + x) for port, pb in c.geo.pins.items()]
 
     def realize(shelves, draw: bool):
         """Place (and, if `draw`, draw) the shelves; returns spines and the extent."""
@@ -159,23 +349,31 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
                 top.shapes(li[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2),
                                                     max(y1, y2)))
 
-        # nets per shelf (an upper child of a column reaches the shelf channel by a local spine)
-        shelf_nets = []
+        # x of every column and every Metal3 drop of each shelf channel (independent of tracks;
+        # an upper child of a column reaches the shelf channel by a local spine)
+        shelf_drops: List[Dict[str, List[int]]] = []
+        shelf_local: List[List[Tuple[int, Dict[str, int]]]] = []
+        blocked: List[List[Tuple[int, int]]] = []        # Metal4 x intervals of each shelf
+        wmax = 0
         for s in shelves:
-            ns = []
+            x, drops, local, blk = 0, {}, [], []
             for col in s:
+                for n, xd in pin_xs(col[0], x):
+                    drops.setdefault(n, []).append(xd)
+                lx = {n: x + _col_bw(col) + COL_SPINE0 + i * PORT_PITCH
+                      for i, n in enumerate(_col_nets(col))}
+                for n, xl in lx.items():
+                    drops.setdefault(n, []).append(xl)
+                local.append((x, lx))
                 for c in col:
-                    for port in c.geo.pins:
-                        n = c.nets[port]
-                        if n not in ns:
-                            ns.append(n)
-            shelf_nets.append(ns)
-        count: Dict[str, int] = {}
-        for ns in shelf_nets:
-            for n in ns:
-                count[n] = count.get(n, 0) + 1
-        spine_nets = [p for p in ports] + [n for n in count if count[n] > 1 and n not in ports]
-        spine_x = {n: SPINE_X0 - i * PORT_PITCH for i, n in enumerate(spine_nets)}
+                    blk += [(a + x - c.geo.bbox.left, b + x - c.geo.bbox.left) for a, b in m4[c.inst]]
+                wmax = max(wmax, x + _col_w(col))
+                x += _col_w(col) + CHILD_GAP
+            shelf_drops.append(drops)
+            shelf_local.append(local)
+            blocked.append(blk)
+        pin, seg = _route_xs(ports, shelf_drops, blocked, wmax)
+        land: Dict[Tuple[str, int], int] = {}          # (net, channel) -> y of its segment end
 
         def tracks(spans):
             """Left-edge track assignment: net -> track index, number of tracks."""
@@ -200,29 +398,22 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
                 top.insert(db.CellInstArray(c.cell.cell_index(),
                                             db.Trans(db.Vector(x - bb.left, base - bb.bottom))))
 
-        def pin_xs(c, x):
-            return [(c.nets[port], pb.center().x - c.geo.bbox.left + x) for port, pb in c.geo.pins.items()]
-
         y = CH_BASE
-        spine_ys: Dict[str, List[int]] = {n: [] for n in spine_nets}
-        for p in ports:
-            spine_ys[p].append(150)
         for si, s in enumerate(shelves):
-            drops: Dict[str, List[int]] = {}
-            local: List[Tuple[int, Dict[str, int]]] = []     # per column: its local spines
-            x = 0
-            for col in s:
-                for n, xd in pin_xs(col[0], x):
-                    drops.setdefault(n, []).append(xd)
-                lx = {n: x + _col_bw(col) + COL_SPINE0 + i * PORT_PITCH
-                      for i, n in enumerate(_col_nets(col))}
-                for n, xl in lx.items():
-                    drops.setdefault(n, []).append(xl)
-                local.append((x, lx))
-                x += _col_w(col) + CHILD_GAP
+            drops = shelf_drops[si]
+            local = shelf_local[si]
+            pads: Dict[str, List[int]] = {}
+            for n in list(drops) + sorted({m for (m, i) in seg if i in (si - 1, si)} - set(drops)):
+                up, dn = seg.get((n, si)), seg.get((n, si - 1))
+                if si == 0 and n not in drops:
+                    continue                       # a port whose first segment starts at its pin
+                if n not in drops and up is not None and up == dn:
+                    land[(n, si)] = y              # passes straight through: no track
+                    continue
+                pads[n] = sorted({v for v in (up, dn) if v is not None})
             spans = {}
-            for n, xs in drops.items():
-                xs = xs + ([spine_x[n]] if n in spine_x else [])
+            for n, px in pads.items():
+                xs = drops.get(n, []) + px + ([pin[n]] if si == 0 and n in pin and n in drops else [])
                 spans[n] = _min_len(min(xs) - 200, max(xs) + 200)
             trk, ntr = tracks(spans)
             ty = {n: y + i * TRK_PITCH for n, i in trk.items()}
@@ -230,13 +421,18 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
             for n, (x1, x2) in spans.items():
                 yy = ty[n]
                 box("Metal2", x1, yy - TRK_W // 2, x2, yy + TRK_W // 2)
-                for xd in drops[n]:
+                for xd in drops.get(n, []):
                     box("Metal3", xd - 100, yy - 150, xd + 100, base + 10)
                     box("Via2", xd - 95, yy - 95, xd + 95, yy + 95)
-                if n in spine_x:
-                    xs = spine_x[n]
+                if si == 0 and n in pin and n in drops:     # port pin: a drop down to the edge
+                    xp = pin[n]
+                    box("Metal3", xp - 100, 0, xp + 100, yy + 150)
+                    box("Via2", xp - 95, yy - 95, xp + 95, yy + 95)
+                for xs in pads[n]:
                     box("Via2", xs - 95, yy - 95, xs + 95, yy + 95)
-                    spine_ys[n].append(yy)
+                    box("Metal3", xs - 100, yy - 370, xs + 100, yy + 370)
+                    box("Via3", xs - 95, yy - 95, xs + 95, yy + 95)
+                land[(n, si)] = yy
             shelf_top = base
             for col, (x, lx) in zip(s, local):
                 put(col[0], x, base)
@@ -265,11 +461,21 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
                     box("Metal3", xl - 100, base, xl + 100, ltop[n])
                 shelf_top = max(shelf_top, yc)
             y = shelf_top + SHELF_GAP
-        return spine_x, spine_ys, ext
+        for (n, i), xs in seg.items():
+            y1 = PIN_VIA_Y if (n, i) not in land else land[(n, i)]
+            y2 = land[(n, i + 1)]
+            box("Metal4", xs - 100, y1 - 150, xs + 100, y2 + 150)
+        for p in ports:
+            xp = pin[p]
+            box("Metal3", xp - 100, 0, xp + 100, PIN_STUB)
+            if p not in shelf_drops[0]:
+                box("Via3", xp - 95, PIN_VIA_Y - 95, xp + 95, PIN_VIA_Y + 95)
+        xall = list(pin.values()) + list(seg.values())
+        return pin, xall, ext
 
     def area(shelves):
-        sx, _, ext = realize(shelves, False)
-        x0 = min(sx.values(), default=0) - 400
+        _, xall, ext = realize(shelves, False)
+        x0 = min([0] + [x - 400 for x in xall])
         w, h = ext[0] - x0, ext[1]
         return w * h * (1 + 0.1 * max(0.0, abs(math.log(w / h)) - math.log(ASPECT_MAX)))
 
@@ -279,19 +485,21 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
             for k in keys:
                 sh = _shelves(children, w, st, k)
                 cset[repr([[[c.inst for c in col] for col in s_] for s_ in sh])] = sh
+    _t = time.time()
     shelves = min(cset.values(), key=area)
+    if len(children) <= LOCAL_MAX:
+        shelves = _improve(shelves, area)
+    if os.environ.get("OCPW_HIER_DEBUG"):
+        print(name, len(cset), "cands", "%.3f s" % (time.time() - _t))
     if os.environ.get("OCPW_HIER_DEBUG"):
         for kk, sh in sorted(cset.items(), key=lambda t: area(t[1]))[:4]:
             print(name, "cand", int(area(sh) / 1e6), kk)
         for s_ in shelves:
             print(name, [[(c.inst, c.geo.bbox.width() // 1000, c.geo.bbox.height() // 1000, _npins(c))
                           for c in col] for col in s_])
-    spine_x, spine_ys, _ = realize(shelves, True)
-    for n, xs in spine_x.items():
-        ys = spine_ys[n]
-        box("Metal3", xs - 100, min(ys) - 150, xs + 100, max(ys) + 150)
+    pin, _, _ = realize(shelves, True)
     for p in ports:
-        xp = spine_x[p]
+        xp = pin[p]
         b = db.Box(xp - 100, 0, xp + 100, PIN_LEN)
         top.shapes(li["Metal3.pin"]).insert(b)
         top.shapes(li["Metal3.text"]).insert(db.Text(p, db.Trans(xp, 300)))

@@ -14,8 +14,9 @@ Floorplan (bottom to top, dbu = 1 nm):
 Each device terminal is a vertical Metal1 column at its own x into the channel of its row:
 into the rail if it is the rail's net, else Via1 onto the net's Metal2 track (left-edge
 track sharing inside a channel).  A net that appears in more than one channel, in the cap
-channel, on a rail of another band, or is a port, gets one vertical Metal3 spine right of
-the rows: Via2 on each of its tracks, Via1+Via2 stacks on its rails, Via3 on its Metal4
+channel, on a rail of another band, or is a port, gets one vertical Metal3 spine over the
+rows (from their right end leftwards, clear of the unit arrays' Metal3; right of the rows
+when they are full): Via2 on each of its tracks, Via1+Via2 stacks on its rails, Via3 on its Metal4
 cap track; port spines run down to the bottom edge (pin).
 """
 from __future__ import annotations
@@ -35,6 +36,7 @@ V = 190
 VPAD_W, VPAD_H = 210, 290
 TRK_W, TRK_PITCH = 200, 500
 SPINE_W, SPINE_PITCH = 200, 500
+SPINE_CLEAR = 350        # spine centre -> array Metal3 (0.1 + 0.21 M3.b + margin)
 TRK_END, TRK_MIN_LEN = 160, 800
 GATE_DX = 260
 STRAP_H, STRAP_GAP = 330, 150
@@ -365,7 +367,7 @@ class LeafBuilder:
             k = chan_count.get(n, 0) + rails + (1 if n in cap_nets and (self.mos or self.res) else 0)
             if n in self.ports or k > 1:
                 spine_nets.append(n)
-        spine_x = {n: row_right + 700 + i * SPINE_PITCH for i, n in enumerate(spine_nets)}
+        spine_x = self._spine_slots(spine_nets, row_right)
         cap_x0 = X0
         right = max(row_right, max(spine_x.values(), default=0)) + 700
 
@@ -498,6 +500,28 @@ class LeafBuilder:
         return self.geo
 
     # ---------------- pieces ----------------
+    def _spine_slots(self, nets, row_right) -> Dict[str, int]:
+        """x of each Metal3 spine: over the rows from their right end leftwards (the rows use
+        Metal1/Metal2 only; over a unit array the spines keep clear of its Metal3 jogs and bus
+        drops), the rest right of the rows."""
+        forb = []
+        for a in self.arrays:
+            for (c, net), bx in a.bus_x.items():
+                forb.append((a.col_x[c] - 150 - SPINE_CLEAR, bx + 150 + SPINE_CLEAR))
+        out: Dict[str, int] = {}
+        x = row_right - 300 - SPINE_W // 2
+        k = 0
+        for n in nets:
+            while x >= X0 + 400 and any(a < x < b for a, b in forb):
+                x -= 10
+            if x >= X0 + 400:
+                out[n] = x
+                x -= SPINE_PITCH
+            else:
+                out[n] = row_right + 700 + k * SPINE_PITCH
+                k += 1
+        return out
+
     def _res_geom(self, it: Item):
         r = it.dev
         w = snap(r.w * 1000)
