@@ -24,7 +24,7 @@ NETLIST_FAULTS = [
     ("SA1 wired straight-through", nf.sa1_straight, {"transfer"}, "sensitivity_untrimmed"),
     ("CA input devices M1/M2 shrunk 4x", nf.ca_input_shrunk, {"transfer", "parasitic"},
      "parasitic_shift"),
-    ("full-scale reference halved", nf.full_reference_halved, {"trim"}, "sensitivity_trimmed"),
+    ("full-scale reference halved", nf.full_reference_halved, {"refspan"}, "reference_span_onchip"),
 ]
 
 

@@ -18,7 +18,7 @@ from ocpwgen.netlist import TOP_PORTS, trim_port_levels
 
 V = VARIANTS["humidity"]
 I = V.interface
-N_SETTLE, N_MEAS = 12, 4
+N_SETTLE, N_MEAS = 6, 4
 long_only = pytest.mark.skipif(not os.environ.get("OCPW_LONG"),
                                reason="20 min of transients: set OCPW_LONG=1")
 CODE_KEYS = {"id": "id_code", "dib": "dib_code", "imi": "imi_code", "offset": "offset_code"}

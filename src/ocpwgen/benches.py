@@ -56,6 +56,18 @@ class TransferPoint:
         return t
 
 
+# Integrator start for the benches that measure steady state: VC1 = VC2 at the loop's
+# common mode (measured 0.48-0.50 V, humidity, all corners). From the power-up operating
+# point instead (VC1 - VC2 = -0.36 V at typ) the loop needs 5-9 periods; the start-up
+# bench starts from +/-0.3 V on purpose and shows there is no lock-up.
+VC_START = 0.49
+# Periods before measuring, from that start (settled within 0.1 % from period 4, slow FS 5)
+N_SETTLE = 5
+# trtol 3 (ngspice default 7): at 7 the pulse latches of the logic flipped within one
+# 4.6 ns time step at slow, dC = 0 (pulse cut 40 ns short and a false start-up kick);
+# at 3, 2 and 1 and with a 5 ns maximum step the widths agree within 0.1 ns. Cost about 1.5x.
+TRTOL = 3
+
 # Solver options; the second set is tried once when the first finds no operating point
 # (seen: mos_tt at -20 C, where 20 static gmin steps end in NaN; dynamic gmin works).
 SOLVER_OPTIONS = ("gminsteps=20", "gminsteps=1 srcsteps=50")
@@ -147,7 +159,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
              f"CR vs in2 {iface.cr:.6e}",
              xtop_line(iface, pt.cal),
              ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
-             f"itl4=100 {SOLVER_OPTIONS[pt.solver]}"]
+             f"trtol={TRTOL} itl4=100 {SOLVER_OPTIONS[pt.solver]}"]
     if pt.cpar1:
         lines.append(f"CP1 in1 0 {pt.cpar1:.6e}")
     if pt.cpar2:
@@ -157,8 +169,8 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         nt = 2 * tr                          # one-sided psd of held samples: 2 rms^2 nt
         lines.append(f"INZ xtop.vc1 xtop.vc2 dc 0 trnoise({(psd / (2 * nt)) ** 0.5:.4e} "
                      f"{nt:.4e} 0 0)")
-    if pt.vc_init is not None:
-        lines.append(f".ic v(xtop.vc1)={pt.vc_init[0]} v(xtop.vc2)={pt.vc_init[1]}")
+    vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START, VC_START)
+    lines.append(f".ic v(xtop.vc1)={vc1} v(xtop.vc2)={vc2}")
     lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {T / 660:.4e}")  # .ic holds VC during the op
     lines.append(f".meas tran pmean avg v(p) from={t0:.6e} to={t1:.6e}")
     lines.append(f".meas tran itot avg i(VDD) from={t0:.6e} to={t1:.6e}")

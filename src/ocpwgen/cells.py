@@ -20,6 +20,12 @@ def _pos(cell: str, **vals: float) -> None:
 # Reference figures of the humidity sizing (measured at tt): NMOS line unit current
 # (w=1 l=10) and the CA port bias with 5 PMOS units.
 NMOS_UNIT_CURRENT = 32e-9
+# Start-up (measured, humidity typ, dC = 0): from the power-up operating point VS sits at 0
+# and VC1 - VC2 at -0.36 V. With IM2 = 1.6 IM1 the ramp climbed 0.15 V a period (window
+# reached in period 6); with IM2 >= 3.5 IM1 it is in its window after one period. A kick of
+# 1 x 2ID recovered VC1 - VC2 by 0.045 V a period (first pulse in period 9).
+IM2_RATIO = 3.5
+KICK_GAIN = 3
 CA_PORT_BIAS_5 = 0.5187e-6
 
 
@@ -91,11 +97,13 @@ class Bias:
     id_line: DacLine | None = None
     dib_line: DacLine | None = None
     im1_line: DacLine | None = None
-    kick_units: int = 0   # start-up kick current (2*ID at the nominal code, untrimmed)
+    kick_units: int = 0   # start-up kick current (KICK_GAIN x 2*ID at the nominal code)
+    im2_m: int = 3        # NMOS devices (NMOS_UNIT_CURRENT each) of the ramp's up current IM2
 
     def __post_init__(self):
         _pos("bias", iunit=self.iunit, feed_l=self.feed_l)
-        for k in ("feed_m", "im1_units", "im1_w_mult", "id_units", "dib_units", "ioff_units"):
+        for k in ("feed_m", "im1_units", "im1_w_mult", "id_units", "dib_units", "ioff_units",
+                  "im2_m"):
             v = getattr(self, k)
             if not (isinstance(v, int) and 1 <= v <= 1000):
                 raise SpecError(f"bias.{k} = {v!r} must be an integer number of units in 1..1000")
@@ -249,7 +257,8 @@ def cells_of(i: Interface) -> Cells:
                   dib_line=dac_line("TDB", i.dib_dac, 2 * i.dib / iunit / dib_n, wide=True),
                   im1_line=dac_line("TIM", i.imi_dac, i.im1 / iunit / im1_mult / imi_n,
                                     0.5 * im1_mult),
-                  kick_units=id_units_nom),
+                  kick_units=KICK_GAIN * id_units_nom,
+                  im2_m=math.ceil(IM2_RATIO * i.im1 / NMOS_UNIT_CURRENT)),
         rampgen=RampGen(cm=i.cm, im1=i.im1, dvs=i.dvs),
         ca=CurrentAmp(ibias=i.ibias, id=i.id_eff, dib=i.dib_eff, cxm=i.cxm,
                       port_m=max(2, round(5 * i.ibias / CA_PORT_BIAS_5)),

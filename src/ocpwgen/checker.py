@@ -11,7 +11,8 @@ Benches (each figure printed beside its hand-analysis prediction):
   drift      sensitivity and offset from temp_min to temp_max, ppm/C
   linestep   supply 1.08 <-> 1.32 V while running; settling in periods
   startup    from VC1 - VC2 = +/-0.3 V; settling in periods, no lock-up
-  trim       two-point calibration (ocpwgen.trim), re-simulated
+  trim       two-point calibration on external CX0, CX0 + FS (ocpwgen.trim), re-simulated
+  refspan    on-chip cmim references against the external ones, over the cmim corner
   trimrange  ID and offset words at their ends: monotonic, range covers the need
   mc         fixed-seed Monte Carlo with SA1 chopping and held straight-through
 """
@@ -26,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches as bn
+from .netlist import TOP_PORTS
 from .ngspice import corners_of, run_many
 from .sim import dc_points
 from .spec import Variant
@@ -49,17 +51,16 @@ class Form:
     trim_temps: tuple = ()    # extra (corner, temperature) trim cases beyond the corners
     parasitic_corners: tuple = ("typ",)
     benches: frozenset = frozenset(("transfer", "parasitic", "zin", "jitter", "drift", "linestep",
-                                    "startup", "trim", "trimrange", "mc"))
+                                    "startup", "trim", "refspan", "trimrange", "mc"))
 
 
-# Settling: from power-up the ramp generator's VS needs about 6 periods to reach its window
-# (Miller integrator starting at the rail), then the loop about 4 more at dC = 0 (humidity
-# typ, measured period by period: widths 4.07, 1.33, 0.71, 0.58, 0.566 us in periods 9-13).
-# Hence 13 settle periods; 8 (the earlier short form) left dC = 0 unsettled.
-# short: what `make check` runs (about 50 transient runs of 16-25 periods);
-# full: what `ocpwgen check` runs by default.
-SHORT = Form("short", ("typ", "slow", "fast"), 3, 13, 3, 2, 7, 20, 1, 12, ("typ",), False)
-FULL = Form("full", ("typ", "slow", "fast"), 9, 16, 16, 16, 7, 30, 2, 64,
+# Settling (bn.N_SETTLE): with IM2 = 3.5 IM1 the ramp is in its window after one period
+# and the benches start the integrator balanced (bn.VC_START); widths are within 0.1 % of
+# their final value from period 4 at every corner, dC = 0 and FS (humidity, measured
+# period by period). The start-up bench starts unbalanced on purpose.
+# short: what `make check` runs; full: what `ocpwgen check` runs by default.
+SHORT = Form("short", ("typ", "slow", "fast"), 3, bn.N_SETTLE, 3, 2, 7, 16, 1, 12, ("typ",), False)
+FULL = Form("full", ("typ", "slow", "fast"), 9, bn.N_SETTLE + 3, 16, 16, 7, 30, 2, 64,
             ("typ", "slow", "fast"), True,
             (("typ", -20.0), ("typ", 85.0), ("slow", -20.0), ("fast", 85.0)),
             ("typ", "slow", "fast"))
@@ -244,6 +245,12 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     tcases.update({f"{c}@{t:g}C": (cd[c], t) for c, t in form.trim_temps})
     pts_ref = {k: cam.add(reference_points(iface, cn, ns, nm, temp=t), "trim")
                for k, (cn, t) in tcases.items()}
+    onchip = "CAL0" in TOP_PORTS
+    pts_onc = {c: cam.add(reference_points(iface, cd[c], ns, nm, temp=None, label="onchip",
+                                           source="onchip"), "refspan")
+               for c in form.corners} if onchip else {}
+    for c in pts_onc:          # the span is read against the external references
+        cam.add(pts_ref[c], "refspan")
     pts_mc = [cam.add([P(dc, typ, mc_seed=form.seed + k) for dc in (0.0, fs)], "mc")
               for k in range(form.mc)]
     pts_nc = [cam.add([P(0.0, typ, mc_seed=form.seed + k, chop=False)], "mc")
@@ -353,7 +360,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         info.setdefault("jitter", {})[c] = {"psd": psd[c], "widths": [w.tolist() for w in seqs]}
         figs.append(Figure("resolution", c, None if res is None else res * 1e15, pred * 1e15, note))
     # ---- Monte Carlo: chopping ---------------------------------------------------------
-    offs, sens, offs_nc = [], [], []
+    offs, sens, offs_nc, n_sat = [], [], [], 0
     for k in range(form.mc):
         s, o = _line(cam, *pts_mc[k])
         if s is not None:
@@ -361,12 +368,13 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
             offs.append(o)
             t_nc = cam.tau(pts_nc[k][0])
             # a width of (nearly) the whole half period is the PWM saturated, not an offset
-            offs_nc.append(None if t_nc is None else
-                           float("inf") if t_nc >= 0.95 * T / 2 else t_nc / s)
+            if t_nc is not None and t_nc >= 0.95 * T / 2:
+                n_sat += 1
+            elif t_nc is not None:
+                offs_nc.append(t_nc / s)
     n_ok = len(offs)
     info["mc"] = {"seed": form.seed, "n": form.mc, "offset_ff": [o * 1e15 for o in offs],
-                  "offset_nochop_ff": [None if o is None else o * 1e15 if math.isfinite(o)
-                                       else "saturated" for o in offs_nc],
+                  "offset_nochop_ff": [o * 1e15 for o in offs_nc], "nochop_saturated": n_sat,
                   "sensitivity_us_pf": [s * 1e-6 for s in sens]}
     figs.append(Figure("mc_runs_ok", f"mc{form.mc}", float(n_ok), float(form.mc),
                        "samples that produced a transfer line"))
@@ -375,13 +383,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            None, "fF; trim covers it if mean +/- 3 sigma is in the array range"))
         figs.append(Figure("mc_sensitivity_sigma", f"mc{form.mc}",
                            float(np.std(sens, ddof=1) / np.mean(sens) * 100), None, "%"))
-        nc = [o for o in offs_nc if o is not None and math.isfinite(o)]
-        n_sat = sum(1 for o in offs_nc if o is not None and not math.isfinite(o))
         figs.append(Figure("mc_nochop_saturated", f"mc{form.mc} SA1 straight", float(n_sat), None,
                            "samples whose width fills the half period without chopping "
                            f"(offset above {0.95 * T / 2 / s_nom * 1e15:.0f} fF)"))
         figs.append(Figure("mc_offset_sigma", f"mc{form.mc} SA1 straight",
-                           float(np.std(nc, ddof=1)) * 1e15 if len(nc) > 1 else None, None,
+                           float(np.std(offs_nc, ddof=1)) * 1e15 if len(offs_nc) > 1 else None, None,
                            "same seeds, SA1/SA1b held; bench option"))
     # ---- trim range ----------------------------------------------------------------------
     t_id = {k: cam.tau(pts_trr["id"][k][0]) for k in id_ends}
@@ -418,11 +424,26 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                                None if None in vals else (vals[1] / vals[0] - 1) * 100, None,
                                "% change of the full-scale width from code 0 to top"))
 
+    # ---- on-chip references: their span against the external one, at the same codes ----
+    # span ratio = (CF - CZ) / FS x the cmim corner factor (CF - CZ is cmim, FS is not)
+    for c in pts_onc:
+        zo, fo = (cam.tau(p) for p in pts_onc[c])
+        ze, fe = (cam.tau(p) for p in pts_ref[c])
+        ok = None not in (zo, fo, ze, fe) and fe > ze
+        k = cd[c].cap_factor
+        pred = k      # CF - CZ is drawn as FS of cmim
+        span = (fo - zo) / (fe - ze) if ok else None
+        figs.append(Figure("reference_span_onchip", c,
+                           None if span is None else (span / pred - 1) * 100, 0.0,
+                           f"span ratio {span:.4f} against cmim factor {k:g}; zero reference reads "
+                           f"{(zo - ze) / ((fe - ze) / iface.fs) * 1e15:+.1f} fF from CX0 "
+                           f"(cmim corner predicts {(k - 1) * iface.cr * 1e15:+.1f})" if ok else ""))
+
     # ---- stage 2: calibration; one verification step on the zero reference ------------
     # The closed form assumes the offset in farads does not move with ID/IMI; a comparator
     # delay (a time offset) breaks that (typ, ID+IMI solve: predicted -1.08 fF, read +2.24).
     # So the zero reference is read once more at the solved codes and the offset code is
-    # corrected from it (the same step a user does on silicon with the on-chip references).
+    # corrected from it (the same step a user does on silicon with the reference capacitors).
     sols, pts_vz, pts_ver = {}, {}, {}
     for c, (cn, t) in tcases.items():
         taus = [cam.tau(p) for p in pts_ref[c]]
@@ -438,8 +459,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         tz = cam.tau(pts_vz[c][0])
         if tz is not None:
             sols[c] = offset_step(iface, sols[c], tz)
-        # verified with the external sensor at dC = 0 and fs, not with the references,
-        # so a wrong on-chip reference shows as a trimmed-sensitivity error
+        # verified with the sensor at dC = 0 and fs at the solved codes
         codes = tuple(sorted(sols[c].codes().items()))
         pts_ver[c] = cam.add([P(dc, cn, codes=codes, temp=t, label="trimmed")
                               for dc in (0.0, fs)], "trim")

@@ -72,34 +72,45 @@ def _check(args) -> int:
     return 0 if all_pass(res["rows"]) else 1
 
 
+def _print_solution(sol: dict) -> None:
+    clipped = f" (clipped: {', '.join(sol['clipped'])})" if sol["clipped"] else ""
+    print(f"before: S = {sol['sensitivity_before'] * 1e-6:.4f} us/pF, offset = "
+          f"{sol['offset_before'] * 1e15:.2f} fF")
+    print(f"codes: id {sol['id_code']}, dib {sol['dib_code']}, offset {sol['offset_code']}, "
+          f"imi {sol['imi_code']}{clipped}")
+    print(f"predicted: S = {sol['sensitivity_predicted'] * 1e-6:.4f} us/pF, offset = "
+          f"{sol['offset_predicted'] * 1e15:.2f} fF")
+
+
 def _trim(args) -> int:
     from .ngspice import corners_of
-    from .trim import calibrate
-    from dataclasses import replace
+    from .trim import MEASURE_OFFSET_CODE, calibrate, solve_codes
+    from dataclasses import asdict, replace
     v = load_variant(args.variant)
     i = v.interface
+    if args.widths:     # silicon: two widths measured at the interface's codes, offset code 0
+        t0, t1 = args.widths
+        sol = solve_codes(i.with_codes(offset_code=MEASURE_OFFSET_CODE), t0, t1)
+        _print_solution(asdict(sol))
+        return 1 if sol.clipped else 0
     cd = corners_of(i)
     if args.corner not in cd:
         raise ValueError(f"corner {args.corner!r} is not one of {', '.join(cd)}")
-    out = Path(args.out or f"build/{v.name}") / "trim" / f"{args.corner}_{args.temp}"
+    out = Path(args.out or f"build/{v.name}") / "trim" / f"{args.corner}_{args.temp}_{args.source}"
     corner = cd[args.corner] if args.temp is None else replace(cd[args.corner], temp=args.temp)
-    r = calibrate(i, corner, out, n_settle=args.settle, n_meas=args.periods)
-    sol = r["solution"]
-    print(f"corner {r['corner']} at {r['temp']} C")
-    print(f"before: S = {sol['sensitivity_before'] * 1e-6:.4f} us/pF, offset = "
-          f"{sol['offset_before'] * 1e15:.2f} fF")
-    print(f"codes: id {sol['id_code']}, dib {sol['dib_code']}, offset {sol['offset_code']}, imi {sol['imi_code']}"
-          + (f" (clipped: {', '.join(sol['clipped'])})" if sol["clipped"] else ""))
-    print(f"predicted: S = {sol['sensitivity_predicted'] * 1e-6:.4f} us/pF, offset = "
-          f"{sol['offset_predicted'] * 1e15:.2f} fF")
+    r = calibrate(i, corner, out, n_settle=args.settle, n_meas=args.periods, source=args.source)
+    print(f"corner {r['corner']} at {r['temp']} C, {args.source} references")
+    _print_solution(r["solution"])
     s, o = r.get("sensitivity_after"), r.get("offset_after")
     if s is None:
         print("re-simulation gave no pulse width")
         return 1
     rs, ro = v.row("sensitivity_trimmed"), v.row("offset_trimmed")
-    ok = rs.passes(s * 1e-6) and ro.passes(o * 1e15)
-    print(f"re-simulated: S = {s * 1e-6:.4f} us/pF ({rs.limit_text()}), offset = {o * 1e15:.2f} fF "
-          f"({ro.limit_text()}): {'PASS' if ok else 'FAIL'}")
+    o_rel = (o - i.offset_array.zero_reading) * 1e15
+    ok = rs.passes(s * 1e-6) and ro.passes(o_rel)
+    print(f"re-simulated with the sensor: S = {s * 1e-6:.4f} us/pF ({rs.limit_text()}), "
+          f"offset = {o_rel:+.2f} fF from the zero-scale reading ({ro.limit_text()}): "
+          f"{'PASS' if ok else 'FAIL'}")
     (out / "trim.json").write_text(json.dumps(r, indent=1))
     return 0 if ok else 1
 
@@ -145,7 +156,7 @@ def main(argv: list[str] | None = None) -> int:
     m.add_argument("--points", type=int, default=9, help="dC points from 0 to full scale")
     m.add_argument("--mc", type=int, default=0, help="Monte Carlo samples (mismatch)")
     m.add_argument("--seed", type=int, default=7)
-    m.add_argument("--settle", type=int, default=10, help="periods before measuring")
+    m.add_argument("--settle", type=int, default=6, help="periods before measuring")
     m.add_argument("--periods", type=int, default=32, help="measured periods")
     m.set_defaults(func=_sim)
     k = sub.add_parser("check", help="every bench against the frozen spec table; results/spec.json")
@@ -163,8 +174,12 @@ def main(argv: list[str] | None = None) -> int:
     t.add_argument("--corner", default="typ")
     t.add_argument("--temp", type=float, default=None, help="override the corner's temperature")
     t.add_argument("--out", default=None, help="default build/VARIANT")
-    t.add_argument("--settle", type=int, default=12)
+    t.add_argument("--settle", type=int, default=6)
     t.add_argument("--periods", type=int, default=8)
+    t.add_argument("--source", choices=("external", "onchip"), default="external",
+                   help="reference capacitors: external CX0, CX0+FS (default) or the on-chip cmim pair")
+    t.add_argument("--widths", type=float, nargs=2, metavar=("TAU_ZERO", "TAU_FULL"),
+                   help="no simulation: solve from two widths (s) measured on silicon")
     t.set_defaults(func=_trim)
     args = p.parse_args(argv)
     try:

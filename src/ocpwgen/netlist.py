@@ -81,7 +81,7 @@ def bias(c: Bias) -> Subckt:
         Mos("O1", "IBCA", "vn", "VSS", "VSS", N, 1, 10, m=4),
         Mos("O2", "IBCMP", "vn", "VSS", "VSS", N, 1, 10, m=4),
         Mos("O3", "IBRG", "vn", "VSS", "VSS", N, 1, 10, m=4),
-        Mos("O4", "IM2", "vn", "VSS", "VSS", N, 1, 10, m=3),
+        Mos("O4", "IM2", "vn", "VSS", "VSS", N, 1, 10, m=c.im2_m),
         Mos("O5", "vu", "vn", "VSS", "VSS", N, 1, c.feed_l, m=c.feed_m),
         Mos("U0", "vu", "vu", "VDD", "VDD", P, 0.5, 10, m=100),
         *dac_devices("UM", "IM1", c.im1_line),

@@ -43,6 +43,22 @@ class Corner:
                 f".lib cornerCAP.lib {self.cap}{suffix}\n"
                 f".lib cornerRES.lib {self.res}{suffix}\n")
 
+    @property
+    def cap_factor(self) -> float:
+        """The corner's cmim capacitance factor (cap_cpara of the kit's cornerCAP.lib)."""
+        return cap_corner_factor(self.cap)
+
+
+def cap_corner_factor(lib: str) -> float:
+    """cap_cpara of section `lib` in the kit's cornerCAP.lib (1.0 typ, 1.1 wcs, 0.9 bcs)."""
+    import re
+    text = (kit_root() / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib").read_text()
+    m = re.search(rf"^\.LIB\s+{re.escape(lib)}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    v = m and re.search(r"\.param\s+cap_cpara\s*=\s*([0-9.eE+-]+)", m.group(1))
+    if not v:
+        raise ValueError(f"cap corner {lib!r}: no cap_cpara in the kit's cornerCAP.lib")
+    return float(v.group(1))
+
 
 def corners_of(i: Interface) -> dict[str, Corner]:
     """typ; slow = ss with the low supply and the hot end; fast = ff, high supply, cold end."""

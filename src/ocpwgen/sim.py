@@ -19,7 +19,7 @@ def dc_points(fs: float, n: int) -> list[float]:
 
 
 def simulate(v: Variant, out: Path, corners: list[str], n_points: int = 9, mc: int = 0,
-             seed: int = 7, n_settle: int = 10, n_meas: int = 32) -> dict:
+             seed: int = 7, n_settle: int = 6, n_meas: int = 32) -> dict:
     iface = v.interface
     netlist = iface.netlist()
     cdefs = corners_of(iface)

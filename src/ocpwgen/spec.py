@@ -264,6 +264,11 @@ def _rows(s_nom_us_pf: float, i_tot: float, i_ca: float, offset: float, resoluti
                 "reading at dC = 0 minus the designed zero-scale reading (zero_units x unit: "
                 "the PWM dead zone forbids trimming to 0); array step below twice this limit",
                 "trim"),
+        SpecRow("reference_span_onchip", "%", -1.0, 1.0, None,
+                "on-chip full-scale reference span (CF, cmim) read against the external FS, "
+                "divided by the kit's cmim corner factor (1.0/1.1/0.9): the references hold "
+                "to 1 % relative to the cmim; their absolute value moves +/-10 % with it, so "
+                "the sensitivity is trimmed on external references", "refspan"),
         SpecRow("inl", "%FS", None, 0.5, b("inl"), "end-point INL over 0..FS", "transfer"),
         SpecRow("resolution", "fF", None, resolution, b("resolution"),
                 "rms of the 32-period mean pulse width, in fF", "jitter"),

@@ -101,19 +101,30 @@ def offset_step(iface: Interface, sol: TrimSolution, tau_zero: float) -> TrimSol
     return replace(sol, offset_code=code, offset_predicted=off_pred, clipped=clipped)
 
 
+SOURCES = ("external", "onchip")
+
+
 def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
-                     codes: dict | None = None, temp: float | None = None, label: str = "trim"):
-    """The two transient points of one calibration measurement (zero and full reference
-    through the on-chip mux when the top has it, else the sensor at dC = 0 and fs).
+                     codes: dict | None = None, temp: float | None = None, label: str = "trim",
+                     source: str = "external"):
+    """The two transient points of one calibration measurement, zero then full scale.
+    source "external": precision capacitors CX0 and CX0 + FS on the sensor pins (production
+    calibration; their value does not move with the process). source "onchip": the cmim
+    references through the calibration mux; they carry the cmim corner (+/-10 %), and since
+    the span they read is CF dVS / 2 ID with dVS ~ 1/CM, they cannot see that corner: a
+    sensitivity trimmed on them is off by the cmim factor (see the reference-span row).
     codes None: the interface's codes with the offset word at MEASURE_OFFSET_CODE."""
     from . import netlist as nl
     from .benches import TransferPoint
-    mux = hasattr(nl, "trim_port_levels") and "CAL0" in nl.TOP_PORTS
+    if source not in SOURCES:
+        raise ValueError(f"reference source {source!r} must be one of {', '.join(SOURCES)}")
     if codes is None:
         codes = {"id_code": iface.id_code, "dib_code": iface.dib_code,
                  "offset_code": MEASURE_OFFSET_CODE}
     c = tuple(sorted(codes.items()))
-    if mux:
+    if source == "onchip":
+        if "CAL0" not in nl.TOP_PORTS:
+            raise ValueError("source 'onchip': this top cell has no calibration mux")
         return [TransferPoint(0.0, corner, n_settle, n_meas, cal=k, codes=c, temp=temp,
                               label=label) for k in ("zero", "full")]
     return [TransferPoint(dc, corner, n_settle, n_meas, codes=c, temp=temp, label=label)
@@ -121,18 +132,19 @@ def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
 
 
 def calibrate(iface: Interface, corner, out: Path, n_settle: int = 12, n_meas: int = 8,
-              temp: float | None = None) -> dict:
+              temp: float | None = None, source: str = "external") -> dict:
     """Simulate the references at the corner, solve the codes, re-simulate with them."""
     from .benches import TransferPoint, parse_point, write_point
     from .ngspice import run_many
-    pts = reference_points(iface, corner, n_settle, n_meas, None, temp)
+    pts = reference_points(iface, corner, n_settle, n_meas, None, temp, source=source)
     runs = run_many([write_point(iface, p, None, out) for p in pts], label="calibrate: references")
     taus = [parse_point(iface, p, r.values, r.seconds).tau_mean for p, r in zip(pts, runs)]
     if None in taus:
         raise RuntimeError(f"reference run gave no pulse width: see {runs[taus.index(None)].deck}")
     sol = solve_codes(iface.with_codes(offset_code=MEASURE_OFFSET_CODE), *taus)
     # one verification step: the zero reference at the solved codes corrects the offset code
-    pz = reference_points(iface, corner, n_settle, n_meas, sol.codes(), temp, "trimstep")[:1]
+    pz = reference_points(iface, corner, n_settle, n_meas, sol.codes(), temp, "trimstep",
+                          source)[:1]
     rz = run_many([write_point(iface, p, None, out) for p in pz], label="calibrate: step")
     tz = parse_point(iface, pz[0], rz[0].values, rz[0].seconds).tau_mean
     if tz is not None:
@@ -143,7 +155,7 @@ def calibrate(iface: Interface, corner, out: Path, n_settle: int = 12, n_meas: i
             for dc in (0.0, iface.fs)]
     runs2 = run_many([write_point(iface, p, None, out) for p in pts2], label="calibrate: verify")
     t2 = [parse_point(iface, p, r.values, r.seconds).tau_mean for p, r in zip(pts2, runs2)]
-    res = {"corner": corner.name, "temp": corner.temp if temp is None else temp,
+    res = {"corner": corner.name, "source": source, "temp": corner.temp if temp is None else temp,
            "tau_before": taus, "solution": asdict(sol), "tau_after": t2}
     if None not in t2:
         s = (t2[1] - t2[0]) / iface.fs

@@ -53,7 +53,7 @@ class StepPoint:
     dc0: float
     dc1: float
     corner: Corner
-    n_settle: int = 13     # ramp start-up (~6 periods) + loop settling (~4)
+    n_settle: int = bn.N_SETTLE + 1
     n_meas: int = 8
 
     @property
@@ -108,7 +108,7 @@ def _widths(v: Variant, pt: bn.TransferPoint, values: dict) -> list[float]:
 # characterisation of the transistor-level circuit
 
 def characterise(v: Variant, out: Path, corners: tuple[str, ...] = ("typ", "slow", "fast"),
-                 fractions: tuple[float, ...] = (0.125, 0.5, 1.0), n_settle: int = 13,
+                 fractions: tuple[float, ...] = (0.125, 0.5, 1.0), n_settle: int = bn.N_SETTLE + 1,
                  n_meas: int = 4, step_corners: tuple[str, ...] = ("typ",),
                  write: bool = True) -> dict:
     """Run the transistor-level transfer bench (dC = fractions x FS per corner) and a dC step
@@ -467,7 +467,7 @@ def compare(v: Variant, osdi: Path, root: Path, char: dict) -> dict:
 
 
 def speed(v: Variant, osdi: Path, root: Path, char: dict, n_points: int = 3,
-          n_settle: int = 12, n_meas: int = 32) -> dict:
+          n_settle: int = bn.N_SETTLE + 1, n_meas: int = 32) -> dict:
     """Model CPU time for the 32-period transfer curve (n_points, typ) against the
     transistor level's measured seconds per period times the same periods."""
     iface = v.interface

@@ -108,6 +108,15 @@ bench = "trim"
 at = "all"
 
 [[spec]]
+name = "reference_span_onchip"
+unit = "%"
+lo = -1.0
+hi = 1.0
+reason = "on-chip full-scale reference span (CF, cmim) read against the external FS, divided by the kit's cmim corner factor (1.0/1.1/0.9): the references hold to 1 % relative to the cmim; their absolute value moves +/-10 % with it, so the sensitivity is trimmed on external references"
+bench = "refspan"
+at = "all"
+
+[[spec]]
 name = "inl"
 unit = "%FS"
 hi = 0.5

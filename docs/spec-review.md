@@ -27,6 +27,7 @@ Vov 80 mV). Eq. 1 holds at the worst trim corner: top ID 12.5 nA + ICA 4.7 nA (t
 | sensitivity_untrimmed | (silent) | +/-5 % of eq. 6, at typical only (the +/-10 % cmim corner of CM is trimmed) | ratio errors of mirrors and CM, < 2 % | 2.5x | added: issue 3 target; trim range covers it |
 | sensitivity_trimmed | 25 us/pF within 1 % after trim | 24.75-25.25 us/pF | residual <= 0.68 % (trim grid) | 0.32 % | confirm |
 | offset_trimmed | at most 2 fF after trim | +/-2 fF | residual <= 1.25 fF (2.5 fF unit) | 0.75 fF | confirm |
+| reference_span_onchip | (silent) | +/-1 % of the cmim corner factor | CF/FS = cap_cpara (1.0/1.1/0.9); switch charge < 0.1 % | 10x | added (session 4): the on-chip references are cmim, +/-10 % over corners, and their span reads CF dVS/2ID with dVS ~ 1/CM, so they cannot see that corner; trim uses external CX0, CX0 + FS; this row holds the references to the cmim |
 | inl | at most 0.5 % FS | <= 0.5 %FS | eq. 5 is linear; z_in error 1/alpha_z = 0.1 % | 5x | confirm |
 | resolution | at most 1.6 fF rms over 32 periods | <= 1.6 fF | eq. 36: 1.24 % of FS single pulse = 3.2 fF; 32-period mean x sqrt((2a-1)/32) = 0.71 fF | 2.2x | confirm (flicker of ID source not in eq. 36) |
 | drift_sensitivity | at most 500 ppm/C | +/-500 ppm/C | ratios only (eq. 6); cmim TC1 3.6 ppm/C; mirror ratio drift ~50 ppm/C | 5x | confirm (paper measured 300) |
