@@ -7,8 +7,10 @@ from ocpwgen.trim import solve_codes
 
 
 def widths(iface, gain: float, offset: float) -> tuple[float, float]:
+    """offset: error of the reading at dC = 0 against the designed zero-scale reading."""
     s = iface.sensitivity * gain
-    return s * offset, s * (iface.fs + offset)
+    r = iface.offset_array.zero_reading + offset
+    return s * r, s * (iface.fs + r)
 
 
 @pytest.mark.parametrize("gain,offset", [(1.0, 0.0), (0.871, 20e-15), (1.075, -15e-15),
@@ -17,7 +19,7 @@ def test_solution_cancels_known_errors(gain, offset):
     i = VARIANTS["humidity"].interface
     sol = solve_codes(i, *widths(i, gain, offset))
     assert sol.sensitivity_before == pytest.approx(i.sensitivity * gain)
-    assert sol.offset_before == pytest.approx(offset)
+    assert sol.offset_before == pytest.approx(i.offset_array.zero_reading + offset)
     # S ~ IM1 / ID: the joint (ID, IMI) grid leaves at most half an ID step (IMI only refines)
     step = 1 / i.id_dac.units(sol.id_code)
     assert abs(sol.sensitivity_predicted / i.sensitivity - 1) <= step / 2 + 1e-12
@@ -51,7 +53,7 @@ def test_halved_full_scale_reference_misses_the_row():
 def test_offset_beyond_the_array_is_reported_clipped():
     i = VARIANTS["humidity"].interface
     arr = i.offset_array
-    big = (2 ** arr.bits - 1 - arr.nominal_code + arr.zero_units + 3) * arr.unit
+    big = (2 ** arr.bits - 1 - arr.nominal_code + 3) * arr.unit
     sol = solve_codes(i, *widths(i, 1.0, big))
     assert "offset" in sol.clipped and sol.offset_code == 2 ** arr.bits - 1
     assert sol.offset_predicted == pytest.approx(3 * arr.unit, rel=1e-6)

@@ -57,7 +57,7 @@ def test_trim_port_levels():
 def runs(tmp_path_factory):
     """Eight short transients (humidity typ): nominal codes at dC = 0 and FS (external
     CX0, CX0 + FS), ID codes 0 and 31 at FS, offset codes 0 and 24 at dC = 0, and the
-    calibration mux on its zero- and full-scale references."""
+    calibration mux on its low and high references."""
     fs = I.fs
     cases = {"nom_0": (0.0,), "nom_fs": (fs,),
              "id0_fs": (fs, {"id": 0}), "id31_fs": (fs, {"id": 31}),
@@ -103,10 +103,12 @@ def test_offset_array_moves_offset_one_unit_per_code(runs):
 
 @long_only
 def test_cal_references_match_external_capacitors(runs):
-    """Zero-scale reference = external CX0 (= CR), full scale = CX0 + FS: widths within
-    0.5 % (of the full-scale width; zero scale also within 0.5 % of its own width)."""
-    for cal, ext in (("cal_zero", "nom_0"), ("cal_full", "nom_fs")):
-        d = runs[cal] - runs[ext]
-        print(f"{cal}: {runs[cal] * 1e6:.4f} us against {runs[ext] * 1e6:.4f} us "
-              f"({d / runs['nom_fs'] * 100:+.3f} % of FS width, {d / runs[ext] * 100:+.3f} % own)")
-        assert abs(d) <= 0.005 * runs[ext]
+    """At typ (cmim factor 1) the low reference reads CX0 + REF_LIFT FS and the high one
+    CX0 + (1 + REF_LIFT) FS: readings within 0.5 % of FS of the external-capacitor line."""
+    from ocpwgen.cells import REF_LIFT
+    s = (runs["nom_fs"] - runs["nom_0"]) / I.fs
+    for cal, dc in (("cal_zero", REF_LIFT * I.fs), ("cal_full", (1 + REF_LIFT) * I.fs)):
+        want = runs["nom_0"] + s * dc
+        d = (runs[cal] - want) / s
+        print(f"{cal}: {runs[cal] * 1e6:.4f} us, line {want * 1e6:.4f} us ({d * 1e15:+.2f} fF)")
+        assert abs(d) <= 0.005 * I.fs

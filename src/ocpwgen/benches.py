@@ -61,7 +61,12 @@ class TransferPoint:
 # point instead (VC1 - VC2 = -0.36 V at typ) the loop needs 5-9 periods; the start-up
 # bench starts from +/-0.3 V on purpose and shows there is no lock-up.
 VC_START = 0.49
-# Periods before measuring, from that start (settled within 0.1 % from period 4, slow FS 5)
+# and the ramp generator in its window: VS at the top of its ramp (Vstop, 0.8 V; at t = 0
+# ck is low and VS ramps down) with the Miller integrator's input N at its virtual ground.
+# (.ic on VS alone does not help: N is at the rail in the operating point.)
+VS_START, N_START = 0.80, 0.22
+# Periods before measuring, from that start (within 0.1 % of the final width from period 3,
+# slow dC = 0 from period 4; measured humidity typ/slow/fast, dC = 0, 20, 40 fF, FS, 5 pF)
 N_SETTLE = 5
 # trtol 3 (ngspice default 7): at 7 the pulse latches of the logic flipped within one
 # 4.6 ns time step at slow, dC = 0 (pulse cut 40 ns short and a false start-up kick);
@@ -170,7 +175,9 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         lines.append(f"INZ xtop.vc1 xtop.vc2 dc 0 trnoise({(psd / (2 * nt)) ** 0.5:.4e} "
                      f"{nt:.4e} 0 0)")
     vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START, VC_START)
-    lines.append(f".ic v(xtop.vc1)={vc1} v(xtop.vc2)={vc2}")
+    ramp = (f" v(vs)={VS_START} v(xtop.xrg.n)={N_START}"
+            if ".subckt rampgen" in netlist.lower() else "")   # extracted top: flat, no N
+    lines.append(f".ic v(xtop.vc1)={vc1} v(xtop.vc2)={vc2}{ramp}")
     lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {T / 660:.4e}")  # .ic holds VC during the op
     lines.append(f".meas tran pmean avg v(p) from={t0:.6e} to={t1:.6e}")
     lines.append(f".meas tran itot avg i(VDD) from={t0:.6e} to={t1:.6e}")

@@ -25,6 +25,11 @@ NMOS_UNIT_CURRENT = 32e-9
 # reached in period 6); with IM2 >= 3.5 IM1 it is in its window after one period. A kick of
 # 1 x 2ID recovered VC1 - VC2 by 0.045 V a period (first pulse in period 9).
 IM2_RATIO = 3.5
+# On-chip references read CX0 + REF_LIFT FS and CX0 + (1 + REF_LIFT) FS: their cmim is
+# +/-10 % over corners, i.e. +/-100 fF on 1 pF, more than the offset array's pedestal; a
+# reference drawn at CX0 read below zero at cap_bcs (no pulses; measured, humidity fast).
+# With 0.3 FS they stay above 20 fF at cap_bcs and below 0.9 T/2 at cap_wcs.
+REF_LIFT = 0.3
 KICK_GAIN = 3
 CA_PORT_BIAS_5 = 0.5187e-6
 
@@ -269,5 +274,5 @@ def cells_of(i: Interface) -> Cells:
         trims=TrimDacs(i.id_dac, i.dib_dac, i.imi_dac),
         offset=OffsetCaps(i.offset_array,
                           pedestal=PEDESTAL_K * ioff_units * iunit / (i.fck * i.dvs)),
-        calref=CalReferences(c_zero=i.cr, c_full=i.cr + i.fs),
+        calref=CalReferences(c_zero=i.cx0 + REF_LIFT * i.fs, c_full=i.cx0 + (1 + REF_LIFT) * i.fs),
     )

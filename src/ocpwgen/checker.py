@@ -27,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches as bn
+from .cells import cells_of
 from .netlist import TOP_PORTS
 from .ngspice import corners_of, run_many
 from .sim import dc_points
@@ -426,6 +427,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
 
     # ---- on-chip references: their span against the external one, at the same codes ----
     # span ratio = (CF - CZ) / FS x the cmim corner factor (CF - CZ is cmim, FS is not)
+    czero = cells_of(iface).calref.c_zero
     for c in pts_onc:
         zo, fo = (cam.tau(p) for p in pts_onc[c])
         ze, fe = (cam.tau(p) for p in pts_ref[c])
@@ -435,9 +437,9 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         span = (fo - zo) / (fe - ze) if ok else None
         figs.append(Figure("reference_span_onchip", c,
                            None if span is None else (span / pred - 1) * 100, 0.0,
-                           f"span ratio {span:.4f} against cmim factor {k:g}; zero reference reads "
+                           f"span ratio {span:.4f} against cmim factor {k:g}; low reference reads "
                            f"{(zo - ze) / ((fe - ze) / iface.fs) * 1e15:+.1f} fF from CX0 "
-                           f"(cmim corner predicts {(k - 1) * iface.cr * 1e15:+.1f})" if ok else ""))
+                           f"(predicted {(k * czero - iface.cx0) * 1e15:+.1f})" if ok else ""))
 
     # ---- stage 2: calibration; one verification step on the zero reference ------------
     # The closed form assumes the offset in farads does not move with ID/IMI; a comparator

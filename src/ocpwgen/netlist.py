@@ -315,8 +315,8 @@ def trimcap(c: OffsetCaps) -> list:
 
 
 def calmux(c: CalReferences) -> list:
-    """Input mux: CAL1 CAL0 = 00 sensor (pad IN1 -> IN1I), 01 zero-scale reference CZ,
-    10 full-scale reference CZ + CF (in parallel: CF = FS, saves a second CR), 11 none.
+    """Input mux: CAL1 CAL0 = 00 sensor (pad IN1 -> IN1I), 01 low reference CZ (CX0 + 0.3 FS,
+    cells.REF_LIFT), 10 high reference CZ + CF (in parallel: CF = FS, saves a second CR), 11 none.
     The references' bottom plates sit on VS in every mode and their other plate goes to
     IN1I through an NMOS like the sensor's, or to VSS when deselected; the deselected
     sensor pad is grounded too. So the ramp sees the same load (CX + CZ + CF + CR) in
@@ -345,7 +345,7 @@ def trimcal(oc: OffsetCaps, cr: CalReferences) -> Subckt:
                   f"fixed {oc.fixed * 1e15:+.2f} fF (+: VS-IN2, -: VS-IN1I);\n"
                   f"offset(code) = pedestal ({oc.pedestal * 1e15:.1f} fF expected) - "
                   f"(code - {oc.array.nominal_code}) x unit;\n"
-                  f"calibration mux: sensor / zero-scale CZ {cr.c_zero * 1e15:.1f} fF / full-scale "
+                  f"calibration mux: sensor / low reference CZ {cr.c_zero * 1e15:.1f} fF / high "
                   f"CZ + CF {cr.c_full * 1e15:.1f} fF on IN1I (CAL1 CAL0 = 00/01/10)")
 
 

@@ -53,7 +53,9 @@ class OffsetArray:
     zero_units: the designed reading at dC = 0 after trim, in units. The PWM loop has a
     dead zone (measured, humidity typ: below a reading of about 15 fF pulses go missing and
     the loop settles at a wrong point), so trim brings the zero-scale reading to
-    zero_units * unit (humidity 25 fF), a known constant the user subtracts, not to zero."""
+    zero_units * unit, a known constant the user subtracts, not to zero. humidity: 40 fF
+    (16 units; it was 25 fF, but 5 pF on IN1 lowers the reading by about 6 fF and at 17 fF
+    the widths alternated +/-5 %, measured typ)."""
     bits: int
     unit: float
     nominal_code: int
@@ -104,7 +106,7 @@ class Interface:
     id_dac: UnitDac = UnitDac(5, 44, 16)
     dib_dac: UnitDac = UnitDac(4, 7, 1)
     imi_dac: UnitDac = UnitDac(4, 22, 8)
-    offset_array: OffsetArray = OffsetArray(5, 2.5e-15, 16)
+    offset_array: OffsetArray = OffsetArray(5, 2.5e-15, 16, 16)
 
     def __post_init__(self):
         for name in ("fs", "cx0", "fck", "dvs", "id", "dib", "cm", "c0", "alpha_z", "vov"):

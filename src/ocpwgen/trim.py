@@ -36,17 +36,18 @@ MEASURE_OFFSET_CODE = 0
 IMI_SPAN = 2    # IMI codes either side of the present one that the solve may use
 
 
-def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolution:
+def solve_codes(iface: Interface, tau_zero: float, tau_full: float,
+                dc_zero: float = 0.0) -> TrimSolution:
     """Codes that bring the sensitivity to eq. 6 and the reading at dC = 0 to the array's
     designed zero-scale reading (zero_units x unit; the PWM loop has a dead zone at 0).
 
-    tau_zero, tau_full: mean pulse widths (s) with the zero-scale (dC = 0) and full-scale
-    (dC = fs) references, taken at the interface's present codes."""
+    tau_zero, tau_full: mean pulse widths (s) with references at dC = dc_zero and
+    dc_zero + fs (0 for external CX0 and CX0 + FS), taken at the interface's present codes."""
     if not tau_full > tau_zero:
         raise ValueError(f"tau_full = {tau_full:.4g} s must exceed tau_zero = {tau_zero:.4g} s "
                          "(the full-scale reference must give the longer pulse)")
     s_meas = (tau_full - tau_zero) / iface.fs
-    off_meas = tau_zero / s_meas                       # F; the array's reading at dC = 0
+    off_meas = tau_zero / s_meas - dc_zero             # F; the array's reading at dC = 0
     clipped = []
     # S ~ IM1 / ID (eq. 6): the (ID, IMI) pair closest to the target. IMI is held within
     # IMI_SPAN codes of its present code (dVS, hence the ramp window, moves little); its
@@ -87,11 +88,12 @@ def solve_codes(iface: Interface, tau_zero: float, tau_full: float) -> TrimSolut
                         tuple(clipped))
 
 
-def offset_step(iface: Interface, sol: TrimSolution, tau_zero: float) -> TrimSolution:
+def offset_step(iface: Interface, sol: TrimSolution, tau_zero: float,
+                dc_zero: float = 0.0) -> TrimSolution:
     """The one verification step: tau_zero is the zero reference's width at the solved codes.
     Its reading (tau_zero / predicted S) corrects the offset code; S is left as solved."""
     arr = iface.offset_array
-    err = tau_zero / sol.sensitivity_predicted - arr.zero_reading     # F above the target
+    err = tau_zero / sol.sensitivity_predicted - dc_zero - arr.zero_reading   # F above target
     code = sol.offset_code + round(err / arr.unit)
     clipped = tuple(x for x in sol.clipped if x != "offset")
     if not 0 <= code < 2 ** arr.bits:
@@ -102,6 +104,14 @@ def offset_step(iface: Interface, sol: TrimSolution, tau_zero: float) -> TrimSol
 
 
 SOURCES = ("external", "onchip")
+
+
+def reference_dc(iface: Interface, source: str) -> float:
+    """dC (F) that the low reference of `source` reads: 0 external, REF_LIFT FS on chip."""
+    if source == "external":
+        return 0.0
+    from .cells import cells_of
+    return cells_of(iface).calref.c_zero - iface.cx0
 
 
 def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
@@ -141,14 +151,15 @@ def calibrate(iface: Interface, corner, out: Path, n_settle: int = 12, n_meas: i
     taus = [parse_point(iface, p, r.values, r.seconds).tau_mean for p, r in zip(pts, runs)]
     if None in taus:
         raise RuntimeError(f"reference run gave no pulse width: see {runs[taus.index(None)].deck}")
-    sol = solve_codes(iface.with_codes(offset_code=MEASURE_OFFSET_CODE), *taus)
+    dcz = reference_dc(iface, source)
+    sol = solve_codes(iface.with_codes(offset_code=MEASURE_OFFSET_CODE), *taus, dc_zero=dcz)
     # one verification step: the zero reference at the solved codes corrects the offset code
     pz = reference_points(iface, corner, n_settle, n_meas, sol.codes(), temp, "trimstep",
                           source)[:1]
     rz = run_many([write_point(iface, p, None, out) for p in pz], label="calibrate: step")
     tz = parse_point(iface, pz[0], rz[0].values, rz[0].seconds).tau_mean
     if tz is not None:
-        sol = offset_step(iface, sol, tz)
+        sol = offset_step(iface, sol, tz, dcz)
     # verification with the sensor (dC = 0 and fs), independent of the references
     c2 = tuple(sorted(sol.codes().items()))
     pts2 = [TransferPoint(dc, corner, n_settle, n_meas, codes=c2, temp=temp, label="trimmed")

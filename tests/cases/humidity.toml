@@ -61,7 +61,7 @@ code = 8
 bits = 5
 unit = 2.5e-15
 nominal_code = 16
-zero_units = 10
+zero_units = 16
 code = 16
 
 [[spec]]

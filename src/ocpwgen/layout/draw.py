@@ -11,6 +11,7 @@ from ..circuit import Inst, Subckt
 from .hier import Placed, build_parent
 from .kit import load_pcells
 from .leaf import Geometry, LeafBuilder
+from .netclass import net_classes
 from .writers import element_lines, lef_text, subckt_text, tap_lines
 
 
@@ -46,6 +47,7 @@ class _Ctx:
         self.cdl: Dict[str, str] = {}          # name -> .SUBCKT text (order = dependency order)
         self.vdd, self.vss = vdd, vss
         self.max_row_um = max_row_um or {}
+        self.classes = net_classes(library, (vdd, vss))
 
     def get(self, name: str):
         if name not in self.cells:
@@ -59,7 +61,7 @@ class _Ctx:
         devs = sc.devices()
         if not insts:
             b = LeafBuilder(self.ly, sc.name, sc.ports, devs, self.vdd, self.vss,
-                            self.max_row_um.get(sc.name))
+                            self.max_row_um.get(sc.name), self.classes.get(sc.name))
             geo = b.build()
             lines = element_lines(devs, geo) + tap_lines(geo)
         else:
@@ -81,7 +83,7 @@ class _Ctx:
                         core_ports.append(r)
                 cname = sc.name + "__core"
                 b = LeafBuilder(self.ly, cname, core_ports, devs, self.vdd, self.vss,
-                                self.max_row_um.get(sc.name))
+                                self.max_row_um.get(sc.name), self.classes.get(sc.name))
                 cgeo = b.build()
                 children.append(Placed("core", b.top, cgeo, {p: p for p in core_ports}))
                 lines += element_lines(devs, cgeo) + tap_lines(cgeo, "core")
@@ -93,7 +95,8 @@ class _Ctx:
                 children.append(Placed(i.name, cell, cgeo, dict(zip(cp, i.nets))))
                 # the substrate is one net across the hierarchy: a pin of every nested cell
                 lines.append(f"X{i.name} {' '.join(i.nets)}{' sub!' if cgeo.has_sub else ''} {i.cell}")
-            geo = build_parent(self.ly, sc.name, list(sc.ports), children)
+            geo = build_parent(self.ly, sc.name, list(sc.ports), children,
+                               self.classes.get(sc.name), self.vss)
             geo.has_sub = any(c.geo.has_sub for c in children)
         self.cells[sc.name] = (self.ly.cell(sc.name), geo)
         self.cdl[sc.name] = (list(sc.ports), lines, geo.has_sub)

@@ -37,6 +37,8 @@ M4_CLEAR = 420         # spine centre -> a child's Metal4 (0.1 half width + 0.21
 DROP_CLEAR = 500       # spine centre -> another net's Metal3 drop in a channel it lands in
 SPINE_X0 = -1500
 ASPECT_MAX = 3.0       # floorplans up to this aspect ratio compete on area alone
+SH_CLEAR = 8500        # sensitive <-> switching Metal4 segments: beyond the extractor's 8 um halo
+SH_M3 = 1000           # sensitive segment centre -> a child's Metal3 (no run over child spines)
 
 
 @dataclass
@@ -91,18 +93,18 @@ def _col_bw(col: List[Placed]) -> int:
     return max(c.geo.bbox.width() for c in col)
 
 
-def _m4_x(cell: db.Cell) -> List[Tuple[int, int]]:
+def _m4_x(cell: db.Cell, layers=("Metal4", "Metal4.pin")) -> List[Tuple[int, int]]:
     """x intervals (cell coordinates) holding Metal4 anywhere in the cell's hierarchy: a
     parent's Metal4 spine may pass over the cell only outside them."""
     ly = cell.layout()
     r = db.Region()
-    for nm in ("Metal4", "Metal4.pin"):
+    for nm in layers:
         r += db.Region(cell.begin_shapes_rec(ly.layer(*L[nm])))
     iv = db.Region([db.Box(p.bbox().left, 0, p.bbox().right, 1) for p in r.each()]).merged()
     return sorted((p.bbox().left, p.bbox().right) for p in iv.each())
 
 
-def _route_xs(ports, shelf_drops, blocked, wmax):
+def _route_xs(ports, shelf_drops, blocked, wmax, cls=None, blocked3=None, spins=None):
     """Global routing over the children.  A net found in several shelves (or a port) climbs
     from channel to channel: crossing shelf i (channel i -> channel i+1) it gets a vertical
     Metal4 segment at an x clear of every Metal4 of that shelf's children; in each channel
@@ -111,7 +113,15 @@ def _route_xs(ports, shelf_drops, blocked, wmax):
     port ends on the bottom edge: a port of shelf 0 by a Metal3 drop from its channel-0 track
     down to the edge, any other by its first Metal4 segment onto a Metal3 pin stub.  Where no
     x over the children fits, the segment goes left of them (x < 0).
+    Coupling: a sensitive net's segment keeps SH_CLEAR from switching nets' segments and
+    SH_M3 from the children's Metal3 (`blocked3`); a switching net's segment keeps SH_CLEAR
+    from sensitive segments and SH_M3 from the children's sensitive pins (`spins`, leaf
+    spines run up from them); quiet nets go anywhere.
     Returns (pin x per port, {(net, i): x of the segment crossing shelf i})."""
+    cls = cls or {}
+
+    def kind(n):
+        return cls.get(n, "w")
     ns = len(shelf_drops)
     sh: Dict[str, List[int]] = {}
     for i, d in enumerate(shelf_drops):
@@ -174,7 +184,7 @@ def _route_xs(ports, shelf_drops, blocked, wmax):
             need[n] = (lo, hi)
     for i in range(ns - 1):
         nets = sorted((n for n, (lo, hi) in need.items() if lo <= i < hi),
-                      key=lambda n: (n not in ports, n))
+                      key=lambda n: (kind(n) != "s", n not in ports, n))
         for n in nets:
             if (n, i - 1) in seg:
                 pref = seg[(n, i - 1)]
@@ -194,6 +204,15 @@ def _route_xs(ports, shelf_drops, blocked, wmax):
             if bottom_pin:
                 forb += [(u - PORT_PITCH, u + PORT_PITCH) for u in pin.values()]
             forb += drops_forb(i, n) + drops_forb(i + 1, n)
+            k = kind(n)
+            if k != "q":
+                foe = "w" if k == "s" else "s"
+                forb += [(u - SH_CLEAR, u + SH_CLEAR) for j in (i - 1, i, i + 1) if 0 <= j < ns
+                         for m, u in segs_at[j] if m != n and kind(m) == foe]
+                if k == "s" and blocked3:
+                    forb += [(a - SH_M3, b + SH_M3) for a, b in blocked3[i]]
+                if k == "w" and spins:
+                    forb += [(u - SH_M3, u + SH_M3) for u in spins[i]]
             x = pick(pref, forb)
             seg[(n, i)] = x
             segs_at[i].append((n, x))

@@ -181,8 +181,9 @@ def measure_res_l(ly: db.Layout, cell: db.Cell) -> int:
 
 class LeafBuilder:
     def __init__(self, ly: db.Layout, name: str, ports, elements, vdd="VDD", vss="VSS",
-                 max_row_um: Optional[float] = None):
+                 max_row_um: Optional[float] = None, classes: Optional[Dict[str, str]] = None):
         load_pcells()
+        self.cls = dict(classes or {})          # net -> 's' | 'q' | 'w' (netclass.py)
         self.ly = ly
         self.top = ly.create_cell(name)
         self.name = name
@@ -367,7 +368,10 @@ class LeafBuilder:
             k = chan_count.get(n, 0) + rails + (1 if n in cap_nets and (self.mos or self.res) else 0)
             if n in self.ports or k > 1:
                 spine_nets.append(n)
+        spine_nets = self._shield_order(spine_nets)
         spine_x = self._spine_slots(spine_nets, row_right)
+        spine_nets = [n for n in spine_nets if n is not None]
+        flank = self._flanks(spine_x)
         cap_x0 = X0
         right = max(row_right, max(spine_x.values(), default=0)) + 700
 
@@ -383,7 +387,10 @@ class LeafBuilder:
                     x1, x2 = c - TRK_MIN_LEN // 2, c + TRK_MIN_LEN // 2
                 spans[key][n] = (x1, x2)
             ends: List[int] = []
+            sens = [n for n in spans[key] if self.cls.get(n) == "s" and n in flank]
             for n in sorted(spans[key], key=lambda k: spans[key][k][0]):
+                if n in sens:
+                    continue
                 x1, x2 = spans[key][n]
                 for i, e in enumerate(ends):
                     if x1 >= e + 400:
@@ -394,6 +401,23 @@ class LeafBuilder:
                     ends.append(x2)
                     trk[key][n] = len(ends) - 1
             ntrk[key] = len(ends)
+            # sensitive nets: their own tracks above the others, each between two shield
+            # tracks of a quiet net (the spine flanking its spine, Via2 there)
+            k = ntrk[key]
+            for j, n in enumerate(sorted(sens, key=lambda m: spine_x[m])):
+                x1, x2 = spans[key][n]
+                for side, t in ((0, k + 2 * j), (1, k + 2 * j + 2)):
+                    sh = f"__shield_{t}"            # shared by two neighbouring nets
+                    q = self._shield_net.get((key, sh), flank[n][side])
+                    self._shield_net[(key, sh)] = q
+                    old = spans[key].get(sh)
+                    a = min(x1 - 500, spine_x[q] - TRK_END, old[0] if old else x1)
+                    b = max(x2 + 500, spine_x[q] + TRK_END, old[1] if old else x2)
+                    spans[key][sh] = (a, b)
+                    trk[key][sh] = t
+                trk[key][n] = k + 2 * j + 1
+            if sens:
+                ntrk[key] = k + 2 * len(sens) + 1
 
         # ---- y floorplan ----
         ytrk: Dict[tuple, List[int]] = {}
@@ -461,10 +485,13 @@ class LeafBuilder:
         y_top_bands = y - BAND_GAP if (bands or self.arrays) else 0
 
         # tracks
+        shield_ys: Dict[str, List[int]] = {}
         for key, sp in spans.items():
             for n, (x1, x2) in sp.items():
                 yy = ytrk[key][trk[key][n]]
                 self.box("Metal2", x1, yy - TRK_W // 2, x2, yy + TRK_W // 2)
+                if (key, n) in self._shield_net:
+                    shield_ys.setdefault(self._shield_net[(key, n)], []).append(yy)
 
         # ---- caps ----
         ktrack = {}
@@ -477,6 +504,7 @@ class LeafBuilder:
 
         # ---- spines ----
         ybot = -PIN_DROP
+        spine_ys: Dict[str, Tuple[int, int]] = {}
         for n, xs in spine_x.items():
             ys = []
             for key in trk:
@@ -491,15 +519,57 @@ class LeafBuilder:
             if n in ktrack:
                 self.via("Via3", xs, ktrack[n])
                 ys.append(ktrack[n])
+            for yy in shield_ys.get(n, []):
+                self.via("Via2", xs, yy)
+                ys.append(yy)
             if n in self.ports:
                 ys.append(ybot + 150)
             if not ys:
                 continue
-            self.box("Metal3", xs - SPINE_W // 2, min(ys) - 150, xs + SPINE_W // 2, max(ys) + 150)
+            spine_ys[n] = (min(ys) - 150, max(ys) + 150)
+        for n, (q1, q2) in flank.items():   # a sensitive spine's quiet flanks cover its length
+            for q in (q1, q2):
+                if q in spine_ys and n in spine_ys:
+                    spine_ys[q] = (min(spine_ys[q][0], spine_ys[n][0] - 1000),
+                                   max(spine_ys[q][1], spine_ys[n][1] + 1000))
+        for n, (y1, y2) in spine_ys.items():
+            xs = spine_x[n]
+            self.box("Metal3", xs - SPINE_W // 2, y1, xs + SPINE_W // 2, y2)
         self.finish(right, ybot, spine_x)
         return self.geo
 
     # ---------------- pieces ----------------
+    def _shield_order(self, nets):
+        """Spine order (right to left): every sensitive spine between two quiet ones
+        (q s q s q ...), then the other quiet spines, then the rest; with too few quiet
+        spines a sensitive one gets empty slots instead."""
+        self._shield_net: Dict[tuple, str] = {}   # (channel, shield track) -> quiet net
+        sens = [n for n in nets if self.cls.get(n) == "s"]
+        if not sens:
+            return list(nets)
+        quiet = [n for n in nets if self.cls.get(n, "q") == "q" and n not in sens]
+        # supplies first: they are the widest-spanning shields
+        quiet.sort(key=lambda n: (n not in (self.vss, self.vdd), nets.index(n)))
+        out: List[Optional[str]] = []
+        for n in sens:
+            out.append(quiet.pop(0) if quiet else None)
+            out.append(n)
+        out.append(quiet.pop(0) if quiet else None)
+        return out + quiet + [n for n in nets if n not in out]
+
+    def _flanks(self, spine_x) -> Dict[str, Tuple[str, str]]:
+        """Sensitive net -> (left, right) neighbouring spines when both are quiet."""
+        order = sorted(spine_x, key=lambda n: spine_x[n])
+        out = {}
+        for i, n in enumerate(order):
+            if self.cls.get(n) != "s" or i == 0 or i == len(order) - 1:
+                continue
+            a, b = order[i - 1], order[i + 1]
+            if self.cls.get(a, "q") == "q" and self.cls.get(b, "q") == "q" \
+                    and spine_x[b] - spine_x[n] <= SPINE_PITCH and spine_x[n] - spine_x[a] <= SPINE_PITCH:
+                out[n] = (a, b)
+        return out
+
     def _spine_slots(self, nets, row_right) -> Dict[str, int]:
         """x of each Metal3 spine: over the rows from their right end leftwards (the rows use
         Metal1/Metal2 only; over a unit array the spines keep clear of its Metal3 jogs and bus
@@ -512,6 +582,12 @@ class LeafBuilder:
         x = row_right - 300 - SPINE_W // 2
         k = 0
         for n in nets:
+            if n is None:                   # an empty slot
+                if x >= X0 + 400:
+                    x -= SPINE_PITCH
+                else:
+                    k += 1
+                continue
             while x >= X0 + 400 and any(a < x < b for a, b in forb):
                 x -= 10
             if x >= X0 + 400:
