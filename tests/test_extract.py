@@ -125,3 +125,78 @@ def test_post_layout_transfer_rows_at_three_corners(humidity, tmp_path):
     assert not bad, bad
     s = {r["corner"]: r["measured"] for r in post["rows"] if r["name"] == "sensitivity_untrimmed"}
     assert None not in s.values() and abs(s["typ"]) < 5, s
+
+
+# ---- coupling of switching nets onto the sensitive analog nets (layout/netclass.py) ----
+COUPLE_SENSITIVE = ("IN1", "IN2", "IN1I", "VC1", "VC2", "VS")
+COUPLE_SWITCHING = ("CK", "CKR", "CKRB", "C1", "C1B", "CH", "CHB", "P", "PB", "CMPO", "KICK")
+MAGIC_UNIT_NM = 5          # a_X_Y# node names: position in Magic units (scale 1000 1 0.5)
+
+
+def _digital_boxes(v, d):
+    """Top-level boxes (nm) of every instance of a digital gate: a leaf cell whose nets other
+    than the rails are all switching (netclass.py)."""
+    import klayout.db as db
+    from ocpwgen.cells import cells_of
+    from ocpwgen.layout.netclass import net_classes
+    from ocpwgen.netlist import subckts
+    lib = {s.name: s for s in subckts(cells_of(v.interface))}
+    cls = net_classes(lib)
+    digital = {n for n, s in lib.items() if not s.instances() and cls[n]
+               and all(c == "w" for k, c in cls[n].items() if k not in ("VDD", "VSS"))}
+    ly = db.Layout()
+    ly.read(str(d / "gds" / "top.gds"))
+    top = ly.cell("top")
+    out = []
+    it = top.begin_instances_rec()
+    while not it.at_end():
+        if it.inst_cell().name in digital:
+            out.append(it.inst_cell().bbox().transformed(it.trans() * it.inst_trans()))
+        it.next()
+    return out, digital, lib
+
+
+def _switching(name, boxes, digital, lib):
+    if name in COUPLE_SWITCHING or name.startswith("logic_0."):
+        return True
+    parts = name.split(".")
+    if any(p.rsplit("_", 1)[0] in digital for p in parts[:-1]):
+        return True
+    if name.startswith("a_") and name.endswith("#"):
+        x, y = (int(t) * MAGIC_UNIT_NM for t in name[2:-1].split("_"))
+        import klayout.db as db
+        return any(b.contains(db.Point(x, y)) for b in boxes)
+    return False
+
+
+def _couplings(humidity):
+    from ocpwgen.extract import net_caps
+    v, d, e = humidity
+    boxes, digital, lib = _digital_boxes(v, d)
+    caps = net_caps(e.netlist, COUPLE_SENSITIVE)
+    sw = {n: {k: c for k, c in caps[n].to.items() if _switching(k, boxes, digital, lib)}
+          for n in COUPLE_SENSITIVE}
+    return caps, sw
+
+
+def test_switching_coupling_bounded(humidity):
+    """Guard on today's layout: no switching net couples more than 2 fF onto a sensitive net
+    (was up to 34.5 fF: IN2 - P, VC2 - CMPO 17.2 fF), and VC1 / VC2 see the same clock
+    coupling within 0.5 fF."""
+    caps, sw = _couplings(humidity)
+    for n, d in sw.items():
+        print(n, sorted(((k, round(c * 1e15, 2)) for k, c in d.items()), key=lambda t: -t[1])[:6])
+    bad = {(n, k): round(c * 1e15, 2) for n, d in sw.items() for k, c in d.items() if c > 2e-15}
+    assert not bad, bad
+    for k in COUPLE_SWITCHING:
+        a, b = caps["VC1"].to.get(k, 0.0), caps["VC2"].to.get(k, 0.0)
+        assert abs(a - b) <= 0.5e-15, (k, a, b)
+
+
+@pytest.mark.xfail(strict=True, reason="target not met yet: ca chopper switches (gate C1/C1B "
+                   "next to VC1/VC2 source/drain Metal1, ~1.2-1.6 fF)")
+def test_switching_coupling_target(humidity):
+    """Target: every switching net couples at most 0.5 fF onto each sensitive net."""
+    caps, sw = _couplings(humidity)
+    bad = {(n, k): round(c * 1e15, 2) for n, d in sw.items() for k, c in d.items() if c > 0.5e-15}
+    assert not bad, bad

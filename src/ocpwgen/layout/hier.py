@@ -49,6 +49,7 @@ class Placed:
     nets: Dict[str, str]          # child port -> parent net
     x: int = 0
     y: int = 0
+    pcls: Dict[str, str] = None   # the parent's net classes (netclass.py)
 
 
 COL_SPINE0 = 700       # column right edge -> first local spine
@@ -75,13 +76,28 @@ def _col_h(col: List[Placed]) -> int:
     return h
 
 
+def shield_order(nets, cls):
+    """Order of a row of parallel wires: every sensitive one between two quiet ones
+    (q s q s q ...), then the other quiet ones, then the rest; with too few quiet nets a
+    sensitive one gets an empty slot (None) instead."""
+    sens = [n for n in nets if cls.get(n) == "s"]
+    if not sens:
+        return list(nets)
+    quiet = [n for n in nets if cls.get(n, "q") == "q"]
+    out = []
+    for n in sens:
+        out += [quiet.pop(0) if quiet else None, n]
+    out.append(quiet.pop(0) if quiet else None)
+    return out + quiet + [n for n in nets if n not in out]
+
+
 def _col_nets(col: List[Placed]) -> List[str]:
     out = []
     for c in col[1:]:
         for p in c.geo.pins:
             if c.nets[p] not in out:
                 out.append(c.nets[p])
-    return out
+    return shield_order(out, col[0].pcls or {})
 
 
 def _col_w(col: List[Placed]) -> int:
@@ -330,7 +346,8 @@ def _cost(shelves) -> float:
     return (w + 3000 + PORT_PITCH * 20) * h * (1 + 0.05 * abs(math.log(max(w, 1) / max(h, 1))))
 
 
-def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Placed]) -> Geometry:
+def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Placed],
+                 classes: Dict[str, str] = None, vss: str = "VSS") -> Geometry:
     """Shelf floorplan: children in rows (shelves) of columns; under every shelf a channel
     of Metal2 tracks; every child pin drops in Metal3 onto its net's track; a net found in
     several shelves, or a port, climbs on Metal4 segments over the children (`_route_xs`;
@@ -348,6 +365,11 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
         if not any(p in c.nets.values() for c in children):
             raise ValueError(f"{name}: port {p} not connected to any instance")
     m4 = {c.inst: _m4_x(c.cell) for c in children}
+    cls = dict(classes or {})
+    for c in children:
+        c.pcls = cls
+    m3 = {c.inst: _m4_x(c.cell, ("Metal3", "Metal3.pin")) for c in children} \
+        if any(v == "s" for v in cls.values()) else {}
     widths = [c.geo.bbox.width() for c in children]
     tot = sum(widths) + CHILD_GAP * len(children)
     cands = sorted({max(widths)} | {int(max(widths) + k * (tot - max(widths)) / 24) for k in range(25)})
@@ -373,25 +395,32 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
         shelf_drops: List[Dict[str, List[int]]] = []
         shelf_local: List[List[Tuple[int, Dict[str, int]]]] = []
         blocked: List[List[Tuple[int, int]]] = []        # Metal4 x intervals of each shelf
+        blocked3: List[List[Tuple[int, int]]] = []       # Metal3 x intervals of each shelf
+        spins: List[List[int]] = []                      # sensitive child pins of each shelf
         wmax = 0
         for s in shelves:
-            x, drops, local, blk = 0, {}, [], []
+            x, drops, local, blk, blk3, sp = 0, {}, [], [], [], []
             for col in s:
                 for n, xd in pin_xs(col[0], x):
                     drops.setdefault(n, []).append(xd)
                 lx = {n: x + _col_bw(col) + COL_SPINE0 + i * PORT_PITCH
-                      for i, n in enumerate(_col_nets(col))}
+                      for i, n in enumerate(_col_nets(col)) if n is not None}
                 for n, xl in lx.items():
                     drops.setdefault(n, []).append(xl)
                 local.append((x, lx))
                 for c in col:
                     blk += [(a + x - c.geo.bbox.left, b + x - c.geo.bbox.left) for a, b in m4[c.inst]]
+                    blk3 += [(a + x - c.geo.bbox.left, b + x - c.geo.bbox.left)
+                             for a, b in m3.get(c.inst, [])]
+                    sp += [xd for n, xd in pin_xs(c, x) if cls.get(n) == "s"]
                 wmax = max(wmax, x + _col_w(col))
                 x += _col_w(col) + CHILD_GAP
             shelf_drops.append(drops)
             shelf_local.append(local)
             blocked.append(blk)
-        pin, seg = _route_xs(ports, shelf_drops, blocked, wmax)
+            blocked3.append(blk3)
+            spins.append(sp)
+        pin, seg = _route_xs(ports, shelf_drops, blocked, wmax, cls, blocked3, spins)
         land: Dict[Tuple[str, int], int] = {}          # (net, channel) -> y of its segment end
 
         def tracks(spans):
@@ -408,6 +437,34 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
                     ends.append(x2)
                     trk[n] = len(ends) - 1
             return trk, len(ends)
+
+        def shielded_tracks(spans, gd, y):
+            """`tracks`, then the sensitive nets on own tracks above the others, each between
+            two shield tracks of the ground net tied by Via2 to its nearest drop `gd` (drops
+            rise from the ground net's track, below, through these tracks to the children);
+            without a ground drop they only get own tracks on top."""
+            trk, ntr = tracks({n: v for n, v in spans.items() if cls.get(n) != "s"})
+            sens = sorted((n for n in spans if cls.get(n) == "s"), key=lambda n: spans[n][0])
+            shields = {}
+            if sens and gd:
+                for j, n in enumerate(sens):
+                    trk[n] = ntr + 2 * j + 1
+                    x1, x2 = spans[n]
+                    for t in (ntr + 2 * j, ntr + 2 * j + 2):
+                        a, b = shields.get(t, (x1 - 500, x2 + 500))
+                        shields[t] = (min(a, x1 - 500), max(b, x2 + 500))
+                ntr += 2 * len(sens) + 1
+            else:
+                for n in sens:
+                    trk[n] = ntr
+                    ntr += 1
+            for t, (a, b) in shields.items():
+                yy = y + t * TRK_PITCH
+                xv = min(gd, key=lambda u: 0 if a <= u <= b else min(abs(u - a), abs(u - b)))
+                a, b = _min_len(min(a, xv - 200), max(b, xv + 200))
+                box("Metal2", a, yy - TRK_W // 2, b, yy + TRK_W // 2)
+                box("Via2", xv - 95, yy - 95, xv + 95, yy + 95)
+            return trk, ntr
 
         def put(c, x, base):
             bb = c.geo.bbox
@@ -434,7 +491,7 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
             for n, px in pads.items():
                 xs = drops.get(n, []) + px + ([pin[n]] if si == 0 and n in pin and n in drops else [])
                 spans[n] = _min_len(min(xs) - 200, max(xs) + 200)
-            trk, ntr = tracks(spans)
+            trk, ntr = shielded_tracks(spans, drops.get(vss, []), y)
             ty = {n: y + i * TRK_PITCH for n, i in trk.items()}
             base = y + (ntr - 1) * TRK_PITCH + 900
             for n, (x1, x2) in spans.items():
@@ -463,8 +520,8 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
                     for n, xd in pin_xs(c, x):
                         cd.setdefault(n, []).append(xd)
                     cspans = {n: _min_len(min(xs) - 200, lx[n] + 200) for n, xs in cd.items()}
-                    ctrk, cn = tracks(cspans)
                     y0 = yc + MINI_GAP
+                    ctrk, cn = shielded_tracks(cspans, cd.get(vss, []), y0)
                     cbase = y0 + (cn - 1) * TRK_PITCH + 900
                     for n, (x1, x2) in cspans.items():
                         yy = y0 + ctrk[n] * TRK_PITCH
@@ -476,8 +533,9 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
                         ltop[n] = max(ltop[n], yy + 150)
                     put(c, x, cbase)
                     yc = cbase + c.geo.bbox.height()
-                for n, xl in lx.items():
-                    box("Metal3", xl - 100, base, xl + 100, ltop[n])
+                hi = max(ltop.values(), default=base)
+                for n, xl in lx.items():      # quiet spines shield the sensitive ones full length
+                    box("Metal3", xl - 100, base, xl + 100, hi if cls.get(n, "q") == "q" else ltop[n])
                 shelf_top = max(shelf_top, yc)
             y = shelf_top + SHELF_GAP
         for (n, i), xs in seg.items():
