@@ -13,16 +13,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 # Rows the design does not meet yet, each with the measured reason (see the issue notes).
 # a listed row xfails only while it fails; once it passes, its test passes (remove it here).
-KNOWN_FAILING: dict[str, str] = {
-    # measured by `ocpwgen check humidity --form short` (13 + 3 periods, ID+IMI solve and one
-    # verification step on the zero reference): the on-chip references misread at the
-    # extremes (slow: zero reference 0.1186 V average against 0.0552 at typ, i.e. 154 fF
-    # instead of about 66; full reference about 130 fF high too; fast: zero reference with
-    # missing pulses, 0 / 3.97 us / 0), so the solve there is wrong. typ trims to 24.83 us/pF
-    # and -0.29 fF (PASS).
-    "sensitivity_trimmed": "slow 11.60, fast 38.93 us/pF (limit 24.75..25.25): references",
-    "offset_trimmed": "slow +186.5, fast -4.03 fF (limit +/-2): references misread",
-}
+KNOWN_FAILING: dict[str, str] = {}    # none: every row passed at every corner (build/chk5)
 
 
 @pytest.fixture(scope="module")
@@ -61,6 +52,7 @@ def _rows(res, name):
 @pytest.mark.parametrize("name", ["total_current", "ca_current", "sensitivity_untrimmed", "inl",
                                   "parasitic_shift", "drift_sensitivity", "drift_offset",
                                   "resolution", "sensitivity_trimmed", "offset_trimmed",
+                                  "reference_span_onchip",
                                   "startup_periods", "linestep_periods", "mc_runs_ok",
                                   "trimrange_id_covers", "trimrange_offset_ok"])
 def test_row_passes(short_check, name):

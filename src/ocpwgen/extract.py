@@ -281,6 +281,42 @@ def net_caps(spice: str, nets, ground=("VSS", "0", "sub!")) -> dict[str, NetCap]
     return res
 
 
+# nets whose coupling capacitance is kept in the simulated netlist; every other coupling
+# cap is split to ground at both ends (standard decoupling: the Miller effect between two
+# non-critical nets is dropped), and caps are merged per net pair
+COUPLED = SENSITIVE + ("IN1I", "CMPO", "P", "PB", "C1", "C1B", "CK", "CKR", "CKRB", "KICK")
+
+
+def decouple(spice: str, keep=COUPLED, ground: str = "VSS") -> tuple[str, int]:
+    """Merge the parasitic C lines of `spice`: coupling caps that touch a net of `keep`
+    stay (one per net pair), all others go to `ground` at both ends (one per net).
+    Returns (spice, number of C lines written)."""
+    gnd = {ground, "0", "sub!"}
+    pair: dict[tuple[str, str], float] = {}
+    to_gnd: dict[str, float] = {}
+    other = []
+    for ln in spice.splitlines():
+        t = ln.split()
+        if not t or t[0][0] not in "Cc" or len(t) < 4:
+            other.append(ln)
+            continue
+        a, b, c = t[1], t[2], spice_value(t[3])
+        if a in gnd and b in gnd:
+            continue
+        if a in gnd or b in gnd:
+            n = b if a in gnd else a
+            to_gnd[n] = to_gnd.get(n, 0.0) + c
+        elif a in keep or b in keep:
+            k = tuple(sorted((a, b)))
+            pair[k] = pair.get(k, 0.0) + c
+        else:
+            for n in (a, b):
+                to_gnd[n] = to_gnd.get(n, 0.0) + c
+    caps = [f"Cp{k} {a} {b} {c * 1e15:.5g}f" for k, ((a, b), c) in enumerate(sorted(pair.items()))]
+    caps += [f"Cg{k} {n} {ground} {c * 1e15:.5g}f" for k, (n, c) in enumerate(sorted(to_gnd.items()))]
+    return "\n".join(other + caps), len(caps)
+
+
 @dataclass
 class Extraction:
     netlist: str               # SPICE: .subckt top <TOP_PORTS> ... .ends top
@@ -304,7 +340,7 @@ def _rename(spice: str, names: dict[str, str]) -> str:
 
 
 def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
-            work: Path | None = None) -> Extraction:
+            work: Path | None = None, coupled: bool = False) -> Extraction:
     from .netlist import TOP_PORTS
     build_dir = Path(build_dir)
     sch = build_schematic(v, build_dir)
@@ -341,11 +377,14 @@ def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
         elif t[0][0] in "Cc":
             n_caps += 1
     extra = [p for p in mports if p not in ports]
+    caps = net_caps(text, SENSITIVE)
+    sim_text, n_sim = (text, n_caps) if coupled else decouple(text)
     doc = [f"* {v.name} {cell}: Magic {cthresh_ff:g} fF flat extraction of {gds.name}",
            f"* devices {devices}, {n_caps} parasitic C" +
+           ("" if coupled else f", written as {n_sim} (coupling kept on {', '.join(COUPLED)}; "
+            "the rest to VSS, merged per net)") +
            (f"; layout pins not in TOP_PORTS (internal here): {extra}" if extra else "")]
-    netlist = "\n".join(doc + [f".subckt {cell} {' '.join(ports)}", text.rstrip(), f".ends {cell}", ""])
-    caps = net_caps(text, SENSITIVE)
+    netlist = "\n".join(doc + [f".subckt {cell} {' '.join(ports)}", sim_text.rstrip(), f".ends {cell}", ""])
     return Extraction(netlist, ports, devices, n_caps, cthresh_ff, caps, run.seconds, work)
 
 

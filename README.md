@@ -23,11 +23,14 @@ Needs Python 3.11+, ngspice 45, KLayout 0.30 and the kit at $PDK_ROOT/ihp-sg13g2
     ocpwgen verify humidity                             # DRC (full deck) + LVS (deep) of every cell, area
     ocpwgen check humidity [--form short|full]          # every bench vs the frozen table -> results/spec.json
     ocpwgen trim humidity --corner slow --temp 85       # two-point calibration, re-simulated
+    ocpwgen trim humidity --widths 1.9e-6 8.3e-6        # silicon: codes from two measured widths
     ocpwgen signoff humidity [--form short|full]        # DRC, LVS, extraction, both views, datasheet.md
 
-The short form is what `make check` runs (3 dC points, 13 settle + 3 measured periods, 2 Monte Carlo
-seeds); the full form is 9 points, 16 + 16 periods, 16 seeds, drift at every corner. From power-up the
-ramp needs about 6 periods to reach its window and the loop about 4 more, hence the 13 settle periods. Every row of results/spec.json
+The short form is what `make check` runs (3 dC points, 5 settle + 3 measured periods, 2 Monte Carlo
+seeds); the full form is 9 points, 8 + 16 periods, 16 seeds, drift at every corner. The benches that
+measure a steady state start the ramp generator in its window and the integrator balanced
+(`.ic`, see `benches.VC_START`); widths are settled to 0.1 % from period 3 (slow: 4). The start-up
+bench starts unbalanced on purpose (settles in 8 periods). Every row of results/spec.json
 carries the hand-analysis prediction beside the measurement where there is one; a row that could
 not be measured is a FAIL.
 
@@ -46,8 +49,13 @@ From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fc
 - `ocpwgen.build`: `ocpwgen build` (atomic: no half-written build directory)
 - `ocpwgen.checker`: the specification checker (all benches in one campaign, spec.json)
 - `ocpwgen.trim`: two-point calibration usable with silicon widths: `solve_codes` (ID and IMI
-  together, dIB following ID, offset code) from the zero/full reference widths, then `offset_step`
-  from one more zero-reference width at the solved codes; `calibrate` re-simulates the whole flow
+  together, dIB following ID, offset code) from the widths of two reference capacitors, then
+  `offset_step` from one more low-reference width at the solved codes; `calibrate` re-simulates the
+  whole flow. The sensitivity is trimmed on external references (CX0, CX0 + FS on the sensor pins,
+  as in production test): the on-chip cmim references (CX0 + 0.3 FS, CX0 + 1.3 FS, through the
+  calibration mux) move +/-10 % with the cmim corner and cannot see it in their own span
+  (CF dVS / 2 ID with dVS ~ 1/CM); the `reference_span_onchip` row holds them to 1 % of the kit's
+  cmim factor. `--source onchip` calibrates on them (in-field re-trim, e.g. after temperature)
 - `ocpwgen.extract`: Magic extraction of the top as an ngspice netlist
 - `ocpwgen.signoff`: layout checks, both views, figure of merit, datasheet
 - `ocpwgen.veriloga`: Verilog-A model of the interface (OpenVAF), characterised from transistor level
