@@ -193,6 +193,17 @@ def test_switching_coupling_bounded(humidity):
         assert abs(a - b) <= 0.5e-15, (k, a, b)
 
 
+def test_clocks_keep_off_the_comparator_output(humidity):
+    """CMPO ends the pulse when it falls: a clock edge coupled onto it cut every pulse to about
+    0.3 us post-layout (CKRB - CMPO 66 fF). At most 2 fF from any clock or pulse net."""
+    from ocpwgen.extract import net_caps
+    _, _, e = humidity
+    to = net_caps(e.netlist, ("CMPO",))["CMPO"].to
+    clocks = ("CK", "CKR", "CKRB", "C1", "C1B", "CH", "CHB", "P", "PB", "KICK")
+    bad = {k: round(to.get(k, 0.0) * 1e15, 2) for k in clocks if to.get(k, 0.0) > 2e-15}
+    assert not bad, bad
+
+
 @pytest.mark.xfail(strict=True, reason="target not met yet: ca chopper switches (gate C1/C1B "
                    "next to VC1/VC2 source/drain Metal1, ~1.2-1.6 fF)")
 def test_switching_coupling_target(humidity):

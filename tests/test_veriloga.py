@@ -96,9 +96,9 @@ def test_characterisation_belongs_to_this_netlist(name):
     assert {"typ", "slow", "fast"} <= {c for c, e in char["corners"].items() if "fit" in e}
 
 
-@pytest.mark.xfail(strict=True, reason="known miss, measured on the final netlist (13 settle "
-                   "periods): transfer within 0.025 %FS at typ/slow/fast, but the low-pass step "
-                   "misses by 8.98 %FS (limit 1 %)")
+@pytest.mark.xfail(strict=True, reason="known miss, measured on the final netlist (6 settle "
+                   "periods): transfer within 0.027 %FS at typ/slow/fast, but the low-pass step "
+                   "misses by 11.57 %FS (limit 1 %)")
 @pytest.mark.parametrize("name", CHARACTERISED)
 def test_model_matches_transistor_level(name, models, capsys):
     """Every characterised point at typ, slow, fast within 1 % of full-scale tau, and the
