@@ -3,7 +3,7 @@
     's' sensitive  : high-impedance analog nodes (integrator, current-amplifier inputs, ramp)
     'q' quiet      : supplies, bias lines, trim bits, any other named top net: static, a fine
                      neighbour (shield) for a sensitive net
-    'w' switching  : clocks, pulses, and every net local to a cell below the
+    'w' switching  : clocks, pulses, comparator output, and every net local to a cell below the
                      top that no top net reaches (gate internals, switch nodes): aggressors
 
 A local net takes the class of the parent net it connects to (sensitive wins over switching,
@@ -14,12 +14,8 @@ from __future__ import annotations
 
 from typing import Dict
 
-# CMPO is a victim as well as an aggressor: the logic ends the pulse when it sees the
-# comparator output fall, and a clock edge coupled onto it (CKRB - CMPO 66 fF, measured on
-# the extracted top) ended every pulse about 0.3 us after it began. So it is routed as a
-# sensitive net (quiet neighbours on both sides, away from the clocks and from VC1/VC2).
-SENSITIVE = ("IN1", "IN2", "IN1I", "VC1", "VC2", "VS", "CMPO")
-SWITCHING = ("CK", "CKB", "CKR", "CKRB", "C1", "C1B", "CH", "CHB", "P", "PB", "KICK")
+SENSITIVE = ("IN1", "IN2", "IN1I", "VC1", "VC2", "VS")
+SWITCHING = ("CK", "CKB", "CKR", "CKRB", "C1", "C1B", "CH", "CHB", "P", "PB", "CMPO", "KICK")
 _RANK = {"s": 2, "w": 1, "q": 0}
 
 
