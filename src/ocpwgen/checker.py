@@ -432,11 +432,10 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         zo, fo = (cam.tau(p) for p in pts_onc[c])
         ze, fe = (cam.tau(p) for p in pts_ref[c])
         ok = None not in (zo, fo, ze, fe) and fe > ze
-        k = cd[c].cap_factor
-        pred = k      # CF - CZ is drawn as FS of cmim
+        k = cd[c].cap_factor      # predicted span ratio: CF - CZ is drawn as FS of cmim
         span = (fo - zo) / (fe - ze) if ok else None
         figs.append(Figure("reference_span_onchip", c,
-                           None if span is None else (span / pred - 1) * 100, 0.0,
+                           None if span is None else (span / k - 1) * 100, 0.0,
                            f"span ratio {span:.4f} against cmim factor {k:g}; low reference reads "
                            f"{(zo - ze) / ((fe - ze) / iface.fs) * 1e15:+.1f} fF from CX0 "
                            f"(predicted {(k * czero - iface.cx0) * 1e15:+.1f})" if ok else ""))
