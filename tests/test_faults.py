@@ -29,13 +29,9 @@ NETLIST_FAULTS = [
 
 
 # A planted fault that is not caught yet, with the measured reason. It xfails only while it
-# is missed; once caught the test fails until it is removed here.
-KNOWN_MISSED = {
-    "net OUT opened (cmp)": "the generator no longer opens the net: since the spines run over "
-    "the device rows (80d72f2) removing the spine's lowest Via2 leaves the net whole (LVS "
-    "matches for OUT, INP, INM and IB alike); cutting the pin stub only floats the pin, which "
-    "the kit LVS accepts. Needs an open between two devices of the net.",
-}
+# is missed; once caught the test fails until it is removed here. Empty: all are caught
+# ("net OUT opened" was missed until open_net cut between two devices of the net).
+KNOWN_MISSED: dict[str, str] = {}
 
 
 def _caught_by_sim(tmp: Path, transform, benches, row) -> tuple[bool, str]:
@@ -59,6 +55,10 @@ def _layout_faults(tmp: Path) -> list[tuple[str, str, bool, str]]:
     c0 = layout.draw(cells["c0pair"], {}, str(d))
     cmp_ = layout.draw(cells["cmp"], cells, str(d))
     bad = layout.draw(lf.missize(cells["c0pair"], "1", 1.5), {}, str(d / "missized"))
+    # the unmodified cells must pass, or a failing LVS below says nothing about the fault
+    for r in (c0, cmp_):
+        base = layout.run_lvs(r.gds, r.cdl_path, r.cell, str(d / f"lvs_{r.cell}"), verbose=False)
+        assert base.match, f"unmodified {r.cell} fails LVS: {base.problems[:4]}"
     out = []
     r = layout.run_drc(lf.mim_cut(c0.gds, str(d / "mim.gds"), "c0pair"), "c0pair",
                        str(d / "drc_mim"), verbose=False)

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import dataclasses
+import os
 
 import klayout.db as db
 
@@ -76,15 +77,179 @@ def missize(sc: Subckt, device: str, factor: float = 1.5) -> Subckt:
     return dataclasses.replace(sc, elements=tuple(els))
 
 
+# --- open net -----------------------------------------------------------------------------
+# A connectivity walk over the copy (flat, from the named cell), then one group of vias (or
+# contacts) removed whose loss splits the net into two pieces that each reach a device terminal.
+# Layers beyond kit.L, from the kit's lvs/rule_decks (layers_definitions.lvs, sg13g2.lyp names);
+# general_derivations.lvs: poly_con = GatPoly not (PolyRes or RES), so a resistor body joins
+# nothing; cap_derivations.lvs: mim_via = (Vmim or TopVia1) and MIM joins the cmim top plate.
+_LAYERS = {"PolyRes": (128, 0), "RES": (24, 0), "Vmim": (129, 0)}
+# cut layer, lower conductors (first hit wins), upper conductor (general_connections.lvs,
+# cap_connections.lvs)
+_CUTS = (("Cont", ("sd", "poly"), "Metal1"), ("Via1", ("Metal1",), "Metal2"),
+         ("Via2", ("Metal2",), "Metal3"), ("Via3", ("Metal3",), "Metal4"),
+         ("Via4", ("Metal4",), "Metal5"), ("TopVia1", ("MIM", "Metal5"), "TopMetal1"),
+         ("Vmim", ("MIM",), "TopMetal1"))
+_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+
+def _ld(name):
+    return L.get(name) or _LAYERS[name]
+
+
+class _Nodes:
+    """Merged polygons of one conductor (flat, in the top cell), found by point."""
+
+    def __init__(self, reg: db.Region, grid: int = 5000):
+        self.polys = list(reg.merged().each())
+        self.grid, self.bins = grid, {}
+        for i, p in enumerate(self.polys):
+            b = p.bbox()
+            for gx in range(b.left // grid, b.right // grid + 1):
+                for gy in range(b.bottom // grid, b.top // grid + 1):
+                    self.bins.setdefault((gx, gy), []).append(i)
+
+    def at(self, pt: db.Point):
+        for i in self.bins.get((pt.x // self.grid, pt.y // self.grid), ()):
+            if self.polys[i].inside(pt):
+                return i
+        return None
+
+
+def _net_graph(ly, top):
+    """(nodes, edges, terminals). A node is (conductor, polygon index); an edge (lower node,
+    upper node) holds its cuts as (layer, cells on the path from top, box in top). Terminals:
+    diffusion pieces (S/D, taps), gate/resistor-head poly, cmim plates."""
+    def rec(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*_ld(name))))
+    regs = {m: rec(m) for m in _METALS + ("MIM",)}
+    regs["sd"] = rec("Activ") - rec("GatPoly")
+    regs["poly"] = rec("GatPoly") - rec("PolyRes") - rec("RES")
+    nodes = {k: _Nodes(r) for k, r in regs.items()}
+    edges = {}
+    for cut, lows, up in _CUTS:
+        it = top.begin_shapes_rec(ly.layer(*_ld(cut)))
+        while not it.at_end():
+            sh = it.shape()
+            flat = sh.bbox().transformed(it.trans())
+            c = flat.center()
+            lo = next(((n, i) for n in lows if (i := nodes[n].at(c)) is not None), None)
+            hi = nodes[up].at(c)
+            if lo is not None and hi is not None:
+                path = tuple(e.inst().cell_index for e in it.path())
+                edges.setdefault((lo, (up, hi)), []).append((cut, path, flat))
+            it.next()
+    term = {(n, i) for n in ("sd", "poly", "MIM") for i in range(len(nodes[n].polys))}
+    term |= {("Metal5", i) for i, p in enumerate(nodes["Metal5"].polys)   # cmim bottom plates
+             if not regs["MIM"].interacting(db.Region(p)).is_empty()}
+    return nodes, edges, term
+
+
+def _bridges(adj, root, term):
+    """Edges whose removal splits the component of `root`, as (edge, terminals on the far
+    side, terminals on the root side): iterative Tarjan with terminal counts per subtree."""
+    disc, low, sub, out = {root: 0}, {root: 0}, {root: int(root in term)}, []
+    stack = [(root, None, iter(sorted(adj[root])))]
+    while stack:
+        u, via, it = stack[-1]
+        for v, key in it:
+            if key == via:
+                continue
+            if v in disc:
+                low[u] = min(low[u], disc[v])
+                continue
+            disc[v] = low[v] = len(disc)
+            sub[v] = int(v in term)
+            stack.append((v, key, iter(sorted(adj[v]))))
+            break
+        else:
+            stack.pop()
+            if stack:
+                p = stack[-1][0]
+                low[p] = min(low[p], low[u])
+                sub[p] += sub[u]
+                if low[u] > disc[p]:
+                    out.append((via, sub[u]))
+    return [(k, s, sub[root] - s) for k, s in out], sub[root]
+
+
+def _plan_open(ly, top, net):
+    """The cut group to remove: it must leave device terminals on both sides; then vias before
+    contacts, the shallowest cell, the most even split, the lowest-left position.
+    Returns (cuts, (terminals on one side, on the other))."""
+    nodes, edges, term = _net_graph(ly, top)
+    starts = set()
+    for m in _METALS:
+        for s in top.shapes(ly.layer(*L[f"{m}.text"])).each():
+            if s.is_text() and s.text.string == net:
+                i = nodes[m].at(s.text.trans.disp)
+                if i is not None:
+                    starts.add((m, i))
+    if not starts:
+        raise ValueError(f"no pin label {net} on a conductor in {top.name}")
+    adj = {}
+    for a, b in edges:
+        adj.setdefault(a, []).append((b, (a, b)))
+        adj.setdefault(b, []).append((a, (a, b)))
+    root = min(starts)
+    adj.setdefault(root, [])
+    bridges, n_term = _bridges(adj, root, term)
+    cands = [(edges[k], s, t) for k, s, t in bridges if s and t]
+    if not cands:
+        raise ValueError(f"{net} of {top.name} reaches {n_term} device terminal(s) and no via or "
+                         "contact group lies between two of them: an open could only float the pin")
+
+    def rank(c):
+        cuts, s, t = c
+        return (any(x[0] == "Cont" for x in cuts), max(len(x[1]) for x in cuts), -min(s, t),
+                min((x[2].left, x[2].bottom) for x in cuts))
+    cuts, s, t = min(cands, key=rank)
+    return cuts, (s, t)
+
+
+def _flatten_cells(ly, top, cells):
+    """Replace every placement of `cells` under `top` by its contents (one level, in path
+    order), dropping the metal pin labels they bring along (child pin names are not nets of
+    `top`; device texts such as the PCells' 63/0 markers stay)."""
+    pins = [ly.layer(*L[f"{m}.text"]) for m in _METALS]
+    tops = {c.cell_index() for c in ly.top_cells()}
+    for ci in cells:
+        for pi in sorted(set(top.called_cells()) | {top.cell_index()}):
+            parent = ly.cell(pi)
+            insts = [i for i in parent.each_inst() if i.cell_index == ci]
+            if not insts:
+                continue
+            texts = {li: {s.text.to_s() for s in parent.shapes(li).each(db.Shapes.STexts)}
+                     for li in pins}
+            for i in insts:
+                i.flatten(1)
+            for li, keep in texts.items():
+                sh = parent.shapes(li)
+                for s in [s for s in sh.each(db.Shapes.STexts) if s.text.to_s() not in keep]:
+                    sh.erase(s)
+    for c in ly.top_cells():   # flattened cells left unplaced: drop them (and what only they use)
+        if c.cell_index() not in tops:
+            ly.prune_cell(c.cell_index(), -1)
+
+
 def open_net(gds: str, out: str, cell: str, net: str) -> str:
-    """Remove the lowest Via2 on the Metal3 spine of port `net`: one track (or the pin) floats."""
+    """Open port `net` of `cell` between devices: walk its connectivity (diffusion, poly,
+    Metal1..TopMetal1 and cmim plates joined by Cont, Via1..Via4, TopVia1, Vmim) from its pin
+    label and remove one group of vias/contacts joining two conductors whose loss leaves device
+    terminals on both sides, so the devices of the net end up on two nets (a lone floating pin
+    is accepted by the LVS and is not an open). A cut inside a child cell is made after
+    flattening every placement of the cells on its path into the copy (the LVS then flattens
+    that schematic cell alike), so only `net` opens and the rest of the hierarchy stays.
+    Raises ValueError if no such cut exists (a net with one device terminal)."""
+    if os.path.abspath(out) == os.path.abspath(gds):
+        raise ValueError("open_net writes a copy: out must differ from gds")
     ly, top = _load(gds, cell)
-    p = _pin(ly, top, net)
-    v2 = ly.layer(*L["Via2"])
-    vias = [s for s in top.shapes(v2).each() if s.is_box() and s.box.center().x == p.x]
-    if not vias:
-        raise ValueError(f"no Via2 on the spine of {net}")
-    top.shapes(v2).erase(min(vias, key=lambda s: s.box.bottom))
+    cuts, _ = _plan_open(ly, top, net)
+    levels = sorted({(k, ci) for x in cuts for k, ci in enumerate(x[1])})
+    _flatten_cells(ly, top, list(dict.fromkeys(ci for _, ci in levels)))
+    for layer, _, flat in cuts:
+        sh = top.shapes(ly.layer(*_ld(layer)))
+        sh.erase(next(s for s in sh.each_overlapping(flat) if s.bbox() == flat))
     ly.write(out)
     return out
 

@@ -160,9 +160,19 @@ All cells and tops of the three variants: DRC 0 (full deck, `--no_density`), LVS
 The test builds its cells from `ocpwgen.circuit` objects (inverter, mirror, transmission gate,
 nand2, cmim pair, MOS+cmim cell, rhigh+MOS cell, a 2-level hierarchy with a core), requires
 DRC 0 and LVS pass for each, and plants faults on copies: a 0.10 um Metal1 gap (caught as
-M1.b), a 0.40 um slot through a MIM plate (MIM.b), a device drawn at 1.5x W (LVS fail), a removed
-Via2 on a port spine (open net, LVS fail) and a Metal3 bar between two pins (short, LVS fail).
+M1.b), a 0.40 um slot through a MIM plate (MIM.b), a device drawn at 1.5x W (LVS fail), an open
+net (LVS fail) and a Metal3 bar between two pins (short, LVS fail).
 `ocpwgen.layout.faults` also has `swap_labels` (pin-name check).
+
+`open_net(gds, out, cell, net)` walks the net's connectivity from its pin label (diffusion, poly,
+Metal1..TopMetal1, cmim plates; Cont, Via1..Via4, TopVia1, Vmim) and removes one via/contact
+group whose loss leaves device terminals on both sides (vias before contacts, shallowest cell,
+most even split, lowest-left; deterministic). Removing a via that only floats the pin is not an
+open the kit LVS reports, so a net with a single device terminal (e.g. cmp INP/INM, a switch
+gate) raises `ValueError`. A cut inside a child cell is made after flattening every placement
+of the cells on its path into the copy; the LVS flattens the schematic cell alike, and the
+flattened copy without the cut still passes. Measured: 31 port nets of the humidity cells
+(tl_inv, tl_nor2, bias, rampgen, ca, c0pair, cmp, logic, trimcal, top) opened, all LVS fail.
 
 ## Tests
 
