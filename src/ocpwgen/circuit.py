@@ -113,6 +113,7 @@ class Subckt:
     ports: tuple[str, ...]
     elements: tuple
     doc: str = ""
+    sensitive: tuple[str, ...] = ()   # high-impedance local nets the layout shields (netclass.py)
 
     def devices(self):
         return [e for e in self.elements if not isinstance(e, Inst)]

@@ -202,7 +202,11 @@ def ca(c: CurrentAmp) -> Subckt:
     return Subckt("ca", ("VDD", "VSS", "IN1", "IN2", "VC1", "VC2", "C1", "C1B", "P", "PB", "IBCA",
                          "I2ID", "I2DIB", "IOFF", "KICK", "IKICK", "CH", "CHB"), tuple(e),
                   f"ca: current amplifier, port bias {c.port_m} x IBCA, "
-                  f"Cc {cc} um square")
+                  f"Cc {cc} um square",
+                  # high-impedance nodes, shielded in the layout (extracted, 09be055): 10 fF
+                  # of routing from CH to the cascode output o17 stepped VC1 - VC2 by 12 mV at
+                  # every chopper edge; 11 fF from CH to the mirror gate X2 saturated the loop
+                  sensitive=("o3", "o4", "o17", "o18", "X1", "X2", "g3", "g4", "cm", "vb5"))
 
 
 def c0pair(c: C0Pair) -> Subckt:

@@ -61,7 +61,8 @@ class _Ctx:
         devs = sc.devices()
         if not insts:
             b = LeafBuilder(self.ly, sc.name, sc.ports, devs, self.vdd, self.vss,
-                            self.max_row_um.get(sc.name), self.classes.get(sc.name))
+                            self.max_row_um.get(sc.name), self.classes.get(sc.name),
+                            group_switching=bool(getattr(sc, "sensitive", ())))
             geo = b.build()
             lines = element_lines(devs, geo) + tap_lines(geo)
         else:

@@ -38,6 +38,10 @@ DROP_CLEAR = 500       # spine centre -> another net's Metal3 drop in a channel 
 SPINE_X0 = -1500
 ASPECT_MAX = 3.0       # floorplans up to this aspect ratio compete on area alone
 SH_CLEAR = 8500        # sensitive <-> switching Metal4 segments: beyond the extractor's 8 um halo
+# sensitive <-> sensitive Metal4 segments: IN2 climbing 0.3 um from VS over the children
+# added 34 fF to CR (a -34 fF offset, the trim range is -40 fF; extracted, 09be055)
+SH_SENS = 4000
+SH_BIAS = 3000         # bias <-> switching Metal4 segments (8500 made humidity 0.0813 mm2)
 SH_M3 = 1000           # sensitive segment centre -> a child's Metal3 (no run over child spines)
 
 
@@ -129,7 +133,8 @@ def _route_xs(ports, shelf_drops, blocked, wmax, cls=None, blocked3=None, spins=
     port ends on the bottom edge: a port of shelf 0 by a Metal3 drop from its channel-0 track
     down to the edge, any other by its first Metal4 segment onto a Metal3 pin stub.  Where no
     x over the children fits, the segment goes left of them (x < 0).
-    Coupling: a sensitive net's segment keeps SH_CLEAR from switching nets' segments and
+    Coupling: a sensitive net's segment keeps SH_CLEAR from switching nets' segments, SH_SENS
+    from other sensitive ones, and
     SH_M3 from the children's Metal3 (`blocked3`); a switching net's segment keeps SH_CLEAR
     from sensitive segments and SH_M3 from the children's sensitive pins (`spins`, leaf
     spines run up from them); quiet nets go anywhere.
@@ -200,7 +205,7 @@ def _route_xs(ports, shelf_drops, blocked, wmax, cls=None, blocked3=None, spins=
             need[n] = (lo, hi)
     for i in range(ns - 1):
         nets = sorted((n for n, (lo, hi) in need.items() if lo <= i < hi),
-                      key=lambda n: (kind(n) != "s", n not in ports, n))
+                      key=lambda n: ("sbwq".index(kind(n)), n not in ports, n))
         for n in nets:
             if (n, i - 1) in seg:
                 pref = seg[(n, i - 1)]
@@ -222,9 +227,14 @@ def _route_xs(ports, shelf_drops, blocked, wmax, cls=None, blocked3=None, spins=
             forb += drops_forb(i, n) + drops_forb(i + 1, n)
             k = kind(n)
             if k != "q":
-                foe = "w" if k == "s" else "s"
-                forb += [(u - SH_CLEAR, u + SH_CLEAR) for j in (i - 1, i, i + 1) if 0 <= j < ns
-                         for m, u in segs_at[j] if m != n and kind(m) == foe]
+                for m, u in (mu for j in (i - 1, i, i + 1) if 0 <= j < ns for mu in segs_at[j]):
+                    km = kind(m)
+                    if m != n and "w" in (k, km) and km != k and "q" not in (k, km):
+                        c = SH_BIAS if "b" in (k, km) else SH_CLEAR
+                        forb.append((u - c, u + c))
+                if k == "s":
+                    forb += [(u - SH_SENS, u + SH_SENS) for j in (i - 1, i, i + 1) if 0 <= j < ns
+                             for m, u in segs_at[j] if m != n and kind(m) == "s"]
                 if k == "s" and blocked3:
                     forb += [(a - SH_M3, b + SH_M3) for a, b in blocked3[i]]
                 if k == "w" and spins:

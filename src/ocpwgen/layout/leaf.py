@@ -181,7 +181,8 @@ def measure_res_l(ly: db.Layout, cell: db.Cell) -> int:
 
 class LeafBuilder:
     def __init__(self, ly: db.Layout, name: str, ports, elements, vdd="VDD", vss="VSS",
-                 max_row_um: Optional[float] = None, classes: Optional[Dict[str, str]] = None):
+                 max_row_um: Optional[float] = None, classes: Optional[Dict[str, str]] = None,
+                 group_switching: bool = False):
         load_pcells()
         self.cls = dict(classes or {})          # net -> 's' | 'q' | 'w' (netclass.py)
         self.ly = ly
@@ -195,6 +196,9 @@ class LeafBuilder:
         self.li = {k: ly.layer(*v) for k, v in L.items()}
         self.geo = Geometry(name)
         self.max_row_um = max_row_um
+        # an analog cell (one that names sensitive local nets, netclass.py) keeps its
+        # switching nets' channel tracks together above a shield track
+        self.group_switching = group_switching
         self._pc = {}
         self._geo_cache = {}
         for m in self.mos:
@@ -377,6 +381,7 @@ class LeafBuilder:
 
         # left-edge tracks per channel
         spans, trk, ntrk = {}, {}, {}
+        shield_q = next((n for n in (vss, vdd) if n in spine_x), None)
         for key in term:
             spans[key], trk[key] = {}, {}
             for n in track_nets[key]:
@@ -386,21 +391,10 @@ class LeafBuilder:
                     c = (x1 + x2) // 2
                     x1, x2 = c - TRK_MIN_LEN // 2, c + TRK_MIN_LEN // 2
                 spans[key][n] = (x1, x2)
-            ends: List[int] = []
             sens = [n for n in spans[key] if self.cls.get(n) == "s" and n in flank]
-            for n in sorted(spans[key], key=lambda k: spans[key][k][0]):
-                if n in sens:
-                    continue
-                x1, x2 = spans[key][n]
-                for i, e in enumerate(ends):
-                    if x1 >= e + 400:
-                        ends[i] = x2
-                        trk[key][n] = i
-                        break
-                else:
-                    ends.append(x2)
-                    trk[key][n] = len(ends) - 1
-            ntrk[key] = len(ends)
+            sw = [n for n in spans[key] if self.cls.get(n) == "w"] if self.group_switching else []
+            ntrk[key] = self._left_edge(spans[key], trk[key], 0,
+                                        [n for n in spans[key] if n not in sens and n not in sw])
             # sensitive nets: their own tracks above the others, each between two shield
             # tracks of a quiet net (the spine flanking its spine, Via2 there)
             k = ntrk[key]
@@ -418,6 +412,17 @@ class LeafBuilder:
                 trk[key][n] = k + 2 * j + 1
             if sens:
                 ntrk[key] = k + 2 * len(sens) + 1
+            if sw and shield_q is not None:
+                # analog cell: its switching nets on tracks of their own above one shield
+                # track (quiet, tied to its spine) that spans them all
+                k, sh = ntrk[key], "__shield_sw"
+                a = min(min(spans[key][n][0] for n in sw), spine_x[shield_q] - TRK_END)
+                b = max(max(spans[key][n][1] for n in sw), spine_x[shield_q] + TRK_END)
+                spans[key][sh], trk[key][sh] = (a - 500, b + 500), k
+                self._shield_net[(key, sh)] = shield_q
+                ntrk[key] = self._left_edge(spans[key], trk[key], k + 1, sw)
+            elif sw:
+                ntrk[key] = self._left_edge(spans[key], trk[key], ntrk[key], sw)
 
         # ---- y floorplan ----
         ytrk: Dict[tuple, List[int]] = {}
@@ -539,6 +544,23 @@ class LeafBuilder:
         return self.geo
 
     # ---------------- pieces ----------------
+    @staticmethod
+    def _left_edge(spans, trk, first: int, nets) -> int:
+        """Left-edge track assignment of `nets` from track `first` up; returns the next free
+        track index."""
+        ends: List[int] = []
+        for n in sorted(nets, key=lambda k: spans[k][0]):
+            x1, x2 = spans[n]
+            for i, e in enumerate(ends):
+                if x1 >= e + 400:
+                    ends[i] = x2
+                    trk[n] = first + i
+                    break
+            else:
+                ends.append(x2)
+                trk[n] = first + len(ends) - 1
+        return first + len(ends)
+
     def _shield_order(self, nets):
         """Spine order (right to left): every sensitive spine between two quiet ones
         (q s q s q ...), then the other quiet spines, then the rest; with too few quiet
