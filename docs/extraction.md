@@ -42,14 +42,39 @@ and measures with ngspice AC at 1 MHz (bottom plate and substrate at ground):
 No spurious plate-to-substrate cap of the MIM's size: Magic with this kit's tech file is right
 for cmim; no workaround is used.
 
-## Figures (humidity, build of the tree at the time of writing; see the final report)
-See the section "Measured" at the end, filled from `pre_post_transfer` runs.
+## Figures (humidity, commit ab37db1, typ, 5 settle + 3 measured periods)
+`build/prepost.py`-style runs of `pre_post_transfer` (same bench, same corner, both views):
 
-## Tests
-`tests/test_extract.py`: lone cmim (1.5 s), top extraction + device totals vs the schematic
-(total W*m per model and L, MIM area, resistor leff, all within 0.1 %), ngspice operating point
-of the extracted top. The post-layout transfer comparison (typ, dC = 0 and full scale, 12 + 4
-periods, |dS| < 1 %, |d offset| < 2 fF) runs only with `OCPWGEN_POSTLAYOUT=1`.
+| view | tau(dC = 0) | tau(FS) | S | reading at dC = 0 |
+|---|---|---|---|---|
+| schematic, typ | 0.937 us | 7.066 us | 23.94 us/pF | 39.1 fF |
+| extracted, typ | 1.261 us | 7.098 us | 22.80 us/pF | 55.3 fF |
+| schematic, fast | 0.923 us | 7.777 us | 26.77 us/pF | 34.5 fF |
+| extracted, fast | 1.185 us | 7.744 us | 25.62 us/pF | 46.3 fF |
+
+One extracted run (8 periods) takes 250-300 s of one core here, 1.3x the schematic's.
+
+### How the post-layout failure was found (bisection of the coupling C)
+The extracted netlist of 09be055 read FS as 0.6-1.3 us and dC = 0 as 4.3 us. Copies of it
+with groups of coupling caps moved to ground (both ends) located the causes; the copy with
+all coupling moved to ground matched the schematic within a few % (S -4.6 %):
+1. C1/C1B routing inside `ca` onto its high-impedance nodes: the mirror gate X2 (11 fF) alone
+   saturated the loop; the PMOS cascode outputs o17/o18 (10 fF each) stepped VC1 - VC2 by
+   12 mV at every chopper edge; q17, IBCA, IOFF, IKICK (4-10 fF) gave +80 fF of offset.
+2. IN2 climbing 0.3 um from VS over 400 um: 34 fF added to CR (-34 fF offset, near the end
+   of the offset array's -40 fF reach).
+3. Not harmful in the bisection: CKRB - CMPO 66 fF, clock-to-clock, CMPO, VC1/VC2 to bias lines.
+Layout answers (`layout/netclass.py`, `leaf.py`, `hier.py`): `Subckt.sensitive` names a cell's
+high-impedance nets (shielded tracks and spines; its other local nets are quiet shields); an
+analog leaf puts its switching nets' tracks together above a shield track; at the top,
+sensitive Metal4 climbs keep 4 um apart and bias lines 3 um from switching climbs.
+
+### Still open
+- Untrimmed sensitivity post-layout: -8.8 % of eq. 6 at typ (schematic -4.2 %; the row's
+  limit is 5 %). Ground C alone causes it. About half is the 56-58 fF of shielded routing
+  on o17/o18 (a charge shared between VC1 and VC2 at every chopper edge; with 5 fF there
+  S = 23.32 us/pF). The trim words reach it (test_extract checks the reach).
+- Offset +16 fF post-layout (typ), inside the offset array's reach.
 
 ## Not done / limits
 - C only (no wire resistance): `extresist` is not used.

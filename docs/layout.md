@@ -184,10 +184,14 @@ and touch; humidity area <= 0.08 mm2) take 7 min together on 2 cores
 ## Not done
 
 - Power: VDD/VSS are 0.2 um Metal2 tracks and Metal3 spines (no grid, no width for current).
-- No closed guard rings (rails only), no shielding of sensitive nets; the c0pair caps are not
-  interleaved; unit arrays are only an approximate 2-D common centroid; no dummies at array ends.
-- touch `ca` (scale 6, W/L 2/4 units) is not arrayed (L < 4 um) and is 0.022 mm2; humidity and mems tops
-  exceed 0.08 mm2 (see the area table in the report): the cells alone sum to ~0.064/0.072 mm2,
-  `bias` (trim DAC unit arrays, 0.026-0.040 mm2) dominates; stacking is limited to one column
-  base width band per shelf, no full 2-D bin packing.
-- No parasitic extraction in the flow (see kit notes: klayout-pex / Magic).
+- No closed guard rings (rails only); the c0pair caps are not interleaved; unit arrays are
+  only an approximate 2-D common centroid; no dummies at array ends.
+- Net classes (`netclass.py`): sensitive nets (top: IN1, IN2, IN1I, VC1, VC2, VS; in a cell:
+  its `Subckt.sensitive` high-impedance nets, e.g. ca's mirror gates and cascode outputs) run
+  on tracks and spines between quiet shields; an analog leaf (one that names sensitive nets)
+  keeps its switching tracks together above a shield track; at the top, sensitive Metal4 climbs
+  keep 4 um from each other and 8.5 um from switching ones, bias lines (BIAS) 3 um from
+  switching ones. Why: see docs/extraction.md (bisection of the post-layout failure).
+- Areas (ab37db1): humidity top 0.0791 mm2, mems 0.0774 (limit 0.08), touch 0.0973 (limit 0.12).
+- Shielding adds ground C: ca's o17/o18 carry 56-58 fF of shielded routing, half of the
+  post-layout sensitivity loss (docs/extraction.md).
