@@ -10,7 +10,7 @@ Flow (see docs/extraction.md):
      kit model wants the segment length l and the bend count b. Each extracted resistor is
      matched (model, w, (b+1) l) to a resistor line of the LVS-checked CDL of the same build
      and written with that l and b.
-  -> `.subckt top <ports of ocpwgen.netlist.TOP_PORTS, read at run time>`.
+  -> `.subckt top <the variant's top ports (ocpwgen.netlist.top_ports), read at run time>`.
 
 Cells never contain taps in the simulated form: the substrate and VSS are one net in the
 extracted netlist (ptap1 ties are contacts, not devices, in Magic's default style), as in
@@ -319,7 +319,7 @@ def decouple(spice: str, keep=COUPLED, ground: str = "VSS") -> tuple[str, int]:
 
 @dataclass
 class Extraction:
-    netlist: str               # SPICE: .subckt top <TOP_PORTS> ... .ends top
+    netlist: str               # SPICE: .subckt top <top ports> ... .ends top
     ports: tuple
     devices: dict              # model -> number of device lines
     n_caps: int
@@ -341,13 +341,15 @@ def _rename(spice: str, names: dict[str, str]) -> str:
 
 def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
             work: Path | None = None, coupled: bool = False) -> Extraction:
-    from .netlist import TOP_PORTS
+    from .cells import cells_of
+    from .netlist import top_ports
     build_dir = Path(build_dir)
     sch = build_schematic(v, build_dir)
     ports = sch[cell].ports
-    if cell == "top" and tuple(ports) != tuple(TOP_PORTS):
-        raise RuntimeError(f"{build_dir} was built with top ports {ports}, ocpwgen.netlist.TOP_PORTS is "
-                           f"now {TOP_PORTS}: rebuild (`ocpwgen build {v.name} --out {build_dir}`)")
+    want = top_ports(cells_of(v.interface))     # per variant: mems has a 6-bit ID word
+    if cell == "top" and tuple(ports) != tuple(want):
+        raise RuntimeError(f"{build_dir} was built with top ports {ports}, the {v.name} top has "
+                           f"{want} now: rebuild (`ocpwgen build {v.name} --out {build_dir}`)")
     gds = build_dir / "gds" / f"{cell}.gds"
     if not gds.exists():
         raise FileNotFoundError(f"{gds} (run `ocpwgen build {v.name} --out {build_dir}`)")
@@ -383,13 +385,13 @@ def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
            f"* devices {devices}, {n_caps} parasitic C" +
            ("" if coupled else f", written as {n_sim} (coupling kept on {', '.join(COUPLED)}; "
             "the rest to VSS, merged per net)") +
-           (f"; layout pins not in TOP_PORTS (internal here): {extra}" if extra else "")]
+           (f"; layout pins not top ports (internal here): {extra}" if extra else "")]
     netlist = "\n".join(doc + [f".subckt {cell} {' '.join(ports)}", sim_text.rstrip(), f".ends {cell}", ""])
     return Extraction(netlist, ports, devices, n_caps, cthresh_ff, caps, run.seconds, work)
 
 
 def extracted_netlist(v, build_dir: Path) -> str:
-    """SPICE text defining `.subckt top <TOP_PORTS>` from the layout in build_dir (kit
+    """SPICE text defining `.subckt top <top ports>` from the layout in build_dir (kit
     devices + parasitic C >= 0.01 fF), for the benches in place of Interface.netlist()."""
     return extract(v, build_dir).netlist
 

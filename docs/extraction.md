@@ -25,7 +25,7 @@ benches in place of `Interface.netlist()`:
    the kit segment length and bend count (`l=16.37u b=13`, leff 245.0 um as in the schematic).
 5. Ports and the schematic used for names and device checks are read from the build
    (`<build>/spice/<variant>_top.spice`), i.e. the same snapshot as the GDS; if
-   `ocpwgen.netlist.TOP_PORTS` has changed since the build, `extract` asks for a rebuild.
+   the variant's top ports (`ocpwgen.netlist.top_ports`) have changed since the build, `extract` asks for a rebuild.
 
 ## cap_cmim check (kit issue #802)
 `cmim_check(20, 20)` draws one cmim with the kit PCell, labels the plates, extracts it (cthresh 0)
