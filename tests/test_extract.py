@@ -245,3 +245,43 @@ def test_switching_coupling_target(humidity):
     caps, sw = _couplings(humidity)
     bad = {(n, k): round(c * 1e15, 2) for n, d in sw.items() for k, c in d.items() if c > 0.5e-15}
     assert not bad, bad
+
+
+def test_clocks_keep_off_the_current_amplifier_nodes(humidity):
+    """ca's high-impedance nodes (Subckt.sensitive: mirror gates, cascode outputs, CMFB and
+    bias gates) are named in the extraction and see at most 1 fF from any clock or pulse net.
+    Before ab37db1: CH - X2 11 fF (the loop saturated post-layout), CH - o17 / CHB - o18
+    10 fF (12 mV steps of VC1 - VC2 at every chopper edge)."""
+    from ocpwgen.cells import cells_of
+    from ocpwgen.extract import net_caps
+    from ocpwgen.netlist import ca
+    v, _, e = humidity
+    nets = [f"ca_0.{n}" for n in ca(cells_of(v.interface).ca).sensitive]
+    caps = net_caps(e.netlist, nets)
+    clocks = ("CK", "CKR", "CKRB", "C1", "C1B", "P", "PB", "KICK", "CMPO")
+    for n in nets:
+        assert caps[n].total > 0, f"{n} not named in the extracted netlist"
+    worst = {(n, k): round(c * 1e15, 3) for n in nets for k, c in caps[n].to.items()
+             if k in clocks and c > 1e-15}
+    print({n: max((round(c * 1e15, 2) for k, c in caps[n].to.items() if k in clocks), default=0)
+           for n in nets})
+    assert not worst, worst
+
+
+def test_floating_conductor_is_eliminated():
+    """A net that only C lines touch (floating metal) is removed by star-mesh: the series
+    coupling between its neighbours stays, the node goes (it made the fast-corner operating
+    point singular)."""
+    from ocpwgen.extract import drop_floating, spice_value
+    text = "\n".join(["X1 A B VSS VSS sg13_lv_nmos w=1u l=1u", "C1 F A 2f", "C2 F B 2f",
+                      "C3 F VSS 4f", "C4 A B 1f", ""])
+    out, fl = drop_floating(text, ("A", "B"))
+    assert fl == ["F"]
+    assert " F " not in out and "C4 A B 1f" in out
+    caps = {tuple(ln.split()[1:3]): spice_value(ln.split()[3]) for ln in out.splitlines()
+            if ln.startswith("Cfl")}
+    assert abs(caps[("A", "B")] - 0.5e-15) < 1e-21          # 2 * 2 / 8 fF
+    assert abs(caps[("A", "VSS")] - 1e-15) < 1e-21          # 2 * 4 / 8 fF
+    assert abs(caps[("B", "VSS")] - 1e-15) < 1e-21
+    assert drop_floating(text.replace("C3 F VSS 4f", "X2 F VSS VSS VSS sg13_lv_nmos w=1u l=1u"),
+                         ("A", "B"))[1] == []

@@ -317,6 +317,42 @@ def decouple(spice: str, keep=COUPLED, ground: str = "VSS") -> tuple[str, int]:
     return "\n".join(other + caps), len(caps)
 
 
+def drop_floating(spice: str, keep=()) -> tuple[str, list[str]]:
+    """Eliminate nets that only parasitic C lines touch (floating conductors: no device
+    terminal, no port; one sits in bias's rhigh, 26.8 fF to VSS, and made the fast-corner
+    operating point singular): star-mesh, each pair of its neighbours gets c_i c_j / sum c.
+    Returns (spice, names of the eliminated nets)."""
+    touched: dict[str, dict[str, float]] = {}
+    devnets = set(keep)
+    lines = spice.splitlines()
+    for ln in lines:
+        t = ln.split()
+        if not t:
+            continue
+        if t[0][0] in "Cc" and len(t) >= 4:
+            a, b, c = t[1], t[2], spice_value(t[3])
+            touched.setdefault(a, {})[b] = touched.get(a, {}).get(b, 0.0) + c
+            touched.setdefault(b, {})[a] = touched.get(b, {}).get(a, 0.0) + c
+        else:
+            devnets.update(x for x in t[1:] if "=" not in x)
+    floating = [n for n in touched if n not in devnets and n not in ("VSS", "0", "sub!")]
+    if not floating:
+        return spice, []
+    fl = set(floating)
+    out = [ln for ln in lines if not (ln.split() and ln.split()[0][0] in "Cc"
+                                      and len(ln.split()) >= 4 and fl & set(ln.split()[1:3]))]
+    k = 0
+    for f in floating:
+        nb = {n: c for n, c in touched[f].items() if n not in fl}
+        tot = sum(touched[f].values())
+        names = sorted(nb)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                out.append(f"Cfl{k} {a} {b} {nb[a] * nb[b] / tot * 1e15:.5g}f")
+                k += 1
+    return "\n".join(out) + "\n", floating
+
+
 @dataclass
 class Extraction:
     netlist: str               # SPICE: .subckt top <top ports> ... .ends top
@@ -368,6 +404,7 @@ def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
     text = "\n".join(devs) + "\n"
     text = _rename(text, top_net_names(sch, cell, run.ext, text))
     text = fix_resistors(text, build_dir / "cdl")
+    text, floating = drop_floating(text, ports)
     devices: dict[str, int] = {}
     n_caps = 0
     for ln in text.splitlines():
@@ -385,7 +422,8 @@ def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
            f"* devices {devices}, {n_caps} parasitic C" +
            ("" if coupled else f", written as {n_sim} (coupling kept on {', '.join(COUPLED)}; "
             "the rest to VSS, merged per net)") +
-           (f"; layout pins not top ports (internal here): {extra}" if extra else "")]
+           (f"; layout pins not top ports (internal here): {extra}" if extra else "") +
+           (f"; floating conductors eliminated (star-mesh): {floating}" if floating else "")]
     netlist = "\n".join(doc + [f".subckt {cell} {' '.join(ports)}", sim_text.rstrip(), f".ends {cell}", ""])
     return Extraction(netlist, ports, devices, n_caps, cthresh_ff, caps, run.seconds, work)
 

@@ -491,12 +491,20 @@ class LeafBuilder:
 
         # tracks
         shield_ys: Dict[str, List[int]] = {}
+        named = set()
         for key, sp in spans.items():
             for n, (x1, x2) in sp.items():
                 yy = ytrk[key][trk[key][n]]
                 self.box("Metal2", x1, yy - TRK_W // 2, x2, yy + TRK_W // 2)
                 if (key, n) in self._shield_net:
                     shield_ys.setdefault(self._shield_net[(key, n)], []).append(yy)
+                elif self.group_switching and self.cls.get(n) == "s" and n not in self.ports \
+                        and n not in named:
+                    # name the cell's own sensitive nets: symmetric pairs (o17/o18 of ca)
+                    # are ambiguous to the LVS compare, which then uses net names
+                    named.add(n)
+                    self.top.shapes(self.li["Metal2.text"]).insert(
+                        db.Text(n, db.Trans(db.Vector((x1 + x2) // 2, yy))))
 
         # ---- caps ----
         ktrack = {}

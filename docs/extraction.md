@@ -23,7 +23,10 @@ benches in place of `Interface.netlist()`:
    rhigh) and no bends, which would be 6.5 % less leff than drawn. Each extracted resistor is matched
    (model, w, (b+1)*l) to a resistor line of the LVS-checked CDL of the same build and written with
    the kit segment length and bend count (`l=16.37u b=13`, leff 245.0 um as in the schematic).
-5. Ports and the schematic used for names and device checks are read from the build
+5. Floating conductors (nets that only parasitic C lines touch: one piece of poly in bias's
+   rhigh, 26.8 fF to VSS) are eliminated by star-mesh; left in, the fast corner's operating
+   point was singular.
+6. Ports and the schematic used for names and device checks are read from the build
    (`<build>/spice/<variant>_top.spice`), i.e. the same snapshot as the GDS; if
    the variant's top ports (`ocpwgen.netlist.top_ports`) have changed since the build, `extract` asks for a rebuild.
 

@@ -191,7 +191,9 @@ and touch; humidity area <= 0.08 mm2) take 7 min together on 2 cores
   on tracks and spines between quiet shields; an analog leaf (one that names sensitive nets)
   keeps its switching tracks together above a shield track; at the top, sensitive Metal4 climbs
   keep 4 um from each other and 8.5 um from switching ones, bias lines (BIAS) 3 um from
-  switching ones. Why: see docs/extraction.md (bisection of the post-layout failure).
+  switching ones. Why: see docs/extraction.md (bisection of the post-layout failure). The
+  cell's sensitive nets carry a Metal2 text label: o17/o18 of touch's ca are a symmetric pair
+  that the kit LVS matched the wrong way round without names (SB1-SB4 "Mismatch").
 - Areas (ab37db1): humidity top 0.0791 mm2, mems 0.0774 (limit 0.08), touch 0.0973 (limit 0.12).
 - Shielding adds ground C: ca's o17/o18 carry 56-58 fF of shielded routing, half of the
   post-layout sensitivity loss (docs/extraction.md).
