@@ -34,6 +34,12 @@ bench starts unbalanced on purpose (settles in 8 periods). Every row of results/
 carries the hand-analysis prediction beside the measurement where there is one; a row that could
 not be measured is a FAIL.
 
+Post-layout: `make check` also extracts the humidity top (Magic, docs/extraction.md) and runs the
+checker's transfer bench on it at typ (3 points). Today the layout reads S = 22.80 us/pF, -8.8 % of
+eq. 6 against -4.2 % for the schematic (row limit 5 %: a known miss, see docs/extraction.md); the
+offset (+16 fF) and S stay inside the trim words' reach, and trimmed post-layout figures come from
+`ocpwgen signoff`.
+
 From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fck=30e3, dvs=0.5, id_code=16)`.
 
 ## Layout of the package
