@@ -239,7 +239,7 @@ def test_clocks_keep_off_the_comparator_output(humidity):
 
 
 @pytest.mark.xfail(strict=True, reason="target not met yet: ca chopper switches (gate C1/C1B "
-                   "next to VC1/VC2 source/drain Metal1, ~1.2-1.6 fF)")
+                   "next to VC1/VC2 source/drain Metal1: 1.79-2.05 fF since ab37db1, 1.2-1.6 before)")
 def test_switching_coupling_target(humidity):
     """Target: every switching net couples at most 0.5 fF onto each sensitive net."""
     caps, sw = _couplings(humidity)
