@@ -78,6 +78,24 @@ sensitive Metal4 climbs keep 4 um apart and bias lines 3 um from switching climb
   on o17/o18 (a charge shared between VC1 and VC2 at every chopper edge; with 5 fF there
   S = 23.32 us/pF). The trim words reach it (test_extract checks the reach).
 - Offset +16 fF post-layout (typ), inside the offset array's reach.
+- Trim post-layout (trim.calibrate's flow on the extracted top: external references, closed-form
+  solve, one offset step, sensor verification; 5 + 3 periods; typ/slow on ab37db1, fast on
+  7c25abf, same geometry):
+
+  | corner | codes (id, dib, imi, offset) | S after trim | offset after trim |
+  |---|---|---|---|
+  | typ | 11, 0, 8, 19 | 24.91 us/pF (PASS) | -3.29 fF (FAIL, limit 2) |
+  | slow | 3, 0, 7, 25 | 24.71 us/pF (FAIL, limit 24.75) | -0.38 fF (PASS) |
+  | fast | 22, 2, 10, 15 | 24.73 us/pF (FAIL) | -4.91 fF (FAIL) |
+
+  Schematic (last session): 25.12 / 25.06 / 24.99 us/pF, +1.04 / +1.05 / -0.40 fF. One cause is
+  seen: bits 0 and 1 of the offset array carry 5.8 / 4.7 fF of routing to VS (the Metal4 cap
+  channel of trimcal, tracks 0.5 um apart; shielding the Metal2/Metal3 routing did not change
+  it), so their weights are 8.3 / 9.7 fF instead of 2.5 / 5 and the array is not binary: the
+  offset step from code 22 to 19 moved the reading by +3.1 fF instead of +7.5 fF. The S misses
+  (about -1.1 %) are the closed-form ID/IMI solve against the extracted circuit.
+- mems post-layout (typ, 5 + 3): S 41.2 us/pF against 76.9 for the schematic (eq. 6: 100):
+  C0 = 0.25 pF makes it four times as sensitive to the chopper-node C as humidity.
 
 ## Not done / limits
 - C only (no wire resistance): `extresist` is not used.
