@@ -112,3 +112,25 @@ def test_cal_references_match_external_capacitors(runs):
         d = (runs[cal] - want) / s
         print(f"{cal}: {runs[cal] * 1e6:.4f} us, line {want * 1e6:.4f} us ({d * 1e15:+.2f} fF)")
         assert abs(d) <= 0.005 * I.fs
+
+
+@long_only
+def test_references_settle_at_the_temperature_extremes(tmp_path):
+    """Issue 5's two failing cases, at the measurement codes (trim.measure_codes): ss, 1.08 V,
+    -20 C (the logic latches flipped in one time step at trtol 3 and a false KICK locked the
+    loop; the first solver set finds no operating point there) and ff, 1.32 V, 85 C (at dIB
+    code 1 the mux-switch leakage left a = 0.55 and the FS widths rang 5.16 / 8.24 us). Four
+    runs of 6 + 8 periods (about 15 min on 3 cores). Measured: ss -20 C 1.877 / 7.337 us,
+    ff 85 C 1.688 / 6.839 us, each within 13 ns over the 8 periods."""
+    from dataclasses import replace
+    from ocpwgen.trim import measure, reference_points, settled
+    cd = corners_of(I)
+    for corner, temp in (("slow", -20.0), ("fast", 85.0)):
+        pts = reference_points(I, replace(cd[corner], temp=temp), 6, 8, temp=temp)
+        pts, ms = measure(I, pts, tmp_path, f"references {corner} {temp:g} C")
+        for p, m in zip(pts, ms):
+            print(p.tag, " ".join(f"{w * 1e6:.4f}" for w in m.widths))
+            assert m.tau_mean is not None and settled(I, m.widths), p.tag
+            assert max(m.widths) - min(m.widths) < 20e-9, p.tag
+        s = (ms[1].tau_mean - ms[0].tau_mean) / I.fs
+        assert 0.75 * I.sensitivity < s < 0.95 * I.sensitivity      # inside the ID trim range

@@ -68,10 +68,17 @@ VS_START, N_START = 0.80, 0.22
 # Periods before measuring, from that start (within 0.1 % of the final width from period 3,
 # slow dC = 0 from period 4; measured humidity typ/slow/fast, dC = 0, 20, 40 fF, FS, 5 pF)
 N_SETTLE = 5
-# trtol 3 (ngspice default 7): at 7 the pulse latches of the logic flipped within one
-# 4.6 ns time step at slow, dC = 0 (pulse cut 40 ns short and a false start-up kick);
-# at 3, 2 and 1 and with a 5 ns maximum step the widths agree within 0.1 ns. Cost about 1.5x.
-TRTOL = 3
+# trtol 1 (ngspice default 7): at 7 the pulse latches of the logic flipped within one
+# 4.6 ns time step at slow, dC = 0 (pulse cut 40 ns short and a false start-up kick).
+# At 3 the same happened at ss, 1.08 V, -20 C (dC = 0, offset code 0, second solver set):
+# the latches p, f, dn and q all flipped in one 2.7 ns step after a 43 ns one, 45 ns before
+# the comparator fell, so KICK fired after a period that had a pulse and the loop locked
+# into pulses that fill the half period (widths 5.39 2.73 16.67 12.85 16.67 15.43 us).
+# At 1, and at 3 with a 5 ns maximum step, the same runs settle to the same widths
+# (dC = 0: 1.85891 / 1.85891 us, FS: 7.32546 / 7.32534 us); where 3 had no flip, 1 reads the
+# same (typ: 1.89445 / 1.89441 and 8.02569 / 8.02567 us; ff 85 C: 6.83918 / 6.83914 us).
+# Cost: 1.5x the time points of 3.
+TRTOL = 1
 
 # Solver options; the second set is tried once when the first finds no operating point
 # (seen: mos_tt at -20 C, where 20 static gmin steps end in NaN; dynamic gmin works).
