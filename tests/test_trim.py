@@ -246,6 +246,7 @@ def test_calibrate_retries_with_the_second_solver_set(monkeypatch, tmp_path):
     _fake_simulator(monkeypatch, i, fail_first_solver=("trim", "trimstep", "trimmed"))
     r = calibrate(i, corners_of(i)["slow"], tmp_path, n_settle=2, n_meas=4, temp=-20.0)
     assert all(t.endswith("_s1") for t in r["widths"])
+    assert all("_tt1_" in t for t in r["widths"])     # trim runs at benches.TRTOL_FINE
     assert abs(r["sensitivity_after"] / i.sensitivity - 1) < 0.01
     assert abs(r["offset_after"] - i.offset_array.zero_reading) < 2e-15
 

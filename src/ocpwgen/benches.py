@@ -29,6 +29,7 @@ class TransferPoint:
     codes: tuple[tuple[str, int], ...] = ()  # trim codes, e.g. (("id_code", 20),)
     label: str = ""                   # bench name, part of the run directory
     solver: int = 0                   # index into SOLVER_OPTIONS (retry after a failed op)
+    trtol: int | None = None          # None: TRTOL
 
     @property
     def tag(self) -> str:
@@ -45,6 +46,8 @@ class TransferPoint:
             t += f"_cal{self.cal}"
         for k, c in self.codes:
             t += f"_{k.replace('_code', '')}{c}"
+        if self.trtol is not None:
+            t += f"_tt{self.trtol}"
         if self.solver:
             t += f"_s{self.solver}"
         if self.mc_seed is not None:
@@ -68,7 +71,7 @@ VS_START, N_START = 0.80, 0.22
 # Periods before measuring, from that start (within 0.1 % of the final width from period 3,
 # slow dC = 0 from period 4; measured humidity typ/slow/fast, dC = 0, 20, 40 fF, FS, 5 pF)
 N_SETTLE = 5
-# trtol 1 (ngspice default 7): at 7 the pulse latches of the logic flipped within one
+# trtol (ngspice default 7): at 7 the pulse latches of the logic flipped within one
 # 4.6 ns time step at slow, dC = 0 (pulse cut 40 ns short and a false start-up kick).
 # At 3 the same happened at ss, 1.08 V, -20 C (dC = 0, offset code 0, second solver set):
 # the latches p, f, dn and q all flipped in one 2.7 ns step after a 43 ns one, 45 ns before
@@ -77,8 +80,10 @@ N_SETTLE = 5
 # At 1, and at 3 with a 5 ns maximum step, the same runs settle to the same widths
 # (dC = 0: 1.85891 / 1.85891 us, FS: 7.32546 / 7.32534 us); where 3 had no flip, 1 reads the
 # same (typ: 1.89445 / 1.89441 and 8.02569 / 8.02567 us; ff 85 C: 6.83918 / 6.83914 us).
-# Cost: 1.5x the time points of 3.
-TRTOL = 1
+# Cost: 1.5x the time points of 3. The benches run at 3 (the checker's figures, and the CI time
+# budget: 1 would add about half to make check); `ocpwgen trim` (trim.measure) runs at 1.
+TRTOL = 3
+TRTOL_FINE = 1
 
 # Solver options; the second set is tried once when the first finds no operating point
 # (seen: mos_tt at -20 C, where 20 static gmin steps end in NaN; dynamic gmin works).
@@ -171,7 +176,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
              f"CR vs in2 {iface.cr:.6e}",
              xtop_line(iface, pt.cal),
              ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
-             f"trtol={TRTOL} itl4=100 {SOLVER_OPTIONS[pt.solver]}"]
+             f"trtol={TRTOL if pt.trtol is None else pt.trtol} itl4=100 {SOLVER_OPTIONS[pt.solver]}"]
     if pt.cpar1:
         lines.append(f"CP1 in1 0 {pt.cpar1:.6e}")
     if pt.cpar2:

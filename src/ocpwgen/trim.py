@@ -245,13 +245,13 @@ def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
 
 
 def measure(iface: Interface, pts: list, out: Path, label: str) -> tuple[list, list]:
-    """Run the points (schematic); a point whose run gives no width (no operating point:
+    """Run the points (schematic, at benches.TRTOL_FINE); a point whose run gives no width (no operating point:
     seen at ss, -20 C with the first option set) is run once more with the second solver
     option set, as the checker does. Returns (the points as run, benches.Measured each)."""
-    from .benches import parse_point, write_point
+    from .benches import TRTOL_FINE, parse_point, write_point
     from .ngspice import run_many
+    pts = [replace(p, trtol=TRTOL_FINE) for p in pts]    # latch artefact at 3 (benches.py)
     runs = run_many([write_point(iface, p, None, out) for p in pts], label=label)
-    pts = list(pts)
     retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
     if retry:
         alt = [replace(pts[k], solver=1) for k in retry]
