@@ -32,7 +32,7 @@ from .netlist import TOP_PORTS
 from .ngspice import corners_of, run_many
 from .sim import dc_points
 from .spec import Variant
-from .trim import MEASURE_OFFSET_CODE, offset_step, reference_points, solve_codes
+from .trim import measure_codes, offset_step, reference_points, solve_codes
 
 
 @dataclass(frozen=True)
@@ -450,7 +450,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         taus = [cam.tau(p) for p in pts_ref[c]]
         if None in taus or not taus[1] > taus[0]:
             continue
-        sols[c] = solve_codes(iface.with_codes(offset_code=MEASURE_OFFSET_CODE), *taus)
+        sols[c] = solve_codes(iface.with_codes(**measure_codes(iface)), *taus)   # as measured
         pts_vz[c] = cam.add(reference_points(iface, cn, ns, nm, codes=sols[c].codes(),
                                              temp=t, label="trimstep")[:1], "trim")
     cam.run(f"check {v.name} ({form.name}): stage 2 (verification step)")
