@@ -263,14 +263,22 @@ class NetCap:
         return self.ground + self.coupling
 
 
+def cap_line(ln: str) -> tuple[str, str, float] | None:
+    """(net a, net b, C in F) of a parasitic C line, else None."""
+    t = ln.split()
+    if not t or t[0][0] not in "Cc" or len(t) < 4:
+        return None
+    return t[1], t[2], spice_value(t[3])
+
+
 def net_caps(spice: str, nets, ground=("VSS", "0", "sub!")) -> dict[str, NetCap]:
     """Parasitic C (C lines only, not devices) on each of `nets`."""
     res = {n: NetCap() for n in nets}
     for ln in spice.splitlines():
-        t = ln.split()
-        if not t or t[0][0] not in "Cc" or len(t) < 4:
+        cl = cap_line(ln)
+        if cl is None:
             continue
-        a, b, c = t[1], t[2], spice_value(t[3])
+        a, b, c = cl
         for x, y in ((a, b), (b, a)):
             if x in res:
                 if y in ground:
@@ -296,11 +304,11 @@ def decouple(spice: str, keep=COUPLED, ground: str = "VSS") -> tuple[str, int]:
     to_gnd: dict[str, float] = {}
     other = []
     for ln in spice.splitlines():
-        t = ln.split()
-        if not t or t[0][0] not in "Cc" or len(t) < 4:
+        cl = cap_line(ln)
+        if cl is None:
             other.append(ln)
             continue
-        a, b, c = t[1], t[2], spice_value(t[3])
+        a, b, c = cl
         if a in gnd and b in gnd:
             continue
         if a in gnd or b in gnd:
@@ -325,22 +333,19 @@ def drop_floating(spice: str, keep=()) -> tuple[str, list[str]]:
     touched: dict[str, dict[str, float]] = {}
     devnets = set(keep)
     lines = spice.splitlines()
-    for ln in lines:
-        t = ln.split()
-        if not t:
+    caps = [cap_line(ln) for ln in lines]
+    for ln, cl in zip(lines, caps):
+        if cl is None:
+            devnets.update(x for x in ln.split()[1:] if "=" not in x)
             continue
-        if t[0][0] in "Cc" and len(t) >= 4:
-            a, b, c = t[1], t[2], spice_value(t[3])
-            touched.setdefault(a, {})[b] = touched.get(a, {}).get(b, 0.0) + c
-            touched.setdefault(b, {})[a] = touched.get(b, {}).get(a, 0.0) + c
-        else:
-            devnets.update(x for x in t[1:] if "=" not in x)
+        a, b, c = cl
+        touched.setdefault(a, {})[b] = touched.get(a, {}).get(b, 0.0) + c
+        touched.setdefault(b, {})[a] = touched.get(b, {}).get(a, 0.0) + c
     floating = [n for n in touched if n not in devnets and n not in ("VSS", "0", "sub!")]
     if not floating:
         return spice, []
     fl = set(floating)
-    out = [ln for ln in lines if not (ln.split() and ln.split()[0][0] in "Cc"
-                                      and len(ln.split()) >= 4 and fl & set(ln.split()[1:3]))]
+    out = [ln for ln, cl in zip(lines, caps) if cl is None or not fl & {cl[0], cl[1]}]
     k = 0
     for f in floating:
         nb = {n: c for n, c in touched[f].items() if n not in fl}

@@ -194,16 +194,11 @@ def verify_step(iface: Interface, sol: TrimSolution, tau_zero: float, tau_full: 
                                          max(iface.dib_code, MEASURE_DIB_CODE))
     if dib_clipped:
         clipped.append("dib")
-    arr = iface.offset_array
-    err = tau_zero / s_step - dc_zero - arr.zero_reading       # F above target, at the step
-    code = sol.offset_code + round(err / arr.unit)
-    if not 0 <= code < 2 ** arr.bits:
-        clipped.append("offset")
-        code = min(max(code, 0), 2 ** arr.bits - 1)
-    off_pred = err - arr.correction(code) + arr.correction(sol.offset_code)
-    return replace(sol, id_code=id_code, dib_code=dib_code, offset_code=code,
-                   sensitivity_predicted=s_pred, offset_predicted=off_pred,
-                   clipped=tuple(clipped), sensitivity_step=s_step)
+    # the zero reading at the step, in F with the step's S, sets the offset code
+    sol = offset_step(iface, replace(sol, sensitivity_predicted=s_step, clipped=tuple(clipped)),
+                      tau_zero, dc_zero)
+    return replace(sol, id_code=id_code, dib_code=dib_code, sensitivity_predicted=s_pred,
+                   sensitivity_step=s_step)
 
 
 SOURCES = ("external", "onchip")

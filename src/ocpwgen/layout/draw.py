@@ -62,7 +62,7 @@ class _Ctx:
         if not insts:
             b = LeafBuilder(self.ly, sc.name, sc.ports, devs, self.vdd, self.vss,
                             self.max_row_um.get(sc.name), self.classes.get(sc.name),
-                            group_switching=bool(getattr(sc, "sensitive", ())))
+                            group_switching=bool(sc.sensitive))
             geo = b.build()
             lines = element_lines(devs, geo) + tap_lines(geo)
         else:

@@ -42,6 +42,8 @@ SH_CLEAR = 8500        # sensitive <-> switching Metal4 segments: beyond the ext
 # added 34 fF to CR (a -34 fF offset, the trim range is -40 fF; extracted, 09be055)
 SH_SENS = 4000
 SH_BIAS = 3000         # bias <-> switching Metal4 segments (8500 made humidity 0.0813 mm2)
+# clearance between two nets' Metal4 segments by their classes (pairs not listed: none)
+CLEARANCE = {frozenset("sw"): SH_CLEAR, frozenset("s"): SH_SENS, frozenset("bw"): SH_BIAS}
 SH_M3 = 1000           # sensitive segment centre -> a child's Metal3 (no run over child spines)
 
 
@@ -228,13 +230,9 @@ def _route_xs(ports, shelf_drops, blocked, wmax, cls=None, blocked3=None, spins=
             k = kind(n)
             if k != "q":
                 for m, u in (mu for j in (i - 1, i, i + 1) if 0 <= j < ns for mu in segs_at[j]):
-                    km = kind(m)
-                    if m != n and "w" in (k, km) and km != k and "q" not in (k, km):
-                        c = SH_BIAS if "b" in (k, km) else SH_CLEAR
+                    c = CLEARANCE.get(frozenset((k, kind(m))))
+                    if m != n and c:
                         forb.append((u - c, u + c))
-                if k == "s":
-                    forb += [(u - SH_SENS, u + SH_SENS) for j in (i - 1, i, i + 1) if 0 <= j < ns
-                             for m, u in segs_at[j] if m != n and kind(m) == "s"]
                 if k == "s" and blocked3:
                     forb += [(a - SH_M3, b + SH_M3) for a, b in blocked3[i]]
                 if k == "w" and spins:

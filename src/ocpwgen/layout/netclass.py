@@ -20,8 +20,9 @@ from typing import Dict
 
 SENSITIVE = ("IN1", "IN2", "IN1I", "VC1", "VC2", "VS")
 # bias and current lines between cells: quiet, but a clock edge on one shifts a mirror gate
-# (P 33 fF from IBRG over 400 um of Metal4 climbs moved the zero-scale reading by +70 fF,
-# extracted); at the top they keep the sensitive nets' clearance from switching climbs
+# (P ran 0.3 um beside IBRG over 400 um of Metal4 climbs, 33 fF; in the bisection that group
+# was not the cause of the post-layout offset, docs/extraction.md); at the top their Metal4
+# climbs keep SH_BIAS from switching ones
 BIAS = ("IBCA", "IBCMP", "IBRG", "IM1", "IM2", "I2ID", "I2DIB", "IOFF", "IKICK")
 SWITCHING = ("CK", "CKB", "CKR", "CKRB", "C1", "C1B", "CH", "CHB", "P", "PB", "CMPO", "KICK")
 _RANK = {"s": 3, "w": 2, "b": 1, "q": 0}
@@ -64,13 +65,13 @@ def net_classes(lib: Dict[str, object], rails=("VDD", "VSS")) -> Dict[str, Dict[
                   else "b" if n in BIAS else "q")
         todo.append(name)
     for name, s in lib.items():     # a cell's own high-impedance nets (Subckt.sensitive)
-        for n in getattr(s, "sensitive", ()):
+        for n in s.sensitive:
             merge(name, n, "s")
     while todo:                     # parents before children; re-visit a child when it changes
         name = todo.pop(0)
         s = lib[name]
         mine = cls.setdefault(name, {})
-        analog = bool(getattr(s, "sensitive", ()))
+        analog = bool(s.sensitive)
         for n in _local_nets(s):
             if n not in mine:
                 mine[n] = "q" if n in rails or analog else "w"
