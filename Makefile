@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 OCPW   := $(VENV)/bin/ocpwgen
 VARIANT ?= humidity
 
-.PHONY: venv demo check clean
+.PHONY: venv demo check long clean
 
 $(VENV)/.stamp: pyproject.toml
 	$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "Python 3.11+ needed"'
@@ -21,6 +21,10 @@ demo: venv
 
 check: venv
 	$(PY) -m pytest -q
+
+# tests of tens of minutes not in `make check` (their figures stand in the unmet list)
+long: venv
+	$(PY) -m pytest -q tests_long
 
 clean:
 	rm -rf build

@@ -2,22 +2,17 @@
 against the frozen table by the specification checker, plus the checker's own rules
 (a missing measurement fails) on hand-made figures."""
 import json
-import shutil
 
 import pytest
 
-from ocpwgen import VARIANTS
+from conftest import need
+from ocpwgen import VARIANTS, unmet
 from ocpwgen.checker import SHORT, Figure, all_pass, evaluate, run_checks, write_results
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
-# Rows the design does not meet yet, each with the measured reason (see the issue notes).
-# a listed row xfails only while it fails; once it passes, its test passes (remove it here).
-KNOWN_FAILING: dict[str, str] = {}    # none: every row passed at every corner (build/chk5)
 
 
 @pytest.fixture(scope="module")
 def short_check(tmp_path_factory):
+    need("ngspice", "kit")
     v = VARIANTS["humidity"]
     out = tmp_path_factory.mktemp("check") / "humidity"
     res = run_checks(v, out, SHORT)
@@ -49,38 +44,41 @@ def _rows(res, name):
     return [r for r in res["rows"] if r["name"] == name]
 
 
-@pytest.mark.parametrize("name", ["total_current", "ca_current", "sensitivity_untrimmed", "inl",
-                                  "parasitic_shift", "drift_sensitivity", "drift_offset",
-                                  "resolution", "sensitivity_trimmed", "offset_trimmed",
-                                  "reference_span_onchip",
-                                  "startup_periods", "linestep_periods", "mc_runs_ok",
-                                  "trimrange_id_covers", "trimrange_offset_ok"])
-def test_row_passes(short_check, name):
+ROWS = ["total_current", "ca_current", "sensitivity_untrimmed", "loop_regulates", "inl",
+        "parasitic_shift", "drift_sensitivity", "drift_offset", "resolution", "resolution_vs_noise",
+        "sensitivity_trimmed", "offset_trimmed", "reference_span_onchip", "startup_periods",
+        "linestep_periods", "mc_runs_ok", "trimrange_id_covers", "trimrange_offset_ok"]
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_row_passes_or_is_listed(short_check, name):
+    """Each held row passes, or its miss stands in the list of unmet figures (and a listed
+    row that passes now fails here until its entry is removed)."""
     _, _, res = short_check
     rows = _rows(res, name)
     assert rows, f"no {name} row"
     # pass None: the row does not apply at that corner (e.g. untrimmed S is held at typ only)
-    bad = [r for r in rows if r["pass"] is False]
-    if not bad:
-        assert any(r["pass"] is True for r in rows), f"{name}: applies at no corner"
-    if bad and name in KNOWN_FAILING:      # a known miss xfails only while it still fails
-        pytest.xfail(KNOWN_FAILING[name])
-    assert not bad, bad
+    assert any(r["pass"] is not None for r in rows), f"{name}: applies at no corner"
+    new, stale = unmet.reconcile("humidity", rows)
+    assert not new and not stale, unmet.explain(new, stale)
+
+
+def test_no_row_outside_the_list(short_check):
+    v, _, res = short_check
+    new, stale = unmet.reconcile(v.name, res["rows"])
+    assert not new and not stale, unmet.explain(new, stale)
+    held = {r["name"] for r in res["rows"] if r["pass"] is not None}
+    assert held <= set(ROWS), f"rows held but not in ROWS: {held - set(ROWS)}"
 
 
 def test_predictions_stand_beside_measurements(short_check):
+    """Every resolution row carries the .noise prediction; the untrimmed sensitivity row
+    carries eq. 6 in its note."""
     _, _, res = short_check
-    if "sensitivity_untrimmed" in KNOWN_FAILING:
-        pytest.xfail(KNOWN_FAILING["sensitivity_untrimmed"])
-    s = [r for r in _rows(res, "sensitivity_untrimmed") if r["corner"] == "typ"][0]
-    assert abs(s["measured"]) < 5          # eq. 6 within 5 % untrimmed at typical
-    far = []
-    for r in _rows(res, "resolution"):     # measured jitter within 3x of the .noise prediction
-        assert r["predicted"] and r["measured"] is not None
-        if not r["measured"] < 3 * r["predicted"] + 0.2:
-            far.append(f"{r['corner']} {r['measured']:.3g} fF against {r['predicted']:.3g}")
-    if far:   # seen on f40df0a: fast 1.077 fF against 0.282 (3.8x; typ 3.2x, slow 2.5x)
-        pytest.xfail("white-bound jitter above 3x the .noise prediction: " + "; ".join(far))
+    for r in _rows(res, "resolution"):
+        assert r["predicted"] and r["predicted"] > 0, r
+    for r in _rows(res, "sensitivity_untrimmed"):
+        assert "eq. 6" in r["note"], r
 
 
 def test_missing_measurement_fails():

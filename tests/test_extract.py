@@ -2,33 +2,26 @@
 with no spurious plate-to-substrate cap (kit issue #802); the humidity top extracts to a
 netlist with the layout build's ports, the schematic's device totals and named sensitive
 nets that ngspice accepts; the extracted top runs the checker's transfer bench at typ
-(3 transients, about 5 minutes on one core each); the same at three corners runs only with
-OCPWGEN_POSTLAYOUT=1 (`ocpwgen signoff` runs every bench post-layout).
-Outputs under build/test_extract/ (git-ignored)."""
+(3 transients, about 5 minutes on one core each), its rows held against the list of unmet
+figures. The same at three corners is `make long` (tests_long/); `ocpwgen signoff` runs
+every bench post-layout. Outputs under each test's tmp_path."""
 from __future__ import annotations
 
 import os
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-pytest.importorskip("klayout.db")
-
-from ocpwgen.extract import (MAGICRC, SENSITIVE, build_schematic, cmim_check, device_totals,  # noqa: E402
-                             extract, pre_post_transfer, schematic_totals)
-from ocpwgen.circuit import Cmim  # noqa: E402
-from ocpwgen.spec import load_variant  # noqa: E402
-
-if shutil.which("magic") is None or not MAGICRC.exists():
-    pytest.skip("magic or the IHP SG13G2 magicrc not found", allow_module_level=True)
-
-OUT = Path(__file__).resolve().parents[1] / "build" / "test_extract"
+from conftest import built, need
+from ocpwgen import unmet
+from ocpwgen.extract import (SENSITIVE, build_schematic, cmim_check, device_totals,
+                             extract, schematic_totals)
+from ocpwgen.circuit import Cmim
 
 
-def test_lone_cmim_matches_model():
-    r = cmim_check(20.0, 20.0, OUT / "cmim")
+def test_lone_cmim_matches_model(tmp_path):
+    need("ngspice", "magic", "klayout", "kit")
+    r = cmim_check(20.0, 20.0, tmp_path / "cmim")
     drawn = Cmim("c", "a", "b", 20.0, 20.0).value
     assert "cap_cmim" in r.device_line and "w=20u" in r.device_line and "l=20u" in r.device_line
     assert abs(r.model_c / drawn - 1) < 0.005, (r.model_c, drawn)
@@ -40,13 +33,8 @@ def test_lone_cmim_matches_model():
 
 
 @pytest.fixture(scope="module")
-def humidity():
-    from ocpwgen.build import build
-    v = load_variant("humidity")
-    d = OUT / "humidity"
-    if d.exists():
-        shutil.rmtree(d)
-    build(v, d)
+def humidity(tmp_path_factory):
+    v, d = built(tmp_path_factory, "humidity")
     return v, d, extract(v, d)
 
 
@@ -83,32 +71,22 @@ def test_top_extraction_runs_in_ngspice(humidity, tmp_path):
     (tmp_path / "op.cir").write_text(deck)
     write_spiceinit(tmp_path)
     p = subprocess.run([ngspice_path(), "-b", "op.cir"], cwd=tmp_path, capture_output=True, text=True,
-                       env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=600)
+                       env={**os.environ, "PDK": "ihp-sg13g2"})
     log = p.stdout + p.stderr
     assert "i(vdd)" in log.lower(), log[-2000:]
     i = float(log.lower().split("i(vdd) =")[1].split()[0])
     assert -50e-6 < i < 0, i          # the whole front end draws a few uA from VDD
 
 
-# Post-layout rows the layout misses today, with the figure measured (ab37db1, humidity typ,
-# 5 + 3 periods, dC = 0 and FS). A listed row xfails only while it fails; once it passes, remove it here.
-POST_KNOWN_FAILING = {
-    "sensitivity_untrimmed": "extracted 22.80 us/pF = -8.8 % of eq. 6 (schematic 23.94, -4.2 %): "
-    "about half is the 56-58 fF of routing on the PMOS chopper nodes o17/o18 (charge shared "
-    "between VC1 and VC2 at every chopper edge; with 5 fF there: 23.32 us/pF)",
-}
-
-
 def test_post_layout_transfer(humidity, tmp_path):
-    """Issue 7 in `make check`: the extracted top (Magic, coupling kept on the sensitive,
-    clock and pulse nets) through the checker's transfer bench at typ, dC = 0, FS / 2 and FS
-    (5 + 3 periods; three points, so that the end-point INL row measures something). Every width is measured; the post-layout sensitivity and offset lie
-    inside the reach of the trim words (so `ocpwgen trim` can bring them to the table); the
-    untrimmed-sensitivity row is held like the schematic's (+/-5 % of eq. 6 at typ)."""
+    """The extracted top (Magic, coupling kept on the sensitive, clock and pulse nets) through
+    the checker's transfer bench at typ, dC = 0, FS / 2 and FS (5 + 3 periods; three points,
+    so that the end-point INL row measures something). Every width is measured; the
+    post-layout sensitivity and offset lie inside the reach of the trim words (so `ocpwgen
+    trim` can bring them to the table); every row passes or stands in the list of unmet
+    figures (view extracted)."""
     from dataclasses import replace
     from ocpwgen.checker import SHORT, run_checks
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not installed")
     v, d, e = humidity
     i = v.interface
     form = replace(SHORT, corners=("typ",), n_points=3, benches=frozenset({"transfer"}))
@@ -126,36 +104,8 @@ def test_post_layout_transfer(humidity, tmp_path):
     a = i.offset_array
     reach = (a.zero_reading + a.correction(0), a.zero_reading + a.correction(2 ** a.bits - 1))
     assert min(reach) < off < max(reach), (off, reach)
-    bad = {n: r["measured"] for n, r in rows.items() if r["pass"] is False}
-    unexpected = {n: m for n, m in bad.items() if n not in POST_KNOWN_FAILING}
-    assert not unexpected, unexpected
-    stale = [n for n in POST_KNOWN_FAILING if n not in bad]
-    assert not stale, f"passes now, remove from POST_KNOWN_FAILING: {stale}"
-    if bad:
-        pytest.xfail("; ".join(f"{n} {m:.4g}: {POST_KNOWN_FAILING[n]}" for n, m in bad.items()))
-
-
-@pytest.mark.skipif(os.environ.get("OCPWGEN_POSTLAYOUT") != "1",
-                    reason="extracted top simulates ~10x slower than the schematic (2767 C): "
-                           "set OCPWGEN_POSTLAYOUT=1")
-def test_post_layout_transfer_rows_at_three_corners(humidity, tmp_path):
-    """Issue 7: the extracted top through the specification checker's transfer bench at
-    typ, slow and fast (dC = 0 and full scale, short form): every transfer row of the frozen
-    table holds post-layout (untrimmed sensitivity within 5 % of eq. 6 at typ)."""
-    import shutil as sh
-    from dataclasses import replace
-    from ocpwgen.checker import SHORT, run_checks
-    if sh.which("ngspice") is None:
-        pytest.skip("ngspice not installed")
-    v, d, e = humidity
-    form = replace(SHORT, n_points=2, benches=frozenset({"transfer"}))
-    post = run_checks(v, tmp_path / "post", form, netlist=e.netlist, view="extracted")
-    for r in post["rows"]:
-        print(r["name"], r["corner"], r["view"], r["measured"], r["pass"])
-    bad = [r for r in post["rows"] if r["pass"] is False]
-    assert not bad, bad
-    s = {r["corner"]: r["measured"] for r in post["rows"] if r["name"] == "sensitivity_untrimmed"}
-    assert None not in s.values() and abs(s["typ"]) < 5, s
+    new, stale = unmet.reconcile(v.name, post["rows"])
+    assert not new and not stale, unmet.explain(new, stale)
 
 
 # ---- coupling of switching nets onto the sensitive analog nets (layout/netclass.py) ----
@@ -238,13 +188,36 @@ def test_clocks_keep_off_the_comparator_output(humidity):
     assert not bad, bad
 
 
-@pytest.mark.xfail(strict=True, reason="target not met yet: ca chopper switches (gate C1/C1B "
-                   "next to VC1/VC2 source/drain Metal1: 1.79-2.05 fF since ab37db1, 1.2-1.6 before)")
+COUPLING_TARGET_FF = 0.5
+
+
+def coupling_rows(sw: dict, target_ff: float = COUPLING_TARGET_FF) -> list[dict]:
+    """One layout row per sensitive net: its largest coupling from a switching net, fF,
+    held to the target."""
+    out = []
+    for n, d in sw.items():
+        worst = max(d.values(), default=0.0) * 1e15
+        out.append({"name": "switching_coupling", "corner": n, "view": "layout",
+                    "measured": worst, "limit": f"<= {target_ff:g} fF", "pass": worst <= target_ff})
+    return out
+
+
+def test_coupling_rows_gate():
+    at = {"VC1": {"C1": COUPLING_TARGET_FF * 1e-15}}
+    assert coupling_rows(at)[0]["pass"] is True
+    past = {"VC1": {"C1": COUPLING_TARGET_FF * 1e-15 * 1.001}}
+    assert coupling_rows(past)[0]["pass"] is False
+
+
 def test_switching_coupling_target(humidity):
-    """Target: every switching net couples at most 0.5 fF onto each sensitive net."""
+    """Target: every switching net couples at most 0.5 fF onto each sensitive net; a net
+    that misses stands in the list of unmet figures (view layout, corner = the net)."""
     caps, sw = _couplings(humidity)
-    bad = {(n, k): round(c * 1e15, 2) for n, d in sw.items() for k, c in d.items() if c > 0.5e-15}
-    assert not bad, bad
+    rows = coupling_rows(sw)
+    for r in rows:
+        print(r["corner"], f"{r['measured']:.3f} fF", r["pass"])
+    new, stale = unmet.reconcile("humidity", rows)
+    assert not new and not stale, unmet.explain(new, stale)
 
 
 def test_clocks_keep_off_the_current_amplifier_nodes(humidity):

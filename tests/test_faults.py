@@ -4,17 +4,13 @@ humidity's own cells go through the kit's full DRC deck and LVS. A table of faul
 expected check and caught is printed; the test fails unless every fault is caught."""
 from __future__ import annotations
 
-import shutil
 from dataclasses import replace
 from pathlib import Path
 
-import pytest
-
-from ocpwgen import VARIANTS
+from conftest import need
+from ocpwgen import VARIANTS, unmet
 from ocpwgen import faults as nf
 from ocpwgen.checker import SHORT, run_checks
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 V = VARIANTS["humidity"]
 TYP2 = replace(SHORT, corners=("typ",), n_points=2, mc=0, drift_corners=())
@@ -28,12 +24,6 @@ NETLIST_FAULTS = [
 ]
 
 
-# A planted fault that is not caught yet, with the measured reason. It xfails only while it
-# is missed; once caught the test fails until it is removed here. Empty: all are caught
-# ("net OUT opened" was missed until open_net cut between two devices of the net).
-KNOWN_MISSED: dict[str, str] = {}
-
-
 def _caught_by_sim(tmp: Path, transform, benches, row) -> tuple[bool, str]:
     net = transform(V.interface.netlist())
     res = run_checks(V, tmp, replace(TYP2, benches=frozenset(benches)), netlist=net)
@@ -45,7 +35,7 @@ def _caught_by_sim(tmp: Path, transform, benches, row) -> tuple[bool, str]:
 
 
 def _layout_faults(tmp: Path) -> list[tuple[str, str, bool, str]]:
-    pytest.importorskip("klayout.db")
+    need("klayout", "kit")
     from ocpwgen import layout
     from ocpwgen.cells import cells_of
     from ocpwgen.layout import faults as lf
@@ -75,7 +65,20 @@ def _layout_faults(tmp: Path) -> list[tuple[str, str, bool, str]]:
     return out
 
 
+def fault_rows(table) -> list[dict]:
+    """One row (view fault) per planted fault: caught or not, by the check named."""
+    return [{"name": f"fault: {name}", "corner": check, "view": "fault", "measured": 1.0 if caught else 0.0,
+             "limit": "caught", "pass": bool(caught)} for name, check, caught, _ in table]
+
+
+def test_fault_rows_gate():
+    rows = fault_rows([("a", "LVS", True, ""), ("b", "LVS", False, "")])
+    assert [r["pass"] for r in rows] == [True, False]
+
+
 def test_every_planted_fault_is_caught(tmp_path):
+    """Each fault is caught by its check, or the miss stands in the list of unmet figures."""
+    need("ngspice", "kit")
     table = []
     for name, transform, benches, row in NETLIST_FAULTS:
         caught, figs = _caught_by_sim(tmp_path / name.split()[0], transform, benches, row)
@@ -85,11 +88,5 @@ def test_every_planted_fault_is_caught(tmp_path):
     print(f"\n{'fault':<{w}}  {'expected check':<28}  caught  measured")
     for name, check, caught, figs in table:
         print(f"{name:<{w}}  {check:<28}  {'yes' if caught else 'NO':<6}  {figs}")
-    missed = [t[0] for t in table if not t[2]]
-    unexpected = [m for m in missed if m not in KNOWN_MISSED]
-    assert not unexpected, f"faults not caught: {unexpected}"
-    stale = [k for k in KNOWN_MISSED if k not in missed]
-    assert not stale, f"caught now, remove from KNOWN_MISSED: {stale}"
-    if missed:
-        pytest.xfail("; ".join(f"{m}: {KNOWN_MISSED[m]}" for m in missed))
-
+    new, stale = unmet.reconcile("humidity", fault_rows(table))
+    assert not new and not stale, unmet.explain(new, stale)

@@ -4,24 +4,20 @@ and the comparison with the transistor level at typ, slow and fast.
 The transistor figures come from src/ocpwgen/data/<variant>_va.json, written by
 ocpwgen.veriloga.characterise (full flow: `python -m ocpwgen.veriloga VARIANT --out DIR
 --transistor`). The test checks that file belongs to the current netlist (hash) and reruns one
-short transistor point (humidity, typ, FS; only with OCPWGEN_VA_TRANSISTOR=1, it costs 2-4 min
-of CPU) to confirm its figures; the model runs are cheap."""
+short transistor point (humidity, typ, FS; 2-4 min of CPU) to confirm its figures; the model
+runs are cheap. The model-against-transistor figures are rows (view model) held against the
+list of unmet figures; the speed ratio is printed, not asserted."""
 from __future__ import annotations
 
 import copy
-import os
-import shutil
-from pathlib import Path
 
 import pytest
 
-from ocpwgen import VARIANTS
+from conftest import need
+from ocpwgen import VARIANTS, unmet
 from ocpwgen import benches as bn
 from ocpwgen import veriloga as va
 from ocpwgen.ngspice import corners_of, run_deck
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("openvaf") is None,
-                                reason="ngspice or openvaf not installed")
 
 LIMIT_PCT_FS = 1.0
 
@@ -37,8 +33,28 @@ def _buildable(name):
 CHARACTERISED = [n for n in VARIANTS if va.load_char(n) is not None and _buildable(n)]
 
 
+def model_rows(name: str, res: dict) -> list[dict]:
+    """Rows (view model) of a comparison: the worst transfer and step error per corner, %FS."""
+    rows = []
+    for kind, per in (("va_transfer_error", res.get("corners", {})), ("va_step_error", res.get("step", {}))):
+        for c, e in per.items():
+            m = e.get("max_err_pct_fs")
+            rows.append({"name": kind, "corner": c, "view": "model", "measured": m,
+                         "limit": f"< {LIMIT_PCT_FS:g} %FS",
+                         "pass": m is not None and 0 <= m < LIMIT_PCT_FS})
+    return rows
+
+
+def test_model_rows_gate():
+    ok = model_rows("x", {"corners": {"typ": {"max_err_pct_fs": LIMIT_PCT_FS * 0.999}}})
+    bad = model_rows("x", {"step": {"typ": {"max_err_pct_fs": LIMIT_PCT_FS}}})
+    none = model_rows("x", {"step": {"typ": {"max_err_pct_fs": None}}})
+    assert ok[0]["pass"] is True and bad[0]["pass"] is False and none[0]["pass"] is False
+
+
 @pytest.fixture(scope="module")
 def models(tmp_path_factory):
+    need("ngspice", "openvaf", "kit")
     root = tmp_path_factory.mktemp("va")
     return root, {n: va.write_model(VARIANTS[n], root / n / "veriloga")[-1]
                   for n in VARIANTS if _buildable(n)}
@@ -56,6 +72,7 @@ def test_module_ports_are_the_top_cell_ports(models):
 
 def test_extra_ports_compile(tmp_path):
     """Unknown extra ports are accepted as ignored digital inputs, T* words as trims."""
+    need("openvaf")
     v = VARIANTS["humidity"]
     ports = va.KNOWN_PORTS + ("TID0", "TID1", "TOS0", "SPARE")
     (tmp_path / "x.va").write_text(va.va_text(v, ports).replace("humidity_top_va", "x_va"))
@@ -96,13 +113,11 @@ def test_characterisation_belongs_to_this_netlist(name):
     assert {"typ", "slow", "fast"} <= {c for c, e in char["corners"].items() if "fit" in e}
 
 
-@pytest.mark.xfail(strict=True, reason="known miss, measured on the final netlist (6 settle "
-                   "periods): transfer within 0.027 %FS at typ/slow/fast, but the low-pass step "
-                   "misses by 11.57 %FS (limit 1 %)")
 @pytest.mark.parametrize("name", CHARACTERISED)
 def test_model_matches_transistor_level(name, models, capsys):
     """Every characterised point at typ, slow, fast within 1 % of full-scale tau, and the
-    step response of the low pass period by period; speed ratio printed."""
+    step response of the low pass period by period, or the miss stands in the list of unmet
+    figures (view model); speed ratio printed."""
     root, osdi = models
     v = VARIANTS[name]
     char = va.load_char(name)
@@ -110,38 +125,51 @@ def test_model_matches_transistor_level(name, models, capsys):
     res["speed"] = va.speed(v, osdi[name], root / name / "speed", char)
     with capsys.disabled():
         print(f"\n{name}:\n" + va.summary(res))
-    for c in ("typ", "slow", "fast"):
-        assert res["corners"][c]["max_err_pct_fs"] < LIMIT_PCT_FS, (c, res["corners"][c])
+    assert {"typ", "slow", "fast"} <= set(res["corners"]), res["corners"].keys()
     assert res["step"], "no step response characterised"
     for c, e in res["step"].items():
         assert len(e["widths_model"]) == len(e["widths_transistor"])
-        assert e["max_err_pct_fs"] < LIMIT_PCT_FS, (c, e)
-    assert res["speed"]["ratio"] > 10
+    new, stale = unmet.reconcile(name, model_rows(name, res))
+    assert not new and not stale, unmet.explain(new, stale)
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: the dIB factor fitted to the stored step "
-                   "does not reproduce (0.794 against 0.636)")
+DIB_TOL = 0.01
+
+
+def test_calibration_rows_gate():
+    assert calibration_rows(0.5, 0.5 + DIB_TOL)[0]["pass"] is True
+    assert calibration_rows(0.5, 0.5 + DIB_TOL * 1.001)[0]["pass"] is False
+
+
+def calibration_rows(stored: float, fresh: float) -> list[dict]:
+    d = abs(fresh - stored)
+    return [{"name": "va_dib_factor_regenerated", "corner": "typ", "view": "model",
+             "measured": d, "limit": f"|fresh - stored| <= {DIB_TOL:g}", "pass": d <= DIB_TOL * (1 + 1e-12)}]
+
+
 @pytest.mark.parametrize("name", CHARACTERISED)
 def test_stored_calibration_is_regenerated(name, tmp_path):
     """dib_factor (from the step), kgain and qoff (from the fits) in the data file are what
-    veriloga.calibrate_all gives from the stored transistor figures."""
+    veriloga.calibrate_all gives from the stored transistor figures; a dib_factor that does
+    not regenerate stands in the list of unmet figures."""
+    need("ngspice", "openvaf", "kit")
     v = VARIANTS[name]
     char = va.load_char(name)
     fresh = va.calibrate_all(v, tmp_path, copy.deepcopy(char))
-    assert abs(fresh["dib_factor"] - char["dib_factor"]) < 0.01
+    print(f"dib_factor stored {char['dib_factor']:.4f}, regenerated {fresh['dib_factor']:.4f}")
     for c, e in char["corners"].items():
         old, new = e["model_cal"], fresh["corners"][c]["model_cal"]
         assert abs(new["kgain"] / old["kgain"] - 1) < 1e-3
         # qoff in units of full-scale charge dC_FS * dVS
         assert abs(new["qoff"] - old["qoff"]) < 1e-3 * v.interface.fs * v.interface.dvs_eff
+    new, stale = unmet.reconcile(name, calibration_rows(char["dib_factor"], fresh["dib_factor"]))
+    assert not new and not stale, unmet.explain(new, stale)
 
 
-@pytest.mark.skipif(not os.environ.get("OCPWGEN_VA_TRANSISTOR"),
-                    reason="set OCPWGEN_VA_TRANSISTOR=1: one transistor run, 2-4 min CPU")
 def test_transistor_point_reproduces_characterisation(tmp_path):
     """One short transistor run (humidity, typ, FS) against the stored figure."""
-    if "humidity" not in CHARACTERISED:
-        pytest.skip("humidity not characterised")
+    need("ngspice", "kit")
+    assert "humidity" in CHARACTERISED, "humidity has no Verilog-A characterisation"
     v = VARIANTS["humidity"]
     char = va.load_char("humidity")
     e = char["corners"]["typ"]

@@ -80,13 +80,17 @@ class Figure:
 class Campaign:
     """Collects transient points from every bench, runs each distinct one once."""
 
-    def __init__(self, v: Variant, root: Path, benches: frozenset, netlist: str | None = None):
+    def __init__(self, v: Variant, root: Path, benches: frozenset,
+                 netlist: str | dict[str, str] | None = None):
         self.v, self.iface, self.root = v, v.interface, root
         self.benches, self.netlist = benches, netlist
         self.points: dict[str, bn.TransferPoint] = {}
         self.meas: dict[str, bn.Measured] = {}
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured with the second solver set
+
+    def netlist_for(self, corner: str) -> str | None:
+        return netlist_for(self.netlist, corner)
 
     def add(self, pts: list[bn.TransferPoint], bench: str) -> list[bn.TransferPoint]:
         """Register the points if the bench is part of this run (else they stay unmeasured)."""
@@ -104,7 +108,7 @@ class Campaign:
             before = {f.name: f.read_text() for f in (d.glob("*.cir") if d.exists() else [])}
             before.update({f.name: f.read_text() for f in (d.glob("*.sp") if d.exists() else [])})
             try:
-                deck = bn.write_point(self.iface, p, self.netlist, self.root)
+                deck = bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
             except ValueError as e:   # e.g. a bench option the cells do not offer
                 self.errors[t] = str(e)
                 self.meas[t] = bn.Measured(None, [], None, None, 0.0)
@@ -115,11 +119,15 @@ class Campaign:
             else:
                 decks.append(deck)
                 todo.append(p)
+        from .ngspice import toolchain_key
+        for d in decks:         # the log fallback of _cached trusts a log of this toolchain only
+            (d.parent / "toolchain.txt").write_text(toolchain_key())
         runs = run_many(decks, label=label)
         retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
         if retry:   # once more with the second solver option set (same circuit and bench)
             alt = [replace(todo[k], solver=1) for k in retry]
-            alt_decks = [bn.write_point(self.iface, p, self.netlist, self.root) for p in alt]
+            alt_decks = [bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
+                         for p in alt]
             for k, d, r in zip(retry, alt_decks, run_many(alt_decks, label=label + " (retry)")):
                 if "pmean" in r.values:
                     self.retried.append(todo[k].tag)
@@ -140,8 +148,11 @@ class Campaign:
 
 
 def _deck_hash(deck: Path) -> str:
+    """The deck text, the ngspice version and the kit model files (toolchain_key): a cached
+    result is reused only when all three are the same."""
     import hashlib
-    h = hashlib.sha256()
+    from .ngspice import toolchain_key
+    h = hashlib.sha256(toolchain_key().encode())
     for f in sorted(deck.parent.glob("*.cir")) + sorted(deck.parent.glob("*.sp")):
         h.update(f.read_bytes())
     return h.hexdigest()
@@ -155,8 +166,10 @@ def _cached(deck: Path, before: dict[str, str] | None = None) -> dict | None:
         d = json.loads(f.read_text())
         if d.get("hash") == _deck_hash(deck):
             return d
+    from .ngspice import toolchain_key
     log = deck.parent / (deck.stem + ".log")
-    if before and log.exists() and all(
+    tk = deck.parent / "toolchain.txt"
+    if before and log.exists() and tk.exists() and tk.read_text() == toolchain_key() and all(
             (deck.parent / n).exists() and (deck.parent / n).read_text() == t
             for n, t in before.items()):
         from .ngspice import _MEAS
@@ -175,20 +188,62 @@ def _line(c: Campaign, p0, p1) -> tuple[float | None, float | None]:
     return s, (t0 - s * p0.dc) / s
 
 
+# The checker's own thresholds (each has a test just inside and just past it: test_gates.py)
+SETTLE_TOL_FS = 0.005      # settled: every later width within 0.5 % of tau_FS of the last one
+SETTLE_TAIL = 4            # ... and at least the last 4 widths are
+SATURATED_HALF = 0.95      # a width >= 0.95 T/2 is the PWM saturated, not an offset
+NOISE_ACTING = 0.2         # single-period sigma below 0.2x the predicted one: noise not acting
+OFFSET_STEP_TOL = 0.1      # offset array step within 10 % of its unit
+REGULATES_PCT = 50.0       # the loop regulates: untrimmed S within 50 % of eq. 6
+NOISE_RATIO_MAX = 3.0      # measured resolution within 3x of the .noise prediction
+
+
 def _settled(w: list[float], tol: float, start: int = 0) -> int | None:
     """First period index >= start after which every width is within tol of the last."""
-    if len(w) < start + 4:
+    if len(w) < start + SETTLE_TAIL:
         return None
     ok = [abs(x - w[-1]) <= tol for x in w]
-    if not all(ok[-4:]):
+    if not all(ok[-SETTLE_TAIL:]):
         return None
     return next(k for k in range(start, len(w)) if all(ok[k:])) - start
 
 
+def saturated(width: float, period: float) -> bool:
+    """A width that fills (nearly) the whole half period: the PWM saturated."""
+    return width >= SATURATED_HALF * period / 2
+
+
+def noise_acting(single_sigma: float, predicted_single: float) -> bool:
+    """The injected noise moves the widths: single-period sigma at least NOISE_ACTING x the
+    predicted single-period sigma."""
+    return single_sigma >= NOISE_ACTING * predicted_single
+
+
+def id_covers(s_corner: float, lo_f: float, hi_f: float, s_nom: float) -> bool:
+    """The ID word brings S at this corner to eq. 6: S_c lo_f <= S(eq. 6) <= S_c hi_f."""
+    return lo_f < 1 < hi_f and s_corner * lo_f <= s_nom <= s_corner * hi_f
+
+
+def offset_trim_ok(reading_lo_code: float, reading_hi_code: float, step: float, unit: float) -> bool:
+    """Monotonic offset word with a step within OFFSET_STEP_TOL of its unit."""
+    return reading_lo_code > reading_hi_code and abs(step / unit - 1) <= OFFSET_STEP_TOL
+
+
+def netlist_for(netlist: str | dict[str, str] | None, corner: str) -> str | None:
+    """The netlist a corner's benches use: one for all, or one per corner (an extracted top
+    per RC corner paired with the process corner); None: the schematic."""
+    if isinstance(netlist, dict):
+        if corner not in netlist:
+            raise ValueError(f"no netlist for corner {corner!r} (have {', '.join(netlist)})")
+        return netlist[corner]
+    return netlist
+
+
 def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | None = None,
-               netlist: str | None = None, view: str = "schematic") -> dict:
+               netlist: str | dict[str, str] | None = None, view: str = "schematic") -> dict:
     """Run every bench in the form; return {"rows": [...], "info": {...}}. netlist: a
-    netlist defining `top` (e.g. extracted) in place of the schematic."""
+    netlist defining `top` (e.g. extracted) in place of the schematic, or one such netlist
+    per corner name."""
     iface = v.interface
     cd = corners_of(iface)
     T, fs = iface.period, iface.fs
@@ -207,7 +262,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     for c in sc:
         d = out / "check" / f"static_{c}"
         d.mkdir(parents=True, exist_ok=True)
-        (d / "bench.cir").write_text(bn.static_deck(iface, cd[c], netlist))
+        (d / "bench.cir").write_text(bn.static_deck(iface, cd[c], netlist_for(netlist, c)))
         decks.append(d / "bench.cir")
     for c, r in zip(sc, run_many(decks, label="static .ac/.noise") if decks else []):
         static[c] = r.values
@@ -293,6 +348,9 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            None if fit is None else (fit.sensitivity / s_nom - 1) * 100, 0.0,
                            f"S = {fit.sensitivity * 1e-6:.4g} us/pF; eq. 6: {s_nom * 1e-6:.4g}"
                            if fit else ""))
+        figs.append(Figure("loop_regulates", c,
+                           None if fit is None else (fit.sensitivity / s_nom - 1) * 100, 0.0,
+                           f"untrimmed S within {REGULATES_PCT:g} % of eq. 6"))
         figs.append(Figure("inl", c, None if fit is None else fit.inl_endpoint, 0.0,
                            f"best-fit {fit.inl_bestfit:.3g} %FS" if fit else ""))
         itot = [m.itot + m.ica for m in ms if m and m.itot is not None and m.ica is not None]
@@ -314,7 +372,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            None if sc is None or s1 is None else (s1 / sc - 1) * 100, pred,
                            "eq. 11 bound Cp / (CXM alpha_z)"))
     # ---- start-up and line step ------------------------------------------------------
-    tol = 0.005 * iface.tau_fs
+    tol = SETTLE_TOL_FS * iface.tau_fs
     for p in pts_su:
         w = cam.widths(p)
         k = _settled(w, tol) if len(w) == n_su else None
@@ -353,13 +411,15 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         res = None if res is None else res / iface.sensitivity
         note = (f"trnoise {math.sqrt(psd[c]) * 1e15:.3g} fA/rtHz from .noise; prediction "
                 "sqrt(psd T / 64) / dVS; measured: white bound sigma(width) / sqrt(32)")
-        if single is not None and single / iface.sensitivity < 0.2 * pred * math.sqrt(32):
+        if single is not None and not noise_acting(single / iface.sensitivity, pred * math.sqrt(32)):
             # the widths barely move: the noise source is not acting, so nothing was measured
             note += f"; single-period sigma {single / iface.sensitivity * 1e15:.3g} fF is below " \
                     "0.2x the predicted one: noise source not acting"
             res = None
         info.setdefault("jitter", {})[c] = {"psd": psd[c], "widths": [w.tolist() for w in seqs]}
         figs.append(Figure("resolution", c, None if res is None else res * 1e15, pred * 1e15, note))
+        figs.append(Figure("resolution_vs_noise", c, None if res is None else res / pred, 1.0,
+                           "measured white bound / .noise prediction"))
     # ---- Monte Carlo: chopping ---------------------------------------------------------
     offs, sens, offs_nc, n_sat = [], [], [], 0
     for k in range(form.mc):
@@ -369,7 +429,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
             offs.append(o)
             t_nc = cam.tau(pts_nc[k][0])
             # a width of (nearly) the whole half period is the PWM saturated, not an offset
-            if t_nc is not None and t_nc >= 0.95 * T / 2:
+            if t_nc is not None and saturated(t_nc, T):
                 n_sat += 1
             elif t_nc is not None:
                 offs_nc.append(t_nc / s)
@@ -386,7 +446,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            float(np.std(sens, ddof=1) / np.mean(sens) * 100), None, "%"))
         figs.append(Figure("mc_nochop_saturated", f"mc{form.mc} SA1 straight", float(n_sat), None,
                            "samples whose width fills the half period without chopping "
-                           f"(offset above {0.95 * T / 2 / s_nom * 1e15:.0f} fF)"))
+                           f"(offset above {SATURATED_HALF * T / 2 / s_nom * 1e15:.0f} fF)"))
         figs.append(Figure("mc_offset_sigma", f"mc{form.mc} SA1 straight",
                            float(np.std(offs_nc, ddof=1)) * 1e15 if len(offs_nc) > 1 else None, None,
                            "same seeds, SA1/SA1b held; bench option"))
@@ -400,7 +460,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         # corner c is covered if S_c lo_f <= S(eq. 6) <= S_c hi_f (S ~ 1/ID at every corner)
         for c in form.corners:
             sc, _ = _line(cam, pts_tr[c][0], pts_tr[c][-1])
-            ok = sc is not None and lo_f < 1 < hi_f and sc * lo_f <= s_nom <= sc * hi_f
+            ok = sc is not None and id_covers(sc, lo_f, hi_f, s_nom)
             figs.append(Figure("trimrange_id_covers", c, 1.0 if ok else 0.0, 1.0,
                                "" if sc is None else f"needs x{s_nom / sc:.3f}"))
     else:
@@ -413,7 +473,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            f"reading {o_lo * 1e15:.3g} fF at code 0, {o_hi * 1e15:.3g} fF at "
                            f"code {off_ends[1]}; monotonic {o_lo > o_hi}"))
         figs.append(Figure("trimrange_offset_ok", "typ",
-                           1.0 if o_lo > o_hi and abs(step / arr.unit - 1) < 0.1 else 0.0, 1.0,
+                           1.0 if offset_trim_ok(o_lo, o_hi, step, arr.unit) else 0.0, 1.0,
                            "monotonic, step within 10 % of the unit (so half a step <= limit)"))
     else:
         figs.append(Figure("trimrange_offset_ok", "typ", None, 1.0, "runs missing"))
@@ -505,10 +565,25 @@ def _mean32_rms_bound(seqs: list[np.ndarray]) -> tuple[float | None, float | Non
 
 
 # rows of the frozen table measured by benches, and extra checks that must hold
-EXTRA = {"startup_periods": lambda m: m is not None,
-         "linestep_periods": lambda m: m is not None,
+def _finite(m) -> bool:
+    return m is not None and math.isfinite(m)
+
+
+EXTRA = {"startup_periods": _finite,
+         "linestep_periods": _finite,
          "mc_runs_ok": None, "trimrange_id_covers": lambda m: m == 1.0,
-         "trimrange_offset_ok": lambda m: m == 1.0}
+         "trimrange_offset_ok": lambda m: m == 1.0,
+         "loop_regulates": lambda m: _finite(m) and abs(m) <= REGULATES_PCT,
+         "resolution_vs_noise": lambda m: _finite(m) and 0 < m <= NOISE_RATIO_MAX}
+
+
+EXTRA_LIMIT = {"startup_periods": f"settles to {SETTLE_TOL_FS * 100:g} %FS within the run",
+               "linestep_periods": f"settles to {SETTLE_TOL_FS * 100:g} %FS within the run",
+               "mc_runs_ok": "every sample measured",
+               "trimrange_id_covers": "ID word reaches eq. 6",
+               "trimrange_offset_ok": f"monotonic, step within {OFFSET_STEP_TOL * 100:g} % of the unit",
+               "loop_regulates": f"-{REGULATES_PCT:g} .. {REGULATES_PCT:g} % of eq. 6",
+               "resolution_vs_noise": f"<= {NOISE_RATIO_MAX:g} x the .noise prediction"}
 
 
 def bench_of(v: Variant, row: str) -> str:
@@ -516,7 +591,8 @@ def bench_of(v: Variant, row: str) -> str:
         return v.row(row).bench
     except KeyError:
         pass
-    for prefix, bench in (("zin", "zin"), ("startup", "startup"), ("linestep", "linestep"),
+    for prefix, bench in (("loop_regulates", "transfer"), ("resolution_vs_noise", "jitter"),
+                          ("zin", "zin"), ("startup", "startup"), ("linestep", "linestep"),
                           ("mc_", "mc"), ("trimrange", "trimrange"), ("offset_untrimmed", "transfer")):
         if row.startswith(prefix):
             return bench
@@ -541,7 +617,7 @@ def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) ->
         elif f.row in EXTRA:
             rule = EXTRA[f.row]
             ok = (f.measured == f.predicted) if rule is None else bool(rule(f.measured))
-            rows.append(_row(f, "", None, "must hold", ok))
+            rows.append(_row(f, "", None, EXTRA_LIMIT.get(f.row, "must hold"), ok))
         else:
             rows.append(_row(f, "", None, "info", None))
     for sr in v.spec:

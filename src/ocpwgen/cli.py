@@ -1,13 +1,119 @@
-"""Command line: ocpwgen spec VARIANT (later: build, sim, trim, signoff)."""
+"""Command line: ocpwgen spec|build|verify|sim|check|trim|signoff VARIANT.
+
+Every argument is checked (validate) before anything is simulated or written; a bad one
+ends the command with one line `ocpwgen: error: ...` on stderr and exit code 2."""
 from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
 from .analysis import DesignError
-from .spec import SpecError, load_variant, to_toml
+from .spec import SpecError, Variant, load_variant, to_toml
+
+
+class UsageError(ValueError):
+    """A command-line value breaks a rule; the message names the value and the rule."""
+
+
+class _Parser(argparse.ArgumentParser):
+    """argparse with its own errors (bad type, missing argument, unknown option) as one
+    line on stderr, exit code 2, no usage block."""
+
+    def error(self, message: str):
+        self.exit(2, f"ocpwgen: error: {_one_line(message)}\n")
+
+
+def _one_line(text: str) -> str:
+    return " ".join(str(text).split())
+
+
+def _out_dir(out: str | None, default: str, option: str = "--out") -> Path:
+    """The output directory: it may exist (as a directory) or not; no file in the way."""
+    if out is not None and not out.strip():
+        raise UsageError(f"{option} {out!r} is empty; it must name a directory")
+    path = Path(out or default)
+    label = f"{option} {str(path)!r}" if out else f"{str(path)!r} (the default {option})"
+    if path.exists() and not path.is_dir():
+        raise UsageError(f"{label} is an existing file; it must name a directory")
+    for parent in path.parents:
+        if parent.exists():
+            if not parent.is_dir():
+                raise UsageError(f"{label}: {str(parent)!r} is a file, not a directory")
+            break
+    return path
+
+
+def _at_least(option: str, value: int, low: int, why: str) -> None:
+    if value < low:
+        raise UsageError(f"{option} {value} must be an integer >= {low} ({why})")
+
+
+def _corners(text: str, known: dict) -> list[str]:
+    names = [c.strip() for c in text.split(",") if c.strip()]
+    if not names:
+        raise UsageError(f"--corners {text!r} names no corner; give one or more of "
+                         f"{', '.join(known)}, comma-separated")
+    for c in names:
+        if c not in known:
+            raise UsageError(f"--corners {text!r}: {c!r} is not one of {', '.join(known)}")
+        if names.count(c) > 1:
+            raise UsageError(f"--corners {text!r}: {c!r} is given twice; each corner once")
+    return names
+
+
+def validate(args) -> Variant:
+    """Check every argument of a parsed command line; nothing is simulated or written.
+    Returns the variant; raises UsageError, SpecError or DesignError (one line each)."""
+    if args.cmd == "unmet" and args.variant is None:
+        return None
+    v = load_variant(args.variant)
+    default = f"build/{v.name}"
+    if args.cmd == "trim":
+        _validate_trim(args, v, default)
+    elif args.cmd != "spec":
+        _out_dir(args.out, default)
+    if args.cmd == "sim":
+        from .ngspice import corners_of
+        _corners(args.corners, corners_of(v.interface))
+        _at_least("--points", args.points, 3, "dC points from 0 to full scale: the sensitivity and "
+                  "INL fit of a transfer curve needs three points")
+        _at_least("--mc", args.mc, 0, "Monte Carlo samples")
+        _at_least("--seed", args.seed, 0, "first Monte Carlo seed")
+        _at_least("--settle", args.settle, 0, "periods before measuring")
+        _at_least("--periods", args.periods, 1, "measured periods")
+    return v
+
+
+def _validate_trim(args, v: Variant, default: str) -> None:
+    from .ngspice import corners_of
+    i = v.interface
+    if args.widths is not None:
+        t0, t1 = args.widths
+        for opt, t in (("TAU_ZERO", t0), ("TAU_FULL", t1)):
+            if not (math.isfinite(t) and t > 0):
+                raise UsageError(f"--widths {t0:g} {t1:g}: {opt} = {t:g} must be a positive "
+                                 "finite pulse width in s")
+        if not t1 > t0:
+            raise UsageError(f"--widths {t0:g} {t1:g}: TAU_FULL must exceed TAU_ZERO (the "
+                             "full-scale reference gives the longer pulse)")
+    cd = corners_of(i)
+    if args.corner not in cd:
+        raise UsageError(f"--corner {args.corner!r} is not one of {', '.join(cd)}")
+    if args.temp is not None:
+        if not math.isfinite(args.temp):
+            raise UsageError(f"--temp {args.temp:g} must be a finite temperature in C")
+        if not i.temp_min <= args.temp <= i.temp_max:
+            raise UsageError(f"--temp {args.temp:g} C lies outside the variant's temperature "
+                             f"range {i.temp_min:g}..{i.temp_max:g} C (temp_min..temp_max)")
+    _at_least("--settle", args.settle, 0, "periods before measuring")
+    _at_least("--periods", args.periods, 1, "measured periods")
+    if args.widths is not None:
+        return                  # solved from the widths: nothing is simulated or written
+    root = _out_dir(args.out, default)
+    _out_dir(str(root / "trim" / f"{args.corner}_{args.temp}_{args.source}"), default)
 
 
 def _spec(args) -> int:
@@ -56,6 +162,20 @@ def _verify(args) -> int:
     return 0 if all(r["pass"] for r in rows) else 1
 
 
+def _print_unmet(name: str | None) -> int:
+    """The entries of the list of unmet figures (all, or one variant's and those of all)."""
+    from .unmet import load, of_variant, summary
+    entries = load() if name is None else of_variant(name)
+    for ln in summary(entries, title="Unmet figures" + (f" of {name}" if name else "")):
+        print(ln)
+    return len(entries)
+
+
+def _unmet(args) -> int:
+    _print_unmet(None if args.variant is None else load_variant(args.variant).name)
+    return 0
+
+
 def _check(args) -> int:
     from .checker import FORMS, all_pass, margins, run_checks, write_results
     from .report import print_table
@@ -69,6 +189,7 @@ def _check(args) -> int:
     print_table(f"ocpwgen check {v.name} ({args.form} form): {res['info']['runs']} runs, "
                 f"wall {res['info']['wall_s']:.0f} s", res["rows"])
     print(f"written: {f}")
+    _print_unmet(v.name)
     return 0 if all_pass(res["rows"]) else 1
 
 
@@ -94,8 +215,6 @@ def _trim(args) -> int:
         _print_solution(asdict(sol))
         return 1 if sol.clipped else 0
     cd = corners_of(i)
-    if args.corner not in cd:
-        raise ValueError(f"corner {args.corner!r} is not one of {', '.join(cd)}")
     out = Path(args.out or f"build/{v.name}") / "trim" / f"{args.corner}_{args.temp}_{args.source}"
     corner = cd[args.corner] if args.temp is None else replace(cd[args.corner], temp=args.temp)
     r = calibrate(i, corner, out, n_settle=args.settle, n_meas=args.periods, source=args.source)
@@ -131,13 +250,15 @@ def _signoff(args) -> int:
         print(f"FoM (ref. 001 eq. 18): {d['fom_pj']:.3g} pJ at SNR_cap {d['snr_db']:.1f} dB; "
               f"reference prototype {res['fom']['reference']['fom_pj']:.3g} pJ")
     print(f"written: {out / 'results' / 'spec.json'}, {out / 'datasheet.md'}")
+    _print_unmet(v.name)
     ok = all(r["pass"] is not False for r in res["rows"])
     return 0 if ok else 1
 
 
-def main(argv: list[str] | None = None) -> int:
-    p = argparse.ArgumentParser(prog="ocpwgen", description=__doc__)
-    sub = p.add_subparsers(dest="cmd", required=True)
+def build_parser() -> argparse.ArgumentParser:
+    p = _Parser(prog="ocpwgen", description=__doc__,
+                formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = p.add_subparsers(dest="cmd", metavar="COMMAND", required=True)
     s = sub.add_parser("spec", help="print the variant as TOML")
     s.add_argument("variant", help="humidity, mems, touch or a .toml file")
     s.set_defaults(func=_spec)
@@ -181,11 +302,22 @@ def main(argv: list[str] | None = None) -> int:
     t.add_argument("--widths", type=float, nargs=2, metavar=("TAU_ZERO", "TAU_FULL"),
                    help="no simulation: solve from two widths (s) measured on silicon")
     t.set_defaults(func=_trim)
-    args = p.parse_args(argv)
+    u = sub.add_parser("unmet", help="print the list of unmet figures (all, or one variant's)")
+    u.add_argument("variant", nargs="?", default=None)
+    u.set_defaults(func=_unmet)
+    return p
+
+
+def main(argv: list[str] | None = None) -> int:
     try:
+        args = build_parser().parse_args(argv)
+    except SystemExit as e:      # --help (0) or a one-line argparse error (2)
+        return e.code if isinstance(e.code, int) else 0
+    try:
+        validate(args)
         return args.func(args)
     except (SpecError, DesignError, ValueError, FileNotFoundError) as e:
-        print(f"ocpwgen: error: {e}", file=sys.stderr)
+        print(f"ocpwgen: error: {_one_line(e)}", file=sys.stderr)
         return 2
 
 

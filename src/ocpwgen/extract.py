@@ -31,7 +31,27 @@ from pathlib import Path
 from .layout.kit import KIT, kit_env
 
 MAGICRC = Path(KIT) / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+EXTRACT_TECH = Path(KIT) / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 SENSITIVE = ("IN1", "IN2", "VC1", "VC2", "VS")
+RC_NOMINAL = "nominal"        # ocpwgen.ngspice.Corner.rc of the () variant
+
+
+def extract_style_variants(tech: Path = EXTRACT_TECH) -> tuple[str, ...]:
+    """The variants of the kit's Magic extraction style `ngspice`, from its
+    `style ngspice variants (),(lvs),(hrhc),...` line: ('', 'lvs', 'hrhc', ...)."""
+    m = re.search(r"^\s*style\s+ngspice\s+variants\s+(\S+)\s*$", Path(tech).read_text(), re.M)
+    if not m:
+        raise RuntimeError(f"{tech}: no `style ngspice variants` line")
+    return tuple(x.strip()[1:-1] for x in m.group(1).split(","))
+
+
+def magic_style(rc: str = RC_NOMINAL) -> str:
+    """Magic extraction style of an RC corner: nominal -> ngspice(), hrhc -> ngspice(hrhc)."""
+    var = "" if rc == RC_NOMINAL else rc
+    if var not in extract_style_variants() or var == "lvs":
+        raise ValueError(f"RC corner {rc!r}: the kit's ngspice extraction style has variants "
+                         f"{', '.join(x or RC_NOMINAL for x in extract_style_variants() if x != 'lvs')}")
+    return f"ngspice({var})"
 
 
 def magic_path() -> str:
@@ -49,8 +69,11 @@ class MagicRun:
     log: str
 
 
-def run_magic(gds: Path, cell: str, work: Path, cthresh_ff: float = 0.01) -> MagicRun:
-    """Flat extraction of `cell` from `gds` in `work` (created). cthresh in fF."""
+def run_magic(gds: Path, cell: str, work: Path, cthresh_ff: float = 0.01,
+              rc: str = RC_NOMINAL) -> MagicRun:
+    """Flat extraction of `cell` from `gds` in `work` (created). cthresh in fF; rc: the
+    RC corner (Corner.rc), selected as `extract style ngspice(<variant>)` before `extract all`."""
+    style = magic_style(rc)
     work.mkdir(parents=True, exist_ok=True)
     flat = f"{cell}_flat"
     script = "\n".join([
@@ -59,6 +82,7 @@ def run_magic(gds: Path, cell: str, work: Path, cthresh_ff: float = 0.01) -> Mag
         "select top cell",
         f"flatten {flat}",
         f"load {flat}",
+        f"extract style {style}",
         "extract all",
         "ext2spice lvs",
         f"ext2spice cthresh {cthresh_ff}",
@@ -69,10 +93,12 @@ def run_magic(gds: Path, cell: str, work: Path, cthresh_ff: float = 0.01) -> Mag
     (work / "extract.tcl").write_text(script)
     t0 = time.time()
     p = subprocess.run([magic_path(), "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "extract.tcl"],
-                       cwd=work, env=kit_env(), capture_output=True, text=True, timeout=1800)
+                       cwd=work, env=kit_env(), capture_output=True, text=True)
     dt = time.time() - t0
     log = p.stdout + p.stderr
     (work / "magic.log").write_text(log)
+    if f'Extraction style is now "{style}"' not in log:   # Magic keeps the old style on a bad name
+        raise RuntimeError(f"magic did not select extraction style {style}; see {work / 'magic.log'}")
     out = work / f"{flat}.spice"
     if not out.exists():
         raise RuntimeError(f"magic wrote no netlist (rc={p.returncode}); see {work / 'magic.log'}")
@@ -368,6 +394,7 @@ class Extraction:
     caps: dict                 # sensitive net -> NetCap
     seconds: float
     work: Path
+    rc: str = RC_NOMINAL       # RC corner (Magic style ngspice(<variant>))
 
 
 def _rename(spice: str, names: dict[str, str]) -> str:
@@ -381,7 +408,8 @@ def _rename(spice: str, names: dict[str, str]) -> str:
 
 
 def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
-            work: Path | None = None, coupled: bool = False) -> Extraction:
+            work: Path | None = None, coupled: bool = False, rc: str = RC_NOMINAL) -> Extraction:
+    """Magic extraction of `cell` of the build at RC corner `rc` (default nominal)."""
     from .cells import cells_of
     from .netlist import top_ports
     build_dir = Path(build_dir)
@@ -395,7 +423,7 @@ def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
     if not gds.exists():
         raise FileNotFoundError(f"{gds} (run `ocpwgen build {v.name} --out {build_dir}`)")
     work = Path(work or build_dir / "extract")
-    run = run_magic(gds, cell, work, cthresh_ff)
+    run = run_magic(gds, cell, work, cthresh_ff, rc)
     body = [ln for ln in join_continuations(run.spice).splitlines()
             if ln.strip() and not ln.startswith("*") and ln.split()[0].lower() not in (".end",)]
     head = [ln for ln in body if ln.lower().startswith(".subckt")]
@@ -423,20 +451,32 @@ def extract(v, build_dir: Path, cell: str = "top", cthresh_ff: float = 0.01,
     extra = [p for p in mports if p not in ports]
     caps = net_caps(text, SENSITIVE)
     sim_text, n_sim = (text, n_caps) if coupled else decouple(text)
-    doc = [f"* {v.name} {cell}: Magic {cthresh_ff:g} fF flat extraction of {gds.name}",
+    doc = [f"* {v.name} {cell}: Magic {cthresh_ff:g} fF flat extraction of {gds.name}" +
+           ("" if rc == RC_NOMINAL else f", RC corner {rc} (style {magic_style(rc)})"),
            f"* devices {devices}, {n_caps} parasitic C" +
            ("" if coupled else f", written as {n_sim} (coupling kept on {', '.join(COUPLED)}; "
             "the rest to VSS, merged per net)") +
            (f"; layout pins not top ports (internal here): {extra}" if extra else "") +
            (f"; floating conductors eliminated (star-mesh): {floating}" if floating else "")]
     netlist = "\n".join(doc + [f".subckt {cell} {' '.join(ports)}", sim_text.rstrip(), f".ends {cell}", ""])
-    return Extraction(netlist, ports, devices, n_caps, cthresh_ff, caps, run.seconds, work)
+    return Extraction(netlist, ports, devices, n_caps, cthresh_ff, caps, run.seconds, work, rc)
 
 
 def extracted_netlist(v, build_dir: Path) -> str:
     """SPICE text defining `.subckt top <top ports>` from the layout in build_dir (kit
     devices + parasitic C >= 0.01 fF), for the benches in place of Interface.netlist()."""
     return extract(v, build_dir).netlist
+
+
+def extracted_netlists(v, build_dir: Path, corners, cell: str = "top") -> dict[str, str]:
+    """{corner name: extracted netlist text} with each process corner's RC corner
+    (Corner.rc): one Magic extraction per distinct RC corner, each in its own work folder
+    <build_dir>/extract_<rc>. corners: Corners, or a dict of them (ngspice.corners_of)."""
+    cs = list(corners.values()) if hasattr(corners, "values") else list(corners)
+    by_rc: dict[str, str] = {}
+    for rc in dict.fromkeys(c.rc for c in cs):
+        by_rc[rc] = extract(v, build_dir, cell, work=Path(build_dir) / f"extract_{rc}", rc=rc).netlist
+    return {c.name: by_rc[c.rc] for c in cs}
 
 
 # ---------------- lone cap_cmim check (kit issue #802) ----------------
@@ -464,7 +504,7 @@ def _ac_cap(netlist: str, work: Path, plate: str, other: str) -> float:
                       "let c = -imag(i(V1)) / (2 * pi * 1e6)", "print c", ".endc", ".end", ""])
     (work / "ac.cir").write_text(deck)
     p = subprocess.run([ngspice_path(), "-b", "ac.cir"], cwd=work, capture_output=True, text=True,
-                       env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=120)
+                       env={**os.environ, "PDK": "ihp-sg13g2"})
     m = re.search(r"^\s*c\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
     if not m:
         raise RuntimeError("cmim check: ngspice printed no c:\n" + p.stdout[-800:] + p.stderr[-800:])

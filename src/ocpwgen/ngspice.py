@@ -1,6 +1,8 @@
 """Running ngspice on the IHP SG13G2 kit: corners, .spiceinit, parallel runs, .meas parsing."""
 from __future__ import annotations
 
+import functools
+import hashlib
 import os
 import re
 import shutil
@@ -27,15 +29,22 @@ def ngspice_path() -> str:
     return exe
 
 
+RC_NOMINAL = "nominal"
+
+
 @dataclass(frozen=True)
 class Corner:
-    """A process corner with the supply and temperature that go with it."""
+    """A process corner with the supply and temperature that go with it, and the
+    extraction (RC) corner paired with it: a variant of the kit's Magic extraction style
+    `ngspice` (libs.tech/magic/ihp-sg13g2-extract.tech, `style ngspice variants
+    (),(lvs),(hrhc),(lrhc),(hrlc),(lrlc)`): "nominal" for (), else hrhc/lrlc/... as written."""
     name: str
     mos: str
     cap: str
     res: str
     vdd: float
     temp: float
+    rc: str = RC_NOMINAL
 
     def lib_lines(self, mismatch: bool = False) -> str:
         suffix = "_mismatch" if mismatch else ""
@@ -61,21 +70,76 @@ def cap_corner_factor(lib: str) -> float:
 
 
 def corners_of(i: Interface) -> dict[str, Corner]:
-    """typ; slow = ss with the low supply and the hot end; fast = ff, high supply, cold end."""
+    """typ; slow = ss with the low supply and the hot end; fast = ff, high supply, cold end.
+    Extraction corners: typ nominal, slow hrhc (high R, high C), fast lrlc (low R, low C)."""
     return {
-        "typ": Corner("typ", "mos_tt", "cap_typ", "res_typ", 1.2, 27.0),
-        "slow": Corner("slow", "mos_ss", "cap_wcs", "res_wcs", i.vdd_min, i.temp_max),
-        "fast": Corner("fast", "mos_ff", "cap_bcs", "res_bcs", i.vdd_max, i.temp_min),
+        "typ": Corner("typ", "mos_tt", "cap_typ", "res_typ", 1.2, 27.0, RC_NOMINAL),
+        "slow": Corner("slow", "mos_ss", "cap_wcs", "res_wcs", i.vdd_min, i.temp_max, "hrhc"),
+        "fast": Corner("fast", "mos_ff", "cap_bcs", "res_bcs", i.vdd_max, i.temp_min, "lrlc"),
     }
+
+
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")     # kit OpenVAF models every deck loads
+SPICEINIT_SETTINGS = ("set ngbehavior=hsa", "set num_threads=1")
 
 
 def write_spiceinit(run_dir: Path) -> None:
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
     models = kit_root() / "libs.tech" / "ngspice" / "models"
-    lines = ["set ngbehavior=hsa", "set num_threads=1",
-             f"setcs sourcepath = ( $sourcepath {models} )"]
-    lines += [f"osdi '{osdi / n}.osdi'" for n in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    lines = list(SPICEINIT_SETTINGS) + [f"setcs sourcepath = ( $sourcepath {models} )"]
+    lines += [f"osdi '{osdi / n}.osdi'" for n in OSDI]
     (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def model_files(root: Path | None = None) -> list[Path]:
+    """The kit files the decks load: every libs.tech/ngspice/models/*.lib (the corner
+    libraries and everything they .include) and the osdi files of write_spiceinit."""
+    ng = Path(root or kit_root()) / "libs.tech" / "ngspice"
+    files = sorted((ng / "models").glob("*.lib"))
+    if not files:
+        raise FileNotFoundError(f"no model libraries in {ng / 'models'}")
+    osdi = [ng / "osdi" / f"{n}.osdi" for n in OSDI]
+    missing = [str(f) for f in osdi if not f.is_file()]
+    if missing:
+        raise FileNotFoundError(f"kit osdi models missing: {missing}")
+    return files + osdi
+
+
+def ngspice_version() -> str:
+    """The version lines of `ngspice -v` (e.g. 'ngspice-45 : Circuit level simulation
+    program; Compiled with KLU Direct Linear Solver')."""
+    p = subprocess.run([ngspice_path(), "-v"], capture_output=True, text=True)
+    keep = [ln.strip("* \t") for ln in (p.stdout + p.stderr).splitlines()
+            if re.search(r"ngspice-\S+|compiled with", ln, re.I)]
+    if not keep:
+        raise RuntimeError(f"`ngspice -v` printed no version (rc={p.returncode}):\n{p.stdout}{p.stderr}")
+    return "; ".join(keep)
+
+
+def _toolchain_key(version: str, root: Path) -> str:
+    h = hashlib.sha256()
+    h.update(version.encode() + b"\0")
+    h.update("\n".join(SPICEINIT_SETTINGS).encode() + b"\0")
+    for f in model_files(root):
+        h.update(str(f.relative_to(root)).encode() + b"\0")
+        h.update(hashlib.sha256(f.read_bytes()).digest())
+    return f"{version.split()[0]} models-sha256:{h.hexdigest()}"
+
+
+@functools.cache
+def _toolchain_key_cached(exe: str, root: str) -> str:
+    return _toolchain_key(ngspice_version(), Path(root))
+
+
+def toolchain_key() -> str:
+    """What a simulation result depends on besides its deck: the ngspice version and a
+    sha256 over the content (and kit-relative names) of the kit model files the decks load
+    (model_files) and the .spiceinit settings. Computed once per process for each
+    (ngspice executable, kit root); a simulation result cache keys on it with the deck."""
+    return _toolchain_key_cached(ngspice_path(), str(kit_root()))
+
+
+toolchain_key.cache_clear = _toolchain_key_cached.cache_clear   # type: ignore[attr-defined]
 
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -90,19 +154,16 @@ class RunResult:
     ok: bool
 
 
-def run_deck(deck: Path, timeout: float = 3600.0) -> RunResult:
-    """Run one batch deck in its own directory; collect every `name = value` it prints."""
+def run_deck(deck: Path) -> RunResult:
+    """Run one batch deck in its own directory; collect every `name = value` it prints.
+    No wall-clock limit: a run is bounded by its deck (periods, iterations)."""
     run_dir = deck.parent
     write_spiceinit(run_dir)
     t0 = time.time()
-    try:
-        p = subprocess.run([ngspice_path(), "-b", deck.name], cwd=run_dir, capture_output=True,
-                           text=True, timeout=timeout, env={**os.environ, "PDK": "ihp-sg13g2"})
-        log = p.stdout + p.stderr
-        ok = p.returncode == 0
-    except subprocess.TimeoutExpired as e:
-        log = f"timeout after {timeout} s\n{e.stdout or ''}"
-        ok = False
+    p = subprocess.run([ngspice_path(), "-b", deck.name], cwd=run_dir, capture_output=True,
+                       text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
+    log = p.stdout + p.stderr
+    ok = p.returncode == 0
     (run_dir / (deck.stem + ".log")).write_text(log)
     vals: dict[str, float] = {}
     for m in _MEAS.finditer(log):

@@ -3,6 +3,7 @@ variants, with their TOML form. The specification table lives here and only here
 from __future__ import annotations
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
@@ -14,8 +15,13 @@ class SpecError(ValueError):
     """A value breaks a rule of the interface description."""
 
 
+def _is_int(value) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
 def _positive(name: str, value: float) -> None:
-    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+    if not (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value > 0):
         raise SpecError(f"{name} = {value!r} must be a positive finite number")
 
 
@@ -27,12 +33,13 @@ class UnitDac:
     nominal_code: int
 
     def __post_init__(self):
-        if not (isinstance(self.bits, int) and 1 <= self.bits <= 8):
+        if not (_is_int(self.bits) and 1 <= self.bits <= 8):
             raise SpecError(f"bits = {self.bits!r} must be an integer from 1 to 8")
-        if not 0 <= self.nominal_code < 2 ** self.bits:
-            raise SpecError(f"nominal_code = {self.nominal_code} must lie in 0..{2 ** self.bits - 1}")
-        if self.base < 1:
-            raise SpecError(f"base = {self.base} must be at least 1 unit")
+        if not (_is_int(self.nominal_code) and 0 <= self.nominal_code < 2 ** self.bits):
+            raise SpecError(f"nominal_code = {self.nominal_code!r} must be an integer in "
+                            f"0..{2 ** self.bits - 1}")
+        if not (_is_int(self.base) and self.base >= 1):
+            raise SpecError(f"base = {self.base!r} must be an integer of at least 1 unit")
 
     @property
     def codes(self) -> int:
@@ -62,9 +69,12 @@ class OffsetArray:
     zero_units: int = 10
 
     def __post_init__(self):
+        if not (_is_int(self.bits) and 1 <= self.bits <= 8):
+            raise SpecError(f"offset bits = {self.bits!r} must be an integer from 1 to 8")
         _positive("offset unit", self.unit)
-        if not 0 <= self.nominal_code < 2 ** self.bits:
-            raise SpecError(f"offset nominal_code = {self.nominal_code} must lie in 0..{2 ** self.bits - 1}")
+        if not (_is_int(self.nominal_code) and 0 <= self.nominal_code < 2 ** self.bits):
+            raise SpecError(f"offset nominal_code = {self.nominal_code!r} must be an integer in "
+                            f"0..{2 ** self.bits - 1}")
         if not (isinstance(self.zero_units, int) and 0 <= self.zero_units < 2 ** self.bits):
             raise SpecError(f"offset zero_units = {self.zero_units!r} must be an integer in "
                             f"0..{2 ** self.bits - 1}")
@@ -400,34 +410,222 @@ def to_toml(v: Variant) -> str:
     return "\n".join(out)
 
 
+_TOP = ("variant", "description", "reasons", *_SECTIONS, "derived", "trim", "spec")
+_DAC_KEYS = ("bits", "base", "nominal_code", "code")
+_OFFSET_KEYS = ("bits", "unit", "nominal_code", "zero_units", "code")
+_ROW_KEYS = tuple(f.name for f in fields(SpecRow))
+_ROW_OPTIONAL = ("lo", "hi", "brief", "at")
+_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_-]*")
+
+
+def _shown(value) -> str:
+    """A TOML value as it would be written in the file (for error messages)."""
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, list):
+        return "[" + ", ".join(_shown(x) for x in value) + "]"
+    if isinstance(value, float) and not math.isfinite(value):
+        return "nan" if math.isnan(value) else ("inf" if value > 0 else "-inf")
+    try:
+        return _toml_value(value)
+    except TypeError:
+        return repr(value)
+
+
+def _kind(value) -> str:
+    for t, words in ((bool, "a boolean"), (int, "an integer"), (float, "a float"),
+                     (str, "a string"), (list, "an array"), (dict, "a table")):
+        if isinstance(value, t):
+            return words
+    return type(value).__name__
+
+
+def _at(where: str, key: str) -> str:
+    return f"{where} {key}" if where else key
+
+
+class _Reader:
+    """Typed access to the parsed TOML; every error is one line naming the file, the key,
+    the value and the rule."""
+
+    def __init__(self, source: str):
+        self.source = source
+
+    def error(self, text: str) -> SpecError:
+        return SpecError(f"{self.source}: {text}")
+
+    def table(self, d: dict, key: str, where: str) -> dict:
+        if key not in d:
+            raise self.error(f"missing table [{where}]")
+        if not isinstance(d[key], dict):
+            raise self.error(f"[{where}] must be a table, not {_kind(d[key])} ({key} = "
+                             f"{_shown(d[key])})")
+        return d[key]
+
+    def keys(self, d: dict, known: tuple[str, ...], where: str,
+             optional: tuple[str, ...] = ()) -> None:
+        for k in d:
+            if k not in known:
+                raise self.error(f"unknown key {k!r} in {where} (known keys: {', '.join(known)}); "
+                                 "a misspelt key is not ignored")
+        for k in known:
+            if k not in d and k not in optional:
+                raise self.error(f"{where} is missing key {k!r}")
+
+    def number(self, d: dict, key: str, where: str) -> float:
+        val = d[key]
+        if isinstance(val, bool) or not isinstance(val, (int, float)):
+            raise self.error(f"{_at(where, key)} = {_shown(val)} must be a number, not "
+                             f"{_kind(val)}")
+        if not math.isfinite(val):
+            raise self.error(f"{_at(where, key)} = {_shown(val)} must be a finite number")
+        return val
+
+    def integer(self, d: dict, key: str, where: str) -> int:
+        val = d[key]
+        if not _is_int(val):
+            raise self.error(f"{_at(where, key)} = {_shown(val)} must be an integer, not "
+                             f"{_kind(val)}")
+        return val
+
+    def string(self, d: dict, key: str, where: str) -> str:
+        val = d[key]
+        if not isinstance(val, str):
+            raise self.error(f"{_at(where, key)} = {_shown(val)} must be a string, not "
+                             f"{_kind(val)}")
+        return val
+
+    def wrap(self, make, where: str = ""):
+        """Call make() (a constructor that validates itself); prefix its one-line error."""
+        try:
+            return make()
+        except SpecError as e:
+            raise self.error(f"{where}{e}") from None
+        except an.DesignError as e:
+            raise an.DesignError(f"{self.source}: {where}{e}") from None
+
+
+def _rows_of(r: _Reader, d: dict) -> tuple[SpecRow, ...]:
+    from .ngspice import corners_of
+    if "spec" not in d:
+        raise r.error("missing [[spec]] rows (the specification table)")
+    spec = d["spec"]
+    if not (isinstance(spec, list) and spec and all(isinstance(x, dict) for x in spec)):
+        raise r.error(f"spec = {_shown(spec)} must be one or more [[spec]] tables")
+    ats = ("all", *corners_of(VARIANTS["humidity"].interface))
+    benches = tuple(dict.fromkeys(x.bench for v in VARIANTS.values() for x in v.spec))
+    rows, seen = [], set()
+    for n, row in enumerate(spec, 1):
+        where = f"[[spec]] row {n}" + (f" ({row['name']!r})" if isinstance(row.get("name"), str)
+                                       else "")
+        r.keys(row, _ROW_KEYS, where, _ROW_OPTIONAL)
+        name = r.string(row, "name", where)
+        if not name.strip():
+            raise r.error(f"{where} name = {_shown(name)} must not be empty")
+        if name in seen:
+            raise r.error(f"{where} name = {_shown(name)} appears twice; each row once")
+        seen.add(name)
+        unit, reason, bench = (r.string(row, k, where) for k in ("unit", "reason", "bench"))
+        brief = r.string(row, "brief", where) if "brief" in row else None
+        at = r.string(row, "at", where) if "at" in row else "all"
+        lo = r.number(row, "lo", where) if "lo" in row else None
+        hi = r.number(row, "hi", where) if "hi" in row else None
+        if lo is None and hi is None:
+            raise r.error(f"{where} has neither lo nor hi; a row needs at least one limit")
+        if lo is not None and hi is not None and lo > hi:
+            raise r.error(f"{where} lo = {_shown(lo)} exceeds hi = {_shown(hi)}; lo must not "
+                          "exceed hi")
+        if bench not in benches:
+            raise r.error(f"{where} bench = {_shown(bench)} is not one of {', '.join(benches)}")
+        if at not in ats:
+            raise r.error(f"{where} at = {_shown(at)} is not one of {', '.join(ats)}")
+        rows.append(SpecRow(name, unit, lo, hi, brief, reason, bench, at))
+    return tuple(rows)
+
+
+def _same(a, b) -> bool:
+    if isinstance(a, (int, float)) and isinstance(b, (int, float)):
+        return math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-12)
+    return a == b
+
+
+def _frozen(r: _Reader, name: str, rows: tuple[SpecRow, ...]) -> tuple[SpecRow, ...]:
+    """A file naming a built-in variant carries that variant's frozen table, unchanged."""
+    table = VARIANTS[name].spec
+    frozen = {x.name: x for x in table}
+    given = {x.name: x for x in rows}
+    tail = f"the limits of the built-in variant {name!r} are frozen (spec.VARIANTS)"
+    for x in rows:
+        if x.name not in frozen:
+            raise r.error(f"[[spec]] row {x.name!r} is not in the frozen table: {tail}")
+        for f in fields(SpecRow):
+            a, b = getattr(x, f.name), getattr(frozen[x.name], f.name)
+            if not _same(a, b):
+                raise r.error(f"[[spec]] row {x.name!r} {f.name} = "
+                              f"{'(absent)' if a is None else _shown(a)} differs from the frozen "
+                              f"{'(absent)' if b is None else _shown(b)}: {tail}")
+    for x in table:
+        if x.name not in given:
+            raise r.error(f"[[spec]] row {x.name!r} of the frozen table is missing: {tail}")
+    return table
+
+
 def from_toml(text: str, source: str = "<toml>") -> Variant:
+    r = _Reader(source)
     try:
         d = tomllib.loads(text)
-        kw = {k: d[sec][k] for sec, keys in _SECTIONS.items() for k in keys}
-        t = d["trim"]
-        kw.update(
-            id_dac=UnitDac(t["id"]["bits"], t["id"]["base"], t["id"]["nominal_code"]),
-            dib_dac=UnitDac(t["dib"]["bits"], t["dib"]["base"], t["dib"]["nominal_code"]),
-            imi_dac=UnitDac(t["imi"]["bits"], t["imi"]["base"], t["imi"]["nominal_code"]),
-            offset_array=OffsetArray(t["offset"]["bits"], t["offset"]["unit"],
-                                     t["offset"]["nominal_code"], t["offset"]["zero_units"]),
-            id_code=t["id"]["code"], dib_code=t["dib"]["code"], imi_code=t["imi"]["code"],
-            offset_code=t["offset"]["code"])
-        rows = tuple(SpecRow(r["name"], r["unit"], r.get("lo"), r.get("hi"), r.get("brief"),
-                             r["reason"], r["bench"], r.get("at", "all")) for r in d["spec"])
-        name, desc, reasons = d["variant"], d["description"], tuple(d.get("reasons", ()))
-        derived_in = d["derived"]
     except tomllib.TOMLDecodeError as e:
-        raise SpecError(f"{source}: not valid TOML ({e})") from None
-    except (KeyError, TypeError) as e:
-        raise SpecError(f"{source}: missing or malformed key {e}") from None
-    iface = Interface(**kw)
-    for k, val in iface.derived().items():
-        given = derived_in.get(k)
-        if given is None or not math.isclose(given, val, rel_tol=1e-9):
-            raise SpecError(f"{source}: derived.{k} = {given!r} does not match the value "
-                            f"{val:.6g} computed from the inputs; edit the inputs instead")
-    return Variant(name, desc, iface, rows, reasons)
+        m = re.search(r"at line (\d+)", str(e))
+        lines = text.splitlines()
+        at = (f": {lines[int(m.group(1)) - 1].strip()!r}"
+              if m and 0 < int(m.group(1)) <= len(lines) else "")
+        raise r.error(f"not valid TOML ({' '.join(str(e).split())}){at}") from None
+    r.keys(d, _TOP, "the top level", optional=_TOP[2:])   # a missing table: named below
+    name = r.string(d, "variant", "")
+    if not _NAME.fullmatch(name):
+        raise r.error(f"variant = {_shown(name)} must be a name of letters, digits, '_' and '-' "
+                      "starting with a letter (it names files and directories)")
+    desc = r.string(d, "description", "")
+    reasons = d.get("reasons", [])
+    if not (isinstance(reasons, list) and all(isinstance(x, str) for x in reasons)):
+        raise r.error(f"reasons = {_shown(reasons)} must be an array of strings")
+    kw: dict = {}
+    for sec, keys in _SECTIONS.items():
+        t = r.table(d, sec, sec)
+        r.keys(t, keys, f"[{sec}]")
+        kw.update({k: r.number(t, k, f"[{sec}]") for k in keys})
+    trim = r.table(d, "trim", "trim")
+    r.keys(trim, ("id", "dib", "imi", "offset"), "[trim]")
+    for name_ in ("id", "dib", "imi"):
+        where = f"[trim.{name_}]"
+        t = r.table(trim, name_, f"trim.{name_}")
+        r.keys(t, _DAC_KEYS, where)
+        bits, base, nominal, code = (r.integer(t, k, where) for k in _DAC_KEYS)
+        dac = r.wrap(lambda: UnitDac(bits, base, nominal), f"{where} ")
+        r.wrap(lambda: dac.units(code), f"{where} ")
+        kw[f"{name_}_dac"], kw[f"{name_}_code"] = dac, code
+    where = "[trim.offset]"
+    t = r.table(trim, "offset", "trim.offset")
+    r.keys(t, _OFFSET_KEYS, where)
+    bits, nominal, zero_units, code = (r.integer(t, k, where)
+                                       for k in ("bits", "nominal_code", "zero_units", "code"))
+    unit = r.number(t, "unit", where)
+    oa = r.wrap(lambda: OffsetArray(bits, unit, nominal, zero_units), f"{where} ")
+    r.wrap(lambda: oa.correction(code), f"{where} ")
+    kw.update(offset_array=oa, offset_code=code)
+    iface = r.wrap(lambda: Interface(**kw))
+    derived = iface.derived()
+    derived_in = r.table(d, "derived", "derived")
+    r.keys(derived_in, tuple(derived), "[derived]")
+    for k, val in derived.items():
+        given = r.number(derived_in, k, "[derived]")
+        if not math.isclose(given, val, rel_tol=1e-9):
+            raise r.error(f"derived.{k} = {given!r} does not match the value "
+                          f"{val:.6g} computed from the inputs; edit the inputs instead")
+    rows = _rows_of(r, d)
+    if name in VARIANTS:
+        rows = _frozen(r, name, rows)
+    return Variant(name, desc, iface, rows, tuple(reasons))
 
 
 def load_variant(arg: str) -> Variant:
@@ -435,8 +633,17 @@ def load_variant(arg: str) -> Variant:
     if arg in VARIANTS:
         return VARIANTS[arg]
     p = Path(arg)
-    if p.suffix == ".toml" or p.exists():
-        if not p.is_file():
+    if arg.strip() and (p.suffix == ".toml" or p.exists()):
+        if not p.exists():
             raise SpecError(f"variant file {arg!r} does not exist")
-        return from_toml(p.read_text(), str(p))
+        if not p.is_file():
+            raise SpecError(f"variant file {arg!r} is not a regular file")
+        try:
+            text = p.read_text(encoding="utf-8")
+        except UnicodeDecodeError:
+            raise SpecError(f"variant file {arg!r} is not UTF-8 text (a TOML file written by "
+                            "`ocpwgen spec`)") from None
+        except OSError as e:
+            raise SpecError(f"variant file {arg!r} cannot be read ({e.strerror})") from None
+        return from_toml(text, str(p))
     raise SpecError(f"variant {arg!r} is neither one of {', '.join(VARIANTS)} nor a .toml file")

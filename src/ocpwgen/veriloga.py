@@ -396,7 +396,7 @@ def run_model(v: Variant, osdi: Path, root: Path, points: list[bn.TransferPoint]
     for k, pt in enumerate(points):
         tag = f"m{k}_" + (step.tag if step else pt.tag)
         deck = _write(Path(root), tag, _model_deck(v, pt, Path(osdi).resolve(), params, step))
-        r = run_deck(deck, timeout=600)
+        r = run_deck(deck)
         m = bn.parse_point(v.interface, pt, r.values, r.seconds)
         out.append((m, m.widths, r.seconds, r.values))
     return out

@@ -1,15 +1,16 @@
 """Trim hardware at transistor level (humidity, typ, short runs: 12 settle + 4 measured
 periods): the ID DAC sets the sensitivity as 1/ID, the offset array moves the reading by
 one unit per code, and the calibration mux's on-chip references give the widths of an
-external CX0 and CX0 + FS. Eight runs (about 20 min on 2 cores): run with OCPW_LONG=1;
+external CX0 and CX0 + FS. Eight runs (about 20 min on 2 cores): `make long`;
 `make check` covers the same words more briefly through tests/test_check.py (trim and
 trim-range benches of the checker)."""
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import pytest
+
+from conftest import need
 
 from ocpwgen import VARIANTS
 from ocpwgen import benches as bn
@@ -19,8 +20,6 @@ from ocpwgen.netlist import TOP_PORTS, trim_port_levels
 V = VARIANTS["humidity"]
 I = V.interface
 N_SETTLE, N_MEAS = 6, 4
-long_only = pytest.mark.skipif(not os.environ.get("OCPW_LONG"),
-                               reason="20 min of transients: set OCPW_LONG=1")
 CODE_KEYS = {"id": "id_code", "dib": "dib_code", "imi": "imi_code", "offset": "offset_code"}
 
 
@@ -63,15 +62,14 @@ def runs(tmp_path_factory):
              "id0_fs": (fs, {"id": 0}), "id31_fs": (fs, {"id": 31}),
              "os0_0": (0.0, {"offset": 0}), "os8_0": (0.0, {"offset": 8}),
              "cal_zero": (0.0, None, "zero"), "cal_full": (0.0, None, "full")}
-    env = os.environ.get("OCPW_TRIM_DIR")       # keep the runs somewhere to look at them
-    root = Path(env) if env else tmp_path_factory.mktemp("trim_hw")
+    need("ngspice", "kit")
+    root = tmp_path_factory.mktemp("trim_hw")
     w = widths(root, cases)
     for k, v in w.items():
         print(f"{k:9s} {v * 1e6:9.4f} us")
     return w
 
 
-@long_only
 def test_id_dac_sets_sensitivity_as_one_over_id(runs):
     """tau = S (dC + offset) with S proportional to 1/ID (eq. 6) and, the pedestal charge
     being fixed, the whole width scales with 1/ID: tau(code) / tau(16) = 60 / (44 + code)."""
@@ -85,7 +83,6 @@ def test_id_dac_sets_sensitivity_as_one_over_id(runs):
     assert runs["id0_fs"] > runs["nom_fs"] > runs["id31_fs"]        # monotonic
 
 
-@long_only
 def test_offset_array_moves_offset_one_unit_per_code(runs):
     s16 = (runs["nom_fs"] - runs["nom_0"]) / I.fs
     off = {c: runs[k] / s16 for c, k in ((0, "os0_0"), (8, "os8_0"), (16, "nom_0"))}
@@ -101,7 +98,6 @@ def test_offset_array_moves_offset_one_unit_per_code(runs):
     assert off[0] - off[16] >= 38e-15
 
 
-@long_only
 def test_cal_references_match_external_capacitors(runs):
     """At typ (cmim factor 1) the low reference reads CX0 + REF_LIFT FS and the high one
     CX0 + (1 + REF_LIFT) FS: readings within 0.5 % of FS of the external-capacitor line."""
@@ -114,7 +110,6 @@ def test_cal_references_match_external_capacitors(runs):
         assert abs(d) <= 0.005 * I.fs
 
 
-@long_only
 def test_references_settle_at_the_temperature_extremes(tmp_path):
     """Issue 5's two failing cases, at the measurement codes (trim.measure_codes): ss, 1.08 V,
     -20 C (the logic latches flipped in one time step at trtol 3 and a false KICK locked the
@@ -122,6 +117,7 @@ def test_references_settle_at_the_temperature_extremes(tmp_path):
     code 1 the mux-switch leakage left a = 0.55 and the FS widths rang 5.16 / 8.24 us). Four
     runs of 6 + 8 periods (about 15 min on 3 cores). Measured: ss -20 C 1.877 / 7.337 us,
     ff 85 C 1.688 / 6.839 us, each within 13 ns over the 8 periods."""
+    need("ngspice", "kit")
     from dataclasses import replace
     from ocpwgen.trim import measure, reference_points, settled
     cd = corners_of(I)

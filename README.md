@@ -9,9 +9,13 @@ closes the loop: tau = dC dVS / (2 ID). Variants: humidity, mems, touch.
 
     make demo     # installs into .venv; builds, simulates and signs off the humidity variant
                   # (ocpwgen signoff humidity --form short: about 20 min on 8 cores)
-    make check    # the test suite (what CI runs through .ci/run)
+    make check    # the test suite (what CI runs through .ci/run); ends with the list of unmet figures
+    make long     # tests of tens of minutes kept out of make check (tests_long/)
 
-Needs Python 3.11+, ngspice 45, KLayout 0.30 and the kit at $PDK_ROOT/ihp-sg13g2.
+Needs Python 3.11+, ngspice 45, KLayout 0.30 (the Python module `klayout`, which `make` installs
+into .venv), Magic 8.3 (extraction of the top), OpenVAF (OpenVAF-reloaded: compiles the
+Verilog-A model) and the kit at $PDK_ROOT/ihp-sg13g2. `make check` needs all of them; `make demo`
+needs all but OpenVAF (the build compiles the Verilog-A model only when openvaf is on PATH).
 
 ## Use
 
@@ -19,12 +23,13 @@ Needs Python 3.11+, ngspice 45, KLayout 0.30 and the kit at $PDK_ROOT/ihp-sg13g2
     ocpwgen spec tests/cases/humidity.toml              # any command takes a name or such a file
 
     ocpwgen build humidity --out build/humidity        # spice/, cdl/, gds/, lef/ of every cell
-    ocpwgen sim humidity --corners typ,slow,fast --mc 40 --seed 7 [--benches parasitic,startup]
+    ocpwgen sim humidity --corners typ,slow,fast --points 9 --mc 40 --seed 7  # transfer line, MC
     ocpwgen verify humidity                             # DRC (full deck) + LVS (deep) of every cell, area
     ocpwgen check humidity [--form short|full]          # every bench vs the frozen table -> results/spec.json
     ocpwgen trim humidity --corner slow --temp 85       # two-point calibration, re-simulated
     ocpwgen trim humidity --widths 1.9e-6 8.3e-6        # silicon: codes from two measured widths
     ocpwgen signoff humidity [--form short|full]        # DRC, LVS, extraction, both views, datasheet.md
+    ocpwgen unmet [humidity]                            # the list of unmet figures (all, or a variant's)
 
 The short form is what `make check` runs (3 dC points, 5 settle + 3 measured periods, 2 Monte Carlo
 seeds); the full form is 9 points, 8 + 16 periods, 16 seeds, drift at every corner. The benches that
@@ -35,10 +40,21 @@ carries the hand-analysis prediction beside the measurement where there is one; 
 not be measured is a FAIL.
 
 Post-layout: `make check` also extracts the humidity top (Magic, docs/extraction.md) and runs the
-checker's transfer bench on it at typ (3 points). Today the layout reads S = 22.80 us/pF, -8.8 % of
-eq. 6 against -4.2 % for the schematic (row limit 5 %: a known miss, see docs/extraction.md); the
-offset (+16 fF) and S stay inside the trim words' reach, and trimmed post-layout figures come from
-`ocpwgen signoff`.
+checker's transfer bench on it at typ (3 points); `ocpwgen signoff` runs every bench post-layout,
+each process corner on the extraction of its paired RC corner (Magic styles: typ `ngspice()`,
+slow `ngspice(hrhc)`, fast `ngspice(lrlc)`; `ngspice.Corner.rc`).
+
+## The list of unmet figures
+
+`src/ocpwgen/data/unmet.toml` holds every row the design misses (variant, view, row, corner, limit,
+best figure, the command that measures it, the attempts) and every row, cell, variant, view, bench
+and fault of the brief not built or not run yet. `make check` prints it whole at its end, with a
+count and this run's figure beside each entry it re-measured; `ocpwgen check` and `ocpwgen signoff`
+print their variant's entries; `ocpwgen unmet` prints it. The tests that measure hold it to the
+truth: a failing row that is not listed fails them (a new miss), and so does a listed row that
+passes (a stale entry: take it off). Nothing in the suite is skipped or xfailed; a missing tool or
+kit fails with one line naming it. A row leaves the list only by passing; "out of reach" needs an
+analysis and three recorded attempts and stays printed.
 
 From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fck=30e3, dvs=0.5, id_code=16)`.
 
@@ -65,5 +81,7 @@ From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fc
 - `ocpwgen.extract`: Magic extraction of the top as an ngspice netlist
 - `ocpwgen.signoff`: layout checks, both views, figure of merit, datasheet
 - `ocpwgen.veriloga`: Verilog-A model of the interface (OpenVAF), characterised from transistor level
+- `ocpwgen.unmet`: the list of unmet figures (data/unmet.toml), its reconciliation with measured rows
+- `ocpwgen.tools`: the tools and kit the commands and tests need (one line naming what is missing)
 - `ocpwgen.cli`: the `ocpwgen` command
 - `docs/spec-review.md`: milestone 1, prediction and decision for every row

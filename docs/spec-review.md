@@ -53,6 +53,7 @@ must shift S by under 1 %: alpha_z = 1200 gives IBIAS = 0.26 uA and a predicted 
 | sensitivity_untrimmed | - | +/-5 % | < 2 % | 2.5x | derived |
 | sensitivity_trimmed | - | 99-101 us/pF | residual <= 0.43 % | 0.57 % | derived |
 | offset_trimmed | - | +/-1 fF | <= 0.63 fF | 0.37 fF | derived |
+| reference_span_onchip | - | +/-1 % of the cmim corner factor | CF/FS = cap_cpara (1.0/1.1/0.9); switch charge < 0.1 % | 10x | derived: the same row as humidity (session 4), written here in issue 14 (the limit was in the table since then, this review lacked the line) |
 | inl | - | <= 0.5 %FS | 0.1 % | 5x | derived |
 | resolution | - | <= 0.8 fF | eq. 36: 3.9 % single = 2.5 fF; mean of 32: 0.57 fF | 1.4x | derived |
 | drift_sensitivity / drift_offset | - | +/-500 ppm/C | < 100 ppm/C | 5x | derived |
@@ -74,6 +75,7 @@ a larger alpha_z would cost current linearly with sqrt(alpha_z) for no brief nee
 | sensitivity_untrimmed | - | +/-5 % | < 2 % | 2.5x | derived |
 | sensitivity_trimmed | - | 0.99-1.01 us/pF | residual <= 0.68 % | 0.32 % | derived |
 | offset_trimmed | - | +/-10 fF | <= 5 fF (10 fF unit) | 5 fF | derived |
+| reference_span_onchip | - | +/-1 % of the cmim corner factor | CF/FS = cap_cpara (1.0/1.1/0.9); switch charge < 0.1 % | 10x | derived: the same row as humidity (session 4), written here in issue 14 (the limit was in the table since then, this review lacked the line) |
 | inl | - | <= 0.5 %FS | 0.1 % | 5x | derived |
 | resolution | - | <= 5 fF | eq. 36: 0.5 % single = 10 fF; mean of 32: 2.2 fF | 2.2x | derived |
 | drift_sensitivity / drift_offset | - | +/-500 ppm/C | < 100 ppm/C | 5x | derived |
