@@ -1,30 +1,22 @@
 """`ocpwgen build` layout views: the humidity build writes gds/lef/cdl for every cell, its top
 (hierarchical, every own cell compared, none black-boxed) is DRC clean (kit full deck,
 --no_density) and LVS clean (deep), within the frozen area; the leaf cells of mems and touch
-are DRC/LVS clean too.  Outputs under build/test_build_layout/ (git-ignored)."""
+are DRC/LVS clean too.  Outputs under a pytest tmp_path_factory folder of this run.  A missing
+klayout module or kit fails with one line (conftest.need)."""
 from __future__ import annotations
 
 import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-pytest.importorskip("klayout.db")
+from conftest import need
+from ocpwgen import VARIANTS
+from ocpwgen.cells import cells_of
+from ocpwgen.netlist import TOP_PORTS, subckts
+from ocpwgen.signoff import area_row, lef_area_mm2
 
-from ocpwgen import VARIANTS  # noqa: E402
-from ocpwgen.build import build  # noqa: E402
-from ocpwgen.cells import cells_of  # noqa: E402
-from ocpwgen.netlist import TOP_PORTS, subckts  # noqa: E402
-from ocpwgen.layout import run_drc, run_lvs  # noqa: E402
-from ocpwgen.layout.kit import RUN_DRC  # noqa: E402
-
-if not Path(RUN_DRC).exists():
-    pytest.skip("IHP SG13G2 kit not found ($PDK_ROOT)", allow_module_level=True)
-
-OUT = Path(__file__).resolve().parents[1] / "build" / "test_build_layout"
-AREA_MM2 = 0.08      # frozen spec row 'area' (humidity)
+AREA_MM2 = VARIANTS["humidity"].row("area").hi      # frozen spec row 'area' (humidity): 0.08
 
 
 def _leaves(v):
@@ -32,9 +24,11 @@ def _leaves(v):
 
 
 @pytest.fixture(scope="module")
-def checks():
-    if OUT.exists():
-        shutil.rmtree(OUT)
+def checks(tmp_path_factory):
+    need("klayout", "kit")
+    from ocpwgen.build import build
+    from ocpwgen.layout import run_drc, run_lvs
+    OUT = tmp_path_factory.mktemp("test_build_layout")
     builds = {v: OUT / v for v in ("humidity", "mems", "touch")}
     for v, d in builds.items():
         build(VARIANTS[v], d)
@@ -62,11 +56,11 @@ def checks():
         res = dict(ex.map(run, tasks))
     for r in res.values():
         print(r)
-    return builds, res, jobs
+    return builds, res, jobs, OUT
 
 
 def test_views_written(checks):
-    builds = checks[0]
+    builds, OUT = checks[0], checks[3]
     d = builds["humidity"]
     for s in subckts(cells_of(VARIANTS["humidity"].interface)):
         for sub, ext in (("gds", "gds"), ("lef", "lef"), ("cdl", "cdl"), ("spice", "spice")):
@@ -85,6 +79,10 @@ def test_humidity_area(checks):
     b = ly.cell("top").bbox_per_layer(ly.layer(189, 0))
     area = b.width() * b.height() * 1e-12
     assert area <= AREA_MM2, f"humidity top {area:.4f} mm2 > {AREA_MM2}"
+    # the signoff area row reads the LEF: its SIZE is the GDS prBoundary, and the row passes
+    lef = lef_area_mm2((checks[0]["humidity"] / "lef" / "top.lef").read_text(), "top")
+    assert lef == round(b.width() * ly.dbu * 1000) * round(b.height() * ly.dbu * 1000) / 1e12
+    assert area_row(VARIANTS["humidity"], lef)["pass"] is True
 
 
 def test_drc_clean(checks):
@@ -108,7 +106,8 @@ def test_sa1_straight_fails_lvs_against_the_true_schematic(checks, tmp_path):
     """Planted fault (issue 7): SA1 wired straight-through in the CDL of the top; LVS of
     the true layout against it must fail."""
     from ocpwgen.faults import sa1_straight
-    builds, _, _ = checks
+    from ocpwgen.layout import run_lvs
+    builds = checks[0]
     d = builds["humidity"]
     cdl = (d / "cdl" / "top.cdl").read_text()
     bad = tmp_path / "top_sa1.cdl"

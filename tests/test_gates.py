@@ -167,3 +167,14 @@ def test_offset_trim_ok():
 
 def test_mean32_too_few_periods_is_not_measured():
     assert ck._mean32_rms_bound([np.ones(3)]) == (None, None)
+
+
+@pytest.mark.parametrize("vname", list(VARIANTS))
+def test_layout_count_rows(vname):
+    """DRC and LVS error counts: 0 passes, one error fails, a missing count fails (the DRC
+    and LVS decks themselves are gated in test_gates_layout.py, the area row there too)."""
+    v = VARIANTS[vname]
+    for name in ("drc_errors", "lvs_errors"):
+        r = v.row(name)
+        assert r.hi == 0 and r.lo is None
+        assert r.passes(0.0) and not r.passes(1.0) and not r.passes(None) and not r.passes(float("nan"))

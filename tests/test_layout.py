@@ -2,27 +2,18 @@
 deck, --no_density) and LVS clean (kit deck, deep), and planted faults must be caught.
 
 All cells are drawn serially (kit PCells are not thread-safe), then every DRC/LVS job runs in
-a thread pool.  Outputs go to build/test_layout/ (git-ignored)."""
+a thread pool.  Outputs go to a pytest tmp_path_factory folder of this run.  A missing klayout
+module or kit fails with one line (conftest.need).  The gates on both sides of each rule (gap
+at / one grid step below M1.b and MIM.b, W one grid step off) are in test_gates_layout.py."""
 from __future__ import annotations
 
 import os
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-pytest.importorskip("klayout.db")
-
-from ocpwgen.circuit import Cmim, Inst, Mos, Res, Subckt  # noqa: E402
-from ocpwgen import layout  # noqa: E402
-from ocpwgen.layout import faults  # noqa: E402
-
-from ocpwgen.layout.kit import RUN_DRC  # noqa: E402
-
-if not Path(RUN_DRC).exists():
-    pytest.skip("IHP SG13G2 kit not found ($PDK_ROOT)", allow_module_level=True)
-
-OUT = Path(__file__).resolve().parents[1] / "build" / "test_layout"
+from conftest import need
+from ocpwgen.circuit import Cmim, Inst, Mos, Res, Subckt
 
 
 def n(name, d, g, s, w, l, ng=1, m=1):
@@ -89,8 +80,11 @@ CELLS = [(inv(), {}), (mirror(), {}), (tgate(), {}), (nand2(), {}), (cpair(), {}
 
 
 @pytest.fixture(scope="module")
-def results():
-    OUT.mkdir(parents=True, exist_ok=True)
+def results(tmp_path_factory):
+    need("klayout", "kit")
+    from ocpwgen import layout
+    from ocpwgen.layout import faults
+    OUT = tmp_path_factory.mktemp("test_layout")
     drawn = {sc.name: layout.draw(sc, lib, str(OUT)) for sc, lib in CELLS}
     jobs = []
     for r in drawn.values():

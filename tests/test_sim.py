@@ -1,17 +1,13 @@
 """`ocpwgen sim` (transfer curve and Monte Carlo driver) in its smallest form: typ, two dC
 points, one seed. The spec rows themselves are held by tests/test_check.py."""
-import shutil
-
-import pytest
-
+from conftest import need
 from ocpwgen import VARIANTS
 from ocpwgen.report import sim_rows
 from ocpwgen.sim import simulate
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
 
 def test_sim_typ_two_points_and_one_mc_seed(tmp_path):
+    need("ngspice", "kit")
     v = VARIANTS["humidity"]
     res = simulate(v, tmp_path, ["typ"], n_points=2, mc=1, seed=7, n_settle=6, n_meas=2)
     assert res["failed_runs"] == []

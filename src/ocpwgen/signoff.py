@@ -36,26 +36,49 @@ def layout_rows(v: Variant, out: Path) -> list[dict]:
                      "limit": "0", "corner": cell, "view": "layout",
                      "measured": float(len(c.lvs.problems) or (0 if c.lvs.match else 1)),
                      "pass": c.lvs.match})
-    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", (out / "lef" / "top.lef").read_text())
-    area = float(m.group(1)) * float(m.group(2)) * 1e-6 if m else None
-    r = v.row("area")
-    rows.append({"name": "area", "unit": r.unit, "brief": r.brief, "limit": r.limit_text(),
-                 "corner": "top", "view": "layout", "measured": area, "pass": r.passes(area)})
+    rows.append(area_row(v, lef_area_mm2((out / "lef" / "top.lef").read_text())))
     return rows
+
+
+def lef_area_mm2(lef_text: str, macro: str | None = None) -> float | None:
+    """Area (mm2) of the SIZE of MACRO `macro` (default: the first MACRO) of a LEF text, or
+    None if there is none. Worked in whole nm (LEF SIZE has 3 decimals in um), so a boundary
+    on the grid gives the exact product: 200.000 BY 400.000 is 0.08 mm2, not 0.0800000001."""
+    for m in re.finditer(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", lef_text, re.M | re.S):
+        if macro is not None and m.group(1) != macro:
+            continue
+        s = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(2))
+        if s is None:
+            return None
+        w, h = (round(float(x) * 1000) for x in s.groups())
+        return w * h / 1e12
+    return None
+
+
+def area_row(v: Variant, area_mm2: float | None) -> dict:
+    """The layout area row of the top: `area_mm2` (None: missing, fails) against the
+    variant's spec row 'area'."""
+    r = v.row("area")
+    return {"name": "area", "unit": r.unit, "brief": r.brief, "limit": r.limit_text(),
+            "corner": "top", "view": "layout", "measured": area_mm2, "pass": r.passes(area_mm2)}
 
 
 def signoff(v: Variant, out: Path, form_name: str = "full", post_benches: frozenset | None = None,
             post_form=None) -> dict:
     from .build import build
     from .checker import FORMS, margins, run_checks
-    from .extract import extracted_netlist
+    from .extract import extracted_netlists
+    from .ngspice import corners_of
     form = FORMS[form_name]
     build(v, out)
     lay = layout_rows(v, out)
-    ext = extracted_netlist(v, out)
-    (out / "spice" / "top_extracted.spice").write_text(ext)
-    sch = run_checks(v, out / "schematic", form)
     pf = post_form or replace(form, mc=0, benches=post_benches or (form.benches - {"mc"}))
+    # each process corner runs on the extraction of its paired RC corner (Corner.rc)
+    cd = corners_of(v.interface)
+    ext = extracted_netlists(v, out, [cd[c] for c in pf.corners])
+    for c, text in ext.items():
+        (out / "spice" / f"top_extracted_{c}.spice").write_text(text)
+    sch = run_checks(v, out / "schematic", form)
     post = run_checks(v, out / "extracted", pf, netlist=ext, view="extracted")
     rows = sch["rows"] + post["rows"] + lay
     margins(v, rows)

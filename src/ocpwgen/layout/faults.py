@@ -1,14 +1,102 @@
 """Planted faults for checking the checkers: each works on a copy and returns its path
-(or, for missize, a modified Subckt to draw and compare against the original CDL)."""
+(or, for missize, a modified Subckt to draw and compare against the original CDL).
+
+Gap sizes are on the kit's manufacturing grid (kit_grid_um); the rule values a test plants
+around come from the kit's DRC deck (kit_rule_um), not from numbers typed here."""
 from __future__ import annotations
 
 import dataclasses
+import functools
+import glob
+import json
 import os
+import re
 
 import klayout.db as db
 
 from ..circuit import Mos, Cmim, Subckt
-from .kit import L
+from .kit import KLAYOUT_TECH, L
+
+DRC_DECKS = os.path.join(KLAYOUT_TECH, "tech", "drc", "rule_decks")
+_RULES_JSON = os.path.join(DRC_DECKS, "sg13g2_tech_default.json")
+_MAXIMAL = os.path.join(DRC_DECKS, "sg13g2_maximal.drc")
+_OFFGRID = os.path.join(DRC_DECKS, "geometry", "3_1_offgrid.drc")
+
+
+@functools.lru_cache(maxsize=None)
+def _json_rules() -> dict:
+    with open(_RULES_JSON) as f:
+        return json.load(f)["drc_rules"]
+
+
+@functools.lru_cache(maxsize=None)
+def kit_grid_um() -> float:
+    """The manufacturing grid (um): "grid" of the kit's DRC rule values
+    (rule_decks/sg13g2_tech_default.json), which must agree with GRID of the kit's offgrid
+    deck (rule_decks/geometry/3_1_offgrid.drc)."""
+    g = float(_json_rules()["grid"])
+    with open(_OFFGRID) as f:
+        m = re.search(r"GRID\s*=\s*([\d.]+)\.nm", f.read())
+    if m is None or abs(float(m.group(1)) * 1e-3 - g) > 1e-12:
+        raise RuntimeError(f"kit grid: {_RULES_JSON} says {g} um, {_OFFGRID} says "
+                           f"{m.group(1) + ' nm' if m else 'nothing'}")
+    return g
+
+
+@functools.lru_cache(maxsize=None)
+def kit_rule_sources(rule: str) -> dict:
+    """{source: value in um} of rule `rule` (e.g. "M1.b", "MIM.b") in the kit's DRC decks:
+    each deck of rule_decks/**.drc whose output('<rule>') reads drc_rules['KEY'] (the value
+    of KEY in sg13g2_tech_default.json), the sg13g2_maximal.drc block that outputs "<rule>"
+    with one literal N.um (or whose layer X.dup is defined with one; the extra rules, run
+    unless --disable_extra_rules), and the json
+    key <rule> with "." as "_" (a value, not a check)."""
+    rules = _json_rules()
+    found = {}
+    pat = re.compile(r"\.output\(\s*['\"]" + re.escape(rule) + r"['\"]")
+    for path in sorted(glob.glob(os.path.join(DRC_DECKS, "**", "*.drc"), recursive=True)):
+        with open(path, encoding="utf-8") as f:
+            text = f.read()
+        for m in pat.finditer(text):
+            block = text[max(0, text.rfind(".output(", 0, m.start())):m.start()]
+            if path == _MAXIMAL:
+                block = block[block.rfind("->"):] if "->" in block else ""
+                nums = re.findall(r"([\d.]+)\.um\b", block)
+                d = re.fullmatch(r"->\s*do\s+(\w+)\.dup\s+end\.\(\)", block.strip())
+                if not nums and d:               # a derived layer: its definition's value
+                    dm = re.search(rf"^{d.group(1)}\s*=\s*(.*)$", text, re.M)
+                    nums = re.findall(r"([\d.]+)\.um\b", dm.group(1)) if dm else []
+                if len(nums) == 1:
+                    found[path] = float(nums[0])
+            else:
+                keys = re.findall(r"drc_rules\['(\w+)'\]", block)
+                if keys:
+                    found[f"{path} (drc_rules['{keys[0]}'])"] = float(rules[keys[0]])
+    key = {k.lower(): k for k in rules}.get(rule.replace(".", "_").lower())
+    if key is not None:
+        found[f"{_RULES_JSON} ({key})"] = float(rules[key])
+    return found
+
+
+def kit_rule_um(rule: str) -> float:
+    """The value (um) the kit's full DRC deck checks rule `rule` with (kit_rule_sources: at
+    least one deck must check it, and every source must agree)."""
+    found = kit_rule_sources(rule)
+    if not any(k.split(" ")[0].endswith(".drc") for k in found):
+        raise KeyError(f"rule {rule} is checked by no deck under {DRC_DECKS} (found: {found})")
+    if len({round(v, 9) for v in found.values()}) > 1:
+        raise RuntimeError(f"rule {rule}: the kit's decks disagree: {found}")
+    return next(iter(found.values()))
+
+
+def _gap_dbu(ly: db.Layout, gap_um: float) -> int:
+    """gap_um in database units; it must be a whole number of kit grid steps."""
+    g, step = gap_um / ly.dbu, kit_grid_um() / ly.dbu
+    n = round(g / step)
+    if n < 1 or abs(g - n * step) > 1e-6:
+        raise ValueError(f"gap {gap_um} um is not a positive whole number of kit grid steps "
+                         f"({kit_grid_um()} um)")
+    return int(round(n * step))
 
 
 def _load(gds, cell):
@@ -26,32 +114,78 @@ def _pin(ly, top, net):
     raise ValueError(f"no pin label {net} in {top.name}")
 
 
+# the Metal1 piece m1_gap adds: 0.40 x 0.30 um (M1.a width 0.16, M1.d area 0.09 met); it faces
+# the cell over 0.30 um only, below the 1.0 um parallel run of M1.e/M1.f (wide-line spacing),
+# so at the M1.b value the whole deck stays clean
+_M1_PIECE_W, _M1_PIECE_H = 400, 300
+
+
 def m1_gap(gds: str, out: str, cell: str, gap_um: float = 0.10) -> str:
-    """Add a Metal1 piece gap_um right of the right-most Metal1 shape (expect M1.b)."""
+    """Add a Metal1 piece exactly gap_um right of the right-most Metal1 shape, level with the
+    middle of its longest right edge (below M1.b: expect M1.b). gap_um: whole grid steps."""
     ly, top = _load(gds, cell)
+    g = _gap_dbu(ly, gap_um)
     m1 = ly.layer(*L["Metal1"])
     reg = db.Region(top.begin_shapes_rec(m1)).merged()
     poly = max(reg.each(), key=lambda p: p.bbox().right)
     b = poly.bbox()
-    g = int(round(gap_um * 1000))
     e = max((e for e in poly.each_edge() if e.p1.x == e.p2.x == b.right), key=lambda e: abs(e.dy()))
     cy = ((e.p1.y + e.p2.y) // 20) * 10
-    top.shapes(m1).insert(db.Box(b.right + g, cy - 150, b.right + g + 400, cy + 150))
+    h = _M1_PIECE_H // 2
+    top.shapes(m1).insert(db.Box(b.right + g, cy - h, b.right + g + _M1_PIECE_W, cy + h))
     ly.write(out)
     return out
 
 
+def _slot_x(plate: db.Box, vias: db.Region, g: int, min_w: int, grid: int) -> int:
+    """Left x of a g-wide slot across `plate`: in the gap between two via columns nearest the
+    plate's middle that holds it (so each side keeps whole vias, MIM.h), each side at least
+    min_w wide (MIM.a); if no gap holds it, at 3/4 of the plate (through vias)."""
+    cols = []                                   # x-projection of the vias, merged
+    for lo, hi in sorted((v.bbox().left, v.bbox().right) for v in vias.each()):
+        if cols and lo <= cols[-1][1]:
+            cols[-1][1] = max(cols[-1][1], hi)
+        else:
+            cols.append([lo, hi])
+    mid = (plate.left + plate.right) // 2
+    best = None
+    for (_, r), (l, _) in zip(cols, cols[1:]):
+        x = (r + l - g) // 2
+        x -= x % grid
+        if x < r:
+            x += grid
+        if x + g > l or x < plate.left + min_w or x + g > plate.right - min_w:
+            continue
+        d = abs((r + l) // 2 - mid)             # by the column gap, not the slot: the
+        if best is None or d < best[0]:         # same gap for every slot width it holds
+            best = (d, x)
+    if best is not None:
+        return best[1]
+    x = plate.left + 3 * plate.width() // 4
+    return x - x % grid
+
+
 def mim_cut(gds: str, out: str, cell: str, gap_um: float = 0.40) -> str:
-    """Cut a gap_um slot through the first MIM plate: two MIM pieces gap_um apart (MIM.b)."""
+    """Cut a gap_um slot across the left-most MIM plate, leaving two MIM pieces exactly gap_um
+    apart (below MIM.b: expect MIM.b). The slot runs between two columns of the plate's vias
+    (Vmim/TopVia1) where it fits, so each piece keeps whole vias (MIM.h) and the TopMetal1
+    plate is left as it is. gap_um: whole grid steps. The copy is written without PCell
+    context (the cmim cells are plain cells in it)."""
     ly, top = _load(gds, cell)
+    g = _gap_dbu(ly, gap_um)
     mim = ly.layer(*L["MIM"])
     reg = db.Region(top.begin_shapes_rec(mim)).merged()
     if reg.is_empty():
         raise ValueError(f"{cell} has no MIM")
     b = min(reg.each(), key=lambda p: p.bbox().left).bbox()
-    g = int(round(gap_um * 1000))
-    x = b.left + 3 * b.width() // 4
-    x -= x % 10
+    vias = db.Region()
+    for ld in (L["TopVia1"], _LAYERS["Vmim"]):
+        li = ly.find_layer(*ld)
+        if li is not None:
+            vias += db.Region(top.begin_shapes_rec(li))
+    vias = vias.merged() & db.Region(b)
+    grid = int(round(kit_grid_um() / ly.dbu))
+    x = _slot_x(b, vias, g, int(round(kit_rule_um("MIM.a") / ly.dbu)), grid)
     slot = db.Region(db.Box(x, b.bottom - 10, x + g, b.top + 10))
     new = reg - slot
     # replace the MIM of the whole hierarchy by the cut, flat, in the top cell
@@ -59,17 +193,29 @@ def mim_cut(gds: str, out: str, cell: str, gap_um: float = 0.40) -> str:
         ly.cell(ci).shapes(mim).clear()
     top.shapes(mim).clear()
     top.shapes(mim).insert(new)
-    ly.write(out)
+    # no PCell context: a reader with the kit's SG13_dev library loaded would otherwise rebuild
+    # the cmim cells, plate included, and undo the cut
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(out, opt)
     return out
 
 
-def missize(sc: Subckt, device: str, factor: float = 1.5) -> Subckt:
-    """Copy of `sc` with one MOS W (or cmim w) scaled: draw it, compare with the original CDL."""
+def missize(sc: Subckt, device: str, factor: float = 1.5, dw_um: float | None = None) -> Subckt:
+    """Copy of `sc` with one MOS W (or cmim w) changed: scaled by `factor`, or, with dw_um,
+    moved by dw_um (um, per finger of a MOS: the drawn W changes by ng x dw_um; it must be a
+    whole number of kit grid steps). Draw it and compare with the original CDL."""
+    if dw_um is not None:
+        n = round(dw_um / kit_grid_um())
+        if n == 0 or abs(dw_um - n * kit_grid_um()) > 1e-9:
+            raise ValueError(f"dw_um {dw_um} is not a non-zero whole number of kit grid steps "
+                             f"({kit_grid_um()} um)")
     els = []
     hit = False
     for e in sc.elements:
         if getattr(e, "name", None) == device and isinstance(e, (Mos, Cmim)):
-            e = dataclasses.replace(e, w=round(e.w * factor, 3))
+            w = round(e.w + dw_um, 6) if dw_um is not None else round(e.w * factor, 3)
+            e = dataclasses.replace(e, w=w)
             hit = True
         els.append(e)
     if not hit:
