@@ -67,8 +67,8 @@ def _corners(text: str, known: dict) -> list[str]:
 def validate(args) -> Variant:
     """Check every argument of a parsed command line; nothing is simulated or written.
     Returns the variant; raises UsageError, SpecError or DesignError (one line each)."""
-    if args.cmd == "unmet" and args.variant is None:
-        return None
+    if args.cmd == "unmet":
+        return None if args.variant is None else load_variant(args.variant)
     v = load_variant(args.variant)
     default = f"build/{v.name}"
     if args.cmd == "trim":

@@ -54,9 +54,9 @@ class Entry:
         return [(self.variant, self.view, self.item, c) for c in self.corners]
 
     def line(self) -> str:
-        return (f"{self.variant:<8} {self.view:<9} {self.item:<28} {self.corner:<14} "
-                f"limit {self.limit:<18} best {self.best:<22} {self.kind:<9} {self.status}"
-                + (f" (issue {self.issue})" if self.issue else ""))
+        return (f"{self.variant} | {self.view} | {self.item} | {self.corner} | limit {self.limit} "
+                f"| best {self.best} | {self.kind}, {self.status}"
+                + (f", issue {self.issue}" if self.issue else ""))
 
 
 _REQUIRED = ("variant", "view", "item", "corner", "limit", "best", "command", "kind", "status")
@@ -159,9 +159,11 @@ def summary(entries: list[Entry] | None = None, title: str = "Unmet figures") ->
     entries = load() if entries is None else entries
     misses = sum(e.kind == "miss" for e in entries)
     confirmed = [e for e in entries if any(SEEN.get(k, (None, None))[1] is False for k in e.keys())]
-    lines = [f"{title}: {len(entries)} entries ({misses} measured misses, "
-             f"{len(entries) - misses} not built or not run); this run re-measured "
-             f"{len(confirmed)} of them, still failing"]
+    head = (f"{title}: {len(entries)} entries ({misses} measured misses, "
+            f"{len(entries) - misses} not built or not run)")
+    if SEEN:
+        head += f"; this run re-measured {len(confirmed)} of them, still failing"
+    lines = [head]
     for e in entries:
         seen = [(k[3], SEEN[k]) for k in e.keys() if k in SEEN]
         now = "; ".join(f"{c if len(e.corners) > 1 else ''}{' ' if len(e.corners) > 1 else ''}"
