@@ -84,6 +84,7 @@ def _row(name, corner, passed, view="extracted", measured=1.0):
 
 def test_reconcile_new_miss_and_stale_entry():
     entries = unmet.parse(LIST)
+    seen = dict(unmet.SEEN)
     new, stale = unmet.reconcile("humidity", [_row("inl", "typ", False)], entries)
     assert new == [] and stale == []                             # listed miss, still failing
     new, stale = unmet.reconcile("humidity", [_row("inl", "fast", False)], entries)
@@ -97,6 +98,7 @@ def test_reconcile_new_miss_and_stale_entry():
     new, stale = unmet.reconcile("mems", [_row("inl", "typ", False)], entries)
     assert len(new) == 1                                         # another variant too
     assert "stale entry" in unmet.explain([], [entries[0]])
+    assert unmet.SEEN == seen, "hand-made rows must not stand beside the real list's entries"
 
 
 @pytest.mark.parametrize("edit, words", [

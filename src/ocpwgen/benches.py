@@ -184,8 +184,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
     if pt.noise is not None:   # white current noise of the CA outputs and ID, from .noise
         seed, psd = pt.noise
         nt = 2 * tr                          # one-sided psd of held samples: 2 rms^2 nt
-        lines.append(f"INZ xtop.vc1 xtop.vc2 dc 0 trnoise({(psd / (2 * nt)) ** 0.5:.4e} "
-                     f"{nt:.4e} 0 0)")
+        lines.append(noise_source("INZ", "xtop.vc1", "xtop.vc2", psd, nt))
     vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START, VC_START)
     ramp = (f" v(vs)={VS_START} v(xtop.xrg.n)={N_START}"
             if ".subckt rampgen" in netlist.lower() else "")   # extracted top: flat, no N
@@ -201,9 +200,21 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
     if pt.mc_seed is None and pt.noise is None:
         return bench, None
     seed = pt.mc_seed if pt.noise is None else (pt.mc_seed or 0) * 1000 + pt.noise[0]
-    driver = (f"* driver, seed {seed} (mismatch and/or trnoise)\n.control\nsetseed {seed}\n"
-              "source bench.cir\nrun\nquit\n.endc\n.end\n")
-    return bench, driver
+    return bench, driver_deck(seed)
+
+
+def noise_source(name: str, a: str, b: str, psd: float, nt: float) -> str:
+    """White current noise of one-sided density psd (A^2/Hz) from a to b: Gaussian samples
+    held for nt (one-sided psd 2 rms^2 nt below 1/nt). trrandom, not trnoise: ngspice 45's
+    trnoise ignores setseed (three runs of one deck and seed gave three sequences);
+    trrandom follows it (tests/test_seeds.py)."""
+    return f"{name} {a} {b} dc 0 trrandom(2 {nt:.4e} 0 {(psd / (2 * nt)) ** 0.5:.4e} 0)"
+
+
+def driver_deck(seed: int, bench: str = "bench.cir") -> str:
+    """Control deck that seeds ngspice's random numbers (mismatch, trrandom) and runs bench."""
+    return (f"* driver, seed {seed} (mismatch and/or trrandom)\n.control\nsetseed {seed}\n"
+            f"source {bench}\nrun\nquit\n.endc\n.end\n")
 
 
 def write_point(iface: Interface, pt: TransferPoint, netlist: str | None, root: Path) -> Path:

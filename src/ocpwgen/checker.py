@@ -6,7 +6,7 @@ Benches (each figure printed beside its hand-analysis prediction):
   transfer   eq. 6 sensitivity, end-point/best-fit INL, supply currents
   parasitic  5 pF from IN1 or IN2 to ground (eq. 11)
   zin        CA input impedance at fck, |z_in| w CXM against 1/alpha_z (eq. 11)
-  noise      .noise of CA + ID at the VC nodes; sizes the trnoise of the jitter bench
+  noise      .noise of CA + ID at the VC nodes; sizes the injected noise of the jitter bench
   jitter     rms of the 32-period mean pulse width, in fF, and its spectrum
   drift      sensitivity and offset from temp_min to temp_max, ppm/C
   linestep   supply 1.08 <-> 1.32 V while running; settling in periods
@@ -409,7 +409,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         pred = math.sqrt(psd[c] * T / (2 * 32)) / iface.dvs
         res, single = _mean32_rms_bound(seqs) if seqs else (None, None)
         res = None if res is None else res / iface.sensitivity
-        note = (f"trnoise {math.sqrt(psd[c]) * 1e15:.3g} fA/rtHz from .noise; prediction "
+        note = (f"injected {math.sqrt(psd[c]) * 1e15:.3g} fA/rtHz from .noise; prediction "
                 "sqrt(psd T / 64) / dVS; measured: white bound sigma(width) / sqrt(32)")
         if single is not None and not noise_acting(single / iface.sensitivity, pred * math.sqrt(32)):
             # the widths barely move: the noise source is not acting, so nothing was measured

@@ -155,7 +155,7 @@ def plot_check(v: Variant, info: dict, out: Path) -> list[Path]:
                 p = (np.abs(np.fft.rfft(x)) ** 2 * 2 * T / len(x))[1:]
                 ax.loglog(f, np.sqrt(p) / v.interface.sensitivity * 1e15, label=c)
         ax.set(xlabel="frequency (Hz)", ylabel="fF / sqrt(Hz)",
-               title="spectrum of the per-period pulse width (trnoise)")
+               title="spectrum of the per-period pulse width (injected noise)")
         ax.legend()
         fig.tight_layout()
         files.append(out / "jitter.png")

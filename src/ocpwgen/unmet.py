@@ -124,10 +124,12 @@ def record(variant: str, rows: list[dict]) -> None:
 def reconcile(variant: str, rows: list[dict], entries: list[Entry] | None = None
               ) -> tuple[list[dict], list[Entry]]:
     """(new misses, stale entries) of `rows` (checker rows: name, corner, view, measured,
-    pass) against the list. A row with pass None (not held at that corner) says nothing."""
-    entries = load() if entries is None else entries
+    pass) against the list (or `entries`, e.g. a test's own). A row with pass None (not held
+    at that corner) says nothing."""
+    if entries is None:       # the real list: this run's figures go beside its entries
+        entries = load()
+        record(variant, rows)
     listed = {k: e for e in entries for k in e.keys()}
-    record(variant, rows)
     new = [r for r in rows if r.get("pass") is False and row_key(variant, r) not in listed]
     passing = {row_key(variant, r) for r in rows if r.get("pass") is True}
     failing = {row_key(variant, r) for r in rows if r.get("pass") is False}
