@@ -5,6 +5,7 @@ ends the command with one line `ocpwgen: error: ...` on stderr and exit code 2."
 from __future__ import annotations
 
 import argparse
+import signal
 import json
 import math
 import sys
@@ -309,6 +310,8 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
+    if argv is None and hasattr(signal, "SIGPIPE"):    # `ocpwgen unmet | head`: no traceback
+        signal.signal(signal.SIGPIPE, signal.SIG_DFL)
     try:
         args = build_parser().parse_args(argv)
     except SystemExit as e:      # --help (0) or a one-line argparse error (2)
