@@ -4,8 +4,16 @@
 `.subckt top <ports>` from `<build_dir>/gds/top.gds` (written by `ocpwgen build`), for the
 benches in place of `Interface.netlist()`:
 
-    from ocpwgen.extract import extract, extracted_netlist, pre_post_transfer
+    from ocpwgen.extract import extract, extracted_netlist, extracted_netlists, pre_post_transfer
     text = extracted_netlist(v, Path("build/humidity"))          # -> build/humidity/extract/
+    per_corner = extracted_netlists(v, Path("build/humidity"), corners_of(v.interface))
+
+RC corners: each process corner is paired with a Magic extraction style of the kit
+(`ngspice.Corner.rc`): typ `ngspice()` (nominal), slow `ngspice(hrhc)`, fast `ngspice(lrlc)`;
+`ocpwgen signoff` runs each corner on its own extraction (`extract_<rc>/`). Humidity top, total
+parasitic C: nominal 7834 fF, hrhc 8545 fF, lrlc 7098 fF (2477 / 2516 / 2402 C lines; this flow
+extracts no wire R, so the RC corner moves C only). The figures below were measured on the
+nominal extraction; the list of unmet figures (src/ocpwgen/data/unmet.toml) holds today's misses.
 
 ## Flow
 1. Magic 8.3 with the kit rcfile (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`):
