@@ -126,3 +126,16 @@ def test_summary_prints_every_entry_with_a_count():
     lines = unmet.summary(entries)
     assert lines[0].startswith("Unmet figures: 1 entries") and len(lines) == 2
     assert "inl" in lines[1] and "0.6 %FS" in lines[1]
+
+
+def test_cli_prints_a_variants_entries(capsys):
+    """`ocpwgen unmet mems` (and the tail of `ocpwgen check/signoff mems`) prints mems's
+    entries and those of all variants, with the count first."""
+    from ocpwgen.cli import main
+    assert main(["unmet", "mems"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    want = unmet.of_variant("mems")
+    assert out[0].startswith(f"Unmet figures of mems: {len(want)} entries")
+    assert len(out) == len(want) + 1
+    assert all(ln.split(" | ")[0] in ("mems", "all") for ln in out[1:])
+    assert main(["unmet", "nokit"]) == 2
