@@ -6,7 +6,6 @@ klayout module or kit fails with one line (conftest.need)."""
 from __future__ import annotations
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -27,7 +26,7 @@ def _leaves(v):
 def checks(tmp_path_factory):
     need("klayout", "kit")
     from ocpwgen.build import build
-    from ocpwgen.layout import run_drc, run_lvs
+    from ocpwgen.layout import run_drc_lvs
     OUT = tmp_path_factory.mktemp("test_build_layout")
     builds = {v: OUT / v for v in ("humidity", "mems", "touch")}
     for v, d in builds.items():
@@ -44,16 +43,9 @@ def checks(tmp_path_factory):
     tasks = [(k, v, c) for v, c in jobs for k in ("drc", "lvs")]
     tasks.sort(key=lambda t: t[2] != "top")
 
-    def run(t):
-        k, v, c = t
-        d = builds[v]
-        gds, cdl = str(d / "gds" / f"{c}.gds"), str(d / "cdl" / f"{c}.cdl")
-        rd = str(d / "verify" / c / k)
-        r = run_drc(gds, c, rd, verbose=False) if k == "drc" else run_lvs(gds, cdl, c, rd, verbose=False)
-        return (k, v, c), r
-
-    with ThreadPoolExecutor(max(2, min(8, os.cpu_count() or 2))) as ex:
-        res = dict(ex.map(run, tasks))
+    res = run_drc_lvs((((k, v, c), k, str(builds[v] / "gds" / f"{c}.gds"),
+                        str(builds[v] / "cdl" / f"{c}.cdl"), c, str(builds[v] / "verify" / c / k))
+                       for k, v, c in tasks), max(2, min(8, os.cpu_count() or 2)))
     for r in res.values():
         print(r)
     return builds, res, jobs, OUT

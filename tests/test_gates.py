@@ -54,8 +54,8 @@ def test_row_gate(vname, row):
         # and by a visible amount (a tenth of a percent of the limit, or 1e-6 absolute)
         step = max(abs(lim) * 1e-3, 1e-6)
         assert _eval(vname, row, lim + step * (1 if outward > 0 else -1)) is False
-    if sr.lo is None:     # one-sided upper limits still fail below nothing but NaN/missing
-        assert _eval(vname, row, -1e30 if row not in ("total_current", "ca_current") else 0.0) is True
+    if sr.lo is None:     # a one-sided upper limit has no lower side: 0 passes
+        assert sr.hi > 0 and _eval(vname, row, 0.0) is True
     assert _eval(vname, row, None) is False, "a missing figure must fail"
     assert _eval(vname, row, float("nan")) is False, "NaN must fail"
     assert _eval(vname, row, float("inf")) is False

@@ -13,7 +13,6 @@
 Outputs under pytest's tmp_path. A missing klayout module or kit fails with one line."""
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -83,15 +82,8 @@ def gates(kit, tmp_path_factory):
                           str(out / f"w_{n}_{dev}_{sign:+d}"))
         jobs.append(("lvs", (n, dev, sign), bad.gds, drawn[n].cdl_path, n))
 
-    def run(j):
-        kind, key, gds, cdl, cell = j
-        rd = str(out / f"{kind}_{'_'.join(map(str, key))}")
-        if kind == "drc":
-            return (kind, key), layout.run_drc(gds, cell, rd, verbose=False)
-        return (kind, key), layout.run_lvs(gds, cdl, cell, rd, verbose=False)
-
-    with ThreadPoolExecutor(2) as ex:
-        res = dict(ex.map(run, jobs))
+    res = layout.run_drc_lvs((((k, key), k, g, c, cell, str(out / f"{k}_{'_'.join(map(str, key))}"))
+                              for k, key, g, c, cell in jobs), 2)
     for k, v in res.items():
         print(k, v)
     return {"drawn": drawn, "gaps": gaps, "res": res, "sc": sc}

@@ -8,7 +8,6 @@ at / one grid step below M1.b and MIM.b, W one grid step off) are in test_gates_
 from __future__ import annotations
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -103,15 +102,8 @@ def results(tmp_path_factory):
     jobs.append(("lvs", "f_short", faults.short_nets(mir.gds, str(fd / "short.gds"), "mirror", "IREF", "IOUT"),
                  mir.cdl_path, "mirror"))
 
-    def run(j):
-        kind, tag, gds, cdl, cell = j
-        rd = str(OUT / f"{kind}_{tag}")
-        if kind == "drc":
-            return (kind, tag), layout.run_drc(gds, cell, rd, verbose=False)
-        return (kind, tag), layout.run_lvs(gds, cdl, cell, rd, verbose=False)
-
-    with ThreadPoolExecutor(max(2, min(4, os.cpu_count() or 2))) as ex:
-        res = dict(ex.map(run, jobs))
+    res = layout.run_drc_lvs((((k, t), k, g, c, cell, str(OUT / f"{k}_{t}"))
+                              for k, t, g, c, cell in jobs), max(2, min(4, os.cpu_count() or 2)))
     for k, v in res.items():
         print(v)
     return drawn, res

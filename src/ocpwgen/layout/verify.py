@@ -175,41 +175,44 @@ class CellCheck:
         return f"{self.drc}\n{self.lvs}"
 
 
+def run_drc_lvs(tasks, jobs: int = None, verbose: bool = False) -> dict:
+    """Run DRC and LVS jobs in a thread pool (each is its own kit process): tasks are
+    (key, kind "drc"/"lvs", gds, cdl or None, cell, run_dir); returns {key: result}."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def run(t):
+        key, kind, gds, cdl, cell, rd = t
+        r = run_drc(gds, cell, rd, verbose=False) if kind == "drc" else \
+            run_lvs(gds, cdl, cell, rd, verbose=False)
+        if verbose:
+            print(r, flush=True)
+        return key, r
+
+    jobs = jobs or len(os.sched_getaffinity(0)) or 2
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        return dict(ex.map(run, list(tasks)))
+
+
 def verify_all(build_dir, cells=None, jobs: int = None, verbose: bool = True) -> Dict[str, CellCheck]:
     """DRC (full deck, --no_density) and LVS (deep) of every cell written by
     `ocpwgen build` (<build_dir>/gds/<cell>.gds against <build_dir>/cdl/<cell>.cdl), all runs
     in parallel (`jobs`, default nproc).  `cells`: names or Subckt objects (default: every
     GDS in <build_dir>/gds).  Run directories: <build_dir>/verify/<cell>/{drc,lvs}.
     Prints one line per check (failing rules with counts, mismatching devices/nets/pins)."""
-    from concurrent.futures import ThreadPoolExecutor
     bd = os.path.abspath(str(build_dir))
     if cells is None:
         names = sorted(os.path.splitext(f)[0] for f in os.listdir(os.path.join(bd, "gds")) if f.endswith(".gds"))
     else:
         names = [getattr(c, "name", c) for c in cells]
-    jobs = jobs or len(os.sched_getaffinity(0)) or 2
     tasks = []
     for n in names:
         gds, cdl = os.path.join(bd, "gds", n + ".gds"), os.path.join(bd, "cdl", n + ".cdl")
         for f in (gds, cdl):
             if not os.path.exists(f):
                 raise FileNotFoundError(f)
-        tasks.append((n, "drc", gds, cdl))
-        tasks.append((n, "lvs", gds, cdl))
+        for kind in ("drc", "lvs"):
+            tasks.append(((n, kind), kind, gds, cdl, n, os.path.join(bd, "verify", n, kind)))
     # big cells first: the longest runs start early
     tasks.sort(key=lambda t: -os.path.getsize(t[2]))
-
-    def run(t):
-        n, kind, gds, cdl = t
-        rd = os.path.join(bd, "verify", n, kind)
-        if kind == "drc":
-            r = run_drc(gds, n, rd, verbose=False)
-        else:
-            r = run_lvs(gds, cdl, n, rd, verbose=False)
-        if verbose:
-            print(r, flush=True)
-        return (n, kind), r
-
-    with ThreadPoolExecutor(max(1, jobs)) as ex:
-        res = dict(ex.map(run, tasks))
+    res = run_drc_lvs(tasks, jobs, verbose)
     return {n: CellCheck(n, res[(n, "drc")], res[(n, "lvs")]) for n in names}
