@@ -47,7 +47,8 @@ def _rows(res, name):
 ROWS = ["total_current", "ca_current", "sensitivity_untrimmed", "loop_regulates", "inl",
         "parasitic_shift", "drift_sensitivity", "drift_offset", "resolution", "resolution_vs_noise",
         "sensitivity_trimmed", "offset_trimmed", "reference_span_onchip", "startup_periods",
-        "linestep_periods", "mc_runs_ok", "trimrange_id_covers", "trimrange_offset_ok"]
+        "linestep_periods", "mc_runs_ok", "trimrange_id_covers", "trimrange_offset_ok",
+        "powerup_periods", "powerup_agreement", "logic_function", "logic_margin"]
 
 
 @pytest.mark.parametrize("name", ROWS)
@@ -111,3 +112,44 @@ def test_mean32_bound_on_known_sequences():
     assert abs(single / 2e-9 - 1) < 0.1
     assert abs(res / (2e-9 / math.sqrt(32)) - 1) < 0.1
     assert _mean32_rms_bound([np.ones(3)]) == (None, None)     # too few periods: not measured
+
+
+# The benches' maximum step is T/660 (50 ns at 30 kHz); the same two points at 5 ns.
+FINE_STEP = 5e-9
+
+
+def test_step_accuracy(short_check, tmp_path):
+    """No figure of the checker moves by more than a tenth of its margin between the
+    benches' maximum step and 5 ns: S and offset of the typ transfer line (dC = 0 and FS,
+    the same points and periods as the short form) against the margins of the untrimmed and
+    trimmed sensitivity and the trimmed offset at typ."""
+    from ocpwgen import benches as bn
+    from ocpwgen.checker import margins
+    from ocpwgen.ngspice import corners_of, run_many
+    v, _, res = short_check
+    iface, fs = v.interface, v.interface.fs
+    typ = corners_of(iface)["typ"]
+    fine = [bn.TransferPoint(dc, typ, SHORT.n_settle, SHORT.n_meas, max_step=FINE_STEP)
+            for dc in (0.0, fs)]
+    runs = run_many([bn.write_point(iface, p, None, tmp_path) for p in fine], "max step 5 ns")
+    t_fine = [bn.parse_point(iface, p, r.values, r.seconds).tau_mean for p, r in zip(fine, runs)]
+    tr = res["info"]["transfer"]["typ"]
+    assert tr["dc"][0] == 0.0 and tr["dc"][-1] == fs, tr["dc"]
+    t_bench = [tr["tau"][0], tr["tau"][-1]]
+    assert None not in t_fine + t_bench, (t_fine, t_bench)
+    s_b, s_f = ((b - a) / fs for a, b in (t_bench, t_fine))
+    o_b, o_f = t_bench[0] / s_b, t_fine[0] / s_f
+    rows = [dict(r) for r in res["rows"] if r["corner"] == "typ"]
+    margins(v, rows)
+    m = {r["name"]: r for r in rows}
+    ds_pct = abs(s_f / s_b - 1) * 100
+    do_ff = abs(o_f - o_b) * 1e15
+    print(f"max step {FINE_STEP * 1e9:g} ns vs T/660: S {s_b * 1e-6:.5g} -> {s_f * 1e-6:.5g} us/pF "
+          f"({ds_pct:.4f} %), offset {o_b * 1e15:.4g} -> {o_f * 1e15:.4g} fF ({do_ff:.4f} fF); "
+          f"widths {[f'{t * 1e6:.5f}' for t in t_bench]} -> {[f'{t * 1e6:.5f}' for t in t_fine]} us")
+    su, st, ot = (m[k]["margin"] for k in ("sensitivity_untrimmed", "sensitivity_trimmed",
+                                            "offset_trimmed"))
+    assert ds_pct <= su / 10, f"S moved {ds_pct:.4f} %: a tenth of the untrimmed margin is {su / 10:.4f} %"
+    st_pct = st / m["sensitivity_trimmed"]["measured"] * 100
+    assert ds_pct <= st_pct / 10, f"S moved {ds_pct:.4f} %: a tenth of the trimmed margin is {st_pct / 10:.4f} %"
+    assert do_ff <= ot / 10, f"offset moved {do_ff:.4f} fF: a tenth of the trimmed margin is {ot / 10:.4f} fF"

@@ -80,10 +80,63 @@ def _extra(row, value, predicted=None) -> bool | None:
     return [r for r in out if r["name"] == row][0]["pass"]
 
 
-@pytest.mark.parametrize("row", ["startup_periods", "linestep_periods"])
+@pytest.mark.parametrize("row", ["startup_periods", "linestep_periods", "powerup_periods"])
 def test_settling_rows(row):
     assert _extra(row, 3.0) is True and _extra(row, 0.0) is True
     assert _extra(row, None) is False and _extra(row, float("nan")) is False
+
+
+@pytest.mark.parametrize("row,limit", [("startup_periods", ck.STARTUP_MAX_PERIODS),
+                                       ("powerup_periods", ck.POWERUP_MAX_PERIODS)])
+def test_settling_limit_in_periods(row, limit):
+    assert _extra(row, limit) is True and ck.settles_within(limit, limit)
+    assert _extra(row, limit + 1) is False and not ck.settles_within(limit + 1, limit)
+    assert _extra(row, -1) is False and not ck.settles_within(None, limit)
+
+
+def test_powerup_agreement():
+    lim = ck.POWERUP_AGREE_FS * 100
+    assert _extra("powerup_agreement", lim) is True and _extra("powerup_agreement", 0.0) is True
+    for x in (math.nextafter(lim, math.inf), lim * 1.001, -1e-9, None, float("nan")):
+        assert _extra("powerup_agreement", x) is False
+
+
+def test_logic_rows():
+    assert _extra("logic_function", 0) is True
+    for x in (1, None, float("nan")):
+        assert _extra("logic_function", x) is False
+    lim = ck.LOGIC_MARGIN_GATES
+    assert _extra("logic_margin", lim) is True and _extra("logic_margin", 1e4) is True
+    for x in (math.nextafter(lim, -math.inf), 0.0, None, float("nan")):
+        assert _extra("logic_margin", x) is False
+
+
+def _timing(widths, kicks, margins=None):
+    from ocpwgen.benches import LogicTiming
+    return LogicTiming(20e-12, {"a": 5e-9} if margins is None else margins, list(widths), list(kicks))
+
+
+def test_logic_errors_thresholds():
+    """P width off by just under / over LOGIC_WIDTH_TOL, KICK just inside / outside its
+    on and off fractions, a missing period."""
+    exp = [(0.1, False), (0.0, True)]
+    tol = ck.LOGIC_WIDTH_TOL
+    assert ck.logic_errors(_timing([0.1 + tol * 0.99, 0.0], [0.0, ck.LOGIC_KICK_ON]), exp) == 0
+    assert ck.logic_errors(_timing([0.1 + tol * 1.01, 0.0], [0.0, ck.LOGIC_KICK_ON]), exp) == 1
+    assert ck.logic_errors(_timing([0.1 - tol * 1.01, 0.0], [0.0, ck.LOGIC_KICK_ON]), exp) == 1
+    assert ck.logic_errors(_timing([0.1, 0.0], [ck.LOGIC_KICK_OFF, 0.45]), exp) == 0
+    assert ck.logic_errors(_timing([0.1, 0.0], [ck.LOGIC_KICK_OFF * 1.01, 0.45]), exp) == 1
+    assert ck.logic_errors(_timing([0.1, 0.0], [0.0, ck.LOGIC_KICK_ON * 0.99]), exp) == 1
+    assert ck.logic_errors(_timing([0.1], [0.0]), exp) == 1
+
+
+def test_logic_margin_gates():
+    g = 20e-12
+    t = _timing([], [], {"a": 100 * g, "b": 300 * g})
+    assert ck.logic_margin_gates(t, g) == pytest.approx(100)
+    assert ck.logic_margin_gates(_timing([], [], {"a": float("nan")}), g) is None
+    assert ck.logic_margin_gates(_timing([], [], {}), g) is None
+    assert ck.logic_margin_gates(t, 0.0) is None
 
 
 def test_mc_runs_ok():

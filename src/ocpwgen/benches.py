@@ -30,6 +30,20 @@ class TransferPoint:
     label: str = ""                   # bench name, part of the run directory
     solver: int = 0                   # index into SOLVER_OPTIONS (retry after a failed op)
     trtol: int | None = None          # None: TRTOL
+    powerup: bool = False             # start from the plain operating point (no .ic)
+    ck_edge: float | None = None      # clock rise/fall time, s; None: CK_EDGE
+    steps: str = "bench"              # solver settings: "bench" (BENCH_OPTIONS) or "default"
+    max_step: float | None = None     # None: T / 660 (bench) or DEFAULT_MAX_STEP (default)
+
+    def __post_init__(self):
+        if self.steps not in STEPS:
+            raise ValueError(f"steps = {self.steps!r}: one of {', '.join(STEPS)}")
+        for k in ("ck_edge", "max_step"):
+            x = getattr(self, k)
+            if x is not None and not x > 0:
+                raise ValueError(f"{k} = {x!r} must be positive")
+        if self.powerup and self.vc_init is not None:
+            raise ValueError("a power-up point starts from the operating point: no vc_init")
 
     @property
     def tag(self) -> str:
@@ -48,6 +62,14 @@ class TransferPoint:
             t += f"_{k.replace('_code', '')}{c}"
         if self.trtol is not None:
             t += f"_tt{self.trtol}"
+        if self.powerup:
+            t += "_pu"
+        if self.ck_edge is not None:
+            t += f"_e{self.ck_edge * 1e9:g}ns"
+        if self.steps != "bench":
+            t += f"_{self.steps}"
+        if self.max_step is not None:
+            t += f"_ms{self.max_step * 1e9:g}ns"
         if self.solver:
             t += f"_s{self.solver}"
         if self.mc_seed is not None:
@@ -84,6 +106,15 @@ N_SETTLE = 5
 # budget: 1 would add about half to make check); `ocpwgen trim` (trim.measure) runs at 1.
 TRTOL = 3
 TRTOL_FINE = 1
+
+# Power-up bench (powerup=True): no .ic; the start is ngspice's plain operating point.
+# Solver settings: "bench" = the options line of transfer_deck (gear, reltol 1e-4, trtol
+# TRTOL, tight abstol/chgtol) and a maximum step of T/660; "default" = ngspice's own
+# defaults (trap, trtol 7, reltol 1e-3, chgtol 1e-14: no .options line) with a maximum step
+# of DEFAULT_MAX_STEP, as a user's bench written from scratch would run.
+STEPS = ("bench", "default")
+DEFAULT_MAX_STEP = 20e-9
+CK_EDGE = 20e-9            # clock rise/fall time of the benches (T/200 when that is shorter)
 
 # Solver options; the second set is tried once when the first finds no operating point
 # (seen: mos_tt at -20 C, where 20 static gmin steps end in NaN; dynamic gmin works).
@@ -158,7 +189,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
     temp = pt.corner.temp if pt.temp is None else pt.temp
     t0 = pt.n_settle * T
     t1 = (pt.n_settle + pt.n_meas) * T
-    tr = min(20e-9, T / 200)
+    tr = min(CK_EDGE, T / 200) if pt.ck_edge is None else pt.ck_edge
     lines = [f"* transfer bench {pt.tag}",
              pt.corner.lib_lines(mismatch=pt.mc_seed is not None).rstrip(),
              netlist,
@@ -174,9 +205,13 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
              f"VCK ck 0 PULSE(0 {vdd} {T / 2} {tr} {tr} {T / 2 - tr} {T})",
              f"CX vs in1 {iface.cx0 + pt.dc:.6e}",
              f"CR vs in2 {iface.cr:.6e}",
-             xtop_line(iface, pt.cal),
-             ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
-             f"trtol={TRTOL if pt.trtol is None else pt.trtol} itl4=100 {SOLVER_OPTIONS[pt.solver]}"]
+             xtop_line(iface, pt.cal)]
+    if pt.steps == "bench":
+        lines.append(".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
+                     f"trtol={TRTOL if pt.trtol is None else pt.trtol} itl4=100 "
+                     f"{SOLVER_OPTIONS[pt.solver]}")
+    elif pt.solver:     # default settings; the retry only changes how the op is found
+        lines.append(f".options {SOLVER_OPTIONS[pt.solver]}")
     if pt.cpar1:
         lines.append(f"CP1 in1 0 {pt.cpar1:.6e}")
     if pt.cpar2:
@@ -185,11 +220,13 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         seed, psd = pt.noise
         nt = 2 * tr                          # one-sided psd of held samples: 2 rms^2 nt
         lines.append(noise_source("INZ", "xtop.vc1", "xtop.vc2", psd, nt))
-    vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START, VC_START)
-    ramp = (f" v(vs)={VS_START} v(xtop.xrg.n)={N_START}"
-            if ".subckt rampgen" in netlist.lower() else "")   # extracted top: flat, no N
-    lines.append(f".ic v(xtop.vc1)={vc1} v(xtop.vc2)={vc2}{ramp}")
-    lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {T / 660:.4e}")  # .ic holds VC during the op
+    if not pt.powerup:
+        vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START, VC_START)
+        ramp = (f" v(vs)={VS_START} v(xtop.xrg.n)={N_START}"
+                if ".subckt rampgen" in netlist.lower() else "")   # extracted top: flat, no N
+        lines.append(f".ic v(xtop.vc1)={vc1} v(xtop.vc2)={vc2}{ramp}")  # held during the op
+    hmax = pt.max_step or (T / 660 if pt.steps == "bench" else DEFAULT_MAX_STEP)
+    lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {hmax:.4e}")
     lines.append(f".meas tran pmean avg v(p) from={t0:.6e} to={t1:.6e}")
     lines.append(f".meas tran itot avg i(VDD) from={t0:.6e} to={t1:.6e}")
     lines.append(f".meas tran ica avg i(VDDCA) from={t0:.6e} to={t1:.6e}")
@@ -310,3 +347,123 @@ def static_deck(iface: Interface, corner: Corner, netlist: str | None = None) ->
         "print inoise_total",       # rms over the band: psd = inoise_total^2 / (1.5 fck)
         ".endc",
         ".end"]) + "\n"
+
+
+# ---- loop logic alone: function and race margins ---------------------------------------------
+# CMP stimulus, one entry per period after period 0 (the operating point's): the
+# comparator's (rise, fall) times in units of T from the period start (the low phase is
+# [0, T/2)); a list of them for several pulses; None: no pulse. Expected: P = NOT(ck) AND
+# cmp, first pulse of the low phase only; KICK in the high phase after a phase without one.
+LOGIC_PATTERN = (
+    ((-0.05, 0.10),), ((-0.05, 0.30),), None, ((-0.05, 0.52),),   # normal, none, full width
+    ((0.49, 0.55),), ((-0.02, 0.003),),                           # runts at both phase ends
+    ((-0.05, 0.10), (0.20, 0.30)),                                 # re-fire: P stays low
+    ((0.20, 0.25),), None, ((-0.05, 0.10),))
+LOGIC_NODES = ("ck", "cmp", "p", "kick", "x1.fs", "x1.dns", "x1.qs", "x1.cka", "x1.y", "x1.w",
+               "g2", "g8")
+GATE_CHAIN = 10           # bench-side chain of tl_inv on CK: g2 -> g8 is six loaded gates
+
+
+def logic_expected(pattern=LOGIC_PATTERN) -> list[tuple[float, bool]]:
+    """(P width in units of T, KICK expected in the high phase) for periods 1.. ."""
+    out = []
+    for cmp in pattern:
+        if cmp is None:
+            out.append((0.0, True))
+            continue
+        r, f = cmp[0]
+        out.append((min(f, 0.5) - max(r, 0.0), False))
+    return out
+
+
+def logic_deck(iface: Interface, corner: Corner, edge: float, steps: str = "bench",
+               delay_l: float | None = None, pattern=LOGIC_PATTERN) -> str:
+    """The logic cell alone with ideal CK (edges `edge`) and CMP (2 ns edges) following
+    `pattern`; a chain of GATE_CHAIN tl_inv on CK gives the gate delay. Writes the nodes
+    of LOGIC_NODES to logic.txt (wrdata)."""
+    from . import netlist as nl
+    from .cells import cells_of
+    if steps not in STEPS:
+        raise ValueError(f"steps = {steps!r}: one of {', '.join(STEPS)}")
+    if not edge > 0:
+        raise ValueError(f"clock edge {edge!r} must be positive")
+    lg = cells_of(iface).logic
+    cells = (nl.inv(), nl.nor2(), nl.logic(lg) if delay_l is None else nl.logic(lg, delay_l))
+    T, v = iface.period, corner.vdd
+    pts, ce = [(0.0, 0.0)], 2e-9
+    for k, cmp in enumerate(pattern):
+        for r, f in cmp or ():
+            t0 = (k + 1) * T
+            pts += [(t0 + r * T, 0.0), (t0 + r * T + ce, v), (t0 + f * T, v), (t0 + f * T + ce, 0.0)]
+    pwl = " ".join(f"{a:.9e} {b:g}" for a, b in pts)
+    chain = [f"XG{k} vdd 0 g{k} g{k + 1} tl_inv" for k in range(GATE_CHAIN)]
+    opts = (".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
+            f"trtol={TRTOL}") if steps == "bench" else ""
+    hmax = T / 660 if steps == "bench" else DEFAULT_MAX_STEP
+    return "\n".join([
+        f"* loop logic alone, {corner.name}, clock edge {edge * 1e9:g} ns, {steps} solver settings",
+        corner.lib_lines().rstrip(), *(c.spice() for c in cells), f".temp {corner.temp}",
+        f"VDD vdd 0 {v}",
+        f"VCK ck 0 PULSE({v} 0 0 {edge:.4e} {edge:.4e} {T / 2 - edge:.6e} {T:.6e})",
+        f"VCMP cmp 0 PWL({pwl})",
+        "X1 vdd 0 ck cmp p pb c1 c1b ckr ckrb kick logic",
+        "RG0 ck g0 1", *chain, opts,
+        f".tran {T / 2000:.4e} {(len(pattern) + 1) * T:.6e} 0 {hmax:.4e}",
+        ".control", "run", "wrdata logic.txt " + " ".join(f"v({n})" for n in LOGIC_NODES),
+        ".endc", ".end"]) + "\n"
+
+
+def _crossings(t, x, level, rising: bool):
+    b = x > level
+    k = np.nonzero((~b[:-1] & b[1:]) if rising else (b[:-1] & ~b[1:]))[0]
+    return t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+
+
+@dataclass
+class LogicTiming:
+    gate_delay: float                  # s, one tl_inv in a chain (mean of rise and fall)
+    margins: dict[str, float]          # s, the smallest over the run, per race
+    widths: list[float]                # P width per period / T, periods 1..
+    kicks: list[float]                 # KICK high time per period / T
+
+
+# The races of the loop logic, each as (later event, earlier event): the margin is the
+# time from the earlier to the later one at the same clock edge (see netlist.logic).
+LOGIC_RACES = {
+    "P final -> qs holds (ck rise)": ("cka rise", "P fall at ck rise"),
+    "qs holds -> fs cleared (ck rise)": ("y rise", "cka rise"),
+    "qs holds -> KICK window (ck rise)": ("w rise", "cka rise"),
+    "KICK window closed -> qs follows (ck fall)": ("cka fall", "w fall"),
+    "fs cleared -> P may start (ck fall)": ("ck fall", "y fall"),
+}
+
+
+def parse_logic(path: Path, iface: Interface, vdd: float, n_periods: int) -> LogicTiming:
+    d = np.loadtxt(path)
+    t = d[:, 0]
+    s = {n: d[:, 2 * k + 1] for k, n in enumerate(LOGIC_NODES)}
+    T, h = iface.period, vdd / 2
+    cr = lambda n, r: _crossings(t, s[n], h, r)
+    g2r, g2f = cr("g2", True), cr("g2", False)
+    g8r, g8f = cr("g8", True), cr("g8", False)
+    gate = float(np.mean([np.min(np.abs(g8r[:, None] - g2r[None, :])),
+                          np.min(np.abs(g8f[:, None] - g2f[None, :]))])) / 6
+    ck_r, ck_f = cr("ck", True), cr("ck", False)
+    ev = {"cka rise": cr("x1.cka", True), "cka fall": cr("x1.cka", False),
+          "y rise": cr("x1.y", True), "y fall": cr("x1.y", False),
+          "w rise": cr("x1.w", True), "w fall": cr("x1.w", False),
+          "ck fall": ck_f, "P fall": cr("p", False)}
+    # P falling at a clock rise: the full-width periods' pulses, cut by ck
+    ev["P fall at ck rise"] = np.array([p for p in ev["P fall"]
+                                        if np.min(np.abs(ck_r - p)) < 0.01 * T])
+    margins = {}
+    for name, (late, early) in LOGIC_RACES.items():
+        a, b = ev[late], ev[early]
+        gaps = [x - b[b <= x].max() for x in a if (b <= x).any() and x - b[b <= x].max() < 0.6 * T]
+        margins[name] = min(gaps) if gaps else float("nan")
+    widths, kicks = [], []
+    for k in range(1, n_periods):
+        m = (t >= k * T) & (t <= (k + 1) * T)
+        widths.append(float(np.trapezoid((s["p"][m] > h).astype(float), t[m])) / T)
+        kicks.append(float(np.trapezoid((s["kick"][m] > h).astype(float), t[m])) / T)
+    return LogicTiming(gate, margins, widths, kicks)

@@ -10,7 +10,11 @@ Benches (each figure printed beside its hand-analysis prediction):
   jitter     rms of the 32-period mean pulse width, in fF, and its spectrum
   drift      sensitivity and offset from temp_min to temp_max, ppm/C
   linestep   supply 1.08 <-> 1.32 V while running; settling in periods
-  startup    from VC1 - VC2 = +/-0.3 V; settling in periods, no lock-up
+  startup    from VC1 - VC2 = +/-0.3 V, and power-up from the plain operating point (no
+             .ic) with 1 ns and 20 ns clock edges under ngspice's default and the bench
+             solver settings; settling in periods, the same settled width both ways
+  logic      the loop logic alone (ideal CK and CMP): every period's P and KICK as expected
+             under both solver settings and clock edges; race margins in gate delays
   trim       two-point calibration on external CX0, CX0 + FS (ocpwgen.trim), re-simulated
   refspan    on-chip cmim references against the external ones, over the cmim corner
   trimrange  ID and offset words at their ends: monotonic, range covers the need
@@ -51,8 +55,10 @@ class Form:
     full_trimrange: bool
     trim_temps: tuple = ()    # extra (corner, temperature) trim cases beyond the corners
     parasitic_corners: tuple = ("typ",)
+    powerup: tuple = ()          # (corner, dC / FS, clock edge s) power-up cases
+    powerup_steps: tuple = ("default",)   # solver settings each power-up case runs under
     benches: frozenset = frozenset(("transfer", "parasitic", "zin", "jitter", "drift", "linestep",
-                                    "startup", "trim", "refspan", "trimrange", "mc"))
+                                    "startup", "trim", "refspan", "trimrange", "mc", "logic"))
 
 
 # Settling (bn.N_SETTLE): with IM2 = 3.5 IM1 the ramp is in its window after one period
@@ -60,11 +66,17 @@ class Form:
 # their final value from period 4 at every corner, dC = 0 and FS (humidity, measured
 # period by period). The start-up bench starts unbalanced on purpose.
 # short: what `make check` runs; full: what `ocpwgen check` runs by default.
-SHORT = Form("short", ("typ", "slow", "fast"), 3, bn.N_SETTLE, 3, 2, 7, 16, 1, 12, ("typ",), False)
+# Power-up: the short form runs typ, dC = 0, 20 ns edges under the default settings and
+# holds its settled width against the transfer bench's (bench settings, balanced start);
+# the full form runs every corner, dC = 0 and FS, both edges, under both settings.
+SHORT = Form("short", ("typ", "slow", "fast"), 3, bn.N_SETTLE, 3, 2, 7, 16, 1, 12, ("typ",), False,
+             powerup=(("typ", 0.0, bn.CK_EDGE),))
 FULL = Form("full", ("typ", "slow", "fast"), 9, bn.N_SETTLE + 3, 16, 16, 7, 30, 2, 64,
             ("typ", "slow", "fast"), True,
             (("typ", -20.0), ("typ", 85.0), ("slow", -20.0), ("fast", 85.0)),
-            ("typ", "slow", "fast"))
+            ("typ", "slow", "fast"),
+            tuple((c, x, e) for c in ("typ", "slow", "fast") for x in (0.0, 1.0)
+                  for e in (1e-9, bn.CK_EDGE)), ("default", "bench"))
 FORMS = {"short": SHORT, "full": FULL}
 
 
@@ -196,6 +208,15 @@ NOISE_ACTING = 0.2         # single-period sigma below 0.2x the predicted one: n
 OFFSET_STEP_TOL = 0.1      # offset array step within 10 % of its unit
 REGULATES_PCT = 50.0       # the loop regulates: untrimmed S within 50 % of eq. 6
 NOISE_RATIO_MAX = 3.0      # measured resolution within 3x of the .noise prediction
+STARTUP_MAX_PERIODS = 12   # start-up (VC1 - VC2 = +/-0.3 V) settles within this many periods
+POWERUP_MAX_PERIODS = 12   # power-up from the operating point settles within this many
+POWERUP_HOLD = 20          # ... and stays settled this many periods more (the run's length)
+POWERUP_AGREE_FS = 0.001   # settled width, default vs bench settings: within 0.1 % of tau_FS
+LOGIC_MARGIN_GATES = 100   # every race of the loop logic: at least 100 gate delays
+LOGIC_WIDTH_TOL = 0.002    # P width within 0.002 T of the pattern's (66 ns at 30 kHz)
+LOGIC_KICK_ON = 0.4        # a KICK expected: high for at least 0.4 T of the period
+LOGIC_KICK_OFF = 0.001     # no KICK expected: high for at most 0.001 T
+LOGIC_EDGES = (1e-9, bn.CK_EDGE)
 
 
 def _settled(w: list[float], tol: float, start: int = 0) -> int | None:
@@ -211,6 +232,28 @@ def _settled(w: list[float], tol: float, start: int = 0) -> int | None:
 def saturated(width: float, period: float) -> bool:
     """A width that fills (nearly) the whole half period: the PWM saturated."""
     return width >= SATURATED_HALF * period / 2
+
+
+def settles_within(k: int | None, limit: int) -> bool:
+    """A settling count (periods; None: did not settle in the run) within its limit."""
+    return k is not None and 0 <= k <= limit
+
+
+def logic_errors(t: bn.LogicTiming, expected: list[tuple[float, bool]]) -> int:
+    """Periods whose P width or KICK differ from the pattern's (LOGIC_WIDTH_TOL, LOGIC_KICK_*);
+    a missing period counts as wrong."""
+    bad = max(0, len(expected) - len(t.widths))
+    for (w, kick), mw, mk in zip(expected, t.widths, t.kicks):
+        bad += abs(mw - w) > LOGIC_WIDTH_TOL or not (mk >= LOGIC_KICK_ON if kick else mk <= LOGIC_KICK_OFF)
+    return bad
+
+
+def logic_margin_gates(t: bn.LogicTiming, gate_delay: float) -> float | None:
+    """The smallest race margin in gate delays (None: a race event was missing)."""
+    m = list(t.margins.values())
+    if not m or not all(math.isfinite(x) for x in m) or not gate_delay > 0:
+        return None
+    return min(m) / gate_delay
 
 
 def noise_acting(single_sigma: float, predicted_single: float) -> bool:
@@ -277,6 +320,45 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         tot = vals.get("inoise_total")
         psd[c] = None if tot is None else tot ** 2 / (1.5 * iface.fck)
 
+    # ---- loop logic alone: function under both settings and edges, race margins -------
+    lg = {}
+    if "logic" in form.benches:
+        keys, decks = [], []
+        for c in form.corners:
+            for e in LOGIC_EDGES:
+                for st in bn.STEPS:
+                    d = out / "check" / f"logic_{c}_e{e * 1e9:g}ns_{st}"
+                    d.mkdir(parents=True, exist_ok=True)
+                    (d / "bench.cir").write_text(bn.logic_deck(iface, cd[c], e, st))
+                    keys.append((c, e, st))
+                    decks.append(d / "bench.cir")
+        for key, r in zip(keys, run_many(decks, label="logic alone")):
+            try:
+                lg[key] = bn.parse_logic(r.deck.parent / "logic.txt", iface, cd[key[0]].vdd,
+                                         len(bn.LOGIC_PATTERN) + 1)
+            except (OSError, ValueError, IndexError):
+                lg[key] = None
+        expected = bn.logic_expected()
+        for c in form.corners:
+            runs = [lg.get((c, e, st)) for e in LOGIC_EDGES for st in bn.STEPS]
+            errs = None if None in runs else sum(logic_errors(t, expected) for t in runs)
+            figs.append(Figure("logic_function", c, errs, 0.0,
+                               f"periods of {len(runs)} runs x {len(expected)} whose P or KICK "
+                               "differ from the pattern (1 and 20 ns edges, default and bench settings)"))
+            per_edge = [lg.get((c, e, "bench")) for e in LOGIC_EDGES]
+            gm = [None if t is None else logic_margin_gates(t, t.gate_delay) for t in per_edge]
+            note = "; ".join(
+                f"{e * 1e9:g} ns edge: gate {t.gate_delay * 1e12:.1f} ps, smallest "
+                f"{min(t.margins, key=t.margins.get)} {min(t.margins.values()) * 1e9:.2f} ns"
+                for e, t in zip(LOGIC_EDGES, per_edge) if t is not None and gm[LOGIC_EDGES.index(e)])
+            figs.append(Figure("logic_margin", c, None if None in gm else min(gm), None,
+                               "smallest race margin in gate delays (bench settings); " + note))
+            info.setdefault("logic", {})[c] = {
+                f"{e * 1e9:g}ns_{st}": None if lg.get((c, e, st)) is None else
+                {"gate_delay": lg[(c, e, st)].gate_delay, "margins": lg[(c, e, st)].margins,
+                 "widths": lg[(c, e, st)].widths, "kicks": lg[(c, e, st)].kicks}
+                for e in LOGIC_EDGES for st in bn.STEPS}
+
     # ---- stage 1: every bench that needs no earlier result ----------------------------
     pts_tr = {c: cam.add([P(dc, cd[c]) for dc in dc_points(fs, form.n_points)], "transfer")
               for c in form.corners}
@@ -289,6 +371,10 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     pts_su = cam.add([P(dc, typ, n_settle=0, n_meas=n_su, vc_init=(0.6 + d / 2, 0.6 - d / 2))
                       for d in ((-0.3, 0.3) if full else (-0.3,))
                       for dc in ((0.0, fs) if full else (0.0,))], "startup")
+    n_pu = POWERUP_MAX_PERIODS + POWERUP_HOLD
+    pts_pu = {(c, x, e, st): cam.add([P(x * fs, cd[c], n_settle=0, n_meas=n_pu, powerup=True,
+                                       ck_edge=e, steps=st)], "startup")[0]
+              for c, x, e in form.powerup for st in form.powerup_steps}
     lo, hi = iface.vdd_min, iface.vdd_max
     pts_ls = cam.add([P(fs / 2, replace(typ, vdd=a), n_settle=0, n_meas=n_su, vdd_step=b)
                       for a, b in (((lo, hi), (hi, lo)) if full else ((lo, hi),))], "linestep")
@@ -379,6 +465,27 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         figs.append(Figure("startup_periods", f"typ dC {p.dc * 1e15:g} fF VC0 "
                            f"{p.vc_init[0] - p.vc_init[1]:+.1f} V", k, None,
                            "periods to 0.5 %FS; none = lock-up"))
+    for (c, x, e, st), p in pts_pu.items():
+        w = cam.widths(p)
+        k = _settled(w, tol) if len(w) == n_pu else None
+        figs.append(Figure("powerup_periods", f"{c} dC {x * fs * 1e15:g} fF edge {e * 1e9:g} ns {st}",
+                           k, None, f"periods to {SETTLE_TOL_FS * 100:g} %FS from the operating "
+                           f"point, then {n_pu - (k or 0)} periods within it; none = no settling"))
+    for c, x, e in form.powerup:
+        wd = cam.widths(pts_pu[(c, x, e, "default")]) if (c, x, e, "default") in pts_pu else []
+        if "bench" in form.powerup_steps:
+            wb = cam.widths(pts_pu[(c, x, e, "bench")])
+            ref = float(np.mean(wb[-POWERUP_HOLD:])) if len(wb) == n_pu else None
+            what = "power-up under bench settings"
+        else:       # the transfer bench's point (bench settings, balanced start, same edge)
+            tp = [q for q in pts_tr.get(c, []) if q.dc == x * fs] if e == bn.CK_EDGE else []
+            ref = cam.tau(tp[0]) if tp else None
+            what = "transfer bench (bench settings, balanced start)"
+        d = (abs(float(np.mean(wd[-POWERUP_HOLD:])) - ref) / iface.tau_fs * 100
+             if ref is not None and len(wd) == n_pu else None)
+        figs.append(Figure("powerup_agreement", f"{c} dC {x * fs * 1e15:g} fF edge {e * 1e9:g} ns", d,
+                           0.0, f"%FS: mean of the last {POWERUP_HOLD} widths under ngspice's "
+                           f"default settings against the {what}"))
     for p in pts_ls:
         w = cam.widths(p)
         half = n_su // 2   # the step is at mid-run (benches.transfer_deck)
@@ -569,7 +676,11 @@ def _finite(m) -> bool:
     return m is not None and math.isfinite(m)
 
 
-EXTRA = {"startup_periods": _finite,
+EXTRA = {"startup_periods": lambda m: settles_within(m, STARTUP_MAX_PERIODS),
+         "powerup_periods": lambda m: settles_within(m, POWERUP_MAX_PERIODS),
+         "powerup_agreement": lambda m: _finite(m) and 0 <= m <= POWERUP_AGREE_FS * 100,
+         "logic_function": lambda m: m == 0,
+         "logic_margin": lambda m: _finite(m) and m >= LOGIC_MARGIN_GATES,
          "linestep_periods": _finite,
          "mc_runs_ok": None, "trimrange_id_covers": lambda m: m == 1.0,
          "trimrange_offset_ok": lambda m: m == 1.0,
@@ -577,7 +688,13 @@ EXTRA = {"startup_periods": _finite,
          "resolution_vs_noise": lambda m: _finite(m) and 0 < m <= NOISE_RATIO_MAX}
 
 
-EXTRA_LIMIT = {"startup_periods": f"settles to {SETTLE_TOL_FS * 100:g} %FS within the run",
+EXTRA_LIMIT = {"startup_periods": f"settles to {SETTLE_TOL_FS * 100:g} %FS within "
+                                  f"{STARTUP_MAX_PERIODS} periods",
+               "powerup_periods": f"settles to {SETTLE_TOL_FS * 100:g} %FS within "
+                                  f"{POWERUP_MAX_PERIODS} periods and stays {POWERUP_HOLD} more",
+               "powerup_agreement": f"<= {POWERUP_AGREE_FS * 100:g} %FS",
+               "logic_function": "0 periods differ",
+               "logic_margin": f">= {LOGIC_MARGIN_GATES} gate delays",
                "linestep_periods": f"settles to {SETTLE_TOL_FS * 100:g} %FS within the run",
                "mc_runs_ok": "every sample measured",
                "trimrange_id_covers": "ID word reaches eq. 6",
@@ -593,6 +710,7 @@ def bench_of(v: Variant, row: str) -> str:
         pass
     for prefix, bench in (("loop_regulates", "transfer"), ("resolution_vs_noise", "jitter"),
                           ("zin", "zin"), ("startup", "startup"), ("linestep", "linestep"),
+                          ("powerup", "startup"), ("logic_", "logic"),
                           ("mc_", "mc"), ("trimrange", "trimrange"), ("offset_untrimmed", "transfer")):
         if row.startswith(prefix):
             return bench

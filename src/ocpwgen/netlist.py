@@ -97,6 +97,47 @@ def bias(c: Bias) -> Subckt:
                   f"IOFF {c.ioff_units} u; KICK {c.kick_units} u")
 
 
+# Delay stage of the loop logic: two inverters of long channel (W 0.15 / 0.3 um, L 4 um),
+# each loading the next one's gates: 8.0 ns rise + 4.7 ns fall = 12.7 ns a stage at typ
+# (slow 18.3, fast 9.4 ns; measured, FO1 chain), about 500 minimum-gate delays.
+DELAY_L = 4.0
+
+
+def _delay(n: str, a: str, y: str, length: float = DELAY_L) -> list[Mos]:
+    """Non-inverting delay a -> y: two long-channel inverters (flat devices)."""
+    m = f"{n.lower()}m"
+    return [Mos(f"{n}N1", m, a, "VSS", "VSS", N, 0.15, length),
+            Mos(f"{n}P1", m, a, "VDD", "VDD", P, 0.3, length),
+            Mos(f"{n}N2", y, m, "VSS", "VSS", N, 0.15, length),
+            Mos(f"{n}P2", y, m, "VDD", "VDD", P, 0.3, length)]
+
+
+LOAD_C = dict(w=1.0, l=1.0)   # MOS load of a state or timing node, each polarity (~15 fF)
+KEEP_L = 2.0                  # keeper inverter length, um (a few uA against 60 uA writes)
+
+
+def _load(n: str, node: str) -> list[Mos]:
+    """Capacitance on a node: an NMOS gate to VSS and a PMOS gate to VDD (LOAD_C), about
+    15 fF at either level."""
+    return [Mos(f"{n}CN", "VSS", node, "VSS", "VSS", N, **LOAD_C),
+            Mos(f"{n}CP", "VDD", node, "VDD", "VDD", P, **LOAD_C)]
+
+
+def _bit(n: str, node: str, inv_out: str) -> list:
+    """Pseudo-static state bit: `node` (loaded, _load) is written only by forced paths
+    elsewhere (set and clear never on together) and read by a minimum inverter (inv_out); a
+    weak long-channel inverter (KEEP_L, a few uA against the writes' tens of uA) feeds
+    inv_out back to hold it. Unlike a latch of two minimum NOR gates, the loop regenerates
+    slowly through the weak keeper and the loaded node, and nothing but a write moves it:
+    cross-coupled NOR latches flipped within one time step under ngspice's default trap
+    settings, this bit did not (benches.logic_deck, every corner and edge).
+    (A plain dynamic node does not hold: the kit's minimum devices leak about 0.6 nA when
+    off, and a 1 um2 MOS capacitor's gate leaks as much: 0.6 V lost in half a period.)"""
+    return [*_load(n, node), Inst(f"{n}R", "tl_inv", ("VDD", "VSS", node, inv_out)),
+            Mos(f"{n}KN", node, inv_out, "VSS", "VSS", N, 0.15, KEEP_L),
+            Mos(f"{n}KP", node, inv_out, "VDD", "VDD", P, 0.15, KEEP_L)]
+
+
 def rampgen(c: RampGen) -> Subckt:
     """Miller integrator (cascoded NMOS CS amp, CM), IM2 up until VS > Vstop, IM1 down."""
     s = cmim_side(c.cm)
@@ -124,9 +165,13 @@ def rampgen(c: RampGen) -> Subckt:
         Mos("QP1", "qa", "qa", "VDD", "VDD", P, 1, 2),
         Mos("QP2", "qb", "qa", "VDD", "VDD", P, 1, 2),
         Inst("I1", "tl_inv", ("VDD", "VSS", "qb", "stopb")),
-        Inst("I2", "tl_inv", ("VDD", "VSS", "stopb", "stop")),
-        Inst("N1", "tl_nor2", ("VDD", "VSS", "CKB", "qlb", "ql")),
-        Inst("N2", "tl_nor2", ("VDD", "VSS", "stop", "ql", "qlb")),
+        # stopped flag on the state bit qls (see _bit): set when
+        # VS passes Vstop in the up phase, cleared while CKB is high
+        Mos("LS1", "lsm", "stopb", "VDD", "VDD", P, 0.3, 0.13),
+        Mos("LS2", "qls", "CKB", "lsm", "VDD", P, 0.3, 0.13),
+        Mos("LR", "qls", "CKB", "VSS", "VSS", N, 0.15, 0.13),
+        *_bit("L", "qls", "qlb"),
+        Inst("I5", "tl_inv", ("VDD", "VSS", "qlb", "ql")),
         Inst("N3", "tl_nor2", ("VDD", "VSS", "CKB", "ql", "en2")),
         Inst("I3", "tl_inv", ("VDD", "VSS", "en2", "en2b")),
     ]
@@ -232,35 +277,65 @@ def comparator(c: Comparator) -> Subckt:
         "cmp: PMOS-input two-stage comparator; OUT high when INP > INM")
 
 
-def logic(c: Logic) -> Subckt:
-    """p = NOT(ck) AND cmp, one pulse per low phase; clock phases; missing-pulse watchdog: flag f is set by p and
-    cleared by y = ck AND ck5 (late rise, early fall); latch q samples f, closed while ck4
-    is high; KICK = y AND NOT q. Ordering (inverter delays): on ck rise the latch closes
-    (5) before f clears (7) and KICK opens (8); on ck fall KICK closes (4) before the
-    latch opens (5-6). In steady state a pulse occurs every period and KICK stays low."""
+def logic(c: Logic, delay_l: float = DELAY_L) -> Subckt:
+    """Loop logic. P = NOT(ck) AND cmp, the first pulse of each low phase only.
+    State is held on three pseudo-static bits (_bit: a loaded node written only by forced
+    paths, read by an inverter, held by a weak keeper; no cross-coupled minimum gates):
+      fs  pulse seen: set (PMOS) while P is high, cleared (NMOS) by y in the high phase;
+      dns pulse over: set when cmp falls after a pulse (f AND NOT cmp) in the low phase,
+          cleared while ck is high; blocks P for the rest of the low phase;
+      qs  copy of f through a clocked inverter, transparent while cka is low.
+    A delay line ck -> cka -> ckb -> ckc (three stages of `_delay`) orders each high phase,
+    a whole stage (hundreds of gate delays) between events:
+      ck rise   P ends ......................... f is final
+      + 1 stage cka rises: qs holds f
+      + 2       ckb rises: y = ckb AND NOT ckc clears fs (a one-stage pulse)
+      + 3       ckc rises: KICK = ck AND ckc AND NOT q (no pulse in the last low phase)
+      ck fall   KICK ends; P may start ......... (qs held, fs already clear)
+      + 1 stage cka falls: qs follows f again.
+    The chain's order is topological (ckc cannot lead ckb) at every corner, clock edge and
+    solver step; the margins are measured by benches.logic_deck (docs/logic.md).
+    gb carries a load (_load) so that any solver's step control resolves the comparator
+    edge that ends P. delay_l is the delay devices' length (um)."""
     i = lambda n, a, y: Inst(n, "tl_inv", ("VDD", "VSS", a, y))
     nor = lambda n, a, b, y: Inst(n, "tl_nor2", ("VDD", "VSS", a, b, y))
     return Subckt("logic", ("VDD", "VSS", "CK", "CMP", "P", "PB", "C1", "C1B", "CKR", "CKRB",
                             "KICK"), (
         i("I1", "CK", "ckb1"), i("I2", "ckb1", "ck2"), i("I3", "ck2", "C1B"), i("I4", "ckb1", "C1"),
         i("I5", "ck2", "CKRB"), i("I6", "ckb1", "CKR"), i("I7", "CMP", "cmpb"),
-        # one pulse per low phase: latch dn is set when cmp falls after a pulse (f set) and
-        # cleared while ck is high; P = NOT(ck) AND cmp AND NOT(dn). Without it the
-        # comparator re-fired late in the phase at the fast corner (VC1 - VC2 drifting back
-        # over the threshold: 86-257 ns extra pulses, INL 2.2 %FS).
-        nor("G1", "cmpb", "dn", "g"), i("I15", "g", "gb"),
+        # P = NOT(ck) AND cmp AND NOT(dn). Without dn the comparator re-fired late in the
+        # phase at the fast corner (VC1 - VC2 drifting back over the threshold: 86-257 ns
+        # extra pulses, INL 2.2 %FS).
+        nor("G1", "cmpb", "dn", "g"), i("I15", "g", "gb"), *_load("G", "gb"),
         nor("N1", "ck2", "gb", "pn"),
-        nor("S1", "fb", "CMP", "sd"),
-        nor("L1", "ck2", "dnb", "dn"), nor("L2", "sd", "dn", "dnb"),
         i("I8", "pn", "pnb"), i("I9", "pnb", "P"), i("I10", "pn", "PB"),
-        i("I11", "ck2", "ck3b"), i("I12", "ck3b", "ck4"), i("I13", "ck4", "ck5b"),
-        nor("Y1", "ckb1", "ck5b", "y"), i("I14", "y", "yb"),
-        nor("F1", "y", "fb", "f"), nor("F2", "P", "f", "fb"),
-        nor("D1", "fb", "ck4", "ds"), nor("D2", "f", "ck4", "dr"),
-        nor("D3", "dr", "qb", "q"), nor("D4", "ds", "q", "qb"),
-        nor("K1", "yb", "q", "KICK")),
+        # fs: pulse seen
+        Mos("FS", "fs", "PB", "VDD", "VDD", P, 0.3, 0.13),
+        Mos("FR", "fs", "y", "VSS", "VSS", N, 0.15, 0.13),
+        *_bit("F", "fs", "fb"), i("I17", "fb", "f"),
+        # dns: pulse over (f AND NOT cmp) until ck rises
+        nor("S1", "fb", "CMP", "sd"), i("I18", "sd", "sdb"),
+        Mos("DS1", "dsm", "sdb", "VDD", "VDD", P, 0.3, 0.13),
+        Mos("DS2", "dns", "ck2", "dsm", "VDD", P, 0.3, 0.13),
+        Mos("DR", "dns", "ck2", "VSS", "VSS", N, 0.15, 0.13),
+        *_bit("D", "dns", "dnb"), i("I20", "dnb", "dn"),
+        # delay line and the clear pulse y
+        i("I24", "ckb1", "ckd"), *_delay("DA", "ckd", "cka", delay_l), *_delay("DB", "cka", "ckb", delay_l),
+        *_delay("DC", "ckb", "ckc", delay_l),
+        i("I11", "ckb", "ckbb"), nor("Y1", "ckbb", "ckc", "y"),
+        # qs: clocked inverter fb -> qs, on while cka is low
+        i("I21", "cka", "ckab"),
+        Mos("QP1", "qpm", "fb", "VDD", "VDD", P, 0.3, 0.13),
+        Mos("QP2", "qs", "cka", "qpm", "VDD", P, 0.3, 0.13),
+        Mos("QN2", "qs", "ckab", "qnm", "VSS", N, 0.15, 0.13),
+        Mos("QN1", "qnm", "fb", "VSS", "VSS", N, 0.15, 0.13),
+        *_bit("Q", "qs", "qb"), i("I23", "qb", "q"),
+        # KICK window: ck AND ckc
+        i("I12", "ckc", "ckcb"), nor("W1", "ckb1", "ckcb", "w"), i("I13", "w", "wb"),
+        nor("K1", "wb", "q", "KICK")),
         "logic: p = NOT(ck) AND cmp (first pulse of the phase only); phases C1/C1B (SA1, SA1b) and CKR/CKRB (ramp);\n"
-        "KICK = ck AND (no pulse in the previous low phase): start-up aid")
+        "KICK = ck AND (no pulse in the previous low phase): start-up aid; state bits fs/dns/qs;\n"
+        f"delay line ck -> cka -> ckb -> ckc (L {delay_l:g} um) orders them")
 
 
 def cmim_wl(c: float) -> tuple[float, float]:
