@@ -86,12 +86,20 @@ class TransferPoint:
 # point instead (VC1 - VC2 = -0.36 V at typ) the loop needs 5-9 periods; the start-up
 # bench starts from +/-0.3 V on purpose and shows there is no lock-up.
 VC_START = 0.49
+# ... with VC1 above VC2 by VC_SPLIT (in the steady state VC1 - VC2 is +4 mV at the clock's
+# fall at dC = 0 and +36 mV at FS, humidity typ): the comparator fires in the first low
+# phase. From VC1 = VC2 exactly it stayed low through that phase (the race-free logic of
+# issue 15), the watchdog kicked (as it must after a phase without a pulse) and the widths
+# came from full width: 0.975 / 0.935 / 0.928 us in periods 5-7 against 0.926 settled (typ,
+# dC = 0). With +20 mV: 0.929 / 0.927 / 0.927 us (+1.2 ns on the settled width, 0.02 %FS).
+# +5 mV was too little: no pulse in periods 0-1.
+VC_SPLIT = 0.02
 # and the ramp generator in its window: VS at the top of its ramp (Vstop, 0.8 V; at t = 0
 # ck is low and VS ramps down) with the Miller integrator's input N at its virtual ground.
 # (.ic on VS alone does not help: N is at the rail in the operating point.)
 VS_START, N_START = 0.80, 0.22
-# Periods before measuring, from that start (within 0.1 % of the final width from period 3,
-# slow dC = 0 from period 4; measured humidity typ/slow/fast, dC = 0, 20, 40 fF, FS, 5 pF)
+# Periods before measuring, from that start (before issue 15: within 0.1 % of the final
+# width from period 3, slow dC = 0 from period 4; since: see VC_SPLIT)
 N_SETTLE = 5
 # trtol (ngspice default 7): at 7 the pulse latches of the logic flipped within one
 # 4.6 ns time step at slow, dC = 0 (pulse cut 40 ns short and a false start-up kick).
@@ -221,7 +229,8 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         nt = 2 * tr                          # one-sided psd of held samples: 2 rms^2 nt
         lines.append(noise_source("INZ", "xtop.vc1", "xtop.vc2", psd, nt))
     if not pt.powerup:
-        vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START, VC_START)
+        vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START + VC_SPLIT / 2,
+                                                              VC_START - VC_SPLIT / 2)
         ramp = (f" v(vs)={VS_START} v(xtop.xrg.n)={N_START}"
                 if ".subckt rampgen" in netlist.lower() else "")   # extracted top: flat, no N
         lines.append(f".ic v(xtop.vc1)={vc1} v(xtop.vc2)={vc2}{ramp}")  # held during the op

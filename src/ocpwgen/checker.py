@@ -62,12 +62,13 @@ class Form:
 
 
 # Settling (bn.N_SETTLE): with IM2 = 3.5 IM1 the ramp is in its window after one period
-# and the benches start the integrator balanced (bn.VC_START); widths are within 0.1 % of
-# their final value from period 4 at every corner, dC = 0 and FS (humidity, measured
-# period by period). The start-up bench starts unbalanced on purpose.
+# and the benches start the integrator near its steady state (bn.VC_START, bn.VC_SPLIT);
+# the widths of periods 5-7 are within 3 ns of the settled one (typ, dC = 0 and FS; the
+# race-free logic of issue 15). The start-up and power-up benches start away from it on
+# purpose.
 # short: what `make check` runs; full: what `ocpwgen check` runs by default.
 # Power-up: the short form runs typ, dC = 0, 20 ns edges under the default settings and
-# holds its settled width against the transfer bench's (bench settings, balanced start);
+# holds its settled width against the transfer bench's (bench settings, .ic start);
 # the full form runs every corner, dC = 0 and FS, both edges, under both settings.
 SHORT = Form("short", ("typ", "slow", "fast"), 3, bn.N_SETTLE, 3, 2, 7, 16, 1, 12, ("typ",), False,
              powerup=(("typ", 0.0, bn.CK_EDGE),))
@@ -477,10 +478,10 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
             wb = cam.widths(pts_pu[(c, x, e, "bench")])
             ref = float(np.mean(wb[-POWERUP_HOLD:])) if len(wb) == n_pu else None
             what = "power-up under bench settings"
-        else:       # the transfer bench's point (bench settings, balanced start, same edge)
+        else:       # the transfer bench's point (bench settings, .ic start, same edge)
             tp = [q for q in pts_tr.get(c, []) if q.dc == x * fs] if e == bn.CK_EDGE else []
             ref = cam.tau(tp[0]) if tp else None
-            what = "transfer bench (bench settings, balanced start)"
+            what = "transfer bench (bench settings, .ic start)"
         d = (abs(float(np.mean(wd[-POWERUP_HOLD:])) - ref) / iface.tau_fs * 100
              if ref is not None and len(wd) == n_pu else None)
         figs.append(Figure("powerup_agreement", f"{c} dC {x * fs * 1e15:g} fF edge {e * 1e9:g} ns", d,

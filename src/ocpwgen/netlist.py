@@ -112,8 +112,8 @@ def _delay(n: str, a: str, y: str, length: float = DELAY_L) -> list[Mos]:
             Mos(f"{n}P2", y, m, "VDD", "VDD", P, 0.3, length)]
 
 
-LOAD_C = dict(w=1.0, l=1.0)   # MOS load of a state or timing node, each polarity (~15 fF)
-KEEP_L = 2.0                  # keeper inverter length, um (a few uA against 60 uA writes)
+LOAD_C = dict(w=2.0, l=2.0)   # MOS load of a state or timing node, each polarity (~60 fF)
+KEEP_L = 4.0                  # keeper inverter length, um (about 2 uA against 60 uA writes)
 
 
 def _load(n: str, node: str) -> list[Mos]:
