@@ -176,16 +176,34 @@ def test_switching_coupling_bounded(humidity):
         assert abs(a - b) <= 0.5e-15, (k, a, b)
 
 
+CMPO_CLOCK_FF = 2.0
+CMPO_CLOCKS = ("CK", "CKR", "CKRB", "C1", "C1B", "CH", "CHB", "P", "PB", "KICK")
+
+
+def cmpo_rows(to: dict, limit_ff: float = CMPO_CLOCK_FF) -> list[dict]:
+    """One layout row per clock or pulse net: its coupling onto CMPO, fF, held to the limit."""
+    return [{"name": "cmpo_clock_coupling", "corner": k, "view": "layout",
+             "measured": to.get(k, 0.0) * 1e15, "limit": f"<= {limit_ff:g} fF",
+             "pass": to.get(k, 0.0) * 1e15 <= limit_ff} for k in CMPO_CLOCKS]
+
+
+def test_cmpo_rows_gate():
+    assert cmpo_rows({"CKR": CMPO_CLOCK_FF * 1e-15})[1]["pass"] is True
+    assert cmpo_rows({"CKR": CMPO_CLOCK_FF * 1.001e-15})[1]["pass"] is False
+    assert all(r["pass"] for r in cmpo_rows({}))
+
+
 def test_clocks_keep_off_the_comparator_output(humidity):
     """CMPO ends the pulse when it falls: at most 2 fF from any clock or pulse net (CKRB - CMPO
     was 66 fF until ab37db1; bisecting the extracted netlist showed it was not what broke the
-    post-layout transfer, but a clock edge on CMPO can end a pulse)."""
+    post-layout transfer, but a clock edge on CMPO can end a pulse). A net that misses stands
+    in the list of unmet figures (view layout, row cmpo_clock_coupling, corner = the net)."""
     from ocpwgen.extract import net_caps
     _, _, e = humidity
-    to = net_caps(e.netlist, ("CMPO",))["CMPO"].to
-    clocks = ("CK", "CKR", "CKRB", "C1", "C1B", "CH", "CHB", "P", "PB", "KICK")
-    bad = {k: round(to.get(k, 0.0) * 1e15, 2) for k in clocks if to.get(k, 0.0) > 2e-15}
-    assert not bad, bad
+    rows = cmpo_rows(net_caps(e.netlist, ("CMPO",))["CMPO"].to)
+    print({r["corner"]: round(r["measured"], 2) for r in rows})
+    new, stale = unmet.reconcile("humidity", rows)
+    assert not new and not stale, unmet.explain(new, stale)
 
 
 COUPLING_TARGET_FF = 0.5

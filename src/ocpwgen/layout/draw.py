@@ -37,6 +37,12 @@ def _default_outdir():
     return os.path.join(os.getcwd(), "build", "layout")
 
 
+# Leaf widths (um) where the default (about square) floorplan of the top put a clock beside
+# the comparator output or a sensitive net: chosen by building and extracting the humidity
+# top over a grid of widths (issue 15's logic; docs/logic.md). Other leaves: about square.
+LEAF_WIDTH_UM = {"logic": 31.0, "rampgen": 41.0, "cmp": 20.0, "trimcal": 105.0}
+
+
 class _Ctx:
     def __init__(self, library: Dict[str, Subckt], vdd: str, vss: str, max_row_um):
         self.lib = library
@@ -46,7 +52,7 @@ class _Ctx:
         self.cells: Dict[str, tuple] = {}      # name -> (cell, geo)
         self.cdl: Dict[str, str] = {}          # name -> .SUBCKT text (order = dependency order)
         self.vdd, self.vss = vdd, vss
-        self.max_row_um = max_row_um or {}
+        self.max_row_um = LEAF_WIDTH_UM if max_row_um is None else max_row_um
         self.classes = net_classes(library, (vdd, vss))
 
     def get(self, name: str):

@@ -45,6 +45,10 @@ SH_BIAS = 3000         # bias <-> switching Metal4 segments (8500 made humidity 
 # clearance between two nets' Metal4 segments by their classes (pairs not listed: none)
 CLEARANCE = {frozenset("sw"): SH_CLEAR, frozenset("s"): SH_SENS, frozenset("bw"): SH_BIAS}
 SH_M3 = 1000           # sensitive segment centre -> a child's Metal3 (no run over child spines)
+# switching nets that take a shielded channel track of their own, as the sensitive ones do:
+# the comparator output ends the pulse when it falls (a clock beside it in a channel put
+# 10-46 fF on it in the floorplans of issue 15's logic)
+SHIELDED_SWITCHING = ("CMPO",)
 
 
 @dataclass
@@ -451,8 +455,9 @@ def build_parent(ly: db.Layout, name: str, ports: List[str], children: List[Plac
             two shield tracks of the ground net tied by Via2 to its nearest drop `gd` (drops
             rise from the ground net's track, below, through these tracks to the children);
             without a ground drop they only get own tracks on top."""
-            trk, ntr = tracks({n: v for n, v in spans.items() if cls.get(n) != "s"})
-            sens = sorted((n for n in spans if cls.get(n) == "s"), key=lambda n: spans[n][0])
+            own = lambda n: cls.get(n) == "s" or n in SHIELDED_SWITCHING
+            trk, ntr = tracks({n: v for n, v in spans.items() if not own(n)})
+            sens = sorted((n for n in spans if own(n)), key=lambda n: spans[n][0])
             shields = {}
             if sens and gd:
                 for j, n in enumerate(sens):

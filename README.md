@@ -33,9 +33,13 @@ needs all but OpenVAF (the build compiles the Verilog-A model only when openvaf 
 
 The short form is what `make check` runs (3 dC points, 5 settle + 3 measured periods, 2 Monte Carlo
 seeds); the full form is 9 points, 8 + 16 periods, 16 seeds, drift at every corner. The benches that
-measure a steady state start the ramp generator in its window and the integrator balanced
-(`.ic`, see `benches.VC_START`); widths are settled to 0.1 % from period 3 (slow: 4). The start-up
-bench starts unbalanced on purpose (settles in 8 periods). Every row of results/spec.json
+measure a steady state start the ramp generator in its window and the integrator near its steady
+state (`.ic`, see `benches.VC_START`, `VC_SPLIT`). The start-up bench starts from VC1 - VC2 =
++/-0.3 V and the power-up bench from the plain operating point (no `.ic`), with 1 ns and 20 ns
+clock edges, under ngspice's default settings and the bench settings; both are rows with a limit
+in periods. The loop logic is also run alone (`benches.logic_deck`): every period of a pattern of
+pulses, runts and missing pulses as expected, and the margin of each race in gate delays
+(docs/logic.md). Every row of results/spec.json
 carries the hand-analysis prediction beside the measurement where there is one; a row that could
 not be measured is a FAIL.
 

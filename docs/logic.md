@@ -40,11 +40,15 @@ margins alone (scratch runs, typ, trap, reltol 1e-3, 20 ns maximum step):
 
 ## The logic now
 
-State is held on three pseudo-static bits (`netlist._bit`): a node loaded with about 15 fF of
-MOS gate (`_load`), written only by forced paths (set and clear never on together), read by a
-minimum inverter and held by a weak keeper (an inverter of L = 2 um, a few uA against the
-writes' tens of uA). Nothing but a write moves the node. The ramp generator's "stopped" flag is
-the same kind of bit (it was a NOR latch too).
+State is held on three pseudo-static bits (`netlist._bit`): a node loaded with about 60 fF of
+MOS gate (`_load`, W 2 / L 2 um of each polarity), written only by forced paths (set and clear
+never on together), read by a minimum inverter and held by a weak keeper (an inverter of L = 4
+um, about 2 uA against the writes' tens of uA). Nothing but a write moves the node. The ramp
+generator's "stopped" flag is the same kind of bit (it was a NOR latch too). A first version
+with 15 fF and L = 2 um keepers passed the logic bench but flipped once in 32 periods of the
+power-up bench under ngspice's default settings (ff, 20 ns edges: qs fell with no write at a
+clock edge, a 3 ns false KICK dumped the IKICK node's charge into IN1, +96 mV, and the loop
+lost two periods); with 60 fF / L 4 um the same run settles and stays settled.
 
 - `fs` pulse seen: set while P is high, cleared by y in the high phase;
 - `dns` pulse over: set when cmp falls after a pulse (f AND NOT cmp), cleared while ck is high;
@@ -63,8 +67,16 @@ um, L 4 um) orders each high phase, one whole stage between events:
 | + 1 stage | cka falls: qs follows f again |
 
 The order is topological: ckc is made from ckb, so it cannot lead it, at any corner, clock
-edge or time step. The node gb (cmp -> P) carries the same 15 fF load so that any step control
-sees the comparator edge that ends P.
+edge or time step. The node gb (cmp -> P) carries the same load so that the step control sees
+the comparator edge that ends P.
+
+The new cells changed the top's floorplan; with the default (about square) leaves a clock ran
+beside CMPO (KICK 45.6 fF, CKRB 9.9 fF) and a logic node beside VS (4.4 fF). A grid of leaf
+widths, each built and extracted (about 30 s a point), gave `layout.draw.LEAF_WIDTH_UM`
+(logic 31, rampgen 41, cmp 20, trimcal 105 um) and CMPO now takes a shielded channel track as
+the sensitive nets do (`hier.SHIELDED_SWITCHING`): top 0.0724 mm2, every coupling guard of
+tests/test_extract.py met except CKR - CMPO 5.2 fF (limit 2 fF), which stands in the list of
+unmet figures (row cmpo_clock_coupling).
 
 ## Race margins (benches.logic_deck, bench settings)
 
