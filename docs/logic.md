@@ -34,9 +34,10 @@ margins alone (scratch runs, typ, trap, reltol 1e-3, 20 ns maximum step):
   latch's regeneration time lets the implicit integrator hold an unstable equilibrium;
 - with the state held as charge instead (dynamic nodes), trap's history current made a node
   jump by h i / 2C when its write switch opened (0.02 V -> 0.61 V after a clear), and the kit's
-  devices leak far too much to hold charge for half a period anyway: about 0.6 nA per minimum
-  device when off, and as much through the gate of a 1 um2 MOS capacitor (a node lost 0.6 V in
-  16.7 us at typ).
+  devices leak far too much to hold charge for half a period anyway: a 10 fF cmim node with
+  one minimum NMOS and one minimum PMOS off on it fell from 1.2 V to 0.11 V in 16.6 us at typ
+  (about 0.6 nA), and a node on 1 um2 MOS capacitors settled at 0.6 V from either rail (gate
+  leakage).
 
 ## The logic now
 
@@ -86,7 +87,16 @@ re-fire after the pulse (must stay blocked) and a pulse starting mid-phase. A ch
 on CK gives the gate delay (FO1). Margin = time from the earlier to the later event of each
 race, the smallest over the run.
 
-MARGIN_TABLE
+| corner, clock edge | gate delay | P final -> qs holds (ck rise) | qs holds -> fs cleared (ck rise) | qs holds -> KICK window (ck rise) | KICK window closed -> qs follows (ck fall) | smallest |
+|---|---|---|---|---|---|---|
+| typ, 1 ns | 22.8 ps | 10.88 ns (477) | 13.06 ns (573) | 21.56 ns (946) | 11.29 ns (495) | **477 gate delays** |
+| typ, 20 ns | 29.7 ps | 10.96 ns (369) | 13.06 ns (440) | 21.56 ns (726) | 11.38 ns (383) | **369 gate delays** |
+| slow, 1 ns | 37.2 ps | 15.88 ns (427) | 19.91 ns (535) | 32.28 ns (867) | 16.37 ns (440) | **427 gate delays** |
+| slow, 20 ns | 49.6 ps | 15.97 ns (322) | 19.91 ns (402) | 32.28 ns (651) | 16.53 ns (334) | **322 gate delays** |
+| fast, 1 ns | 15.1 ps | 8.07 ns (536) | 9.31 ns (618) | 15.57 ns (1034) | 8.40 ns (558) | **536 gate delays** |
+| fast, 20 ns | 19.4 ps | 8.14 ns (420) | 9.31 ns (481) | 15.57 ns (804) | 8.43 ns (435) | **420 gate delays** |
+
+(in brackets: gate delays; the fifth race, fs cleared -> P may start at the fall, has about 16.6 us.) Under the default settings the margins in ns come out within 2 ns of these; a gate delay is not resolved there (0.04-136 ps), so the margin row uses the bench settings. Function: 0 of 120 periods differ (12 runs x 10 periods). Bench-settings runs take 70-95 s each, default ones 35 s.
 
 Under ngspice's default settings (trap, reltol 1e-3, trtol 7, 20 ns maximum step) every period
 of the pattern gives the expected P width and KICK at every corner and both edges (the checker
@@ -100,12 +110,51 @@ Plain operating point, no .ic, 32 periods; settled = every later width within 0.
 of the last, at most 12 periods after power-up and then 20 more. Agreement: the mean of the last
 20 widths under the default settings against the bench settings, limit 0.1 %FS (6.4 ns).
 
-POWERUP_TABLE
+| corner | dC | edge | default: periods, settled width | bench: periods, settled width | agreement |
+|---|---|---|---|---|---|
+| typ | 0 fF | 1 ns | 7, 0.9253 us (spread 20 ns) | 7, 0.9220 us (spread 0 ns) | 0.051 %FS |
+| typ | 0 fF | 20 ns | **aborted** (timestep too small, node vs) | 7, 0.9264 us (spread 1 ns) | - |
+| typ | 256 fF | 1 ns | 6, 7.0688 us (spread 22 ns) | 6, 7.0644 us (spread 10 ns) | 0.068 %FS |
+| typ | 256 fF | 20 ns | **aborted** (timestep too small, node vs) | 6, 7.0680 us (spread 10 ns) | - |
+| slow | 0 fF | 1 ns | 10, 0.9074 us (spread 27 ns) | 9, 0.9088 us (spread 1 ns) | 0.022 %FS |
+| slow | 0 fF | 20 ns | 9, 0.9115 us (spread 21 ns) | 9, 0.9096 us (spread 2 ns) | 0.029 %FS |
+| slow | 256 fF | 1 ns | 6, 6.4436 us (spread 26 ns) | 6, 6.4413 us (spread 7 ns) | 0.037 %FS |
+| slow | 256 fF | 20 ns | 6, 6.4454 us (spread 28 ns) | 6, 6.4417 us (spread 5 ns) | 0.058 %FS |
+| fast | 0 fF | 1 ns | 5, 0.9106 us (spread 20 ns) | 5, 0.9150 us (spread 1 ns) | 0.067 %FS |
+| fast | 0 fF | 20 ns | 5, 0.9142 us (spread 21 ns) | 5, 0.9173 us (spread 1 ns) | 0.049 %FS |
+| fast | 256 fF | 1 ns | 5, 7.7892 us (spread 24 ns) | 5, 7.7849 us (spread 6 ns) | 0.067 %FS |
+| fast | 256 fF | 20 ns | **aborted** (timestep too small, node vs) | not run | - |
+
+Widths from `.meas avg v(p)` per period. Under the default settings a step of up to 20 ns lands
+on the comparator edge, so single widths scatter by about 20 ns; the mean of the last 20 agrees
+with the bench settings within 0.022-0.068 %FS where both ran. Settling: 5-10 periods at every
+corner and edge (limit 12).
+
+**Misses (in the list of unmet figures).** Under ngspice's default settings three of the twelve
+runs stop: "timestep too small, trouble with node vs", about 10 ns into a falling clock edge of
+20 ns (typ dC = 0 at 33.34 us, typ FS at 133.34 us, fast FS at 989.3 us; every run of the same
+deck stops at the same instant, and the retry with the second operating-point options too). No
+1 ns case and no slow case stops, nor any run under the bench settings. The logic before this
+issue stopped the same way (typ, dC = 0, 20 ns, at 66.67 us). It is not a race of the logic:
+the logic alone gives every period right under the same settings, and the time points before
+the stop are quiet (no node of the ramp generator moving). Not separated yet: the ramp
+generator's switched current sources in the middle of a slow edge (SW1 and SW1D both half on)
+and the kit's cap_cmim, whose 55 mOhm series resistor makes a very stiff node on VS.
 
 ## Solver step (tests/test_check.py::test_step_accuracy)
 
-STEP_TABLE
+`tests/test_check.py::test_step_accuracy` reruns the short form's typ points dC = 0 and FS with
+a 5 ns maximum step (the benches use T/660, 50 ns) and holds the change of S and offset to a tenth
+of the margins of the untrimmed and trimmed sensitivity and the trimmed offset at typ. Figures of
+the last run: STEP_FIGURES.
+
+The transfer benches start as in the steady state: VC1 - VC2 = +20 mV (`benches.VC_SPLIT`), VS
+and N in the ramp window, and the logic's bits at "pulse seen, flags clear" (`LOGIC_START`,
+schematic only). Without the bits the operating point of the bistable bits failed gmin and
+source stepping, ngspice's transient op left "pulse over" set and VC1 - VC2 at -14 mV, and the
+widths were 1.136 / 0.966 / 0.933 us in periods 5-7 against 0.926 settled. With them (typ,
+dC = 0, period by period): 3.449, 1.419, 1.019, 0.943, 0.929, 0.9266, 0.9262, 0.9261 us.
 
 ## Checker rows before and after
 
-BEFORE_AFTER
+BEFORE_AFTER_RESULT
