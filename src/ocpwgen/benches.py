@@ -94,13 +94,15 @@ VC_START = 0.49
 # dC = 0). With +20 mV: 0.929 / 0.927 / 0.927 us (+1.2 ns on the settled width, 0.02 %FS).
 # +5 mV was too little: no pulse in periods 0-1.
 VC_SPLIT = 0.02
-# ... and the logic's state bits as in the steady state at the clock's fall: pulse seen (qs),
-# pulse flag and pulse-over clear (schematic top only; the extracted top names them by
-# instance pins). Without them the operating point of the bistable bits failed gmin and
+# ... and the logic's state bits as in the steady state just after the clock's fall, where
+# the comparator is high: the pulse flag fs and its sample qs set, pulse-over dns and the
+# ramp's stopped flag clear; each value is the one its own write path drives at t = 0 (with
+# fs held at 0 against P the operating point failed at ff). Schematic top only: the
+# extracted top names these nodes by instance pins. Without them the operating point of the bistable bits failed gmin and
 # source stepping, ngspice's transient op left dns set ("pulse over") and VC1 - VC2 at
 # -14 mV instead of +20 mV, and the widths were 1.136 / 0.966 / 0.933 us in periods 5-7
 # against 0.926 settled (typ, dC = 0).
-LOGIC_START = {"xtop.xlg.qs": 1.0, "xtop.xlg.fs": 0.0, "xtop.xlg.dns": 0.0, "xtop.xrg.qls": 0.0}
+LOGIC_START = {"xtop.xlg.qs": 1.0, "xtop.xlg.fs": 1.0, "xtop.xlg.dns": 0.0, "xtop.xrg.qls": 0.0}
 # and the ramp generator in its window: VS at the top of its ramp (Vstop, 0.8 V; at t = 0
 # ck is low and VS ramps down) with the Miller integrator's input N at its virtual ground.
 # (.ic on VS alone does not help: N is at the rail in the operating point.)

@@ -149,11 +149,14 @@ of the margins of the untrimmed and trimmed sensitivity and the trimmed offset a
 the last run: STEP_FIGURES.
 
 The transfer benches start as in the steady state: VC1 - VC2 = +20 mV (`benches.VC_SPLIT`), VS
-and N in the ramp window, and the logic's bits at "pulse seen, flags clear" (`LOGIC_START`,
-schematic only). Without the bits the operating point of the bistable bits failed gmin and
-source stepping, ngspice's transient op left "pulse over" set and VC1 - VC2 at -14 mV, and the
-widths were 1.136 / 0.966 / 0.933 us in periods 5-7 against 0.926 settled. With them (typ,
-dC = 0, period by period): 3.449, 1.419, 1.019, 0.943, 0.929, 0.9266, 0.9262, 0.9261 us.
+and N in the ramp window, and the logic's bits as their own write paths drive them just
+after the clock's fall with the comparator high: fs and qs set, dns and the ramp's qls clear
+(`LOGIC_START`, schematic only). Without the bits the operating point of the bistable bits
+failed gmin and source stepping, ngspice's transient op left "pulse over" set and VC1 - VC2
+at -14 mV, and the widths were 1.136 / 0.966 / 0.933 us in periods 5-7 against 0.926 settled.
+With fs held at 0 against P the operating point failed at ff. With the bits as drawn here,
+every corner finds its operating point by source stepping; typ, dC = 0, period by period:
+3.4490, 1.4191, 1.0195, 0.9428, 0.9290, 0.9266, 0.9262, 0.9261 us.
 
 ## Checker rows before and after
 
