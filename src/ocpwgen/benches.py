@@ -97,8 +97,10 @@ VC_SPLIT = 0.02
 # ... and the logic's state bits as in the steady state just after the clock's fall, where
 # the comparator is high: the pulse flag fs and its sample qs set, pulse-over dns and the
 # ramp's stopped flag clear; each value is the one its own write path drives at t = 0 (with
-# fs held at 0 against P the operating point failed at ff). Schematic top only: the
-# extracted top names these nodes by instance pins. Without them the operating point of the bistable bits failed gmin and
+# fs held at 0 against P the operating point failed at ff; as .nodeset instead of .ic the
+# operating point left dns set again). Schematic top only: the extracted top names these
+# nodes by instance pins. At typ, -20 C no operating point is found with or without them
+# (the drift bench's cold point; listed in the unmet figures). Without them the operating point of the bistable bits failed gmin and
 # source stepping, ngspice's transient op left dns set ("pulse over") and VC1 - VC2 at
 # -14 mV instead of +20 mV, and the widths were 1.136 / 0.966 / 0.933 us in periods 5-7
 # against 0.926 settled (typ, dC = 0).

@@ -123,7 +123,7 @@ of the last, at most 12 periods after power-up and then 20 more. Agreement: the 
 | fast | 0 fF | 1 ns | 5, 0.9106 us (spread 20 ns) | 5, 0.9150 us (spread 1 ns) | 0.067 %FS |
 | fast | 0 fF | 20 ns | 5, 0.9142 us (spread 21 ns) | 5, 0.9173 us (spread 1 ns) | 0.049 %FS |
 | fast | 256 fF | 1 ns | 5, 7.7892 us (spread 24 ns) | 5, 7.7849 us (spread 6 ns) | 0.067 %FS |
-| fast | 256 fF | 20 ns | **aborted** (timestep too small, node vs) | not run | - |
+| fast | 256 fF | 20 ns | **aborted** (timestep too small, node vs) | 5, 7.7851 us (spread 4 ns) | - |
 
 Widths from `.meas avg v(p)` per period. Under the default settings a step of up to 20 ns lands
 on the comparator edge, so single widths scatter by about 20 ns; the mean of the last 20 agrees
@@ -145,8 +145,12 @@ and the kit's cap_cmim, whose 55 mOhm series resistor makes a very stiff node on
 
 `tests/test_check.py::test_step_accuracy` reruns the short form's typ points dC = 0 and FS with
 a 5 ns maximum step (the benches use T/660, 50 ns) and holds the change of S and offset to a tenth
-of the margins of the untrimmed and trimmed sensitivity and the trimmed offset at typ. Figures of
-the last run: STEP_FIGURES.
+of the margins of the untrimmed and trimmed sensitivity and the trimmed offset at typ. Figures (typ, this
+issue's last run of the same points): mean widths 0.926320 / 0.926320 us at dC = 0 and 7.064722 /
+7.064736 us at FS (T/660 / 5 ns), so S moves 0.0002 % and the offset 0.0001 fF, against a tenth of
+the margins of about 0.08 % and 0.1 fF. The per-period widths (`.meas avg` over each period) show
+one period in three 9.5 ns long at FS with T/660 (0.6 ns with 5 ns); the mean over the measured
+periods (pmean, what the transfer rows use) does not.
 
 The transfer benches start as in the steady state: VC1 - VC2 = +20 mV (`benches.VC_SPLIT`), VS
 and N in the ramp window, and the logic's bits as their own write paths drive them just
