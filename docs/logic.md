@@ -164,4 +164,60 @@ every corner finds its operating point by source stepping; typ, dC = 0, period b
 
 ## Checker rows before and after
 
-BEFORE_AFTER_RESULT
+Short form, humidity schematic, `make check` on a clean clone of e427c45 (test_check's
+spec.json); "before" is the issue 14 session's make check (main at 4579067):
+
+| row | corner | before (main at 4579067) | after | limit | pass |
+|---|---|---|---|---|---|
+| logic_function | typ | new row | 0 | 0 periods differ | True |
+| logic_margin | typ | new row | 369.2 | >= 100 gate delays | True |
+| logic_function | slow | new row | 0 | 0 periods differ | True |
+| logic_margin | slow | new row | 322.2 | >= 100 gate delays | True |
+| logic_function | fast | new row | 0 | 0 periods differ | True |
+| logic_margin | fast | new row | 420.5 | >= 100 gate delays | True |
+| sensitivity_untrimmed | typ | -4.23 | -4.087 | -5 .. 5 % | True |
+| loop_regulates | typ |  | -4.087 | -50 .. 50 % of eq. 6 | True |
+| inl | typ | 0.0074 | 0.005265 | <= 0.5 %FS | True |
+| total_current | typ | 5.52 | 5.535 | <= 15 uA | True |
+| ca_current | typ | 2.66 | 2.656 | <= 3 uA | True |
+| loop_regulates | slow |  | -13.6 | -50 .. 50 % of eq. 6 | True |
+| inl | slow | 0.0187 | 0.01889 | <= 0.5 %FS | True |
+| total_current | slow | 5.48 | 5.458 | <= 15 uA | True |
+| ca_current | slow | 2.69 | 2.692 | <= 3 uA | True |
+| loop_regulates | fast |  | 7.3 | -50 .. 50 % of eq. 6 | True |
+| inl | fast | 0.0562 | 0.02509 | <= 0.5 %FS | True |
+| total_current | fast | 6.48 | 6.526 | <= 15 uA | True |
+| ca_current | fast | 2.94 | 2.935 | <= 3 uA | True |
+| parasitic_shift | typ in1 | -0.573 | -0.5772 | -1 .. 1 % | True |
+| parasitic_shift | typ in2 | 0.002 | 0.001127 | -1 .. 1 % | True |
+| startup_periods | typ dC 0 fF VC0 -0.3 V | 8 | 8 | settles to 0.5 %FS within 12 periods | True |
+| powerup_periods | typ dC 0 fF edge 20 ns default | new row | missing | settles to 0.5 %FS within 12 periods and stays 20 more | False |
+| powerup_agreement | typ dC 0 fF edge 20 ns | new row | missing | <= 0.1 %FS | False |
+| linestep_periods | typ 1.08->1.32 V | 2 | 2 | settles to 0.5 %FS within the run | True |
+| drift_sensitivity | typ | -60.1 | missing | -500 .. 500 ppm/C | False |
+| drift_offset | typ | -69.3 | missing | -500 .. 500 ppm/C | False |
+| resolution | typ | 0.675 | 0.6758 | <= 1.6 fF | True |
+| resolution_vs_noise | typ |  | 2.342 | <= 3 x the .noise prediction | True |
+| resolution | slow | 0.776 | 0.7764 | <= 1.6 fF | True |
+| resolution_vs_noise | slow |  | 2.116 | <= 3 x the .noise prediction | True |
+| resolution | fast | 0.746 | 0.7487 | <= 1.6 fF | True |
+| resolution_vs_noise | fast |  | 2.631 | <= 3 x the .noise prediction | True |
+| mc_runs_ok | mc2 |  | 2 | every sample measured | True |
+| trimrange_id_covers | typ |  | 1 | ID word reaches eq. 6 | True |
+| trimrange_id_covers | slow |  | 1 | ID word reaches eq. 6 | True |
+| trimrange_id_covers | fast |  | 1 | ID word reaches eq. 6 | True |
+| trimrange_offset_ok | typ |  | 1 | monotonic, step within 10 % of the unit | True |
+| reference_span_onchip | typ | 0.21 | 0.1867 | -1 .. 1 % | True |
+| reference_span_onchip | slow | 0.3 | 0.34 | -1 .. 1 % | True |
+| reference_span_onchip | fast | 0.075 | 0.08474 | -1 .. 1 % | True |
+| sensitivity_trimmed | typ | 25.01 | 25.06 | 24.75 .. 25.25 us/pF | True |
+| offset_trimmed | typ | 0.96 | 0.05033 | -2 .. 2 fF | True |
+| sensitivity_trimmed | slow | 24.81 | 24.77 | 24.75 .. 25.25 us/pF | True |
+| offset_trimmed | slow | -0.77 | 0.7606 | -2 .. 2 fF | True |
+| sensitivity_trimmed | fast | 24.93 | 24.99 | 24.75 .. 25.25 us/pF | True |
+| offset_trimmed | fast | 0.89 | 0.8119 | -2 .. 2 fF | True |
+
+
+The drift rows are missing because the cold point (typ, -20 C) finds no operating point with
+the state bits (gmin and source stepping and ngspice's transient op fail, with either solver
+set, with .ic or .nodeset on the bits); they stand in the list of unmet figures.
