@@ -96,14 +96,14 @@ VC_START = 0.49
 VC_SPLIT = 0.02
 # ... and the logic's state bits as in the steady state just after the clock's fall, where
 # the comparator is high: the pulse flag fs and its sample qs set, pulse-over dns and the
-# ramp's stopped flag clear; each value is the one its own write path drives at t = 0 (with
-# fs held at 0 against P the operating point failed at ff; as .nodeset instead of .ic the
-# operating point left dns set again). Schematic top only: the extracted top names these
+# ramp's stopped flag clear; each value is the one its own write path drives at t = 0.
+# Without them the operating point of the bistable bits failed gmin and source stepping,
+# ngspice's transient op left dns set ("pulse over") and VC1 - VC2 at -14 mV instead of
+# +20 mV, and the widths were 1.136 / 0.966 / 0.933 us in periods 5-7 against 0.926 settled
+# (typ, dC = 0); with fs held at 0 against P the operating point failed at ff; as .nodeset
+# instead of .ic it left dns set again. Schematic top only: the extracted top names these
 # nodes by instance pins. At typ, -20 C no operating point is found with or without them
-# (the drift bench's cold point; listed in the unmet figures). Without them the operating point of the bistable bits failed gmin and
-# source stepping, ngspice's transient op left dns set ("pulse over") and VC1 - VC2 at
-# -14 mV instead of +20 mV, and the widths were 1.136 / 0.966 / 0.933 us in periods 5-7
-# against 0.926 settled (typ, dC = 0).
+# (the drift bench's cold point; listed in the unmet figures).
 LOGIC_START = {"xtop.xlg.qs": 1.0, "xtop.xlg.fs": 1.0, "xtop.xlg.dns": 0.0, "xtop.xrg.qls": 0.0}
 # and the ramp generator in its window: VS at the top of its ramp (Vstop, 0.8 V; at t = 0
 # ck is low and VS ramps down) with the Miller integrator's input N at its virtual ground.
@@ -133,6 +133,12 @@ TRTOL_FINE = 1
 # of DEFAULT_MAX_STEP, as a user's bench written from scratch would run.
 STEPS = ("bench", "default")
 DEFAULT_MAX_STEP = 20e-9
+BENCH_OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol={trtol}"
+
+
+def max_step(period: float, steps: str) -> float:
+    """The maximum time step of a bench under solver settings `steps` (see STEPS)."""
+    return period / 660 if steps == "bench" else DEFAULT_MAX_STEP
 CK_EDGE = 20e-9            # clock rise/fall time of the benches (T/200 when that is shorter)
 
 # Solver options; the second set is tried once when the first finds no operating point
@@ -226,9 +232,8 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
              f"CR vs in2 {iface.cr:.6e}",
              xtop_line(iface, pt.cal)]
     if pt.steps == "bench":
-        lines.append(".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
-                     f"trtol={TRTOL if pt.trtol is None else pt.trtol} itl4=100 "
-                     f"{SOLVER_OPTIONS[pt.solver]}")
+        lines.append(BENCH_OPTIONS.format(trtol=TRTOL if pt.trtol is None else pt.trtol)
+                     + f" itl4=100 {SOLVER_OPTIONS[pt.solver]}")
     elif pt.solver:     # default settings; the retry only changes how the op is found
         lines.append(f".options {SOLVER_OPTIONS[pt.solver]}")
     if pt.cpar1:
@@ -247,7 +252,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         if ".subckt logic" in netlist.lower():
             ramp += "".join(f" v({n})={x * vdd:g}" for n, x in LOGIC_START.items())
         lines.append(f".ic v(xtop.vc1)={vc1} v(xtop.vc2)={vc2}{ramp}")  # held during the op
-    hmax = pt.max_step or (T / 660 if pt.steps == "bench" else DEFAULT_MAX_STEP)
+    hmax = pt.max_step or max_step(T, pt.steps)
     lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {hmax:.4e}")
     lines.append(f".meas tran pmean avg v(p) from={t0:.6e} to={t1:.6e}")
     lines.append(f".meas tran itot avg i(VDD) from={t0:.6e} to={t1:.6e}")
@@ -419,9 +424,8 @@ def logic_deck(iface: Interface, corner: Corner, edge: float, steps: str = "benc
             pts += [(t0 + r * T, 0.0), (t0 + r * T + ce, v), (t0 + f * T, v), (t0 + f * T + ce, 0.0)]
     pwl = " ".join(f"{a:.9e} {b:g}" for a, b in pts)
     chain = [f"XG{k} vdd 0 g{k} g{k + 1} tl_inv" for k in range(GATE_CHAIN)]
-    opts = (".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 "
-            f"trtol={TRTOL}") if steps == "bench" else ""
-    hmax = T / 660 if steps == "bench" else DEFAULT_MAX_STEP
+    opts = BENCH_OPTIONS.format(trtol=TRTOL) if steps == "bench" else ""
+    hmax = max_step(T, steps)
     return "\n".join([
         f"* loop logic alone, {corner.name}, clock edge {edge * 1e9:g} ns, {steps} solver settings",
         corner.lib_lines().rstrip(), *(c.spice() for c in cells), f".temp {corner.temp}",
@@ -432,7 +436,7 @@ def logic_deck(iface: Interface, corner: Corner, edge: float, steps: str = "benc
         "RG0 ck g0 1", *chain, opts,
         f".tran {T / 2000:.4e} {(len(pattern) + 1) * T:.6e} 0 {hmax:.4e}",
         ".control", "run", "wrdata logic.txt " + " ".join(f"v({n})" for n in LOGIC_NODES),
-        ".endc", ".end"]) + "\n"
+        "quit", ".endc", ".end"]) + "\n"
 
 
 def _crossings(t, x, level, rising: bool):
