@@ -41,3 +41,39 @@ def test_expected_pattern():
     assert len(exp) == len(want)
     for (w, k), (ww, kk) in zip(exp, want):
         assert abs(w - ww) < 1e-12 and k == kk
+
+
+def _schmitt_thresholds(tmp_path, corner, feedback=True):
+    """Input levels (V) at which the clock input's Schmitt trigger (netlist._schmitt) flips,
+    rising and falling, on a slow triangle (1 us a side); feedback=False drops the two
+    feedback devices (a plain two-high stack: an inverter)."""
+    from ocpwgen.netlist import _schmitt
+    devs = [m for m in _schmitt("ST", "a", "y") if feedback or m.name not in ("STP3", "STN3")]
+    d = tmp_path / f"schmitt_{corner.name}_{int(feedback)}"
+    d.mkdir()
+    v = corner.vdd
+    (d / "bench.cir").write_text("\n".join([
+        "* clock input Schmitt trigger: thresholds", corner.lib_lines().rstrip(),
+        f".temp {corner.temp}", f"VDD VDD 0 {v}", "VSS VSS 0 0", f"VA a 0 PWL(0 0 1u {v} 2u 0)",
+        *[m.spice() for m in devs],
+        ".options method=gear reltol=1e-4", ".tran 0.1n 2u 0 1n",
+        f".meas tran vup find v(a) when v(y)={v / 2} fall=1",
+        f".meas tran vdn find v(a) when v(y)={v / 2} rise=1", ".end", ""]))
+    r = run_deck(d / "bench.cir")
+    return r.values["vup"], r.values["vdn"]
+
+
+def test_clock_input_hysteresis(tmp_path):
+    """CK enters through a Schmitt trigger: at every corner the rising threshold lies at
+    least 0.25 V above the falling one and the two straddle VDD/2 within 0.1 V (a slow
+    clock edge is delayed alike at both edges). Without its feedback devices the same
+    stack has no hysteresis and fails the first test (negative control)."""
+    need("ngspice", "kit")
+    for c in corners_of(VARIANTS["humidity"].interface).values():
+        up, dn = _schmitt_thresholds(tmp_path, c)
+        print(f"{c.name}: rising {up:.3f} V, falling {dn:.3f} V")
+        assert up - dn >= 0.25, (c.name, up, dn)
+        assert abs((up + dn) / 2 - c.vdd / 2) <= 0.1, (c.name, up, dn)
+    up, dn = _schmitt_thresholds(tmp_path, corners_of(VARIANTS["humidity"].interface)["typ"], False)
+    print(f"no feedback: rising {up:.3f} V, falling {dn:.3f} V")
+    assert up - dn < 0.05

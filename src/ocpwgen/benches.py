@@ -34,6 +34,7 @@ class TransferPoint:
     ck_edge: float | None = None      # clock rise/fall time, s; None: CK_EDGE
     steps: str = "bench"              # solver settings: "bench" (BENCH_OPTIONS) or "default"
     max_step: float | None = None     # None: T / 660 (bench) or DEFAULT_MAX_STEP (default)
+    supply_ramp: bool = False         # start unpowered: VDD, VDDCA ramp from 0 (SUPPLY_RAMP), no .ic
 
     def __post_init__(self):
         if self.steps not in STEPS:
@@ -44,6 +45,8 @@ class TransferPoint:
                 raise ValueError(f"{k} = {x!r} must be positive")
         if self.powerup and self.vc_init is not None:
             raise ValueError("a power-up point starts from the operating point: no vc_init")
+        if self.supply_ramp and (self.powerup or self.vc_init is not None or self.vdd_step is not None):
+            raise ValueError("a supply-ramp point starts unpowered: no powerup, vc_init or vdd_step")
 
     @property
     def tag(self) -> str:
@@ -64,6 +67,8 @@ class TransferPoint:
             t += f"_tt{self.trtol}"
         if self.powerup:
             t += "_pu"
+        if self.supply_ramp:
+            t += "_ramp"
         if self.ck_edge is not None:
             t += f"_e{self.ck_edge * 1e9:g}ns"
         if self.steps != "bench":
@@ -132,6 +137,11 @@ TRTOL_FINE = 1
 # defaults (trap, trtol 7, reltol 1e-3, chgtol 1e-14: no .options line) with a maximum step
 # of DEFAULT_MAX_STEP, as a user's bench written from scratch would run.
 STEPS = ("bench", "default")
+# Supply-ramp start (supply_ramp=True): VDD and VDDCA rise from 0 over SUPPLY_RAMP, no .ic;
+# the operating point is the unpowered circuit. The checker's last resort when neither
+# operating-point option set finds the point from the bench start (seen: typ at -20 C,
+# where Newton iterates ran to 1e8 V and the kit's PSP model returned NaN; docs/logic.md).
+SUPPLY_RAMP = 10e-6
 DEFAULT_MAX_STEP = 20e-9
 BENCH_OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol={trtol}"
 
@@ -219,7 +229,10 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
              pt.corner.lib_lines(mismatch=pt.mc_seed is not None).rstrip(),
              netlist,
              f".temp {temp}"]
-    if pt.vdd_step is None:
+    if pt.supply_ramp:
+        pwl = f"PWL(0 0 {SUPPLY_RAMP:.6e} {vdd})"
+        lines += [f"VDD vdd 0 {pwl}", f"VDDCA vddca 0 {pwl}"]
+    elif pt.vdd_step is None:
         lines += [f"VDD vdd 0 {vdd}", f"VDDCA vddca 0 {vdd}"]
     else:   # 10 us supply edge at the start of the middle period of the run
         ts = step_period(pt) * T
@@ -244,7 +257,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         seed, psd = pt.noise
         nt = 2 * tr                          # one-sided psd of held samples: 2 rms^2 nt
         lines.append(noise_source("INZ", "xtop.vc1", "xtop.vc2", psd, nt))
-    if not pt.powerup:
+    if not (pt.powerup or pt.supply_ramp):
         vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START + VC_SPLIT / 2,
                                                               VC_START - VC_SPLIT / 2)
         ramp = (f" v(vs)={VS_START} v(xtop.xrg.n)={N_START}"

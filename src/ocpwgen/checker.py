@@ -101,6 +101,7 @@ class Campaign:
         self.meas: dict[str, bn.Measured] = {}
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured with the second solver set
+        self.from_ramp: list[str] = []        # ... measured from a supply ramp
 
     def netlist_for(self, corner: str) -> str | None:
         return netlist_for(self.netlist, corner)
@@ -145,8 +146,25 @@ class Campaign:
                 if "pmean" in r.values:
                     self.retried.append(todo[k].tag)
                     decks[k], runs[k] = d, r
-        for p, d, r in zip(todo, decks, runs):
-            self.meas[p.tag] = bn.parse_point(self.iface, p, r.values, r.seconds)
+        # Last: from a supply ramp (benches.SUPPLY_RAMP, no .ic), POWERUP_MAX_PERIODS more
+        # to settle. Seen: typ at -20 C, where Newton iterates of the operating point ran to
+        # 1e8 V and the kit's PSP model returned NaN with either option set, with the .ic
+        # and without it (docs/logic.md).
+        parsed = {}
+        retry = [k for k, r in enumerate(runs) if "pmean" not in r.values and todo[k].vc_init is None
+                 and not todo[k].powerup and todo[k].vdd_step is None]
+        if retry:
+            alt = [replace(todo[k], solver=0, supply_ramp=True,
+                           n_settle=todo[k].n_settle + POWERUP_MAX_PERIODS) for k in retry]
+            alt_decks = [bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
+                         for p in alt]
+            for k, p, d, r in zip(retry, alt, alt_decks,
+                                  run_many(alt_decks, label=label + " (from a supply ramp)")):
+                if "pmean" in r.values:
+                    self.from_ramp.append(todo[k].tag)
+                    decks[k], runs[k], parsed[k] = d, r, p
+        for k, (p, d, r) in enumerate(zip(todo, decks, runs)):
+            self.meas[p.tag] = bn.parse_point(self.iface, parsed.get(k, p), r.values, r.seconds)
             if r.values:
                 (d.parent / "result.json").write_text(json.dumps(
                     {"hash": _deck_hash(d), "values": r.values, "seconds": r.seconds}))
@@ -650,6 +668,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     info["failed_runs"] = [t for t, m in cam.meas.items() if m.tau_mean is None]
     info["unwritable"] = cam.errors
     info["retried_with_second_solver"] = cam.retried
+    info["started_from_supply_ramp"] = cam.from_ramp
     rows = evaluate(v, figs, form, with_layout)
     for r in rows:
         r["view"] = view

@@ -112,6 +112,23 @@ def _delay(n: str, a: str, y: str, length: float = DELAY_L) -> list[Mos]:
             Mos(f"{n}P2", y, m, "VDD", "VDD", P, 0.3, length)]
 
 
+def _schmitt(n: str, a: str, y: str) -> list[Mos]:
+    """Inverting Schmitt trigger a -> y (six minimum devices: stacked pairs with the output
+    feeding back on the stack midpoints). Thresholds measured at typ / slow / fast:
+    rising 0.78 / 0.72 / 0.85 V, falling 0.42 / 0.38 / 0.46 V (hysteresis about 0.36 V,
+    centred on VDD/2: a slow edge is delayed alike at both edges, the duty cycle kept)."""
+    pm, nm = f"{n.lower()}p", f"{n.lower()}n"
+    return [Mos(f"{n}P1", pm, a, "VDD", "VDD", P, 0.3, 0.13),
+            Mos(f"{n}P2", y, a, pm, "VDD", P, 0.3, 0.13),
+            Mos(f"{n}P3", pm, y, "VSS", "VDD", P, 0.3, 0.13),
+            Mos(f"{n}N1", nm, a, "VSS", "VSS", N, 0.15, 0.13),
+            Mos(f"{n}N2", y, a, nm, "VSS", N, 0.15, 0.13),
+            Mos(f"{n}N3", nm, y, "VDD", "VSS", N, 0.15, 0.13)]
+
+
+CK_DRIVER = dict(wn=0.6, wp=1.2)   # the clock input's last inverter (4x minimum), fan-out 5
+
+
 LOAD_C = dict(w=2.0, l=2.0)   # MOS load of a state or timing node, each polarity (~60 fF)
 KEEP_L = 4.0                  # keeper inverter length, um (about 2 uA against 60 uA writes)
 
@@ -296,12 +313,19 @@ def logic(c: Logic, delay_l: float = DELAY_L) -> Subckt:
     The chain's order is topological (ckc cannot lead ckb) at every corner, clock edge and
     solver step; the margins are measured by benches.logic_deck (docs/logic.md).
     gb carries a load (_load) so that any solver's step control resolves the comparator
-    edge that ends P. delay_l is the delay devices' length (um)."""
+    edge that ends P. CK enters through a Schmitt trigger (_schmitt): a slow clock edge
+    (20 ns) crossed the plain input inverter's threshold in the middle of a 4-8 ns solver
+    step under ngspice's default settings, and the Newton iterates of that step ran away
+    (issue 15: docs/logic.md, power-up). delay_l is the delay devices' length (um)."""
     i = lambda n, a, y: Inst(n, "tl_inv", ("VDD", "VSS", a, y))
     nor = lambda n, a, b, y: Inst(n, "tl_nor2", ("VDD", "VSS", a, b, y))
     return Subckt("logic", ("VDD", "VSS", "CK", "CMP", "P", "PB", "C1", "C1B", "CKR", "CKRB",
                             "KICK"), (
-        i("I1", "CK", "ckb1"), i("I2", "ckb1", "ck2"), i("I3", "ck2", "C1B"), i("I4", "ckb1", "C1"),
+        # clock input: Schmitt trigger, inverter, 4x inverter (ckb1 = NOT CK)
+        *_schmitt("ST", "CK", "cks"), i("IS1", "cks", "cki"),
+        Mos("I1N", "ckb1", "cki", "VSS", "VSS", N, CK_DRIVER["wn"], 0.13),
+        Mos("I1P", "ckb1", "cki", "VDD", "VDD", P, CK_DRIVER["wp"], 0.13),
+        i("I2", "ckb1", "ck2"), i("I3", "ck2", "C1B"), i("I4", "ckb1", "C1"),
         i("I5", "ck2", "CKRB"), i("I6", "ckb1", "CKR"), i("I7", "CMP", "cmpb"),
         # P = NOT(ck) AND cmp AND NOT(dn). Without dn the comparator re-fired late in the
         # phase at the fast corner (VC1 - VC2 drifting back over the threshold: 86-257 ns

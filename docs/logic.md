@@ -130,16 +130,72 @@ on the comparator edge, so single widths scatter by about 20 ns; the mean of the
 with the bench settings within 0.022-0.068 %FS where both ran. Settling: 5-10 periods at every
 corner and edge (limit 12).
 
-**Misses (in the list of unmet figures).** Under ngspice's default settings three of the twelve
-runs stop: "timestep too small, trouble with node vs", about 10 ns into a falling clock edge of
-20 ns (typ dC = 0 at 33.34 us, typ FS at 133.34 us, fast FS at 989.3 us; every run of the same
-deck stops at the same instant, and the retry with the second operating-point options too). No
-1 ns case and no slow case stops, nor any run under the bench settings. The logic before this
-issue stopped the same way (typ, dC = 0, 20 ns, at 66.67 us). It is not a race of the logic:
-the logic alone gives every period right under the same settings, and the time points before
-the stop are quiet (no node of the ramp generator moving). Not separated yet: the ramp
-generator's switched current sources in the middle of a slow edge (SW1 and SW1D both half on)
-and the kit's cap_cmim, whose 55 mOhm series resistor makes a very stiff node on VS.
+The table above is the logic before its clock input was changed (below); the power-up matrix
+with the Schmitt input is in "Power-up with the Schmitt clock input".
+
+### Why three default-settings runs stopped (root cause)
+
+Three of the twelve runs above stopped with "timestep too small, trouble with node vs", about
+10 ns into a falling 20 ns clock edge (typ dC = 0 at 33.34 us, typ FS at 133.34 us) or, once,
+away from an edge (fast FS at 989.3 us). Found this session, step by step:
+
+1. The node named is not the trouble. With `set ngdebug` ngspice prints "non-convergence,
+   node vs is nan": every node is NaN, and vs is only the first free node of the matrix.
+2. The NaN comes from the kit's PSP model. With floating-point traps on (FE_INVALID, a
+   preloaded library, scratch) the first NaN is a square root of -9e-8 inside `eval_0` of
+   `psp103.osdi`, for an instance whose Newton iterate put its drain at -1.0e8 V and its gate
+   at +7.4e6 V. The kit's PSP 103 is compiled without voltage limiting (no `$limit`), so
+   nothing stops an iterate from running away; a well-bounded bias gives no NaN (swept:
+   every terminal from -2 to 3 V at every geometry the cells use, and DC points up to 1e6 V).
+3. How the iterate runs away: logging every PSP evaluation (a wrapper on the model's `eval`)
+   shows, in the failed step (typ, dC = 0: from 33.34355 us, 8.4 ns long), the input inverter's
+   output ckb1 at 7.0 V in the first Newton iteration, 2.2 V in the next two, then the CA's
+   cascode node k3 at -6441 V, o3 at 5e4 V, k3 at -9e5 V, VC2 at -1e8 V, NaN. Under the
+   default settings a 20 ns edge is a straight ramp between two breakpoints: the step grows
+   2, 4, 4.2, 8.4 ns through it, and the plain input inverter (fan-out 5) crosses its threshold
+   inside one step. The default chgtol (1e-14 C) does not see a few-fF node swing, so the whole
+   logic and the chopper switch in one Newton solve from a predictor that knows nothing of it.
+4. After a NaN, ngspice retries each smaller step from the poisoned solution: every retry
+   fails down to 2.5e-20 s, hence "timestep too small".
+
+Iterates of 10-50 V happen at many edges in runs that finish (counted with the same wrapper:
+typ dC = 0, 34 us: about 300 evaluations over 3 V, the largest 17-48 V); a run stops only when
+one runs on to about 1e4 V. So the stops are rare events at the mercy of the step sequence:
+changing the edge to 19 or 21 ns, the maximum step to 19 ns, the temperature by 0.5 C, or
+adding 10 fF anywhere on VS each let the first stop pass. Whether a design is robust is
+therefore a question of rates, counted over many runs.
+
+Tried (each the 9 runs typ/slow/fast x dC 0, FS/2, FS, 20 ns edges, default settings, 32 periods):
+
+| clock input | stopped |
+|---|---|
+| plain minimum inverter (the logic above) | 3 of 9 (typ 0, typ FS, fast FS) |
+| three inverters, the last 4x (sharper edge) | 1 of 9 (slow 0 at 866.7 us) |
+| Schmitt trigger, inverter, 4x inverter | 0 of 9, and 0 of 4 more (8 periods each) |
+
+Also tried, on the 34 us run that stops first: make-before-break drive of the chopper and the
+ramp generator's steering switches (the run passes, but the iterate statistics are no better:
+largest 45-52 V); 60 fF of load on all 33 logic nets (passes 4 of 4, but iterates up to
+280 V remain, now on stack midpoints and cascode nodes). Neither was kept: neither changes the
+rate in a way the statistics show.
+
+### The clock input now
+
+CK enters through a Schmitt trigger (`netlist._schmitt`: six minimum devices, the output fed
+back on the stack midpoints), then an inverter and a 4x inverter (`CK_DRIVER`) that drives the
+five loads ckb1 had. Thresholds (tests/test_logic.py::test_clock_input_hysteresis, which also
+shows that without the feedback devices the same stack has none): rising 0.783 / 0.716 /
+0.848 V, falling 0.421 / 0.380 / 0.465 V at typ / slow / fast, about VDD/2 +- 0.18 V, so a slow
+edge is delayed alike at both edges and the duty cycle is kept; the internal edge is sharp
+whatever the user's clock edge, and the logic sees one transition where a noisy slow edge
+would cross a plain inverter's threshold several times. Drawn in the logic leaf: DRC clean
+(full deck) and LVS pass for logic and top; top 0.0737 mm2 (0.0724 before; limit 0.08).
+
+The race margins with it (bench settings, smallest race P final -> qs holds, in gate delays
+of a tl_inv chain on CK at the same edge): typ 477 (1 ns edge) / 366 (20 ns), slow 427 / 320.5,
+fast 534 / 417.7; the margin in ns is now the same at both edges (typ 10.88, slow 15.88, fast
+8.06 ns), as the Schmitt output is as sharp either way. logic_function: 0 of 120 periods differ
+at every corner, edge and setting.
 
 ## Solver step (tests/test_check.py::test_step_accuracy)
 
