@@ -20,27 +20,13 @@ def short_check(tmp_path_factory):
     return v, out, res
 
 
-# a run that gives no widths leaves these rows missing (FAIL): (part of the tag, rows, corner)
-RUN_ROWS = (("_pu_", ("powerup_periods",), None), ("_t-20", ("drift_sensitivity", "drift_offset"), "typ"))
-
-
 def test_every_run_measured(short_check):
-    """Every run gives its widths, or every row it feeds is a miss standing in the list of
-    unmet figures (a power-up run under ngspice's default settings, the drift bench's cold
-    point); any other failed run fails here."""
+    """Every run gives its widths: the power-up run under ngspice's default settings and the
+    drift bench's cold point (typ, -20 C, from a supply ramp) included, which stopped before
+    the Schmitt clock input and the ramp start of issue 15 (docs/logic.md)."""
     _, _, res = short_check
-    listed = unmet.listed_keys()
-    bad = []
-    for tag in res["info"]["failed_runs"]:
-        hit = next((r for r in RUN_ROWS if r[0] in tag), None)
-        if hit is None:
-            bad.append(tag)
-            continue
-        rows = [r for r in res["rows"] if r["name"] in hit[1]
-                and (hit[2] is None or r["corner"] == hit[2]) and r["pass"] is False]
-        if not rows or any(unmet.row_key("humidity", r) not in listed for r in rows):
-            bad.append(tag)
-    assert bad == [], bad
+    assert res["info"]["failed_runs"] == []
+    assert res["info"]["unwritable"] == {}
 
 
 def test_spec_json_has_every_row_at_every_corner(short_check):

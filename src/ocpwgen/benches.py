@@ -138,9 +138,9 @@ TRTOL_FINE = 1
 # of DEFAULT_MAX_STEP, as a user's bench written from scratch would run.
 STEPS = ("bench", "default")
 # Supply-ramp start (supply_ramp=True): VDD and VDDCA rise from 0 over SUPPLY_RAMP, no .ic;
-# the operating point is the unpowered circuit. The checker's last resort when neither
-# operating-point option set finds the point from the bench start (seen: typ at -20 C,
-# where Newton iterates ran to 1e8 V and the kit's PSP model returned NaN; docs/logic.md).
+# the operating point is the unpowered circuit. The drift bench starts so: at typ -20 C the
+# operating point from the bench start (.ic) or the plain one was not found with either
+# option set (Newton iterates ran to 1e8 V and the kit's PSP model returned NaN; docs/logic.md).
 SUPPLY_RAMP = 10e-6
 DEFAULT_MAX_STEP = 20e-9
 BENCH_OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol={trtol}"

@@ -101,7 +101,6 @@ class Campaign:
         self.meas: dict[str, bn.Measured] = {}
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured with the second solver set
-        self.from_ramp: list[str] = []        # ... measured from a supply ramp
 
     def netlist_for(self, corner: str) -> str | None:
         return netlist_for(self.netlist, corner)
@@ -146,25 +145,8 @@ class Campaign:
                 if "pmean" in r.values:
                     self.retried.append(todo[k].tag)
                     decks[k], runs[k] = d, r
-        # Last: from a supply ramp (benches.SUPPLY_RAMP, no .ic), POWERUP_MAX_PERIODS more
-        # to settle. Seen: typ at -20 C, where Newton iterates of the operating point ran to
-        # 1e8 V and the kit's PSP model returned NaN with either option set, with the .ic
-        # and without it (docs/logic.md).
-        parsed = {}
-        retry = [k for k, r in enumerate(runs) if "pmean" not in r.values and todo[k].vc_init is None
-                 and not todo[k].powerup and todo[k].vdd_step is None]
-        if retry:
-            alt = [replace(todo[k], solver=0, supply_ramp=True,
-                           n_settle=todo[k].n_settle + POWERUP_MAX_PERIODS) for k in retry]
-            alt_decks = [bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
-                         for p in alt]
-            for k, p, d, r in zip(retry, alt, alt_decks,
-                                  run_many(alt_decks, label=label + " (from a supply ramp)")):
-                if "pmean" in r.values:
-                    self.from_ramp.append(todo[k].tag)
-                    decks[k], runs[k], parsed[k] = d, r, p
-        for k, (p, d, r) in enumerate(zip(todo, decks, runs)):
-            self.meas[p.tag] = bn.parse_point(self.iface, parsed.get(k, p), r.values, r.seconds)
+        for p, d, r in zip(todo, decks, runs):
+            self.meas[p.tag] = bn.parse_point(self.iface, p, r.values, r.seconds)
             if r.values:
                 (d.parent / "result.json").write_text(json.dumps(
                     {"hash": _deck_hash(d), "values": r.values, "seconds": r.seconds}))
@@ -397,8 +379,10 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     lo, hi = iface.vdd_min, iface.vdd_max
     pts_ls = cam.add([P(fs / 2, replace(typ, vdd=a), n_settle=0, n_meas=n_su, vdd_step=b)
                       for a, b in (((lo, hi), (hi, lo)) if full else ((lo, hi),))], "linestep")
-    pts_dr = {c: {t: cam.add([P(dc, cd[c], temp=None if t == cd[c].temp else t)
-                              for dc in (0.0, fs)], "drift")
+    # drift: each temperature from a supply ramp (benches.SUPPLY_RAMP), 12 periods more to
+    # settle: at typ -20 C the operating point from the bench start is not found (docs/logic.md)
+    pts_dr = {c: {t: cam.add([P(dc, cd[c], temp=None if t == cd[c].temp else t, supply_ramp=True,
+                                n_settle=ns + POWERUP_MAX_PERIODS) for dc in (0.0, fs)], "drift")
                   for t in (iface.temp_min, iface.temp_max)}
               for c in form.drift_corners}
     # trim cases: each corner at its own temperature, plus the form's extra temperatures
@@ -668,7 +652,6 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     info["failed_runs"] = [t for t, m in cam.meas.items() if m.tau_mean is None]
     info["unwritable"] = cam.errors
     info["retried_with_second_solver"] = cam.retried
-    info["started_from_supply_ramp"] = cam.from_ramp
     rows = evaluate(v, figs, form, with_layout)
     for r in rows:
         r["view"] = view

@@ -40,7 +40,7 @@ def _default_outdir():
 # Leaf widths (um) where the default (about square) floorplan of the top put a clock beside
 # the comparator output or a sensitive net: chosen by building and extracting the humidity
 # top over a grid of widths (issue 15's logic; docs/logic.md). Other leaves: about square.
-LEAF_WIDTH_UM = {"logic": 31.0, "rampgen": 41.0, "cmp": 20.0, "trimcal": 105.0}
+LEAF_WIDTH_UM = {"logic": 25.0, "rampgen": 41.0, "cmp": 20.0, "trimcal": 105.0}
 
 
 class _Ctx:

@@ -74,10 +74,12 @@ the comparator edge that ends P.
 The new cells changed the top's floorplan; with the default (about square) leaves a clock ran
 beside CMPO (KICK 45.6 fF, CKRB 9.9 fF) and a logic node beside VS (4.4 fF). A grid of leaf
 widths, each built and extracted (about 30 s a point), gave `layout.draw.LEAF_WIDTH_UM`
-(logic 31, rampgen 41, cmp 20, trimcal 105 um) and CMPO now takes a shielded channel track as
-the sensitive nets do (`hier.SHIELDED_SWITCHING`): top 0.0724 mm2, every coupling guard of
-tests/test_extract.py met except CKR - CMPO 5.2 fF (limit 2 fF), which stands in the list of
-unmet figures (row cmpo_clock_coupling).
+(rampgen 41, cmp 20, trimcal 105 um) and CMPO now takes a shielded channel track as the
+sensitive nets do (`hier.SHIELDED_SWITCHING`). With the Schmitt clock input (below) the logic
+leaf grew and at 31 um put P beside CMPO (36.9 fF; C1 3.1 fF); at 25 um the largest coupling
+from a clock or pulse net onto CMPO is 0.06 fF (CKR 0.036 fF, limit 2 fF; 5.2 fF before), the
+sensitive nets see what they saw at 31 um (IN1 0.39, IN2 0.46, IN1I 0.69, VC1 2.02, VC2 1.90,
+VS 0.13 fF), top 0.0738 mm2. Logic 25 um is the one other width measured after the change.
 
 ## Race margins (benches.logic_deck, bench settings)
 
@@ -274,6 +276,17 @@ spec.json); "before" is the issue 14 session's make check (main at 4579067):
 | offset_trimmed | fast | 0.89 | 0.8119 | -2 .. 2 fF | True |
 
 
-The drift rows are missing because the cold point (typ, -20 C) finds no operating point with
-the state bits (gmin and source stepping and ngspice's transient op fail, with either solver
-set, with .ic or .nodeset on the bits); they stand in the list of unmet figures.
+### Drift bench: from a supply ramp
+
+The drift rows were missing after the state bits came in: the cold point (typ, -20 C) found no
+operating point (gmin and source stepping and ngspice's transient op failed, with either
+solver set, with .ic or .nodeset on the bits; with the Schmitt input too: every node NaN, the
+PSP runaway above). The drift bench now starts every point from a supply ramp
+(`benches.SUPPLY_RAMP`: VDD and VDDCA rise from 0 to the corner's supply in 10 us, no .ic;
+the operating point is that of the unpowered circuit) and lets it settle 12 periods more
+(`POWERUP_MAX_PERIODS`) before its 3 measured periods. Figures (typ, dC = 0 / 256 fF, mean of
+the measured periods): -20 C 0.9216 / 7.0432 us, 85 C 0.8951 / 6.9602 us, so S 23.91 -> 23.69
+us/pF and offset 38.5 -> 37.8 fF: drift_sensitivity -88.3 ppm/C, drift_offset -28.2 ppm/C
+(limit +-500; -60.1 / -69.3 with the logic before issue 15, bench start). Cross-check of the
+start: the same two points at 85 C from the bench start (.ic) give 0.89515 / 6.95978 us, within
+0.05 ns and 0.4 ns (0.006 %FS) of the ramp start.
