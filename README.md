@@ -37,7 +37,9 @@ measure a steady state start the ramp generator in its window and the integrator
 state (`.ic`, see `benches.VC_START`, `VC_SPLIT`). The start-up bench starts from VC1 - VC2 =
 +/-0.3 V and the power-up bench from the plain operating point (no `.ic`), with 1 ns and 20 ns
 clock edges, under ngspice's default settings and the bench settings; both are rows with a limit
-in periods. The loop logic is also run alone (`benches.logic_deck`): every period of a pattern of
+in periods. The drift bench starts each temperature from a supply ramp (`benches.SUPPLY_RAMP`:
+at typ -20 C no operating point is found from the bench start) and lets it settle 12 periods
+more. The loop logic is also run alone (`benches.logic_deck`): every period of a pattern of
 pulses, runts and missing pulses as expected, and the margin of each race in gate delays
 (docs/logic.md). Every row of results/spec.json
 carries the hand-analysis prediction beside the measurement where there is one; a row that could

@@ -111,6 +111,57 @@ periods go wrong: both rows fail.
 Plain operating point, no .ic, 32 periods; settled = every later width within 0.5 %FS (32 ns)
 of the last, at most 12 periods after power-up and then 20 more. Agreement: the mean of the last
 20 widths under the default settings against the bench settings, limit 0.1 %FS (6.4 ns).
+`make check` runs typ, dC = 0, 20 ns edges under the default settings (against the transfer
+bench); the full form (`ocpwgen check humidity --form full`) runs the whole matrix.
+
+With the Schmitt clock input (below), full form at 48a764b: all 24 runs finish (none stopped):
+
+| corner | dC | edge | default: periods, settled width | bench: periods, settled width | agreement |
+|---|---|---|---|---|---|
+| typ | 0 fF | 1 ns | 7, 0.9230 us (spread 21 ns) | 7, 0.9206 us (spread 0 ns) | 0.036 %FS |
+| typ | 0 fF | 20 ns | 7, 0.9203 us (spread 20 ns) | 7, 0.9209 us (spread 1 ns) | 0.009 %FS |
+| typ | 256 fF | 1 ns | **none**, 7.0658 us (spread 40 ns) | 6, 7.0632 us (spread 11 ns) | 0.041 %FS |
+| typ | 256 fF | 20 ns | 6, 7.0674 us (spread 5 ns) | 6, 7.0645 us (spread 9 ns) | 0.046 %FS |
+| slow | 0 fF | 1 ns | 9, 0.9085 us (spread 40 ns) | 9, 0.9083 us (spread 1 ns) | 0.003 %FS |
+| slow | 0 fF | 20 ns | 10, 0.9110 us (spread 20 ns) | 9, 0.9086 us (spread 2 ns) | 0.038 %FS |
+| slow | 256 fF | 1 ns | 6, 6.4387 us (spread 40 ns) | 6, 6.4406 us (spread 7 ns) | 0.029 %FS |
+| slow | 256 fF | 20 ns | 6, 6.4451 us (spread 10 ns) | 6, 6.4394 us (spread 4 ns) | 0.088 %FS |
+| fast | 0 fF | 1 ns | 5, 0.9126 us (spread 27 ns) | 5, 0.9125 us (spread 1 ns) | 0.002 %FS |
+| fast | 0 fF | 20 ns | 6, 0.9132 us (spread 27 ns) | 5, 0.9124 us (spread 0 ns) | 0.012 %FS |
+| fast | 256 fF | 1 ns | 5, 7.7911 us (spread 24 ns) | 4, 7.7848 us (spread 6 ns) | 0.0996 %FS |
+| fast | 256 fF | 20 ns | 5, 7.7918 us (spread 40 ns) | 4, 7.7837 us (spread 2 ns) | **0.126 %FS** |
+
+Settled width = mean of the last 20, spread = their max - min (`.meas avg v(p)` per period).
+Settling: 4-10 periods wherever the row passes (limit 12). Two rows miss and stand in the list
+of unmet figures:
+
+- typ, 256 fF, 1 ns, default: from period 6 the widths repeat 7.0835 / 7.0435 / 7.067 us, two
+  neighbours 40 ns apart against the 32 ns band around the last. The same deck with `.meas when`
+  crossings of v(p) (another measurement of the same waveform) gives 7.084 / 7.043 / 7.063 us.
+  The fall of P (the comparator's decision) lands on the solver's step grid: under the default
+  settings nothing shortens the step at the comparator edge (chgtol 1e-14 C does not see the
+  fF nodes), so each width is quantised to the 20 ns maximum step, and the grid and the clock
+  (T = 33.333 us) realign every 3 periods (100 us = 5000 steps): a period-3 pattern. The loop
+  integrates the quantised pulses; their mean agrees with the bench settings within 0.041 %FS.
+- fast, 256 fF, 20 ns: the default-settings mean sits 8.1 ns (0.126 %FS) above the bench
+  settings' (1 ns edge: 0.0996 %FS, a pass by 0.0004).
+
+The same two decks under the default settings with a 5 ns maximum step: typ 256 fF 1 ns
+settles (spread 10 ns, mean 7.0638 us against 7.0632 us), so that miss is the 20 ns step's
+quantisation; fast 256 fF 20 ns: spread 5.7 ns, but the mean stays 6.7 ns (0.105 %FS) above,
+so that bias is most likely the default reltol 1e-3 (about 1e-3 of the 7.8 us width is
+7.8 ns, 0.12 %FS, against a 6.4 ns limit; not yet run with reltol alone changed): the
+simulator's default accuracy at the longest width rather than the circuit. The bench settings are step-converged (test_step_accuracy), and the transfer
+bench (.ic start, bench settings) agrees with the bench-settings power-up at every corner
+checked: typ 0 fF 0.9206 us (30 periods: 0.92058-0.92206), slow 0.9093 / 6.4383 us, fast
+0.9123 / 7.7832 us (dC 0 / 256 fF), within 1.1 ns (0.017 %FS) of the 20 ns bench column.
+
+The start-up bench from VC1 - VC2 = +-0.3 V (full form, same run): typ dC 0: 8 (-0.3 V) and 7
+(+0.3 V) periods; dC 256 fF: 5 and 7 periods (limit 12).
+
+### Before the Schmitt input
+
+The same matrix with the plain input inverter:
 
 | corner | dC | edge | default: periods, settled width | bench: periods, settled width | agreement |
 |---|---|---|---|---|---|
@@ -131,9 +182,6 @@ Widths from `.meas avg v(p)` per period. Under the default settings a step of up
 on the comparator edge, so single widths scatter by about 20 ns; the mean of the last 20 agrees
 with the bench settings within 0.022-0.068 %FS where both ran. Settling: 5-10 periods at every
 corner and edge (limit 12).
-
-The table above is the logic before its clock input was changed (below); the power-up matrix
-with the Schmitt input is in "Power-up with the Schmitt clock input".
 
 ### Why three default-settings runs stopped (root cause)
 
