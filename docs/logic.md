@@ -148,13 +148,33 @@ of unmet figures:
 
 The same two decks under the default settings with a 5 ns maximum step: typ 256 fF 1 ns
 settles (spread 10 ns, mean 7.0638 us against 7.0632 us), so that miss is the 20 ns step's
-quantisation; fast 256 fF 20 ns: spread 5.7 ns, but the mean stays 6.7 ns (0.105 %FS) above,
-so that bias is most likely the default reltol 1e-3 (about 1e-3 of the 7.8 us width is
-7.8 ns, 0.12 %FS, against a 6.4 ns limit; not yet run with reltol alone changed): the
-simulator's default accuracy at the longest width rather than the circuit. The bench settings are step-converged (test_step_accuracy), and the transfer
+quantisation. Fast 256 fF 20 ns, one setting changed at a time (mean of the last 20 widths
+against the bench settings' 7.7837 us):
+
+| settings | mean | above the bench settings |
+|---|---|---|
+| default (trap, reltol 1e-3, trtol 7, 20 ns step) | 7.7918 us | 8.1 ns, 0.126 %FS |
+| default, 5 ns maximum step | 7.7904 us | 6.7 ns, 0.105 %FS (spread 40 -> 5.7 ns) |
+| default, reltol 1e-4 | 7.7904 us | 6.7 ns, 0.104 %FS |
+| default, chgtol 1e-17 | 7.7918 us | 8.2 ns, 0.127 %FS |
+| default, abstol 1e-13 | 7.7924 us | 8.8 ns, 0.137 %FS |
+| default, method gear | 7.7929 us | 9.3 ns, 0.145 %FS |
+| default, vntol 1e-7 | stopped at 500.009 us (NaN, "timestep too small, node in1") | - |
+| bench settings, method trap | 7.7887 us | 5.0 ns, 0.078 %FS |
+
+No single setting brings the default family within the 6.4 ns limit, and the two integration
+methods at the bench tolerances differ by 5.0 ns themselves: at the longest width the
+simulator's own spread is about 0.08-0.15 %FS, the size of the limit. The bench settings are
+step-converged (test_step_accuracy); a run at tighter tolerances still (reltol 1e-5, abstol
+1e-14, 5 ns step, both methods) found no operating point and was not pursued. The transfer
 bench (.ic start, bench settings) agrees with the bench-settings power-up at every corner
 checked: typ 0 fF 0.9206 us (30 periods: 0.92058-0.92206), slow 0.9093 / 6.4383 us, fast
 0.9123 / 7.7832 us (dC 0 / 256 fF), within 1.1 ns (0.017 %FS) of the 20 ns bench column.
+
+The vntol 1e-7 run stopped 9 ns into a falling 20 ns clock edge, the signature of the PSP
+runaway below: the Schmitt input made the 24 default-settings runs of the matrix (and the 13
+of the attempts) finish, but a neighbouring solver setting still finds a runaway. The rate is
+lower, not zero.
 
 The start-up bench from VC1 - VC2 = +-0.3 V (full form, same run): typ dC 0: 8 (-0.3 V) and 7
 (+0.3 V) periods; dC 256 fF: 5 and 7 periods (limit 12).
@@ -251,12 +271,13 @@ at every corner, edge and setting.
 
 `tests/test_check.py::test_step_accuracy` reruns the short form's typ points dC = 0 and FS with
 a 5 ns maximum step (the benches use T/660, 50 ns) and holds the change of S and offset to a tenth
-of the margins of the untrimmed and trimmed sensitivity and the trimmed offset at typ. Figures (typ, this
-issue's last run of the same points): mean widths 0.926320 / 0.926320 us at dC = 0 and 7.064722 /
-7.064736 us at FS (T/660 / 5 ns), so S moves 0.0002 % and the offset 0.0001 fF, against a tenth of
-the margins of about 0.08 % and 0.1 fF. The per-period widths (`.meas avg` over each period) show
-one period in three 9.5 ns long at FS with T/660 (0.6 ns with 5 ns); the mean over the measured
-periods (pmean, what the transfer rows use) does not.
+of the margins of the untrimmed and trimmed sensitivity and the trimmed offset at typ. Figures (typ, the clean-clone
+make check of f1601ea): mean widths 0.920796 / 0.920796 us at dC = 0 and 7.061547 / 7.061558 us
+at FS (T/660 / 5 ns), so S moves 0.0002 % and the offset under 0.001 fF, against a tenth of the
+margins of about 0.08 % and 0.1 fF (e427c45, plain clock input: 0.926320 / 0.926320 and
+7.064722 / 7.064736 us). The per-period widths (`.meas avg` over each period) show one period
+in three 8.7 ns long at FS with T/660 (7.06157, 7.07028, 7.06154 us; 0.5 ns with 5 ns); the
+mean over the measured periods (pmean, what the transfer rows use) does not.
 
 The transfer benches start as in the steady state: VC1 - VC2 = +20 mV (`benches.VC_SPLIT`), VS
 and N in the ramp window, and the logic's bits as their own write paths drive them just
@@ -267,64 +288,71 @@ at -14 mV, and the widths were 1.136 / 0.966 / 0.933 us in periods 5-7 against 0
 With fs held at 0 against P the operating point failed at ff. With the bits as drawn here,
 every corner finds its operating point by source stepping; typ, dC = 0, period by period:
 3.4490, 1.4191, 1.0195, 0.9428, 0.9290, 0.9266, 0.9262, 0.9261 us.
+(e427c45). With the Schmitt clock input the settled width at typ, dC = 0 is 0.9206 us (30
+periods of the transfer bench: 0.92058-0.92206 us), 5.5 ns (0.22 fF of offset) below; S moved
+from 23.98 to 23.99 us/pF.
 
 ## Checker rows before and after
 
-Short form, humidity schematic, `make check` on a clean clone of e427c45 (test_check's
-spec.json); "before" is the issue 14 session's make check (main at 4579067):
+Short form, humidity schematic, `make check` on clean clones: before issue 15 (the issue 14
+session, main at 4579067), with the race-free logic (e427c45) and now (f1601ea: Schmitt clock
+input, drift bench from a supply ramp). Rows with a limit; test_check's spec.json:
 
-| row | corner | before (main at 4579067) | after | limit | pass |
-|---|---|---|---|---|---|
-| logic_function | typ | new row | 0 | 0 periods differ | True |
-| logic_margin | typ | new row | 369.2 | >= 100 gate delays | True |
-| logic_function | slow | new row | 0 | 0 periods differ | True |
-| logic_margin | slow | new row | 322.2 | >= 100 gate delays | True |
-| logic_function | fast | new row | 0 | 0 periods differ | True |
-| logic_margin | fast | new row | 420.5 | >= 100 gate delays | True |
-| sensitivity_untrimmed | typ | -4.23 | -4.087 | -5 .. 5 % | True |
-| loop_regulates | typ |  | -4.087 | -50 .. 50 % of eq. 6 | True |
-| inl | typ | 0.0074 | 0.005265 | <= 0.5 %FS | True |
-| total_current | typ | 5.52 | 5.535 | <= 15 uA | True |
-| ca_current | typ | 2.66 | 2.656 | <= 3 uA | True |
-| loop_regulates | slow |  | -13.6 | -50 .. 50 % of eq. 6 | True |
-| inl | slow | 0.0187 | 0.01889 | <= 0.5 %FS | True |
-| total_current | slow | 5.48 | 5.458 | <= 15 uA | True |
-| ca_current | slow | 2.69 | 2.692 | <= 3 uA | True |
-| loop_regulates | fast |  | 7.3 | -50 .. 50 % of eq. 6 | True |
-| inl | fast | 0.0562 | 0.02509 | <= 0.5 %FS | True |
-| total_current | fast | 6.48 | 6.526 | <= 15 uA | True |
-| ca_current | fast | 2.94 | 2.935 | <= 3 uA | True |
-| parasitic_shift | typ in1 | -0.573 | -0.5772 | -1 .. 1 % | True |
-| parasitic_shift | typ in2 | 0.002 | 0.001127 | -1 .. 1 % | True |
-| startup_periods | typ dC 0 fF VC0 -0.3 V | 8 | 8 | settles to 0.5 %FS within 12 periods | True |
-| powerup_periods | typ dC 0 fF edge 20 ns default | new row | missing | settles to 0.5 %FS within 12 periods and stays 20 more | False |
-| powerup_agreement | typ dC 0 fF edge 20 ns | new row | missing | <= 0.1 %FS | False |
-| linestep_periods | typ 1.08->1.32 V | 2 | 2 | settles to 0.5 %FS within the run | True |
-| drift_sensitivity | typ | -60.1 | missing | -500 .. 500 ppm/C | False |
-| drift_offset | typ | -69.3 | missing | -500 .. 500 ppm/C | False |
-| resolution | typ | 0.675 | 0.6758 | <= 1.6 fF | True |
-| resolution_vs_noise | typ |  | 2.342 | <= 3 x the .noise prediction | True |
-| resolution | slow | 0.776 | 0.7764 | <= 1.6 fF | True |
-| resolution_vs_noise | slow |  | 2.116 | <= 3 x the .noise prediction | True |
-| resolution | fast | 0.746 | 0.7487 | <= 1.6 fF | True |
-| resolution_vs_noise | fast |  | 2.631 | <= 3 x the .noise prediction | True |
-| mc_runs_ok | mc2 |  | 2 | every sample measured | True |
-| trimrange_id_covers | typ |  | 1 | ID word reaches eq. 6 | True |
-| trimrange_id_covers | slow |  | 1 | ID word reaches eq. 6 | True |
-| trimrange_id_covers | fast |  | 1 | ID word reaches eq. 6 | True |
-| trimrange_offset_ok | typ |  | 1 | monotonic, step within 10 % of the unit | True |
-| reference_span_onchip | typ | 0.21 | 0.1867 | -1 .. 1 % | True |
-| reference_span_onchip | slow | 0.3 | 0.34 | -1 .. 1 % | True |
-| reference_span_onchip | fast | 0.075 | 0.08474 | -1 .. 1 % | True |
-| sensitivity_trimmed | typ | 25.01 | 25.06 | 24.75 .. 25.25 us/pF | True |
-| offset_trimmed | typ | 0.96 | 0.05033 | -2 .. 2 fF | True |
-| sensitivity_trimmed | slow | 24.81 | 24.77 | 24.75 .. 25.25 us/pF | True |
-| offset_trimmed | slow | -0.77 | 0.7606 | -2 .. 2 fF | True |
-| sensitivity_trimmed | fast | 24.93 | 24.99 | 24.75 .. 25.25 us/pF | True |
-| offset_trimmed | fast | 0.89 | 0.8119 | -2 .. 2 fF | True |
+| row | corner | 4579067 | e427c45 | f1601ea | limit | pass |
+|---|---|---|---|---|---|---|
+| logic_function | typ | new row | 0 | 0 | 0 periods differ | True |
+| logic_margin | typ | new row | 369.2 | 366.4 | >= 100 gate delays | True |
+| logic_function | slow | new row | 0 | 0 | 0 periods differ | True |
+| logic_margin | slow | new row | 322.2 | 320.5 | >= 100 gate delays | True |
+| logic_function | fast | new row | 0 | 0 | 0 periods differ | True |
+| logic_margin | fast | new row | 420.5 | 417.7 | >= 100 gate delays | True |
+| sensitivity_untrimmed | typ | -4.23 | -4.087 | -4.051 | -5 .. 5 % | True |
+| loop_regulates | typ |  | -4.087 | -4.051 | -50 .. 50 % of eq. 6 | True |
+| inl | typ | 0.0074 | 0.005265 | 0.00919 | <= 0.5 %FS | True |
+| total_current | typ | 5.52 | 5.535 | 5.537 | <= 15 uA | True |
+| ca_current | typ | 2.66 | 2.656 | 2.656 | <= 3 uA | True |
+| loop_regulates | slow |  | -13.6 | -13.61 | -50 .. 50 % of eq. 6 | True |
+| inl | slow | 0.0187 | 0.01889 | 0.01873 | <= 0.5 %FS | True |
+| total_current | slow | 5.48 | 5.458 | 5.46 | <= 15 uA | True |
+| ca_current | slow | 2.69 | 2.692 | 2.692 | <= 3 uA | True |
+| loop_regulates | fast |  | 7.3 | 7.358 | -50 .. 50 % of eq. 6 | True |
+| inl | fast | 0.0562 | 0.02509 | 0.01736 | <= 0.5 %FS | True |
+| total_current | fast | 6.48 | 6.526 | 6.528 | <= 15 uA | True |
+| ca_current | fast | 2.94 | 2.935 | 2.935 | <= 3 uA | True |
+| parasitic_shift | typ in1 | -0.573 | -0.5772 | -0.5763 | -1 .. 1 % | True |
+| parasitic_shift | typ in2 | 0.002 | 0.001127 | 0.001203 | -1 .. 1 % | True |
+| startup_periods | typ dC 0 fF VC0 -0.3 V | 8 | 8 | 8 | settles to 0.5 %FS within 12 periods | True |
+| powerup_periods | typ dC 0 fF edge 20 ns default | new row | missing | 7 | settles to 0.5 %FS within 12 periods and stays 20 more | True |
+| powerup_agreement | typ dC 0 fF edge 20 ns | new row | missing | 0.007678 | <= 0.1 %FS | True |
+| linestep_periods | typ 1.08->1.32 V | 2 | 2 | 2 | settles to 0.5 %FS within the run | True |
+| drift_sensitivity | typ | -60.1 | missing | -88.33 | -500 .. 500 ppm/C | True |
+| drift_offset | typ | -69.3 | missing | -28.24 | -500 .. 500 ppm/C | True |
+| resolution | typ | 0.675 | 0.6758 | 0.676 | <= 1.6 fF | True |
+| resolution_vs_noise | typ |  | 2.342 | 2.343 | <= 3 x the .noise prediction | True |
+| resolution | slow | 0.776 | 0.7764 | 0.7761 | <= 1.6 fF | True |
+| resolution_vs_noise | slow |  | 2.116 | 2.115 | <= 3 x the .noise prediction | True |
+| resolution | fast | 0.746 | 0.7487 | 0.7491 | <= 1.6 fF | True |
+| resolution_vs_noise | fast |  | 2.631 | 2.632 | <= 3 x the .noise prediction | True |
+| mc_runs_ok | mc2 |  | 2 | 2 | every sample measured | True |
+| trimrange_id_covers | typ |  | 1 | 1 | ID word reaches eq. 6 | True |
+| trimrange_id_covers | slow |  | 1 | 1 | ID word reaches eq. 6 | True |
+| trimrange_id_covers | fast |  | 1 | 1 | ID word reaches eq. 6 | True |
+| trimrange_offset_ok | typ |  | 1 | 1 | monotonic, step within 10 % of the unit | True |
+| reference_span_onchip | typ | 0.21 | 0.1867 | 0.1713 | -1 .. 1 % | True |
+| reference_span_onchip | slow | 0.3 | 0.34 | 0.3404 | -1 .. 1 % | True |
+| reference_span_onchip | fast | 0.075 | 0.08474 | 0.08746 | -1 .. 1 % | True |
+| sensitivity_trimmed | typ | 25.01 | 25.06 | 25.08 | 24.75 .. 25.25 us/pF | True |
+| offset_trimmed | typ | 0.96 | 0.05033 | -0.4598 | -2 .. 2 fF | True |
+| sensitivity_trimmed | slow | 24.81 | 24.77 | 24.96 | 24.75 .. 25.25 us/pF | True |
+| offset_trimmed | slow | -0.77 | 0.7606 | 0.3233 | -2 .. 2 fF | True |
+| sensitivity_trimmed | fast | 24.93 | 24.99 | 25.01 | 24.75 .. 25.25 us/pF | True |
+| offset_trimmed | fast | 0.89 | 0.8119 | 0.3624 | -2 .. 2 fF | True |
 
+Every run of this check gave its widths (check_info: failed_runs [], none retried with the
+second solver set). The power-up row at typ (dC 0, 20 ns edges, default settings) settles in 7
+periods and agrees with the transfer bench within 0.0077 %FS; the drift rows are measured again.
 
-### Drift bench: from a supply ramp
+## Drift bench: from a supply ramp
 
 The drift rows were missing after the state bits came in: the cold point (typ, -20 C) found no
 operating point (gmin and source stepping and ngspice's transient op failed, with either
