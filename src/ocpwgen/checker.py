@@ -379,8 +379,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     lo, hi = iface.vdd_min, iface.vdd_max
     pts_ls = cam.add([P(fs / 2, replace(typ, vdd=a), n_settle=0, n_meas=n_su, vdd_step=b)
                       for a, b in (((lo, hi), (hi, lo)) if full else ((lo, hi),))], "linestep")
-    # drift: each temperature from a supply ramp (benches.SUPPLY_RAMP), 12 periods more to
-    # settle: at typ -20 C the operating point from the bench start is not found (docs/logic.md)
+    # drift: each temperature from a supply ramp (benches.SUPPLY_RAMP), POWERUP_MAX_PERIODS more
+    # to settle: at typ -20 C the operating point from the bench start is not found (docs/logic.md)
     pts_dr = {c: {t: cam.add([P(dc, cd[c], temp=None if t == cd[c].temp else t, supply_ramp=True,
                                 n_settle=ns + POWERUP_MAX_PERIODS) for dc in (0.0, fs)], "drift")
                   for t in (iface.temp_min, iface.temp_max)}
