@@ -26,6 +26,26 @@ def built(tmp_path_factory, name: str = "humidity"):
     return v, d
 
 
+# make check runs the files on two pytest-xdist workers (--dist loadfile: a module's tests and
+# its fixtures stay on one worker). Each worker sends the figures it re-measured against the
+# list of unmet figures (unmet.SEEN) to the controller, which prints the list.
+def pytest_sessionfinish(session, exitstatus):
+    out = getattr(session.config, "workeroutput", None)
+    if out is not None:
+        import json
+        from ocpwgen import unmet
+        out["unmet_seen"] = json.dumps([[list(k), list(v)] for k, v in unmet.SEEN.items()])
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_testnodedown(node, error):
+    import json
+    from ocpwgen import unmet
+    data = getattr(node, "workeroutput", {}).get("unmet_seen")
+    for k, v in json.loads(data) if data else []:
+        unmet.SEEN[tuple(k)] = tuple(v)
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     """The list of unmet figures, whole, at the end of every run (pass or fail), before
     pytest's closing line. Entries this run re-measured carry their figure."""

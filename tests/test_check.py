@@ -10,13 +10,36 @@ from ocpwgen import VARIANTS, unmet
 from ocpwgen.checker import SHORT, Figure, all_pass, evaluate, run_checks, write_results
 
 
+# The benches' maximum step is T/660 (50 ns at 30 kHz); test_step_accuracy runs the same two
+# points at 5 ns. Those two runs go beside the short campaign (the fixture starts them at once).
+FINE_STEP = 5e-9
+
+
+def fine_points(v):
+    from ocpwgen import benches as bn
+    from ocpwgen.ngspice import corners_of
+    typ = corners_of(v.interface)["typ"]
+    return [bn.TransferPoint(dc, typ, SHORT.n_settle, SHORT.n_meas, max_step=FINE_STEP)
+            for dc in (0.0, v.interface.fs)]
+
+
 @pytest.fixture(scope="module")
 def short_check(tmp_path_factory):
+    from concurrent.futures import ThreadPoolExecutor
+    from ocpwgen import benches as bn
+    from ocpwgen.ngspice import run_many
     need("ngspice", "kit")
     v = VARIANTS["humidity"]
     out = tmp_path_factory.mktemp("check") / "humidity"
-    res = run_checks(v, out, SHORT)
+    fine = fine_points(v)
+    decks = [bn.write_point(v.interface, p, None, tmp_path_factory.mktemp("fine")) for p in fine]
+    with ThreadPoolExecutor(1) as pool:
+        runs = pool.submit(run_many, decks, "max step 5 ns")
+        res = run_checks(v, out, SHORT)
+        runs = runs.result()
     write_results(out, res)
+    res["fine"] = [bn.parse_point(v.interface, p, r.values, r.seconds).tau_mean
+                   for p, r in zip(fine, runs)]
     return v, out, res
 
 
@@ -118,25 +141,15 @@ def test_mean32_bound_on_known_sequences():
     assert _mean32_rms_bound([np.ones(3)]) == (None, None)     # too few periods: not measured
 
 
-# The benches' maximum step is T/660 (50 ns at 30 kHz); the same two points at 5 ns.
-FINE_STEP = 5e-9
-
-
-def test_step_accuracy(short_check, tmp_path):
+def test_step_accuracy(short_check):
     """No figure of the checker moves by more than a tenth of its margin between the
     benches' maximum step and 5 ns: S and offset of the typ transfer line (dC = 0 and FS,
     the same points and periods as the short form) against the margins of the untrimmed and
     trimmed sensitivity and the trimmed offset at typ."""
-    from ocpwgen import benches as bn
     from ocpwgen.checker import margins
-    from ocpwgen.ngspice import corners_of, run_many
     v, _, res = short_check
-    iface, fs = v.interface, v.interface.fs
-    typ = corners_of(iface)["typ"]
-    fine = [bn.TransferPoint(dc, typ, SHORT.n_settle, SHORT.n_meas, max_step=FINE_STEP)
-            for dc in (0.0, fs)]
-    runs = run_many([bn.write_point(iface, p, None, tmp_path) for p in fine], "max step 5 ns")
-    t_fine = [bn.parse_point(iface, p, r.values, r.seconds).tau_mean for p, r in zip(fine, runs)]
+    fs = v.interface.fs
+    t_fine = res["fine"]
     tr = res["info"]["transfer"]["typ"]
     assert tr["dc"][0] == 0.0 and tr["dc"][-1] == fs, tr["dc"]
     t_bench = [tr["tau"][0], tr["tau"][-1]]

@@ -32,13 +32,13 @@ class TransferPoint:
     trtol: int | None = None          # None: TRTOL
     powerup: bool = False             # start from the plain operating point (no .ic)
     ck_edge: float | None = None      # clock rise/fall time, s; None: CK_EDGE
-    steps: str = "bench"              # solver settings: "bench" (BENCH_OPTIONS) or "default"
-    max_step: float | None = None     # None: T / 660 (bench) or DEFAULT_MAX_STEP (default)
+    steps: str = "bench"              # solver settings: a key of SOLVERS, or "default"
+    max_step: float | None = None     # None: max_step(T, steps)
     supply_ramp: bool = False         # start unpowered: VDD, VDDCA ramp from 0 (SUPPLY_RAMP), no .ic
 
     def __post_init__(self):
-        if self.steps not in STEPS:
-            raise ValueError(f"steps = {self.steps!r}: one of {', '.join(STEPS)}")
+        if self.steps not in SETTINGS:
+            raise ValueError(f"steps = {self.steps!r}: one of {', '.join(SETTINGS)}")
         for k in ("ck_edge", "max_step"):
             x = getattr(self, k)
             if x is not None and not x > 0:
@@ -97,8 +97,38 @@ VC_START = 0.49
 # issue 15), the watchdog kicked (as it must after a phase without a pulse) and the widths
 # came from full width: 0.975 / 0.935 / 0.928 us in periods 5-7 against 0.926 settled (typ,
 # dC = 0). With +20 mV: 0.929 / 0.927 / 0.927 us (+1.2 ns on the settled width, 0.02 %FS).
-# +5 mV was too little: no pulse in periods 0-1.
+# +5 mV was too little: no pulse in periods 0-1 (before the Schmitt clock input).
 VC_SPLIT = 0.02
+# Since issue 16 the split is the steady state's as far as the hand analysis predicts it
+# (vc_split), held to VC_SPLIT_MIN .. VC_SPLIT. The pulse discharges the integrator from
+# VC1 - VC2 at the clock's fall; at humidity typ that was +4 mV at 0.92 us and +36 mV at
+# 7.06 us: 5.2 mV/us = SPLIT_GAIN ID / C0, less SPLIT_OFFSET. With the split at that steady
+# state the loop is settled after 2 periods at dC = 0 (widths within 4 ns from period 2 at
+# slow and fast with 6 mV, chgtol 1e-14) where the fixed +20 mV took 5 (slow, dC = 0: 2352,
+# 625, 166, 43, 10.3, 2.3 ns above the settled width in periods 0-5, reference settings); at FS
+# +20 mV settles by period 3 (slow: -2849, -134, -24, -0.7 ns) and +36 mV by period 4 (slow:
+# +2274, +358, +62, +8, +1 ns), so the split stops at VC_SPLIT.
+SPLIT_GAIN = 0.52
+SPLIT_OFFSET = 0.8e-3
+VC_SPLIT_MIN = 0.004
+
+
+def vc_split(iface: Interface, pt: "TransferPoint") -> float:
+    """VC1 - VC2 the bench starts from: the steady state's split at the predicted width
+    (eq. 6 sensitivity at the point's codes times dC plus the offset word's reading),
+    within VC_SPLIT_MIN .. VC_SPLIT. Reference settings: VC_SPLIT (the start before issue 16)."""
+    if pt.steps == "reference":
+        return VC_SPLIT
+    i = iface.with_codes(**dict(pt.codes)) if pt.codes else iface
+    arr = i.offset_array
+    dc = pt.dc
+    if pt.cal != "sensor":        # the on-chip reference in place of the sensor
+        from .cells import cells_of
+        ref = cells_of(i).calref
+        dc = (ref.c_zero if pt.cal == "zero" else ref.c_full) - i.cx0
+    tau = i.sensitivity * (dc + arr.zero_reading - arr.correction(i.offset_code))
+    split = SPLIT_GAIN * i.id_eff * tau / i.c0 - SPLIT_OFFSET
+    return min(VC_SPLIT, max(VC_SPLIT_MIN, split))
 # ... and the logic's state bits as in the steady state just after the clock's fall, where
 # the comparator is high: the pulse flag fs and its sample qs set, pulse-over dns and the
 # ramp's stopped flag clear; each value is the one its own write path drives at t = 0.
@@ -115,8 +145,9 @@ LOGIC_START = {"xtop.xlg.qs": 1.0, "xtop.xlg.fs": 1.0, "xtop.xlg.dns": 0.0, "xto
 # (.ic on VS alone does not help: N is at the rail in the operating point.)
 VS_START, N_START = 0.80, 0.22
 # Periods before measuring, from that start (before issue 15: within 0.1 % of the final
-# width from period 3, slow dC = 0 from period 4; since: see VC_SPLIT)
-N_SETTLE = 5
+# width from period 3, slow dC = 0 from period 4; issue 15: 5 from VC_SPLIT; issue 16: 4
+# from vc_split, see there)
+N_SETTLE = 4
 # trtol (ngspice default 7): at 7 the pulse latches of the logic flipped within one
 # 4.6 ns time step at slow, dC = 0 (pulse cut 40 ns short and a false start-up kick).
 # At 3 the same happened at ss, 1.08 V, -20 C (dC = 0, offset code 0, second solver set):
@@ -131,24 +162,57 @@ N_SETTLE = 5
 TRTOL = 3
 TRTOL_FINE = 1
 
-# Power-up bench (powerup=True): no .ic; the start is ngspice's plain operating point.
-# Solver settings: "bench" = the options line of transfer_deck (gear, reltol 1e-4, trtol
-# TRTOL, tight abstol/chgtol) and a maximum step of T/660; "default" = ngspice's own
+# Solver settings of the benches (Solver). "reference": the options every figure was
+# measured with up to issue 16 (gear, reltol 1e-4, chgtol 1e-17, trtol TRTOL, maximum step
+# T/660). "bench": the options the benches run with now, chosen by the accuracy study of
+# issue 16 (docs/speed.md: every figure of the short form within a tenth of its limit's
+# margin of the reference settings; `make bench` reruns it). "default" = ngspice's own
 # defaults (trap, trtol 7, reltol 1e-3, chgtol 1e-14: no .options line) with a maximum step
-# of DEFAULT_MAX_STEP, as a user's bench written from scratch would run.
-STEPS = ("bench", "default")
+# of DEFAULT_MAX_STEP, as a user's bench written from scratch would run (power-up bench).
+
+
+@dataclass(frozen=True)
+class Solver:
+    """Transient options of a bench: integration method, tolerances, and the maximum time
+    step as a fraction of the clock period (T / step_division)."""
+    method: str
+    reltol: float
+    chgtol: float
+    trtol: int
+    step_division: int = 660
+    abstol: float = 1e-13
+    vntol: float = 1e-7
+
+    def options(self, trtol: int | None = None) -> str:
+        return (f".options method={self.method} reltol={_e(self.reltol)} abstol={_e(self.abstol)} "
+                f"vntol={_e(self.vntol)} chgtol={_e(self.chgtol)} "
+                f"trtol={self.trtol if trtol is None else trtol}")
+
+
+def _e(x: float) -> str:
+    """1e-4, 2.5e-14: a tolerance as the options line writes it."""
+    m, e = f"{x:e}".split("e")
+    return f"{m.rstrip('0').rstrip('.')}e{int(e)}"
+
+
+REFERENCE = Solver("gear", 1e-4, 1e-17, TRTOL)
+BENCH = Solver("gear", 1e-4, 1e-13, TRTOL)
+SOLVERS = {"bench": BENCH, "reference": REFERENCE}
+STEPS = ("bench", "default")       # the two settings the power-up and logic benches compare
+SETTINGS = tuple(SOLVERS) + ("default",)
 # Supply-ramp start (supply_ramp=True): VDD and VDDCA rise from 0 over SUPPLY_RAMP, no .ic;
 # the operating point is the unpowered circuit. The drift bench starts so: at typ -20 C the
 # operating point from the bench start (.ic) or the plain one was not found with either
 # option set (Newton iterates ran to 1e8 V and the kit's PSP model returned NaN; docs/logic.md).
 SUPPLY_RAMP = 10e-6
 DEFAULT_MAX_STEP = 20e-9
-BENCH_OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol={trtol}"
 
 
 def max_step(period: float, steps: str) -> float:
-    """The maximum time step of a bench under solver settings `steps` (see STEPS)."""
-    return period / 660 if steps == "bench" else DEFAULT_MAX_STEP
+    """The maximum time step of a bench under solver settings `steps` (see SETTINGS)."""
+    return period / SOLVERS[steps].step_division if steps in SOLVERS else DEFAULT_MAX_STEP
+
+
 CK_EDGE = 20e-9            # clock rise/fall time of the benches (T/200 when that is shorter)
 
 # Solver options; the second set is tried once when the first finds no operating point
@@ -244,9 +308,8 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
              f"CX vs in1 {iface.cx0 + pt.dc:.6e}",
              f"CR vs in2 {iface.cr:.6e}",
              xtop_line(iface, pt.cal)]
-    if pt.steps == "bench":
-        lines.append(BENCH_OPTIONS.format(trtol=TRTOL if pt.trtol is None else pt.trtol)
-                     + f" itl4=100 {SOLVER_OPTIONS[pt.solver]}")
+    if pt.steps in SOLVERS:
+        lines.append(SOLVERS[pt.steps].options(pt.trtol) + f" itl4=100 {SOLVER_OPTIONS[pt.solver]}")
     elif pt.solver:     # default settings; the retry only changes how the op is found
         lines.append(f".options {SOLVER_OPTIONS[pt.solver]}")
     if pt.cpar1:
@@ -258,8 +321,9 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         nt = 2 * tr                          # one-sided psd of held samples: 2 rms^2 nt
         lines.append(noise_source("INZ", "xtop.vc1", "xtop.vc2", psd, nt))
     if not (pt.powerup or pt.supply_ramp):
-        vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START + VC_SPLIT / 2,
-                                                              VC_START - VC_SPLIT / 2)
+        split = vc_split(iface, pt)
+        vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START + split / 2,
+                                                              VC_START - split / 2)
         ramp = (f" v(vs)={VS_START} v(xtop.xrg.n)={N_START}"
                 if ".subckt rampgen" in netlist.lower() else "")   # extracted top: flat, no N
         if ".subckt logic" in netlist.lower():
@@ -267,17 +331,34 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         lines.append(f".ic v(xtop.vc1)={vc1} v(xtop.vc2)={vc2}{ramp}")  # held during the op
     hmax = pt.max_step or max_step(T, pt.steps)
     lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {hmax:.4e}")
-    lines.append(f".meas tran pmean avg v(p) from={t0:.6e} to={t1:.6e}")
-    lines.append(f".meas tran itot avg i(VDD) from={t0:.6e} to={t1:.6e}")
-    lines.append(f".meas tran ica avg i(VDDCA) from={t0:.6e} to={t1:.6e}")
+    w0, w1 = _window(t0, T), _window(t1, T)
+    lines.append(f".meas tran pmean avg v(p) from={w0:.6e} to={w1:.6e}")
+    lines.append(f".meas tran itot avg i(VDD) from={w0:.6e} to={w1:.6e}")
+    lines.append(f".meas tran ica avg i(VDDCA) from={w0:.6e} to={w1:.6e}")
     for k in range(pt.n_settle, pt.n_settle + pt.n_meas):
-        lines.append(f".meas tran pw{k} avg v(p) from={k * T:.6e} to={(k + 1) * T:.6e}")
+        lines.append(f".meas tran pw{k} avg v(p) from={_window(k * T, T):.6e} "
+                     f"to={_window((k + 1) * T, T):.6e}")
     lines.append(".end")
     bench = "\n".join(lines) + "\n"
     if pt.mc_seed is None and pt.noise is None:
         return bench, None
     seed = pt.mc_seed if pt.noise is None else (pt.mc_seed or 0) * 1000 + pt.noise[0]
     return bench, driver_deck(seed)
+
+
+# The measurement windows of a period start a quarter period before its clock fall: P rises
+# at the fall (kT) and ends within the low phase, so a window boundary at kT fell on P's
+# rising edge, where .meas interpolates between time points on either side of it. The
+# per-period widths carried that as a pattern that repeats every three periods (T = 100/3 us:
+# the time grid's rounding against kT repeats) of +6.6 ns in one period at FS (typ; 16
+# periods from the bench start, reference settings), while the mean over three windows was
+# 2.9 ns below the mean of the three. In the high phase P is low: a boundary there sees none.
+WINDOW_LEAD = 0.25
+
+
+def _window(t: float, T: float) -> float:
+    """A measurement window boundary for the period starting at t (0 stays 0)."""
+    return max(0.0, t - WINDOW_LEAD * T)
 
 
 def noise_source(name: str, a: str, b: str, psd: float, nt: float) -> str:
@@ -423,8 +504,8 @@ def logic_deck(iface: Interface, corner: Corner, edge: float, steps: str = "benc
     of LOGIC_NODES to logic.txt (wrdata)."""
     from . import netlist as nl
     from .cells import cells_of
-    if steps not in STEPS:
-        raise ValueError(f"steps = {steps!r}: one of {', '.join(STEPS)}")
+    if steps not in SETTINGS:
+        raise ValueError(f"steps = {steps!r}: one of {', '.join(SETTINGS)}")
     if not edge > 0:
         raise ValueError(f"clock edge {edge!r} must be positive")
     lg = cells_of(iface).logic
@@ -437,7 +518,7 @@ def logic_deck(iface: Interface, corner: Corner, edge: float, steps: str = "benc
             pts += [(t0 + r * T, 0.0), (t0 + r * T + ce, v), (t0 + f * T, v), (t0 + f * T + ce, 0.0)]
     pwl = " ".join(f"{a:.9e} {b:g}" for a, b in pts)
     chain = [f"XG{k} vdd 0 g{k} g{k + 1} tl_inv" for k in range(GATE_CHAIN)]
-    opts = BENCH_OPTIONS.format(trtol=TRTOL) if steps == "bench" else ""
+    opts = SOLVERS[steps].options() if steps in SOLVERS else ""
     hmax = max_step(T, steps)
     return "\n".join([
         f"* loop logic alone, {corner.name}, clock edge {edge * 1e9:g} ns, {steps} solver settings",

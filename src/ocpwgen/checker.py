@@ -24,6 +24,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -59,6 +60,13 @@ class Form:
     powerup_steps: tuple = ("default",)   # solver settings each power-up case runs under
     benches: frozenset = frozenset(("transfer", "parasitic", "zin", "jitter", "drift", "linestep",
                                     "startup", "trim", "refspan", "trimrange", "mc", "logic"))
+    steps: str = "bench"         # solver settings of every bench run (benches.SOLVERS)
+    ramp_settle: int | None = None   # periods after a supply ramp (drift bench) before
+    # measuring; None: n_settle + POWERUP_MAX_PERIODS
+
+    def settings(self, st: str) -> str:
+        """The solver settings a run of kind `st` ("bench" or "default") uses in this form."""
+        return self.steps if st == "bench" else st
 
 
 # Settling (bn.N_SETTLE): with IM2 = 3.5 IM1 the ramp is in its window after one period
@@ -66,12 +74,17 @@ class Form:
 # the widths of periods 5-7 are within 3 ns of the settled one (typ, dC = 0 and FS; the
 # race-free logic of issue 15). The start-up and power-up benches start away from it on
 # purpose.
+# Measured periods of the short form: 2, one chopper pair (the chopped CA's residue alternates
+# period to period: 921.1 / 922.1 / 920.6 ns at typ dC = 0). From a supply ramp (the drift
+# bench) the widths were within a few ns of their settled value from period 8 (typ, -20 and
+# 85 C, dC = 0 and FS, 20 periods, chgtol 1e-13): RAMP_SETTLE periods before measuring.
+RAMP_SETTLE = 12
 # short: what `make check` runs; full: what `ocpwgen check` runs by default.
 # Power-up: the short form runs typ, dC = 0, 20 ns edges under the default settings and
 # holds its settled width against the transfer bench's (bench settings, .ic start);
 # the full form runs every corner, dC = 0 and FS, both edges, under both settings.
-SHORT = Form("short", ("typ", "slow", "fast"), 3, bn.N_SETTLE, 3, 2, 7, 16, 1, 12, ("typ",), False,
-             powerup=(("typ", 0.0, bn.CK_EDGE),))
+SHORT = Form("short", ("typ", "slow", "fast"), 3, bn.N_SETTLE, 2, 2, 7, 16, 1, 12, ("typ",), False,
+             powerup=(("typ", 0.0, bn.CK_EDGE),), ramp_settle=RAMP_SETTLE)
 FULL = Form("full", ("typ", "slow", "fast"), 9, bn.N_SETTLE + 3, 16, 16, 7, 30, 2, 64,
             ("typ", "slow", "fast"), True,
             (("typ", -20.0), ("typ", 85.0), ("slow", -20.0), ("fast", 85.0)),
@@ -101,6 +114,10 @@ class Campaign:
         self.meas: dict[str, bn.Measured] = {}
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured with the second solver set
+        self.bench: dict[str, str] = {}       # tag -> the bench that registered it first
+        self.cpu: dict[str, float] = {}       # tag -> CPU seconds of its run (0: cached, shared)
+        self.shared: dict[str, str] = {}      # tag -> tag of the run with the same deck text
+        self._first: dict[str, str] = {}      # deck text key -> the first tag written with it
 
     def netlist_for(self, corner: str) -> str | None:
         return netlist_for(self.netlist, corner)
@@ -110,10 +127,11 @@ class Campaign:
         if bench in self.benches:
             for p in pts:
                 self.points.setdefault(p.tag, p)
+                self.bench.setdefault(p.tag, bench)
         return pts
 
     def run(self, label: str) -> None:
-        todo, decks = [], []
+        todo, decks, first = [], [], self._first
         for t, p in self.points.items():
             if t in self.meas:
                 continue
@@ -126,9 +144,15 @@ class Campaign:
                 self.errors[t] = str(e)
                 self.meas[t] = bn.Measured(None, [], None, None, 0.0)
                 continue
+            key = _deck_text_key(deck)
+            if key in first:          # the same circuit and bench under another tag: run once
+                self.shared[t] = first[key]
+                continue
+            first[key] = t
             cached = _cached(deck, before)
             if cached is not None:    # same deck text already run in this directory
                 self.meas[t] = bn.parse_point(self.iface, p, cached["values"], cached["seconds"])
+                self.cpu[t] = 0.0
             else:
                 decks.append(deck)
                 todo.append(p)
@@ -136,20 +160,39 @@ class Campaign:
         for d in decks:         # the log fallback of _cached trusts a log of this toolchain only
             (d.parent / "toolchain.txt").write_text(toolchain_key())
         runs = run_many(decks, label=label)
+        cpu = {p.tag: r.cpu for p, r in zip(todo, runs)}
         retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
-        if retry:   # once more with the second solver option set (same circuit and bench)
-            alt = [replace(todo[k], solver=1) for k in retry]
+        if retry:   # once more: with the second option set where no operating point was found,
+            # and under the reference solver settings where a bench transient stopped
+            alt = [retry_point(todo[k], runs[k].log) for k in retry]
             alt_decks = [bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
                          for p in alt]
             for k, d, r in zip(retry, alt_decks, run_many(alt_decks, label=label + " (retry)")):
+                cpu[todo[k].tag] += r.cpu
                 if "pmean" in r.values:
                     self.retried.append(todo[k].tag)
                     decks[k], runs[k] = d, r
         for p, d, r in zip(todo, decks, runs):
             self.meas[p.tag] = bn.parse_point(self.iface, p, r.values, r.seconds)
+            self.cpu[p.tag] = cpu[p.tag]
             if r.values:
                 (d.parent / "result.json").write_text(json.dumps(
                     {"hash": _deck_hash(d), "values": r.values, "seconds": r.seconds}))
+        for t, src in self.shared.items():
+            if t not in self.meas and src in self.meas:
+                self.meas[t] = self.meas[src]
+
+    def cost(self) -> dict[str, dict]:
+        """Per bench: runs made, runs shared with another bench's identical deck, CPU seconds."""
+        out: dict[str, dict] = {}
+        for t, b in self.bench.items():
+            e = out.setdefault(b, {"runs": 0, "shared": 0, "cpu_s": 0.0})
+            if t in self.shared:
+                e["shared"] += 1
+            elif t in self.cpu:
+                e["runs"] += 1
+                e["cpu_s"] += self.cpu[t]
+        return out
 
     def tau(self, p: bn.TransferPoint) -> float | None:
         m = self.meas.get(p.tag)
@@ -158,6 +201,29 @@ class Campaign:
     def widths(self, p: bn.TransferPoint) -> list[float]:
         m = self.meas.get(p.tag)
         return [] if m is None else m.widths
+
+
+def retry_point(p: bn.TransferPoint, log: str) -> bn.TransferPoint:
+    """The point to run once more after a run that gave no widths: the second option set for
+    the operating point (SOLVER_OPTIONS) if the log says no operating point was found, else
+    (the transient stopped: 'timestep too small', where the kit's PSP model returned NaN on a
+    far Newton iterate) the reference solver settings with the second option set."""
+    op_failed = re.search(r"operating point could not|op failed|gmin stepping failed.*\n.*source "
+                          r"stepping failed", log, re.I) is not None
+    if op_failed or p.steps not in bn.SOLVERS:
+        return replace(p, solver=1)
+    return replace(p, solver=1, steps="reference")
+
+
+def _deck_text_key(deck: Path) -> str:
+    """The run's input without the deck's title line (which names the point's tag): two
+    points with the same key simulate the same circuit the same way."""
+    import hashlib
+    h = hashlib.sha256()
+    for f in sorted(deck.parent.glob("*.cir")) + sorted(deck.parent.glob("*.sp")):
+        text = f.read_text()
+        h.update(f.name.encode() + b"\0" + (text.split("\n", 1)[-1] if f.suffix == ".cir" else text).encode())
+    return h.hexdigest()
 
 
 def _deck_hash(deck: Path) -> str:
@@ -297,7 +363,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     info: dict = {"form": form.name}
     ns, nm = form.n_settle, form.n_meas
     P = lambda dc, corner, **kw: bn.TransferPoint(dc, corner, kw.pop("n_settle", ns),
-                                                 kw.pop("n_meas", nm), **kw)
+                                                 kw.pop("n_meas", nm),
+                                                 steps=form.settings(kw.pop("steps", "bench")), **kw)
 
     # ---- static .ac / .noise (quick, one deck per corner) --------------------------
     static = {c: {} for c in form.corners}
@@ -308,8 +375,12 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         d.mkdir(parents=True, exist_ok=True)
         (d / "bench.cir").write_text(bn.static_deck(iface, cd[c], netlist_for(netlist, c)))
         decks.append(d / "bench.cir")
-    for c, r in zip(sc, run_many(decks, label="static .ac/.noise") if decks else []):
+    cost = {}
+    for c, r in zip(sc, run_many(decks, label=f"check {v.name} ({form.name}, {view}): static .ac/.noise") if decks else []):
         static[c] = r.values
+        e = cost.setdefault("static", {"runs": 0, "shared": 0, "cpu_s": 0.0})
+        e["runs"] += 1
+        e["cpu_s"] += r.cpu
     psd = {}
     for c in form.corners:
         vals = static[c]
@@ -330,10 +401,13 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                 for st in bn.STEPS:
                     d = out / "check" / f"logic_{c}_e{e * 1e9:g}ns_{st}"
                     d.mkdir(parents=True, exist_ok=True)
-                    (d / "bench.cir").write_text(bn.logic_deck(iface, cd[c], e, st))
+                    (d / "bench.cir").write_text(bn.logic_deck(iface, cd[c], e, form.settings(st)))
                     keys.append((c, e, st))
                     decks.append(d / "bench.cir")
-        for key, r in zip(keys, run_many(decks, label="logic alone")):
+        for key, r in zip(keys, run_many(decks, label=f"check {v.name} ({form.name}, {view}): logic alone")):
+            e = cost.setdefault("logic", {"runs": 0, "shared": 0, "cpu_s": 0.0})
+            e["runs"] += 1
+            e["cpu_s"] += r.cpu
             try:
                 lg[key] = bn.parse_logic(r.deck.parent / "logic.txt", iface, cd[key[0]].vdd,
                                          len(bn.LOGIC_PATTERN) + 1)
@@ -379,19 +453,20 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     lo, hi = iface.vdd_min, iface.vdd_max
     pts_ls = cam.add([P(fs / 2, replace(typ, vdd=a), n_settle=0, n_meas=n_su, vdd_step=b)
                       for a, b in (((lo, hi), (hi, lo)) if full else ((lo, hi),))], "linestep")
-    # drift: each temperature from a supply ramp (benches.SUPPLY_RAMP), POWERUP_MAX_PERIODS more
+    # drift: each temperature from a supply ramp (benches.SUPPLY_RAMP), form.ramp_settle periods
     # to settle: at typ -20 C the operating point from the bench start is not found (docs/logic.md)
+    n_ramp = ns + POWERUP_MAX_PERIODS if form.ramp_settle is None else form.ramp_settle
     pts_dr = {c: {t: cam.add([P(dc, cd[c], temp=None if t == cd[c].temp else t, supply_ramp=True,
-                                n_settle=ns + POWERUP_MAX_PERIODS) for dc in (0.0, fs)], "drift")
+                                n_settle=n_ramp) for dc in (0.0, fs)], "drift")
                   for t in (iface.temp_min, iface.temp_max)}
               for c in form.drift_corners}
     # trim cases: each corner at its own temperature, plus the form's extra temperatures
     tcases = {c: (cd[c], None) for c in form.corners}
     tcases.update({f"{c}@{t:g}C": (cd[c], t) for c, t in form.trim_temps})
-    pts_ref = {k: cam.add(reference_points(iface, cn, ns, nm, temp=t), "trim")
+    pts_ref = {k: cam.add(reference_points(iface, cn, ns, nm, temp=t, steps=form.steps), "trim")
                for k, (cn, t) in tcases.items()}
     onchip = "CAL0" in TOP_PORTS
-    pts_onc = {c: cam.add(reference_points(iface, cd[c], ns, nm, temp=None, label="onchip",
+    pts_onc = {c: cam.add(reference_points(iface, cd[c], ns, nm, temp=None, label="onchip", steps=form.steps,
                                            source="onchip"), "refspan")
                for c in form.corners} if onchip else {}
     for c in pts_onc:          # the span is read against the external references
@@ -422,7 +497,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                           for k in (0, iface.imi_dac.codes - 1)}
         pts_trr["dib"] = {k: cam.add([P(fs, typ, codes=(("dib_code", k),))], "trimrange")
                           for k in (0, iface.dib_dac.codes - 1)}
-    cam.run(f"check {v.name} ({form.name}): stage 1")
+    cam.run(f"check {v.name} ({form.name}, {view}): stage 1")
 
     # ---- transfer --------------------------------------------------------------------
     s_nom = iface.sensitivity
@@ -621,9 +696,9 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         if None in taus or not taus[1] > taus[0]:
             continue
         sols[c] = solve_codes(iface.with_codes(**measure_codes(iface)), *taus)   # as measured
-        pts_vz[c] = cam.add(reference_points(iface, cn, ns, nm, codes=sols[c].codes(),
+        pts_vz[c] = cam.add(reference_points(iface, cn, ns, nm, codes=sols[c].codes(), steps=form.steps,
                                              temp=t, label="trimstep")[:1], "trim")
-    cam.run(f"check {v.name} ({form.name}): stage 2 (verification step)")
+    cam.run(f"check {v.name} ({form.name}, {view}): stage 2 (verification step)")
     for c, (cn, t) in tcases.items():
         if c not in sols:
             continue
@@ -634,7 +709,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         codes = tuple(sorted(sols[c].codes().items()))
         pts_ver[c] = cam.add([P(dc, cn, codes=codes, temp=t, label="trimmed")
                               for dc in (0.0, fs)], "trim")
-    cam.run(f"check {v.name} ({form.name}): stage 3 (trimmed)")
+    cam.run(f"check {v.name} ({form.name}, {view}): stage 3 (trimmed)")
     for c in tcases:
         sol = sols.get(c)
         s, o = _line(cam, *pts_ver[c]) if c in pts_ver else (None, None)
@@ -649,6 +724,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            None if sol is None else sol.offset_predicted * 1e15, ""))
     info["wall_s"] = time.time() - t_start
     info["runs"] = len(cam.meas)
+    info["cost"] = {**cost, **cam.cost()}
     info["failed_runs"] = [t for t, m in cam.meas.items() if m.tau_mean is None]
     info["unwritable"] = cam.errors
     info["retried_with_second_solver"] = cam.retried
@@ -689,6 +765,16 @@ EXTRA = {"startup_periods": lambda m: settles_within(m, STARTUP_MAX_PERIODS),
          "trimrange_offset_ok": lambda m: m == 1.0,
          "loop_regulates": lambda m: _finite(m) and abs(m) <= REGULATES_PCT,
          "resolution_vs_noise": lambda m: _finite(m) and 0 < m <= NOISE_RATIO_MAX}
+
+
+# (lo, hi) of the extra rows that have a bound (the accuracy study takes a tenth of the
+# margin to it: ocpwgen.speed); the others are held by equality (flags, counts)
+EXTRA_BOUNDS = {"startup_periods": (0, STARTUP_MAX_PERIODS),
+                "powerup_periods": (0, POWERUP_MAX_PERIODS),
+                "powerup_agreement": (0, POWERUP_AGREE_FS * 100),
+                "logic_margin": (LOGIC_MARGIN_GATES, None),
+                "loop_regulates": (-REGULATES_PCT, REGULATES_PCT),
+                "resolution_vs_noise": (0, NOISE_RATIO_MAX)}
 
 
 EXTRA_LIMIT = {"startup_periods": f"settles to {SETTLE_TOL_FS * 100:g} %FS within "

@@ -149,9 +149,10 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
 class RunResult:
     deck: Path
     values: dict[str, float]
-    seconds: float
+    seconds: float            # wall time of the run
     log: str
     ok: bool
+    cpu: float = 0.0          # CPU seconds of the ngspice process (user + system)
 
 
 def run_deck(deck: Path) -> RunResult:
@@ -160,11 +161,15 @@ def run_deck(deck: Path) -> RunResult:
     run_dir = deck.parent
     write_spiceinit(run_dir)
     t0 = time.time()
-    p = subprocess.run([ngspice_path(), "-b", deck.name], cwd=run_dir, capture_output=True,
-                       text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
-    log = p.stdout + p.stderr
+    log_file = run_dir / (deck.stem + ".log")
+    with open(log_file, "w") as f:
+        p = subprocess.Popen([ngspice_path(), "-b", deck.name], cwd=run_dir, stdout=f,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                             env={**os.environ, "PDK": "ihp-sg13g2"})
+        _, status, usage = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    log = log_file.read_text(errors="replace")
     ok = p.returncode == 0
-    (run_dir / (deck.stem + ".log")).write_text(log)
     vals: dict[str, float] = {}
     for m in _MEAS.finditer(log):
         try:
@@ -173,18 +178,45 @@ def run_deck(deck: Path) -> RunResult:
             pass
     if re.search(r"error|failed", log, re.I) and not vals:
         ok = False
-    return RunResult(deck, vals, time.time() - t0, log, ok)
+    return RunResult(deck, vals, time.time() - t0, log, ok, usage.ru_utime + usage.ru_stime)
+
+
+def _on_terminal() -> bool:
+    import sys
+    return sys.stdout.isatty()
+
+
+# A run group that is not on a terminal prints a line at every tenth of its runs (and at
+# its end) with the count, the elapsed time and the CPU seconds: a log shows progress.
+PROGRESS_LINES = 10
 
 
 def run_many(decks: list[Path], label: str = "ngspice", jobs: int | None = None) -> list[RunResult]:
-    """Run decks in parallel over all cores with a progress bar; results in input order."""
-    from rich.progress import Progress
+    """Run decks in parallel over all cores (one ngspice thread each); results in input
+    order. On a terminal a progress bar; otherwise one line per tenth of the group."""
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     results: list[RunResult | None] = [None] * len(decks)
-    with Progress(transient=False) as prog, ThreadPoolExecutor(jobs) as pool:
-        task = prog.add_task(f"{label} ({len(decks)} runs, {jobs} jobs)", total=len(decks))
+    n, t0 = len(decks), time.time()
+    if not n:
+        return []
+    head = f"{label} ({n} runs, {jobs} jobs)"
+    marks = {max(1, round(n * k / PROGRESS_LINES)) for k in range(1, PROGRESS_LINES + 1)}
+    with ThreadPoolExecutor(jobs) as pool:
         futs = {pool.submit(run_deck, d): k for k, d in enumerate(decks)}
-        for f in as_completed(futs):
-            results[futs[f]] = f.result()
-            prog.advance(task)
+        if _on_terminal():
+            from rich.progress import Progress
+            with Progress(transient=False) as prog:
+                task = prog.add_task(head, total=n)
+                for f in as_completed(futs):
+                    results[futs[f]] = f.result()
+                    prog.advance(task)
+        else:
+            done = 0
+            for f in as_completed(futs):
+                results[futs[f]] = f.result()
+                done += 1
+                if done in marks:
+                    cpu = sum(r.cpu for r in results if r is not None)
+                    print(f"{head}: {done}/{n} done, {time.time() - t0:.0f} s elapsed, "
+                          f"{cpu:.0f} CPU-s", flush=True)
     return results  # type: ignore[return-value]

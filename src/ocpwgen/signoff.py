@@ -6,6 +6,7 @@ from __future__ import annotations
 import json
 import math
 import re
+import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -70,16 +71,28 @@ def signoff(v: Variant, out: Path, form_name: str = "full", post_benches: frozen
     from .extract import extracted_netlists
     from .ngspice import corners_of
     form = FORMS[form_name]
+    t0 = time.time()
+
+    def stage(what: str) -> None:      # one line per finished stage (a log shows progress)
+        print(f"signoff {v.name}: {what} ({time.time() - t0:.0f} s elapsed)", flush=True)
+
     build(v, out)
+    stage("build written")
     lay = layout_rows(v, out)
+    stage(f"DRC, LVS and area: {len(lay)} rows, {sum(r['pass'] is False for r in lay)} failing")
     pf = post_form or replace(form, mc=0, benches=post_benches or (form.benches - {"mc"}))
     # each process corner runs on the extraction of its paired RC corner (Corner.rc)
     cd = corners_of(v.interface)
     ext = extracted_netlists(v, out, [cd[c] for c in pf.corners])
     for c, text in ext.items():
         (out / "spice" / f"top_extracted_{c}.spice").write_text(text)
+    stage(f"extraction: {len(ext)} RC corners")
     sch = run_checks(v, out / "schematic", form)
+    stage(f"schematic campaign: {sch['info']['runs']} runs, "
+          f"{sum(r['pass'] is False for r in sch['rows'])} failing rows")
     post = run_checks(v, out / "extracted", pf, netlist=ext, view="extracted")
+    stage(f"extracted campaign: {post['info']['runs']} runs, "
+          f"{sum(r['pass'] is False for r in post['rows'])} failing rows")
     rows = sch["rows"] + post["rows"] + lay
     margins(v, rows)
     res = {"rows": rows, "schematic": sch["info"], "extracted": post["info"]}

@@ -214,7 +214,7 @@ def reference_dc(iface: Interface, source: str) -> float:
 
 def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
                      codes: dict | None = None, temp: float | None = None, label: str = "trim",
-                     source: str = "external"):
+                     source: str = "external", steps: str = "bench"):
     """The two transient points of one calibration measurement, zero then full scale.
     source "external": precision capacitors CX0 and CX0 + FS on the sensor pins (production
     calibration; their value does not move with the process). source "onchip": the cmim
@@ -222,7 +222,7 @@ def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
     the span they read is CF dVS / 2 ID with dVS ~ 1/CM, they cannot see that corner: a
     sensitivity trimmed on them is off by the cmim factor (see the reference-span row).
     codes None: measure_codes(iface) (offset word at MEASURE_OFFSET_CODE, dIB at
-    MEASURE_DIB_CODE)."""
+    MEASURE_DIB_CODE). steps: the benches' solver settings (benches.SETTINGS)."""
     from . import netlist as nl
     from .benches import TransferPoint
     if source not in SOURCES:
@@ -234,9 +234,9 @@ def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
         if "CAL0" not in nl.TOP_PORTS:
             raise ValueError("source 'onchip': this top cell has no calibration mux")
         return [TransferPoint(0.0, corner, n_settle, n_meas, cal=k, codes=c, temp=temp,
-                              label=label) for k in ("zero", "full")]
-    return [TransferPoint(dc, corner, n_settle, n_meas, codes=c, temp=temp, label=label)
-            for dc in (0.0, iface.fs)]
+                              label=label, steps=steps) for k in ("zero", "full")]
+    return [TransferPoint(dc, corner, n_settle, n_meas, codes=c, temp=temp, label=label,
+                          steps=steps) for dc in (0.0, iface.fs)]
 
 
 def measure(iface: Interface, pts: list, out: Path, label: str) -> tuple[list, list]:

@@ -1,0 +1,174 @@
+"""Issue 16 (speed): the benches' solver settings against the reference ones, the bench start
+(integrator split), the measurement windows, the campaign's sharing of identical decks, the
+retry after a stopped run, progress lines off a terminal, and the accuracy table of `make
+bench` (ocpwgen.speed) with its gate just inside and just past a tenth of the margin."""
+from __future__ import annotations
+
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from ocpwgen import VARIANTS
+from ocpwgen import benches as bn
+from ocpwgen import checker as ck
+from ocpwgen import speed
+from ocpwgen.ngspice import RunResult, corners_of
+
+V = VARIANTS["humidity"]
+I = V.interface
+TYP = corners_of(I)["typ"]
+
+
+def test_reference_options_are_the_old_line():
+    """The reference settings write the options line every figure was measured with before
+    issue 16, character for character."""
+    assert bn.REFERENCE.options() == (".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 "
+                                      "chgtol=1e-17 trtol=3")
+    assert bn.max_step(I.period, "reference") == I.period / 660
+    assert bn.max_step(I.period, "default") == bn.DEFAULT_MAX_STEP
+
+
+def test_deck_follows_the_point_settings():
+    for steps in ("bench", "reference"):
+        text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP, 4, 2, steps=steps), I.netlist())
+        assert bn.SOLVERS[steps].options() in text
+    text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP, 4, 2, steps="default"), I.netlist())
+    assert "reltol" not in text
+    with pytest.raises(ValueError, match="steps = 'nosuch'"):
+        bn.TransferPoint(0.0, TYP, steps="nosuch")
+
+
+def _ic_split(text: str) -> float:
+    m = re.search(r"v\(xtop\.vc1\)=(\S+) v\(xtop\.vc2\)=(\S+)", text)
+    return float(m.group(1)) - float(m.group(2))
+
+
+def test_start_split_follows_the_predicted_width():
+    """Bench settings: the split rises with dC from about 4.4 mV at dC = 0 (humidity typ
+    steady state: +4 mV) and stops at VC_SPLIT; reference settings: VC_SPLIT everywhere."""
+    s = [bn.vc_split(I, bn.TransferPoint(x * I.fs, TYP)) for x in (0.0, 0.25, 0.5, 1.0)]
+    assert s == sorted(s) and s[0] < s[1] < s[2], s
+    assert abs(s[0] - 0.0044) < 0.0005 and s[-1] == bn.VC_SPLIT
+    assert all(bn.VC_SPLIT_MIN <= x <= bn.VC_SPLIT for x in s)
+    ref = bn.TransferPoint(0.0, TYP, steps="reference")
+    assert bn.vc_split(I, ref) == bn.VC_SPLIT
+    text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP), I.netlist())
+    assert abs(_ic_split(text) - s[0]) < 1e-9
+    # offset code 0 reads about 40 fF more: a larger split than at the nominal code
+    assert bn.vc_split(I, bn.TransferPoint(0.0, TYP, codes=(("offset_code", 0),))) > s[0]
+
+
+def test_measurement_windows_open_a_quarter_period_early():
+    """Every width window runs from a quarter period before its clock fall to a quarter
+    period before the next (P rises at the fall); the first of a run starts at 0."""
+    T = I.period
+    text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP, 4, 2), I.netlist())
+    w = {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
+         re.finditer(r"\.meas tran (pw\d+|pmean) avg v\(p\) from=(\S+) to=(\S+)", text)}
+    assert set(w) == {"pmean", "pw4", "pw5"}
+    assert abs(w["pw4"][0] - 3.75 * T) < 1e-10 and abs(w["pw4"][1] - 4.75 * T) < 1e-10
+    assert abs(w["pmean"][0] - 3.75 * T) < 1e-10 and abs(w["pmean"][1] - 5.75 * T) < 1e-10
+    text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP, 0, 2), I.netlist())
+    assert re.search(r"pw0 avg v\(p\) from=0\.0+e\+00 ", text)
+
+
+def test_retry_point():
+    p = bn.TransferPoint(0.0, TYP)
+    op = "Warning: spice3 gmin stepping failed\nWarning: source stepping failed\nError: Transient op failed"
+    tran = 'doAnalyses: TRAN:  Timestep too small; time = 8.9e-05: trouble with node "vs"'
+    assert ck.retry_point(p, op) == replace(p, solver=1)
+    assert ck.retry_point(p, tran) == replace(p, solver=1, steps="reference")
+    d = replace(p, steps="default")
+    assert ck.retry_point(d, tran) == replace(d, solver=1)
+
+
+def test_identical_decks_run_once(tmp_path, monkeypatch):
+    """Two points that differ only in their tag (label) are one run; both get its widths."""
+    calls = []
+
+    def fake_run_many(decks, label="", jobs=None):
+        calls.append(list(decks))
+        return [RunResult(d, {"pmean": 0.03, "pw4": 0.03, "pw5": 0.03}, 1.0, "", True, 2.0)
+                for d in decks]
+    monkeypatch.setattr(ck, "run_many", fake_run_many)
+    cam = ck.Campaign(V, tmp_path, frozenset({"transfer", "trimrange"}))
+    a = cam.add([bn.TransferPoint(0.0, TYP, 4, 2)], "transfer")[0]
+    b = cam.add([bn.TransferPoint(0.0, TYP, 4, 2, codes=(("offset_code", I.offset_code),))],
+                "trimrange")[0]
+    c = cam.add([bn.TransferPoint(I.fs, TYP, 4, 2)], "transfer")[0]
+    assert a.tag != b.tag
+    cam.run("test")
+    assert len(calls) == 1 and len(calls[0]) == 2
+    assert cam.tau(a) == cam.tau(b) is not None and cam.tau(c) is not None
+    cost = cam.cost()
+    assert cost["transfer"] == {"runs": 2, "shared": 0, "cpu_s": 4.0}
+    assert cost["trimrange"] == {"runs": 0, "shared": 1, "cpu_s": 0.0}
+
+
+def test_progress_lines_off_a_terminal(tmp_path, monkeypatch, capsys):
+    from ocpwgen import ngspice
+    monkeypatch.setattr(ngspice, "_on_terminal", lambda: False)
+    monkeypatch.setattr(ngspice, "run_deck", lambda d: RunResult(d, {}, 0.1, "", True, 1.5))
+    ngspice.run_many([tmp_path / f"{k}.cir" for k in range(20)], label="group", jobs=2)
+    lines = [ln for ln in capsys.readouterr().out.splitlines() if ln.startswith("group")]
+    assert len(lines) == ngspice.PROGRESS_LINES
+    assert lines[-1].startswith("group (20 runs, 2 jobs): 20/20 done") and "30 CPU-s" in lines[-1]
+
+
+# ---- the accuracy table of make bench: a tenth of the margin, both sides -----------------
+def _row(name, corner, m, ok=True):
+    return {"name": name, "corner": corner, "measured": m, "pass": ok}
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_accuracy_gate_just_inside_and_past(side):
+    """inl (limit <= 0.5 %FS) at 0.1: margin 0.4, a tenth 0.04. A move of 0.0399 either way
+    is within, 0.0401 is not."""
+    ref = [_row("inl", "typ", 0.1)]
+    inside = speed.accuracy(V, ref, [_row("inl", "typ", 0.1 + side * 0.0399)])
+    past = speed.accuracy(V, ref, [_row("inl", "typ", 0.1 + side * 0.0401)])
+    assert inside[0]["within"] is True and abs(inside[0]["tenth"] - 0.04) < 1e-12
+    assert past[0]["within"] is False
+
+
+def test_accuracy_margin_is_the_nearer_limit():
+    """A two-sided limit: the margin is to the nearer side whichever side that is (min, not
+    max); checked with the figure near the low and near the high limit."""
+    lo, hi = speed.bounds(V, "sensitivity_untrimmed")
+    assert lo is not None and hi is not None and lo < hi
+    near_lo, near_hi = lo + 0.1 * (hi - lo), hi - 0.1 * (hi - lo)
+    assert abs(speed.margin((lo, hi), near_lo) - 0.1 * (hi - lo)) < 1e-9
+    assert abs(speed.margin((lo, hi), near_hi) - 0.1 * (hi - lo)) < 1e-9
+    assert speed.margin((lo, hi), hi + 1) == -1
+
+
+def test_accuracy_one_corner_off_among_three():
+    ref = [_row("inl", c, 0.1) for c in ("typ", "slow", "fast")]
+    new = [_row("inl", "typ", 0.1), _row("inl", "slow", 0.2), _row("inl", "fast", 0.1)]
+    got = {e["corner"]: e["within"] for e in speed.accuracy(V, ref, new)}
+    assert got == {"typ": True, "slow": False, "fast": True}
+
+
+def test_accuracy_missing_or_flag_rows():
+    ref = [_row("inl", "typ", 0.1), _row("logic_function", "typ", 0.0), _row("offset_untrimmed", "typ", 30.0, None)]
+    new = [_row("inl", "typ", None, False), _row("logic_function", "typ", 1.0, False),
+           _row("offset_untrimmed", "typ", 99.0, None)]
+    got = {e["name"]: e["within"] for e in speed.accuracy(V, ref, new)}
+    assert got == {"inl": False, "logic_function": False, "offset_untrimmed": None}
+    assert speed.accuracy(V, [_row("logic_function", "typ", 0.0)],
+                          [_row("logic_function", "typ", 0.0)])[0]["within"] is True
+
+
+def test_extra_bounds_are_the_checker_limits():
+    assert ck.EXTRA_BOUNDS["startup_periods"] == (0, ck.STARTUP_MAX_PERIODS)
+    assert ck.EXTRA_BOUNDS["logic_margin"] == (ck.LOGIC_MARGIN_GATES, None)
+    assert ck.EXTRA_BOUNDS["powerup_agreement"] == (0, ck.POWERUP_AGREE_FS * 100)
+
+
+def test_reference_form_is_the_old_short_form():
+    r = speed.REFERENCE_SHORT
+    assert (r.steps, r.n_settle, r.n_meas, r.ramp_settle) == ("reference", 5, 3, None)
+    assert (r.corners, r.n_points, r.mc, r.jitter_periods) == (ck.SHORT.corners, ck.SHORT.n_points,
+                                                              ck.SHORT.mc, ck.SHORT.jitter_periods)

@@ -10,6 +10,9 @@ closes the loop: tau = dC dVS / (2 ID). Variants: humidity, mems, touch.
     make demo     # installs into .venv; builds, simulates and signs off the humidity variant
                   # (ocpwgen signoff humidity --form short: about 20 min on 8 cores)
     make check    # the test suite (what CI runs through .ci/run); ends with the list of unmet figures
+                  # (two pytest-xdist workers, one module each; simulations on every core)
+    make bench    # benchmark, not a test: the short form under the benches' solver settings and
+                  # under the reference settings, CPU per bench and every figure side by side
     make long     # tests of tens of minutes kept out of make check (tests_long/)
 
 Needs Python 3.11+, ngspice 45, KLayout 0.30 (the Python module `klayout`, which `make` installs
@@ -31,10 +34,13 @@ needs all but OpenVAF (the build compiles the Verilog-A model only when openvaf 
     ocpwgen signoff humidity [--form short|full]        # DRC, LVS, extraction, both views, datasheet.md
     ocpwgen unmet [humidity]                            # the list of unmet figures (all, or a variant's)
 
-The short form is what `make check` runs (3 dC points, 5 settle + 3 measured periods, 2 Monte Carlo
-seeds); the full form is 9 points, 8 + 16 periods, 16 seeds, drift at every corner. The benches that
+The short form is what `make check` runs (3 dC points, 4 settle + 2 measured periods, 2 Monte Carlo
+seeds); the full form is 9 points, 7 + 16 periods, 16 seeds, drift at every corner. The benches that
 measure a steady state start the ramp generator in its window and the integrator near its steady
-state (`.ic`, see `benches.VC_START`, `VC_SPLIT`). The start-up bench starts from VC1 - VC2 =
+state (`.ic`, see `benches.VC_START` and `benches.vc_split`: the split the hand analysis predicts
+for the point's width). The benches' solver settings are `benches.BENCH`, chosen by the accuracy
+study of issue 16 against the settings every figure was measured with before (`benches.REFERENCE`):
+docs/speed.md has the table and the command that made it (`make bench`). The start-up bench starts from VC1 - VC2 =
 +/-0.3 V and the power-up bench from the plain operating point (no `.ic`), with 1 ns and 20 ns
 clock edges, under ngspice's default settings and the bench settings; both are rows with a limit
 in periods. The drift bench starts each temperature from a supply ramp (`benches.SUPPLY_RAMP`:
