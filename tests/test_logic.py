@@ -17,17 +17,20 @@ def _run(tmp_path, delay_l):
     d = tmp_path / f"logic_l{delay_l}"
     d.mkdir()
     (d / "bench.cir").write_text(bn.logic_deck(iface, c, bn.CK_EDGE, "bench", delay_l))
+    (d / "gate.cir").write_text(bn.gate_deck(iface, c, bn.CK_EDGE))
     run_deck(d / "bench.cir")
-    return bn.parse_logic(d / "logic.txt", iface, c.vdd, len(bn.LOGIC_PATTERN) + 1)
+    run_deck(d / "gate.cir")
+    return (bn.parse_logic(d / "logic.txt", iface, c.vdd, len(bn.LOGIC_PATTERN) + 1),
+            bn.parse_gate(d / "gate.txt", c.vdd))
 
 
 def test_minimum_length_delay_line_fails(tmp_path):
     need("ngspice", "kit")
-    t = _run(tmp_path, 0.13)
-    g = ck.logic_margin_gates(t, t.gate_delay)
+    t, gate = _run(tmp_path, 0.13)
+    g = ck.logic_margin_gates(t, gate)
     errs = ck.logic_errors(t, bn.logic_expected())
     print(f"delay line at L 0.13 um: margins {[f'{m * 1e9:.3f}' for m in t.margins.values()]} ns, "
-          f"gate {t.gate_delay * 1e12:.1f} ps, {errs} periods wrong")
+          f"gate {gate * 1e12:.1f} ps, {errs} periods wrong")
     assert g is None or g < ck.LOGIC_MARGIN_GATES, f"planted race not caught: {g} gate delays"
     assert errs > 0, "planted race not caught by the function row"
 

@@ -40,24 +40,12 @@ def test_deck_follows_the_point_settings():
         bn.TransferPoint(0.0, TYP, steps="nosuch")
 
 
-def _ic_split(text: str) -> float:
-    m = re.search(r"v\(xtop\.vc1\)=(\S+) v\(xtop\.vc2\)=(\S+)", text)
-    return float(m.group(1)) - float(m.group(2))
-
-
-def test_start_split_follows_the_predicted_width():
-    """Bench settings: the split rises with dC from about 4.4 mV at dC = 0 (humidity typ
-    steady state: +4 mV) and stops at VC_SPLIT; reference settings: VC_SPLIT everywhere."""
-    s = [bn.vc_split(I, bn.TransferPoint(x * I.fs, TYP)) for x in (0.0, 0.25, 0.5, 1.0)]
-    assert s == sorted(s) and s[0] < s[1] < s[2], s
-    assert abs(s[0] - 0.0044) < 0.0005 and s[-1] == bn.VC_SPLIT
-    assert all(bn.VC_SPLIT_MIN <= x <= bn.VC_SPLIT for x in s)
-    ref = bn.TransferPoint(0.0, TYP, steps="reference")
-    assert bn.vc_split(I, ref) == bn.VC_SPLIT
-    text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP), I.netlist())
-    assert abs(_ic_split(text) - s[0]) < 1e-9
-    # offset code 0 reads about 40 fF more: a larger split than at the nominal code
-    assert bn.vc_split(I, bn.TransferPoint(0.0, TYP, codes=(("offset_code", 0),))) > s[0]
+def test_start_split_is_the_fixed_one():
+    """The bench start (.ic) puts VC1 VC_SPLIT above VC2 under either solver settings."""
+    for steps in ("bench", "reference"):
+        text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP, steps=steps), I.netlist())
+        m = re.search(r"v\(xtop\.vc1\)=(\S+) v\(xtop\.vc2\)=(\S+)", text)
+        assert abs(float(m.group(1)) - float(m.group(2)) - bn.VC_SPLIT) < 1e-12
 
 
 def test_measurement_windows_open_a_quarter_period_early():
@@ -78,10 +66,10 @@ def test_retry_point():
     p = bn.TransferPoint(0.0, TYP)
     op = "Warning: spice3 gmin stepping failed\nWarning: source stepping failed\nError: Transient op failed"
     tran = 'doAnalyses: TRAN:  Timestep too small; time = 8.9e-05: trouble with node "vs"'
-    assert ck.retry_point(p, op) == replace(p, solver=1)
-    assert ck.retry_point(p, tran) == replace(p, solver=1, steps="reference")
+    assert bn.retry_point(p, op) == replace(p, solver=1)
+    assert bn.retry_point(p, tran) == replace(p, steps="reference")
     d = replace(p, steps="default")
-    assert ck.retry_point(d, tran) == replace(d, solver=1)
+    assert bn.retry_point(d, tran) == replace(d, solver=1)
 
 
 def test_identical_decks_run_once(tmp_path, monkeypatch):
@@ -162,13 +150,16 @@ def test_accuracy_missing_or_flag_rows():
 
 
 def test_extra_bounds_are_the_checker_limits():
-    assert ck.EXTRA_BOUNDS["startup_periods"] == (0, ck.STARTUP_MAX_PERIODS)
+    assert ck.EXTRA_BOUNDS["startup_periods"] == (None, ck.STARTUP_MAX_PERIODS)
     assert ck.EXTRA_BOUNDS["logic_margin"] == (ck.LOGIC_MARGIN_GATES, None)
-    assert ck.EXTRA_BOUNDS["powerup_agreement"] == (0, ck.POWERUP_AGREE_FS * 100)
+    assert ck.EXTRA_BOUNDS["powerup_agreement"] == (None, ck.POWERUP_AGREE_FS * 100)
+    assert ck.EXTRA_BOUNDS["loop_regulates"] == (-ck.REGULATES_PCT, ck.REGULATES_PCT)
 
 
 def test_reference_form_is_the_old_short_form():
     r = speed.REFERENCE_SHORT
     assert (r.steps, r.n_settle, r.n_meas, r.ramp_settle) == ("reference", 5, 3, None)
+    assert (ck.SHORT.steps, ck.SHORT.n_settle, ck.SHORT.n_meas, ck.SHORT.ramp_settle) == \
+        ("bench", 5, 2, ck.RAMP_SETTLE)
     assert (r.corners, r.n_points, r.mc, r.jitter_periods) == (ck.SHORT.corners, ck.SHORT.n_points,
                                                               ck.SHORT.mc, ck.SHORT.jitter_periods)

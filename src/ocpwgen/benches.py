@@ -1,7 +1,7 @@
 """Generated ngspice benches. Ideal parts (supplies, clock, sensor capacitors) live only here."""
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -97,38 +97,13 @@ VC_START = 0.49
 # issue 15), the watchdog kicked (as it must after a phase without a pulse) and the widths
 # came from full width: 0.975 / 0.935 / 0.928 us in periods 5-7 against 0.926 settled (typ,
 # dC = 0). With +20 mV: 0.929 / 0.927 / 0.927 us (+1.2 ns on the settled width, 0.02 %FS).
-# +5 mV was too little: no pulse in periods 0-1 (before the Schmitt clock input).
+# +5 mV was too little: no pulse in periods 0-1 (before the Schmitt clock input). A split
+# predicted per point from its width (about 4-6 mV at dC = 0) settled dC = 0 by period 2
+# (slow and fast, chgtol 1e-14), but the short form with it and 4 settle periods (chgtol
+# 1e-13) read the on-chip reference span at slow 1.04 % (limit 1 %; 0.33 % from +20 mV and 5
+# periods, same settings) and the resolution 0.79-0.89 fF (0.67-0.77): not kept (issue 16,
+# docs/speed.md).
 VC_SPLIT = 0.02
-# Since issue 16 the split is the steady state's as far as the hand analysis predicts it
-# (vc_split), held to VC_SPLIT_MIN .. VC_SPLIT. The pulse discharges the integrator from
-# VC1 - VC2 at the clock's fall; at humidity typ that was +4 mV at 0.92 us and +36 mV at
-# 7.06 us: 5.2 mV/us = SPLIT_GAIN ID / C0, less SPLIT_OFFSET. With the split at that steady
-# state the loop is settled after 2 periods at dC = 0 (widths within 4 ns from period 2 at
-# slow and fast with 6 mV, chgtol 1e-14) where the fixed +20 mV took 5 (slow, dC = 0: 2352,
-# 625, 166, 43, 10.3, 2.3 ns above the settled width in periods 0-5, reference settings); at FS
-# +20 mV settles by period 3 (slow: -2849, -134, -24, -0.7 ns) and +36 mV by period 4 (slow:
-# +2274, +358, +62, +8, +1 ns), so the split stops at VC_SPLIT.
-SPLIT_GAIN = 0.52
-SPLIT_OFFSET = 0.8e-3
-VC_SPLIT_MIN = 0.004
-
-
-def vc_split(iface: Interface, pt: "TransferPoint") -> float:
-    """VC1 - VC2 the bench starts from: the steady state's split at the predicted width
-    (eq. 6 sensitivity at the point's codes times dC plus the offset word's reading),
-    within VC_SPLIT_MIN .. VC_SPLIT. Reference settings: VC_SPLIT (the start before issue 16)."""
-    if pt.steps == "reference":
-        return VC_SPLIT
-    i = iface.with_codes(**dict(pt.codes)) if pt.codes else iface
-    arr = i.offset_array
-    dc = pt.dc
-    if pt.cal != "sensor":        # the on-chip reference in place of the sensor
-        from .cells import cells_of
-        ref = cells_of(i).calref
-        dc = (ref.c_zero if pt.cal == "zero" else ref.c_full) - i.cx0
-    tau = i.sensitivity * (dc + arr.zero_reading - arr.correction(i.offset_code))
-    split = SPLIT_GAIN * i.id_eff * tau / i.c0 - SPLIT_OFFSET
-    return min(VC_SPLIT, max(VC_SPLIT_MIN, split))
 # ... and the logic's state bits as in the steady state just after the clock's fall, where
 # the comparator is high: the pulse flag fs and its sample qs set, pulse-over dns and the
 # ramp's stopped flag clear; each value is the one its own write path drives at t = 0.
@@ -145,9 +120,10 @@ LOGIC_START = {"xtop.xlg.qs": 1.0, "xtop.xlg.fs": 1.0, "xtop.xlg.dns": 0.0, "xto
 # (.ic on VS alone does not help: N is at the rail in the operating point.)
 VS_START, N_START = 0.80, 0.22
 # Periods before measuring, from that start (before issue 15: within 0.1 % of the final
-# width from period 3, slow dC = 0 from period 4; issue 15: 5 from VC_SPLIT; issue 16: 4
-# from vc_split, see there)
-N_SETTLE = 4
+# width from period 3, slow dC = 0 from period 4; since: see VC_SPLIT). From +20 mV the slow
+# corner at dC = 0 is within 2.3 ns from period 5 (reference settings: 2352, 625, 166, 43,
+# 10.3, 2.3, 1.6 ns above the settled width in periods 0-6).
+N_SETTLE = 5
 # trtol (ngspice default 7): at 7 the pulse latches of the logic flipped within one
 # 4.6 ns time step at slow, dC = 0 (pulse cut 40 ns short and a false start-up kick).
 # At 3 the same happened at ss, 1.08 V, -20 C (dC = 0, offset code 0, second solver set):
@@ -196,7 +172,7 @@ def _e(x: float) -> str:
 
 
 REFERENCE = Solver("gear", 1e-4, 1e-17, TRTOL)
-BENCH = Solver("gear", 1e-4, 1e-13, TRTOL)
+BENCH = Solver("gear", 1e-4, 1e-14, TRTOL)
 SOLVERS = {"bench": BENCH, "reference": REFERENCE}
 STEPS = ("bench", "default")       # the two settings the power-up and logic benches compare
 SETTINGS = tuple(SOLVERS) + ("default",)
@@ -321,9 +297,8 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         nt = 2 * tr                          # one-sided psd of held samples: 2 rms^2 nt
         lines.append(noise_source("INZ", "xtop.vc1", "xtop.vc2", psd, nt))
     if not (pt.powerup or pt.supply_ramp):
-        split = vc_split(iface, pt)
-        vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START + split / 2,
-                                                              VC_START - split / 2)
+        vc1, vc2 = pt.vc_init if pt.vc_init is not None else (VC_START + VC_SPLIT / 2,
+                                                              VC_START - VC_SPLIT / 2)
         ramp = (f" v(vs)={VS_START} v(xtop.xrg.n)={N_START}"
                 if ".subckt rampgen" in netlist.lower() else "")   # extracted top: flat, no N
         if ".subckt logic" in netlist.lower():
@@ -388,6 +363,37 @@ def write_point(iface: Interface, pt: TransferPoint, netlist: str | None, root: 
         return d / "bench.cir"
     (d / "mc.sp").write_text(driver)
     return d / "mc.sp"
+
+
+def retry_point(p: TransferPoint, log: str) -> TransferPoint:
+    """The point to run once more after a run that gave no widths: the second option set for
+    the operating point (SOLVER_OPTIONS) if the log says no operating point was found, else
+    (the transient stopped: 'timestep too small', where the kit's PSP model returned NaN on a
+    far Newton iterate) the reference solver settings, with the operating point found as
+    before (the second option set failed the operating point of a trim verification point at
+    slow that the first had found)."""
+    import re
+    op_failed = re.search(r"operating point could not|no operating point|op failed|gmin stepping "
+                          r"failed.*\n.*source stepping failed", log, re.I) is not None
+    if op_failed or p.steps not in SOLVERS:
+        return replace(p, solver=1)
+    return replace(p, steps="reference")
+
+
+def run_points(iface: Interface, pts: list[TransferPoint], netlist: str | None, root: Path,
+               label: str) -> tuple[list[TransferPoint], list]:
+    """Write and run the points (ngspice.run_many); a point whose run gave no widths is run
+    once more as retry_point says. Returns (the points as run, their RunResults)."""
+    from .ngspice import run_many
+    pts = list(pts)
+    runs = run_many([write_point(iface, p, netlist, root) for p in pts], label=label)
+    retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
+    if retry:
+        alt = [retry_point(pts[k], runs[k].log) for k in retry]
+        for k, p, r in zip(retry, alt, run_many([write_point(iface, p, netlist, root) for p in alt],
+                                                label=label + " (retry)")):
+            pts[k], runs[k] = p, r
+    return pts, runs
 
 
 @dataclass
@@ -558,16 +564,45 @@ LOGIC_RACES = {
 }
 
 
+def gate_deck(iface: Interface, corner: Corner, edge: float) -> str:
+    """The gate delay alone: the bench-side chain of GATE_CHAIN tl_inv on an ideal CK with
+    edges `edge`, one period under the reference solver settings. The logic bench's race
+    margins are counted in this delay: under the benches' settings (chgtol 1e-13) a time
+    step held several inverters of the chain, and the delay read from the logic deck's own
+    chain came out 11 times shorter (logic_margin 4039 against 366 gate delays, typ)."""
+    from . import netlist as nl
+    T, v = iface.period, corner.vdd
+    chain = [f"XG{k} vdd 0 g{k} g{k + 1} tl_inv" for k in range(GATE_CHAIN)]
+    return "\n".join([
+        f"* gate delay, {corner.name}, clock edge {edge * 1e9:g} ns, reference solver settings",
+        corner.lib_lines().rstrip(), nl.inv().spice(), f".temp {corner.temp}",
+        f"VDD vdd 0 {v}",
+        f"VCK ck 0 PULSE({v} 0 0 {edge:.4e} {edge:.4e} {T / 2 - edge:.6e} {T:.6e})",
+        "RG0 ck g0 1", *chain, REFERENCE.options(),
+        f".tran {T / 2000:.4e} {T:.6e} 0 {max_step(T, 'reference'):.4e}",
+        ".control", "run", "wrdata gate.txt v(ck) v(g2) v(g8)", "quit", ".endc", ".end"]) + "\n"
+
+
+def _gate(t, g2, g8, h) -> float:
+    """One tl_inv's delay from the chain: g2 -> g8 is six gates (mean of rise and fall)."""
+    g2r, g2f = _crossings(t, g2, h, True), _crossings(t, g2, h, False)
+    g8r, g8f = _crossings(t, g8, h, True), _crossings(t, g8, h, False)
+    return float(np.mean([np.min(np.abs(g8r[:, None] - g2r[None, :])),
+                          np.min(np.abs(g8f[:, None] - g2f[None, :]))])) / 6
+
+
+def parse_gate(path: Path, vdd: float) -> float:
+    d = np.loadtxt(path)
+    return _gate(d[:, 0], d[:, 3], d[:, 5], vdd / 2)
+
+
 def parse_logic(path: Path, iface: Interface, vdd: float, n_periods: int) -> LogicTiming:
     d = np.loadtxt(path)
     t = d[:, 0]
     s = {n: d[:, 2 * k + 1] for k, n in enumerate(LOGIC_NODES)}
     T, h = iface.period, vdd / 2
     cr = lambda n, r: _crossings(t, s[n], h, r)
-    g2r, g2f = cr("g2", True), cr("g2", False)
-    g8r, g8f = cr("g8", True), cr("g8", False)
-    gate = float(np.mean([np.min(np.abs(g8r[:, None] - g2r[None, :])),
-                          np.min(np.abs(g8f[:, None] - g2f[None, :]))])) / 6
+    gate = _gate(t, s["g2"], s["g8"], h)
     ck_r, ck_f = cr("ck", True), cr("ck", False)
     ev = {"cka rise": cr("x1.cka", True), "cka fall": cr("x1.cka", False),
           "y rise": cr("x1.y", True), "y fall": cr("x1.y", False),

@@ -24,7 +24,6 @@ from __future__ import annotations
 
 import json
 import math
-import re
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -74,10 +73,12 @@ class Form:
 # the widths of periods 5-7 are within 3 ns of the settled one (typ, dC = 0 and FS; the
 # race-free logic of issue 15). The start-up and power-up benches start away from it on
 # purpose.
-# Measured periods of the short form: 2, one chopper pair (the chopped CA's residue alternates
-# period to period: 921.1 / 922.1 / 920.6 ns at typ dC = 0). From a supply ramp (the drift
-# bench) the widths were within a few ns of their settled value from period 8 (typ, -20 and
-# 85 C, dC = 0 and FS, 20 periods, chgtol 1e-13): RAMP_SETTLE periods before measuring.
+# Measured periods of the short form: 2. With the measurement windows off the clock edge
+# (benches.WINDOW_LEAD) the per-period widths of a settled run spread by 1-6 ns at typ, slow
+# and fast (dC = 0 and FS, chgtol 1e-13 and 1e-14, issue 16; docs/speed.md). From a supply ramp (the drift
+# bench) the widths were within a few ns of their settled value from period 8 (typ, 20 periods,
+# chgtol 1e-13: -20 C FS, 85 C dC = 0 and FS; the -20 C dC = 0 run stopped): RAMP_SETTLE
+# periods before measuring.
 RAMP_SETTLE = 12
 # short: what `make check` runs; full: what `ocpwgen check` runs by default.
 # Power-up: the short form runs typ, dC = 0, 20 ns edges under the default settings and
@@ -164,7 +165,7 @@ class Campaign:
         retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
         if retry:   # once more: with the second option set where no operating point was found,
             # and under the reference solver settings where a bench transient stopped
-            alt = [retry_point(todo[k], runs[k].log) for k in retry]
+            alt = [bn.retry_point(todo[k], runs[k].log) for k in retry]
             alt_decks = [bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
                          for p in alt]
             for k, d, r in zip(retry, alt_decks, run_many(alt_decks, label=label + " (retry)")):
@@ -201,18 +202,6 @@ class Campaign:
     def widths(self, p: bn.TransferPoint) -> list[float]:
         m = self.meas.get(p.tag)
         return [] if m is None else m.widths
-
-
-def retry_point(p: bn.TransferPoint, log: str) -> bn.TransferPoint:
-    """The point to run once more after a run that gave no widths: the second option set for
-    the operating point (SOLVER_OPTIONS) if the log says no operating point was found, else
-    (the transient stopped: 'timestep too small', where the kit's PSP model returned NaN on a
-    far Newton iterate) the reference solver settings with the second option set."""
-    op_failed = re.search(r"operating point could not|op failed|gmin stepping failed.*\n.*source "
-                          r"stepping failed", log, re.I) is not None
-    if op_failed or p.steps not in bn.SOLVERS:
-        return replace(p, solver=1)
-    return replace(p, solver=1, steps="reference")
 
 
 def _deck_text_key(deck: Path) -> str:
@@ -376,7 +365,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         (d / "bench.cir").write_text(bn.static_deck(iface, cd[c], netlist_for(netlist, c)))
         decks.append(d / "bench.cir")
     cost = {}
-    for c, r in zip(sc, run_many(decks, label=f"check {v.name} ({form.name}, {view}): static .ac/.noise") if decks else []):
+    label = f"check {v.name} ({form.name}, {view}): static .ac/.noise"
+    for c, r in zip(sc, run_many(decks, label=label) if decks else []):
         static[c] = r.values
         e = cost.setdefault("static", {"runs": 0, "shared": 0, "cpu_s": 0.0})
         e["runs"] += 1
@@ -393,24 +383,35 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         psd[c] = None if tot is None else tot ** 2 / (1.5 * iface.fck)
 
     # ---- loop logic alone: function under both settings and edges, race margins -------
-    lg = {}
+    # (race margins counted in the gate delay of a tl_inv chain under the reference settings:
+    # benches.gate_deck)
+    lg, gd = {}, {}
     if "logic" in form.benches:
         keys, decks = [], []
         for c in form.corners:
             for e in LOGIC_EDGES:
+                d = out / "check" / f"gate_{c}_e{e * 1e9:g}ns"
+                d.mkdir(parents=True, exist_ok=True)
+                (d / "bench.cir").write_text(bn.gate_deck(iface, cd[c], e))
+                keys.append((c, e, "gate"))
+                decks.append(d / "bench.cir")
                 for st in bn.STEPS:
                     d = out / "check" / f"logic_{c}_e{e * 1e9:g}ns_{st}"
                     d.mkdir(parents=True, exist_ok=True)
                     (d / "bench.cir").write_text(bn.logic_deck(iface, cd[c], e, form.settings(st)))
                     keys.append((c, e, st))
                     decks.append(d / "bench.cir")
-        for key, r in zip(keys, run_many(decks, label=f"check {v.name} ({form.name}, {view}): logic alone")):
+        label = f"check {v.name} ({form.name}, {view}): logic alone"
+        for key, r in zip(keys, run_many(decks, label=label)):
             e = cost.setdefault("logic", {"runs": 0, "shared": 0, "cpu_s": 0.0})
             e["runs"] += 1
             e["cpu_s"] += r.cpu
             try:
-                lg[key] = bn.parse_logic(r.deck.parent / "logic.txt", iface, cd[key[0]].vdd,
-                                         len(bn.LOGIC_PATTERN) + 1)
+                if key[2] == "gate":
+                    gd[key[:2]] = bn.parse_gate(r.deck.parent / "gate.txt", cd[key[0]].vdd)
+                else:
+                    lg[key] = bn.parse_logic(r.deck.parent / "logic.txt", iface, cd[key[0]].vdd,
+                                             len(bn.LOGIC_PATTERN) + 1)
             except (OSError, ValueError, IndexError):
                 lg[key] = None
         expected = bn.logic_expected()
@@ -420,17 +421,17 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
             figs.append(Figure("logic_function", c, errs, 0.0,
                                f"periods of {len(runs)} runs x {len(expected)} whose P or KICK "
                                "differ from the pattern (1 and 20 ns edges, default and bench settings)"))
-            per_edge = [lg.get((c, e, "bench")) for e in LOGIC_EDGES]
-            gm = [None if t is None else logic_margin_gates(t, t.gate_delay) for t in per_edge]
+            per_edge = [(e, lg.get((c, e, "bench")), gd.get((c, e))) for e in LOGIC_EDGES]
+            gm = [None if t is None or g is None else logic_margin_gates(t, g) for e, t, g in per_edge]
             note = "; ".join(
-                f"{e * 1e9:g} ns edge: gate {t.gate_delay * 1e12:.1f} ps, smallest "
+                f"{e * 1e9:g} ns edge: gate {g * 1e12:.1f} ps, smallest "
                 f"{min(t.margins, key=t.margins.get)} {min(t.margins.values()) * 1e9:.2f} ns"
-                for e, t in zip(LOGIC_EDGES, per_edge) if t is not None and gm[LOGIC_EDGES.index(e)])
+                for (e, t, g), m in zip(per_edge, gm) if m is not None)
             figs.append(Figure("logic_margin", c, None if None in gm else min(gm), None,
                                "smallest race margin in gate delays (bench settings); " + note))
             info.setdefault("logic", {})[c] = {
                 f"{e * 1e9:g}ns_{st}": None if lg.get((c, e, st)) is None else
-                {"gate_delay": lg[(c, e, st)].gate_delay, "margins": lg[(c, e, st)].margins,
+                {"gate_delay": gd.get((c, e)), "margins": lg[(c, e, st)].margins,
                  "widths": lg[(c, e, st)].widths, "kicks": lg[(c, e, st)].kicks}
                 for e in LOGIC_EDGES for st in bn.STEPS}
 
@@ -767,14 +768,15 @@ EXTRA = {"startup_periods": lambda m: settles_within(m, STARTUP_MAX_PERIODS),
          "resolution_vs_noise": lambda m: _finite(m) and 0 < m <= NOISE_RATIO_MAX}
 
 
-# (lo, hi) of the extra rows that have a bound (the accuracy study takes a tenth of the
-# margin to it: ocpwgen.speed); the others are held by equality (flags, counts)
-EXTRA_BOUNDS = {"startup_periods": (0, STARTUP_MAX_PERIODS),
-                "powerup_periods": (0, POWERUP_MAX_PERIODS),
-                "powerup_agreement": (0, POWERUP_AGREE_FS * 100),
+# (lo, hi) of the extra rows that have a limit (the accuracy study takes a tenth of the
+# margin to it: ocpwgen.speed); the others are held by equality (flags, counts). The floors of
+# EXTRA's rules (a count or a ratio of magnitudes is not negative) are not limits.
+EXTRA_BOUNDS = {"startup_periods": (None, STARTUP_MAX_PERIODS),
+                "powerup_periods": (None, POWERUP_MAX_PERIODS),
+                "powerup_agreement": (None, POWERUP_AGREE_FS * 100),
                 "logic_margin": (LOGIC_MARGIN_GATES, None),
                 "loop_regulates": (-REGULATES_PCT, REGULATES_PCT),
-                "resolution_vs_noise": (0, NOISE_RATIO_MAX)}
+                "resolution_vs_noise": (None, NOISE_RATIO_MAX)}
 
 
 EXTRA_LIMIT = {"startup_periods": f"settles to {SETTLE_TOL_FS * 100:g} %FS within "

@@ -80,7 +80,9 @@ def signoff(v: Variant, out: Path, form_name: str = "full", post_benches: frozen
     stage("build written")
     lay = layout_rows(v, out)
     stage(f"DRC, LVS and area: {len(lay)} rows, {sum(r['pass'] is False for r in lay)} failing")
-    pf = post_form or replace(form, mc=0, benches=post_benches or (form.benches - {"mc"}))
+    # the extracted campaign leaves out Monte Carlo and the logic bench: the latter simulates
+    # the logic cell's own netlist (benches.logic_deck), the same runs as the schematic campaign
+    pf = post_form or replace(form, mc=0, benches=post_benches or (form.benches - {"mc", "logic"}))
     # each process corner runs on the extraction of its paired RC corner (Corner.rc)
     cd = corners_of(v.interface)
     ext = extracted_netlists(v, out, [cd[c] for c in pf.corners])

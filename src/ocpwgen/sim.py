@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches as bn
-from .ngspice import corners_of, run_many
+from .ngspice import corners_of
 from .spec import Variant
 
 
@@ -35,11 +35,11 @@ def simulate(v: Variant, out: Path, corners: list[str], n_points: int = 9, mc: i
     for k in range(mc):
         for dc in (0.0, iface.fs):
             points.append(bn.TransferPoint(dc, cdefs["typ"], n_settle, n_meas, mc_seed=seed + k))
-    decks = [bn.write_point(iface, p, netlist, run_root) for p in points]
     t0 = time.time()
-    runs = run_many(decks, label=f"sim {v.name}")
+    # a run that gives no widths is run once more (benches.retry_point)
+    ran, runs = bn.run_points(iface, points, netlist, run_root, f"sim {v.name}")
     wall = time.time() - t0
-    meas = [bn.parse_point(iface, p, r.values, r.seconds) for p, r in zip(points, runs)]
+    meas = [bn.parse_point(iface, p, r.values, r.seconds) for p, r in zip(ran, runs)]
     failed = [str(r.deck) for r, m in zip(runs, meas) if m.tau_mean is None]
 
     res: dict = {"variant": v.name, "wall_s": wall, "cpu_s": sum(r.seconds for r in runs),

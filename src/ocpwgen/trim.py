@@ -240,19 +240,13 @@ def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
 
 
 def measure(iface: Interface, pts: list, out: Path, label: str) -> tuple[list, list]:
-    """Run the points (schematic, at benches.TRTOL_FINE); a point whose run gives no width (no operating point:
-    seen at ss, -20 C with the first option set) is run once more with the second solver
-    option set, as the checker does. Returns (the points as run, benches.Measured each)."""
-    from .benches import TRTOL_FINE, parse_point, write_point
-    from .ngspice import run_many
+    """Run the points (schematic, at benches.TRTOL_FINE); a point whose run gives no width is
+    run once more (benches.retry_point: the second solver option set where no operating point
+    was found, seen at ss, -20 C; the reference settings where the transient stopped), as the
+    checker does. Returns (the points as run, benches.Measured each)."""
+    from .benches import TRTOL_FINE, parse_point, run_points
     pts = [replace(p, trtol=TRTOL_FINE) for p in pts]    # latch artefact at 3 (benches.py)
-    runs = run_many([write_point(iface, p, None, out) for p in pts], label=label)
-    retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
-    if retry:
-        alt = [replace(pts[k], solver=1) for k in retry]
-        for k, p, r in zip(retry, alt, run_many([write_point(iface, p, None, out) for p in alt],
-                                                label=label + " (second solver set)")):
-            pts[k], runs[k] = p, r
+    pts, runs = run_points(iface, pts, None, out, label)
     return pts, [parse_point(iface, p, r.values, r.seconds) for p, r in zip(pts, runs)]
 
 

@@ -34,20 +34,21 @@ needs all but OpenVAF (the build compiles the Verilog-A model only when openvaf 
     ocpwgen signoff humidity [--form short|full]        # DRC, LVS, extraction, both views, datasheet.md
     ocpwgen unmet [humidity]                            # the list of unmet figures (all, or a variant's)
 
-The short form is what `make check` runs (3 dC points, 4 settle + 2 measured periods, 2 Monte Carlo
-seeds); the full form is 9 points, 7 + 16 periods, 16 seeds, drift at every corner. The benches that
+The short form is what `make check` runs (3 dC points, 5 settle + 2 measured periods, 2 Monte Carlo
+seeds); the full form is 9 points, 8 + 16 periods, 16 seeds, drift at every corner. The benches that
 measure a steady state start the ramp generator in its window and the integrator near its steady
-state (`.ic`, see `benches.VC_START` and `benches.vc_split`: the split the hand analysis predicts
-for the point's width). The benches' solver settings are `benches.BENCH`, chosen by the accuracy
-study of issue 16 against the settings every figure was measured with before (`benches.REFERENCE`):
-docs/speed.md has the table and the command that made it (`make bench`). The start-up bench starts from VC1 - VC2 =
+state (`.ic`, see `benches.VC_START`, `VC_SPLIT`). The benches' solver settings are
+`benches.BENCH`, chosen by the accuracy study of issue 16 against the settings every figure was
+measured with before (`benches.REFERENCE`); docs/speed.md has the table and the command that
+made it (`make bench`). The start-up bench starts from VC1 - VC2 =
 +/-0.3 V and the power-up bench from the plain operating point (no `.ic`), with 1 ns and 20 ns
 clock edges, under ngspice's default settings and the bench settings; both are rows with a limit
 in periods. The drift bench starts each temperature from a supply ramp (`benches.SUPPLY_RAMP`:
 at typ -20 C no operating point is found from the bench start) and lets it settle 12 periods
-more. The loop logic is also run alone (`benches.logic_deck`): every period of a pattern of
-pulses, runts and missing pulses as expected, and the margin of each race in gate delays
-(docs/logic.md). Every row of results/spec.json
+(`checker.RAMP_SETTLE`; the full form 20). The loop logic is also run alone
+(`benches.logic_deck`): every period of a pattern of pulses, runts and missing pulses as
+expected, and the margin of each race in gate delays of a tl_inv chain under the reference
+settings (`benches.gate_deck`; docs/logic.md). Every row of results/spec.json
 carries the hand-analysis prediction beside the measurement where there is one; a row that could
 not be measured is a FAIL.
 

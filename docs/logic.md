@@ -87,7 +87,11 @@ The logic cell alone, ideal CK and CMP, ten periods of a pattern: normal pulses,
 (KICK expected), a full-width pulse cut by the clock, runts at both ends of the low phase, a
 re-fire after the pulse (must stay blocked) and a pulse starting mid-phase. A chain of tl_inv
 on CK gives the gate delay (FO1). Margin = time from the earlier to the later event of each
-race, the smallest over the run.
+race, the smallest over the run. The table below was measured under the reference settings
+(before issue 16). Since issue 16 the gate delay comes from the chain alone under those
+settings (`benches.gate_deck`, one period; it reproduces the column below within 0.2 ps), and the
+margins from the logic run under the benches' settings (docs/speed.md): with chgtol 1e-13 the
+logic run's own chain read a delay 11 times shorter, a time step holding several inverters.
 
 | corner, clock edge | gate delay | P final -> qs holds (ck rise) | qs holds -> fs cleared (ck rise) | qs holds -> KICK window (ck rise) | KICK window closed -> qs follows (ck fall) | smallest |
 |---|---|---|---|---|---|---|
