@@ -163,3 +163,28 @@ def test_reference_form_is_the_old_short_form():
         ("bench", 5, 2, ck.RAMP_SETTLE)
     assert (r.corners, r.n_points, r.mc, r.jitter_periods) == (ck.SHORT.corners, ck.SHORT.n_points,
                                                               ck.SHORT.mc, ck.SHORT.jitter_periods)
+
+
+def test_clock_pwl_is_the_pulse_waveform():
+    """Bench settings: the clock is a PWL with BENCH.edge_points corners per edge, the same
+    waveform as the reference settings' PULSE (checked at the edges' mid-points and between
+    them), times strictly increasing; reference settings: the PULSE line."""
+    import numpy as np
+    T, v = I.period, TYP.vdd
+    pt = bn.TransferPoint(0.0, TYP, 2, 2)
+    text, _ = bn.transfer_deck(I, pt, I.netlist())
+    line = next(ln for ln in text.splitlines() if ln.startswith("VCK"))
+    xs = [float(x) for x in line[line.index("(") + 1:-1].split()]
+    t, y = np.array(xs[0::2]), np.array(xs[1::2])
+    assert np.all(np.diff(t) > 0) and t[-1] >= 4 * T
+    tr = bn.CK_EDGE
+    per_edge = bn.BENCH.edge_points
+    assert per_edge > 0 and np.sum((t > T / 2) & (t <= T / 2 + tr)) == per_edge
+    for when, want in ((T / 2 + tr / 2, v / 2), (T * 0.75, v), (T + tr / 2, v / 2), (T * 1.25, 0.0)):
+        assert abs(np.interp(when, t, y) - want) < 1e-9, (when, np.interp(when, t, y), want)
+    ref, _ = bn.transfer_deck(I, replace(pt, steps="reference"), I.netlist())
+    assert f"VCK ck 0 PULSE(0 {v} {T / 2} {tr} {tr} {T / 2 - tr} {T})" in ref
+    logic = bn.logic_deck(I, TYP, 1e-9, "bench")
+    line = next(ln for ln in logic.splitlines() if ln.startswith("VCK"))
+    xs = [float(x) for x in line[line.index("(") + 1:-1].split()]
+    assert xs[:2] == [0.0, v] and np.all(np.diff(xs[0::2]) > 0)

@@ -158,11 +158,31 @@ class Solver:
     step_division: int = 660
     abstol: float = 1e-13
     vntol: float = 1e-7
+    edge_points: int = 0       # > 0: the clock a PWL with this many segments per edge (clock_pwl)
 
     def options(self, trtol: int | None = None) -> str:
         return (f".options method={self.method} reltol={_e(self.reltol)} abstol={_e(self.abstol)} "
                 f"vntol={_e(self.vntol)} chgtol={_e(self.chgtol)} "
                 f"trtol={self.trtol if trtol is None else trtol}")
+
+
+def clock_pwl(v0: float, v1: float, delay: float, edge: float, period: float, t_stop: float,
+              edge_points: int) -> str:
+    """The bench clock VCK as a PWL: from v0, to v1 at `delay`, back at delay + period / 2,
+    every `period`, linear edges of `edge` (the waveform of the benches' PULSE), with
+    edge_points segments along each edge up to t_stop: every corner is a time point
+    the solver must take, so no step spans the clock input's switching. Under chgtol 1e-14 a
+    step across a 20 ns edge took the Schmitt clock input's regenerative switch in one Newton
+    solve, the kit's PSP model returned NaN and the transient stopped ('timestep too small')
+    in 6 of 43 runs of the short form; with 10 segments the five such runs (and a sixth that
+    stopped at the ramp's stop) ran through (issue 16, docs/speed.md)."""
+    pts, k = [(0.0, v0)], 0
+    while delay + k * period < t_stop:
+        for t0, a, b in ((delay + k * period, v0, v1), (delay + k * period + period / 2, v1, v0)):
+            pts += [(t0 + edge * j / edge_points, a + (b - a) * j / edge_points)
+                    for j in range(edge_points + 1) if t0 + edge * j / edge_points > pts[-1][0]]
+        k += 1
+    return "VCK ck 0 PWL(" + " ".join(f"{t:.12e} {x:.6g}" for t, x in pts) + ")"
 
 
 def _e(x: float) -> str:
@@ -172,7 +192,7 @@ def _e(x: float) -> str:
 
 
 REFERENCE = Solver("gear", 1e-4, 1e-17, TRTOL)
-BENCH = Solver("gear", 1e-4, 1e-14, TRTOL)
+BENCH = Solver("gear", 1e-4, 1e-14, TRTOL, edge_points=10)
 SOLVERS = {"bench": BENCH, "reference": REFERENCE}
 STEPS = ("bench", "default")       # the two settings the power-up and logic benches compare
 SETTINGS = tuple(SOLVERS) + ("default",)
@@ -265,6 +285,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
     t0 = pt.n_settle * T
     t1 = (pt.n_settle + pt.n_meas) * T
     tr = min(CK_EDGE, T / 200) if pt.ck_edge is None else pt.ck_edge
+    edges = SOLVERS[pt.steps].edge_points if pt.steps in SOLVERS else 0
     lines = [f"* transfer bench {pt.tag}",
              pt.corner.lib_lines(mismatch=pt.mc_seed is not None).rstrip(),
              netlist,
@@ -280,6 +301,7 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
         lines += [f"VDD vdd 0 {pwl}", f"VDDCA vddca 0 {pwl}"]
     lines += [
              "VSS vss 0 0",
+             clock_pwl(0.0, vdd, T / 2, tr, T, t1, edges) if edges else
              f"VCK ck 0 PULSE(0 {vdd} {T / 2} {tr} {tr} {T / 2 - tr} {T})",
              f"CX vs in1 {iface.cx0 + pt.dc:.6e}",
              f"CR vs in2 {iface.cr:.6e}",
@@ -525,11 +547,13 @@ def logic_deck(iface: Interface, corner: Corner, edge: float, steps: str = "benc
     pwl = " ".join(f"{a:.9e} {b:g}" for a, b in pts)
     chain = [f"XG{k} vdd 0 g{k} g{k + 1} tl_inv" for k in range(GATE_CHAIN)]
     opts = SOLVERS[steps].options() if steps in SOLVERS else ""
+    edges = SOLVERS[steps].edge_points if steps in SOLVERS else 0
     hmax = max_step(T, steps)
     return "\n".join([
         f"* loop logic alone, {corner.name}, clock edge {edge * 1e9:g} ns, {steps} solver settings",
         corner.lib_lines().rstrip(), *(c.spice() for c in cells), f".temp {corner.temp}",
         f"VDD vdd 0 {v}",
+        clock_pwl(v, 0.0, 0.0, edge, T, (len(pattern) + 1) * T, edges) if edges else
         f"VCK ck 0 PULSE({v} 0 0 {edge:.4e} {edge:.4e} {T / 2 - edge:.6e} {T:.6e})",
         f"VCMP cmp 0 PWL({pwl})",
         "X1 vdd 0 ck cmp p pb c1 c1b ckr ckrb kick logic",

@@ -116,7 +116,8 @@ class Campaign:
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured with the second solver set
         self.bench: dict[str, str] = {}       # tag -> the bench that registered it first
-        self.cpu: dict[str, float] = {}       # tag -> CPU seconds of its run (0: cached, shared)
+        self.cpu: dict[str, float] = {}       # tag -> CPU seconds of its run (a cached result:
+        # those of the run that made it, where recorded)
         self.shared: dict[str, str] = {}      # tag -> tag of the run with the same deck text
         self._first: dict[str, str] = {}      # deck text key -> the first tag written with it
 
@@ -153,7 +154,7 @@ class Campaign:
             cached = _cached(deck, before)
             if cached is not None:    # same deck text already run in this directory
                 self.meas[t] = bn.parse_point(self.iface, p, cached["values"], cached["seconds"])
-                self.cpu[t] = 0.0
+                self.cpu[t] = cached.get("cpu", 0.0)     # the CPU of the run that made it
             else:
                 decks.append(deck)
                 todo.append(p)
@@ -178,7 +179,8 @@ class Campaign:
             self.cpu[p.tag] = cpu[p.tag]
             if r.values:
                 (d.parent / "result.json").write_text(json.dumps(
-                    {"hash": _deck_hash(d), "values": r.values, "seconds": r.seconds}))
+                    {"hash": _deck_hash(d), "values": r.values, "seconds": r.seconds,
+                     "cpu": cpu[p.tag]}))
         for t, src in self.shared.items():
             if t not in self.meas and src in self.meas:
                 self.meas[t] = self.meas[src]
