@@ -173,9 +173,10 @@ def clock_pwl(v0: float, v1: float, delay: float, edge: float, period: float, t_
     edge_points segments along each edge up to t_stop: every corner is a time point
     the solver must take, so no step spans the clock input's switching. Under chgtol 1e-14 a
     step across a 20 ns edge took the Schmitt clock input's regenerative switch in one Newton
-    solve, the kit's PSP model returned NaN and the transient stopped ('timestep too small')
-    in 6 of 43 runs of the short form; with 10 segments the five such runs (and a sixth that
-    stopped at the ramp's stop) ran through (issue 16, docs/speed.md)."""
+    solve, the kit's PSP model returned NaN and the transient stopped ('timestep too small'):
+    4 of the 6 first-stage runs of the short form that stopped did so in a clock edge; with 10
+    segments those four, and one that had stopped at the ramp's stop, ran through (issue 16,
+    docs/speed.md)."""
     pts, k = [(0.0, v0)], 0
     while delay + k * period < t_stop:
         for t0, a, b in ((delay + k * period, v0, v1), (delay + k * period + period / 2, v1, v0)):

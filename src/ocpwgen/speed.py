@@ -62,10 +62,10 @@ def accuracy(v, ref_rows: list[dict], new_rows: list[dict]) -> list[dict]:
         elif ma is None or mb is None or not (math.isfinite(ma) and math.isfinite(mb)):
             e["within"] = False
         elif lohi is None:
-            e["within"] = ma == mb
+            e["within"] = bool(ma == mb)
         else:
             e["tenth"] = abs(margin(lohi, ma)) / 10
-            e["within"] = abs(mb - ma) <= e["tenth"]
+            e["within"] = bool(abs(mb - ma) <= e["tenth"])
         out.append(e)
     return out
 

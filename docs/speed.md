@@ -33,7 +33,8 @@ event, fewer periods per run, fewer runs, and both cores busy.
 
 | lever | change | effect |
 |---|---|---|
-| solver settings | `benches.BENCH` (see below) instead of `benches.REFERENCE` | see the CPU table |
+| solver settings | `benches.BENCH`: chgtol 1e-14 instead of 1e-17 (`benches.REFERENCE`), the rest as before | about half the time points |
+| clock source | under the bench settings a PWL with 10 corners along each 20 ns edge (`benches.clock_pwl`), the waveform of the PULSE | no step spans the clock input's switch (below) |
 | measurement windows | each period's window opens a quarter period before its clock fall (`benches.WINDOW_LEAD`) | removes a numerical pattern from the per-period widths (below) |
 | measured periods | 2 instead of 3 (short form) | a seventh less simulated time per point |
 | drift start | 12 periods after the supply ramp instead of 17 | |
@@ -86,6 +87,19 @@ A stopped run ends with "timestep too small, trouble with node vs" at a switchin
 first clock rise, the ramp's stop, the comparator's trip): the kit's PSP model returns NaN for a
 far Newton iterate (docs/logic.md). Where it stops depends on the exact step sequence: the same
 deck with rshunt 1e15, cshunt 1e-17 or another maximum step ran through, and rshunt alone
-rescued 3 of 5 stopped short-form runs. The campaign runs a stopped bench transient once more
-under the reference settings (`checker.retry_point`; listed in check_info.json as
-retried_with_second_solver).
+rescued 3 of 5 stopped short-form runs (chgtol 1e-13). In the short form under chgtol 1e-14, 6
+of 43 first-stage transients stopped (and 1 of 3 in the second stage): 4 inside a 20 ns clock
+edge (2.5 T, 3.5 T, 4 T and 14 T after the start; the Schmitt clock input switches
+regeneratively inside the edge), one at the ramp's stop (2.67 T) and one at a pulse's end
+(12 T + 0.9 us, drift bench at -20 C). With the clock written as a PWL with 10 corners per edge
+(the same waveform; every corner is a time point the solver must take) the four clock-edge runs
+and the ramp-stop run ran through at the same CPU (the other two were not tried alone).
+A run that still stops is run once more under the reference
+settings (`benches.retry_point`, used by the campaign, `ocpwgen sim` and the trim flow; listed
+in check_info.json as retried_with_second_solver).
+
+chgtol 1e-13 was tried in the whole short form (5 + 3 periods, `make bench` at 3b90de4):
+2.4 times less CPU than the reference, but the trimmed sensitivity at fast moved by 0.037 us/pF
+with the same codes (a tenth of its margin is 0.023), and the logic bench's own inverter chain
+read a gate delay 11 times too short (now taken from `benches.gate_deck` under the reference
+settings).
