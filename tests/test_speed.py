@@ -48,18 +48,19 @@ def test_start_split_is_the_fixed_one():
         assert abs(float(m.group(1)) - float(m.group(2)) - bn.VC_SPLIT) < 1e-12
 
 
-def test_measurement_windows_open_a_quarter_period_early():
-    """Every width window runs from a quarter period before its clock fall to a quarter
-    period before the next (P rises at the fall); the first of a run starts at 0."""
+def test_measurement_windows_run_from_clock_rise_to_clock_rise():
+    """Every width window runs from the clock rise before its clock fall (P rises at the
+    fall) to the next rise, written to 12 digits; the first of a run starts at 0."""
     T = I.period
     text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP, 4, 2), I.netlist())
     w = {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
          re.finditer(r"\.meas tran (pw\d+|pmean) avg v\(p\) from=(\S+) to=(\S+)", text)}
     assert set(w) == {"pmean", "pw4", "pw5"}
-    assert abs(w["pw4"][0] - 3.75 * T) < 1e-10 and abs(w["pw4"][1] - 4.75 * T) < 1e-10
-    assert abs(w["pmean"][0] - 3.75 * T) < 1e-10 and abs(w["pmean"][1] - 5.75 * T) < 1e-10
+    assert abs(w["pw4"][0] - 3.5 * T) < 1e-15 and abs(w["pw4"][1] - 4.5 * T) < 1e-15
+    assert abs(w["pmean"][0] - 3.5 * T) < 1e-15 and abs(w["pmean"][1] - 5.5 * T) < 1e-15
     text, _ = bn.transfer_deck(I, bn.TransferPoint(0.0, TYP, 0, 2), I.netlist())
     assert re.search(r"pw0 avg v\(p\) from=0\.0+e\+00 ", text)
+    assert re.search(r"pw1 avg v\(p\) from=\d\.\d{12}e-\d\d to=", text)
 
 
 def test_retry_point():

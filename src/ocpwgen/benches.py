@@ -330,12 +330,12 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
     hmax = pt.max_step or max_step(T, pt.steps)
     lines.append(f".tran {T / 2000:.4e} {t1:.6e} 0 {hmax:.4e}")
     w0, w1 = _window(t0, T), _window(t1, T)
-    lines.append(f".meas tran pmean avg v(p) from={w0:.6e} to={w1:.6e}")
-    lines.append(f".meas tran itot avg i(VDD) from={w0:.6e} to={w1:.6e}")
-    lines.append(f".meas tran ica avg i(VDDCA) from={w0:.6e} to={w1:.6e}")
+    lines.append(f".meas tran pmean avg v(p) from={w0:.12e} to={w1:.12e}")
+    lines.append(f".meas tran itot avg i(VDD) from={w0:.12e} to={w1:.12e}")
+    lines.append(f".meas tran ica avg i(VDDCA) from={w0:.12e} to={w1:.12e}")
     for k in range(pt.n_settle, pt.n_settle + pt.n_meas):
-        lines.append(f".meas tran pw{k} avg v(p) from={_window(k * T, T):.6e} "
-                     f"to={_window((k + 1) * T, T):.6e}")
+        lines.append(f".meas tran pw{k} avg v(p) from={_window(k * T, T):.12e} "
+                     f"to={_window((k + 1) * T, T):.12e}")
     lines.append(".end")
     bench = "\n".join(lines) + "\n"
     if pt.mc_seed is None and pt.noise is None:
@@ -344,14 +344,16 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
     return bench, driver_deck(seed)
 
 
-# The measurement windows of a period start a quarter period before its clock fall: P rises
-# at the fall (kT) and ends within the low phase, so a window boundary at kT fell on P's
-# rising edge, where .meas interpolates between time points on either side of it. The
-# per-period widths carried that as a pattern that repeats every three periods (T = 100/3 us:
-# the time grid's rounding against kT repeats) of +6.6 ns in one period at FS (typ; 16
-# periods from the bench start, reference settings), while the mean over three windows was
-# 2.9 ns below the mean of the three. In the high phase P is low: a boundary there sees none.
-WINDOW_LEAD = 0.25
+# The measurement window of a period runs from the clock rise before its fall to the next
+# rise: P rises at the fall (kT) and ends within the low phase, and every clock rise is a time
+# point of the run (a corner of the clock source). ngspice's `.meas avg` ends a window at the
+# first time point at or after `to` and divides by the longer span. With boundaries at kT
+# written to 7 digits the FS widths (typ, 16 periods, reference settings) carried +6.6 ns in
+# one period of three (T = 100/3 us: the rounding of kT repeats every three periods), and
+# the three-period mean was 2.9 ns below the mean of its three periods; boundaries a quarter
+# period early (no time point there) ended up to 46 ns late (a 50 ns step) and moved a width
+# by up to 10 ns. Boundaries are written to 12 digits.
+WINDOW_LEAD = 0.5
 
 
 def _window(t: float, T: float) -> float:

@@ -35,7 +35,7 @@ event, fewer periods per run, fewer runs, and both cores busy.
 |---|---|---|
 | solver settings | `benches.BENCH`: chgtol 1e-14 instead of 1e-17 (`benches.REFERENCE`), the rest as before | about half the time points |
 | clock source | under the bench settings a PWL with 10 corners along each 20 ns edge (`benches.clock_pwl`), the waveform of the PULSE | no step spans the clock input's switch (below) |
-| measurement windows | each period's window opens a quarter period before its clock fall (`benches.WINDOW_LEAD`) | removes a numerical pattern from the per-period widths (below) |
+| measurement windows | each period's window runs from the clock rise before its fall to the next rise, written to 12 digits (`benches.WINDOW_LEAD`) | removes a numerical pattern from the per-period widths (below) |
 | measured periods | 2 instead of 3 (short form) | a seventh less simulated time per point |
 | drift start | 12 periods after the supply ramp instead of 17 | |
 | identical decks | run once (`checker.Campaign`: same deck text under two tags) | 1 run of the short form |
@@ -45,13 +45,18 @@ event, fewer periods per run, fewer runs, and both cores busy.
 
 ### Measurement windows
 
-With the window boundary at the clock fall kT, P's rising edge (a few ns after the fall) sat on
-the boundary, where `.meas avg` interpolates across the time step that holds the edge. Sixteen
-periods from the bench start (typ, reference settings) gave the FS widths -2.1, -2.1, +6.6,
--2.1, -2.1, +6.6 ns about their settled value: a pattern of three periods (T = 100/3 us: the time
-grid's rounding against kT repeats every three periods). The three-period mean (pmean) was
-2.9 ns below the mean of the three per-period widths of the same run. With the boundary in the
-high phase, where P is low, the pattern is gone (see the per-period widths of the accuracy run).
+ngspice's `.meas avg` ends a window at the first time point at or after `to` and divides by
+the longer span. With the window boundaries at the clock falls kT, written to 7 digits, the FS
+widths (typ, 16 periods from the bench start, reference settings) were -2.1, -2.1, +6.6, -2.1,
+-2.1, +6.6 ns about their settled value: a pattern of three periods (T = 100/3 us: the rounding
+of kT to 7 digits repeats every three periods), and the three-period mean (pmean) was 2.9 ns
+below the mean of its three per-period widths. Boundaries a quarter period early (inside the
+high phase, where no time point is forced) ended up to 46 ns late under the 50 ns maximum step
+and moved a width by up to 10 ns (extracted top, typ, FS: 7106.4 and 7088.8 ns in two periods).
+The windows now run from clock rise to clock rise: P is low there and every rise is a corner of
+the clock source, so a time point lies within a fraction of a ns after the boundary. Settled
+widths per period (typ, 8 periods from the bench start, bench settings): dC = 0: 920.48, 920.03,
+920.05 ns in periods 5-7; slow FS: 6439.12, 6438.62, 6438.73 ns.
 
 ### Bench start (tried, not kept)
 
