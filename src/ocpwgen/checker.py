@@ -73,9 +73,9 @@ class Form:
 # the widths of periods 5-7 are within 3 ns of the settled one (typ, dC = 0 and FS; the
 # race-free logic of issue 15). The start-up and power-up benches start away from it on
 # purpose.
-# Measured periods of the short form: 2. With the measurement windows off the clock edge
-# (benches.WINDOW_LEAD) the per-period widths of a settled run spread by 1-6 ns at typ, slow
-# and fast (dC = 0 and FS, chgtol 1e-13 and 1e-14, issue 16; docs/speed.md). From a supply ramp (the drift
+# Measured periods of the short form: 2. With the measurement windows from clock rise to
+# clock rise (benches.WINDOW_LEAD) the per-period widths of a settled run agree to 0.5 ns
+# (typ dC = 0 and slow FS, bench settings; issue 16, docs/speed.md). From a supply ramp (the drift
 # bench) the widths were within a few ns of their settled value from period 8 (typ, 20 periods,
 # chgtol 1e-13: -20 C FS, 85 C dC = 0 and FS; the -20 C dC = 0 run stopped): RAMP_SETTLE
 # periods before measuring.
