@@ -178,6 +178,9 @@ def test_transistor_point_reproduces_characterisation(tmp_path):
                           char["n_meas"])
     deck = va._write(tmp_path, pt.tag, va._deck(v, pt, v.interface.netlist(), None))
     r = run_deck(deck)
+    if "pmean" not in r.values:      # stopped: once more as the campaign does (benches.retry_point)
+        pt = bn.retry_point(pt, r.log)
+        r = run_deck(va._write(tmp_path, pt.tag, va._deck(v, pt, v.interface.netlist(), None)))
     m = bn.parse_point(v.interface, pt, r.values, r.seconds)
     assert m.tau_mean is not None
     tau_fs = e["fit"]["sensitivity"] * v.interface.fs + e["fit"]["offset_s"]
