@@ -108,3 +108,89 @@ chgtol 1e-13 was tried in the whole short form (5 + 3 periods, `make bench` at 3
 with the same codes (a tenth of its margin is 0.023), and the logic bench's own inverter chain
 read a gate delay 11 times too short (now taken from `benches.gate_deck` under the reference
 settings).
+
+## Accuracy study
+
+Each held figure of the short form under the benches' settings against the same figure under
+the reference settings, with a tenth of the reference figure's margin to its limit (`make
+bench`; `speed.accuracy`). Rows judged by equality (flags, counts) must be equal; info rows
+are in build/bench/speed.md and not repeated here.
+
+### chgtol 1e-14 (the settings kept, before the PWL clock and the clock-rise windows)
+
+`python -m ocpwgen.speed humidity --out DIR` at bb130af (both sides 5 settle periods; bench
+side 2 measured periods, 12 after the supply ramp; windows a quarter period before the clock
+fall on both sides). The reference side's transfer runs were taken from the cache of the same
+command at 3b90de4 (the same deck texts), its logic runs were rerun.
+
+| row | corner | reference | bench | difference | tenth of margin | within |
+|---|---|---|---|---|---|---|
+| ca_current | fast | 2.9347 | 2.9347 | -1e-06 | 0.0065293 | yes |
+| ca_current | slow | 2.6922 | 2.6922 | 6e-06 | 0.030784 | yes |
+| ca_current | typ | 2.6561 | 2.6561 | -2e-06 | 0.03439 | yes |
+| drift_offset | typ | -28.214 | -25.837 | 2.3768 | 47.179 | yes |
+| drift_sensitivity | typ | -88.519 | -85.89 | 2.6293 | 41.148 | yes |
+| inl | fast | 0.015122 | 0.052314 | 0.037192 | 0.048488 | yes |
+| inl | slow | 0.021409 | 0.017853 | -0.0035559 | 0.047859 | yes |
+| inl | typ | 0.0098293 | 0.013496 | 0.0036664 | 0.049017 | yes |
+| linestep_periods | typ 1.08->1.32 V | 2 | 2 | 0 | - | yes |
+| logic_function | fast | 0 | 0 | 0 | - | yes |
+| logic_function | slow | 0 | 0 | 0 | - | yes |
+| logic_function | typ | 0 | 0 | 0 | - | yes |
+| logic_margin | fast | 415.64 | 415.43 | -0.21424 | 31.564 | yes |
+| logic_margin | slow | 319.88 | 320.34 | 0.45868 | 21.988 | yes |
+| logic_margin | typ | 365.41 | 365.56 | 0.15474 | 26.541 | yes |
+| loop_regulates | fast | 7.407 | 7.5307 | 0.12373 | 4.2593 | yes |
+| loop_regulates | slow | -13.57 | -13.603 | -0.032489 | 3.643 | yes |
+| loop_regulates | typ | -4.0037 | -3.9686 | 0.035087 | 4.5996 | yes |
+| mc_runs_ok | mc2 | 2 | 2 | 0 | - | yes |
+| offset_trimmed | fast | 0.36162 | 0.22423 | -0.13739 | 0.16384 | yes |
+| offset_trimmed | slow | 0.74625 | 0.5906 | -0.15565 | 0.12538 | **NO** |
+| offset_trimmed | typ | -0.45921 | -0.41961 | 0.039599 | 0.15408 | yes |
+| parasitic_shift | typ in1 | -0.57768 | -0.58659 | -0.0089096 | 0.042232 | yes |
+| parasitic_shift | typ in2 | -0.0014242 | -0.00032541 | 0.0010988 | 0.099858 | yes |
+| powerup_agreement | typ dC 0 fF edge 20 ns | 0.0081339 | 0.0018231 | -0.0063108 | 0.0091866 | yes |
+| powerup_periods | typ dC 0 fF edge 20 ns default | 7 | 7 | 0 | 0.5 | yes |
+| reference_span_onchip | fast | 0.11334 | 0.1675 | 0.054162 | 0.088666 | yes |
+| reference_span_onchip | slow | 0.36193 | 0.34503 | -0.016895 | 0.063807 | yes |
+| reference_span_onchip | typ | 0.17487 | 0.23733 | 0.06246 | 0.082513 | yes |
+| resolution | fast | 0.74971 | 0.75725 | 0.0075414 | 0.085029 | yes |
+| resolution | slow | 0.77554 | 0.77525 | -0.00029437 | 0.082446 | yes |
+| resolution | typ | 0.67656 | 0.67471 | -0.0018531 | 0.092344 | yes |
+| resolution_vs_noise | fast | 2.6344 | 2.6609 | 0.026499 | 0.036564 | yes |
+| resolution_vs_noise | slow | 2.1138 | 2.113 | -0.00080231 | 0.088623 | yes |
+| resolution_vs_noise | typ | 2.3452 | 2.3387 | -0.0064234 | 0.065484 | yes |
+| sensitivity_trimmed | fast | 25.023 | 25.036 | 0.012152 | 0.022656 | yes |
+| sensitivity_trimmed | slow | 24.775 | 24.942 | 0.16665 | 0.002494 | **NO** |
+| sensitivity_trimmed | typ | 25.089 | 25.09 | 0.0011404 | 0.016147 | yes |
+| sensitivity_untrimmed | typ | -4.0037 | -3.9686 | 0.035087 | 0.09963 | yes |
+| startup_periods | typ dC 0 fF VC0 -0.3 V | 8 | 8 | 0 | 0.4 | yes |
+| total_current | fast | 6.5287 | 6.5342 | 0.005583 | 0.84713 | yes |
+| total_current | slow | 5.4597 | 5.4599 | 0.000145 | 0.95403 | yes |
+| total_current | typ | 5.5374 | 5.5374 | 6.2e-05 | 0.94626 | yes |
+| trimrange_id_covers | fast | 1 | 1 | 0 | - | yes |
+| trimrange_id_covers | slow | 1 | 1 | 0 | - | yes |
+| trimrange_id_covers | typ | 1 | 1 | 0 | - | yes |
+| trimrange_offset_ok | typ | 1 | 1 | 0 | - | yes |
+
+Two rows are outside: the trimmed sensitivity and offset at slow. The trim solve took other
+codes there (reference: ID 6, IMI 7, dIB 4, offset 18; bench: ID 11, IMI 10, dIB 4, offset 16)
+from reference widths that differ by 0.1 % (S before trim 21.53 against 21.51 us/pF, offset
+87.2 against 87.4 fF): the joint grid of trim.solve_codes picks between code sets whose
+predictions lie within 0.06 us/pF of each other, so a 0.1 % change of the measured widths
+changes the code set and the trimmed S by a code step. Where both sides took the same codes
+(typ, fast) the trimmed figures agree within a tenth of their margins (typ S 25.089 / 25.090,
+fast 25.023 / 25.036 us/pF). Both slow figures pass their limits (24.775 and 24.942 us/pF,
+limit 24.75 .. 25.25).
+
+### chgtol 1e-13 (tried, not kept)
+
+`make bench` at 3b90de4 (5 + 3 periods both sides): all figures within a tenth of their margins
+except the trimmed sensitivity and offset at typ, fast and slow (typ took other codes; fast,
+same codes: 25.023 against 25.060 us/pF, a tenth of the margin 0.023; slow not measured: its
+verification run stopped and the retry of that commit changed the operating-point options,
+mended since) and the logic margin (the logic run's own chain; since then `benches.gate_deck`).
+The table of that run also marked the power-up agreement (0.0081 against 0.0154 %FS), against
+a margin taken to the floor 0 of the row's rule; the margin is now taken to the limit 0.1 %FS
+only (`checker.EXTRA_BOUNDS`), and the difference is within a tenth of it. CPU: 5508 against 13 219 s for the whole short form (both campaigns in one
+run on 8 cores, so under load), a ratio of 2.4; 5 of 44 first-stage runs stopped and were rerun.
