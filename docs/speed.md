@@ -109,6 +109,90 @@ with the same codes (a tenth of its margin is 0.023), and the logic bench's own 
 read a gate delay 11 times too short (now taken from `benches.gate_deck` under the reference
 settings).
 
+## Result: the short form under the benches' settings
+
+`python -m ocpwgen.speed humidity --out DIR` (what `make bench` runs) at 99b0243 (the package's
+code of this issue's last commit but for one comment), both sides
+in one run on 6 cores with other runs beside it (CPU seconds under load: the ratio is the
+figure to read). Benches' side: chgtol 1e-14, the PWL clock, 5 settle and 2 measured periods,
+12 periods after the supply ramp. Reference side: the reference settings, the PULSE clock, 5
+settle and 3 measured periods, 17 after the ramp; both sides with the clock-rise windows.
+One benches' run stopped and was rerun under the reference settings (typ, FS/2 with noise:
+its CPU is in the jitter row, which is why that row costs more than the reference's).
+
+| bench | runs (reference) | CPU s (reference) | runs (bench) | shared | CPU s (bench) | ratio |
+|---|---|---|---|---|---|---|
+| drift | 4 | 2012 | 4 | 0 | 655 | 3.0737 |
+| jitter | 3 | 1546 | 3 | 0 | 1741 | 0.888 |
+| linestep | 1 | 410 | 1 | 0 | 181 | 2.2621 |
+| logic | 18 | 774 | 18 | 0 | 484 | 1.5989 |
+| mc | 6 | 1072 | 6 | 0 | 420 | 2.5552 |
+| parasitic | 4 | 902 | 4 | 0 | 304 | 2.9658 |
+| refspan | 6 | 1200 | 6 | 0 | 502 | 2.3912 |
+| startup | 2 | 692 | 2 | 0 | 509 | 1.3589 |
+| static | 3 | 19 | 3 | 0 | 19 | 0.99489 |
+| transfer | 9 | 1956 | 9 | 0 | 570 | 3.4294 |
+| trim | 15 | 2689 | 15 | 0 | 1164 | 2.3101 |
+| trimrange | 3 | 546 | 3 | 1 | 239 | 2.2834 |
+| all | | 13819 | | | 6789 | 2.0356 |
+
+| row | corner | reference | bench | difference | tenth of margin | within |
+|---|---|---|---|---|---|---|
+| ca_current | fast | 2.9347 | 2.9347 | 2e-06 | 0.0065289 | yes |
+| ca_current | slow | 2.6922 | 2.6922 | 1e-06 | 0.030783 | yes |
+| ca_current | typ | 2.6561 | 2.6561 | 2e-06 | 0.03439 | yes |
+| drift_offset | typ | -28.242 | -26.841 | 1.4016 | 47.176 | yes |
+| drift_sensitivity | typ | -88.328 | -89.183 | -0.8552 | 41.167 | yes |
+| inl | fast | 0.017325 | 0.015758 | -0.0015672 | 0.048267 | yes |
+| inl | slow | 0.018706 | 0.011592 | -0.0071137 | 0.048129 | yes |
+| inl | typ | 0.0091895 | 0.014106 | 0.0049164 | 0.049081 | yes |
+| linestep_periods | typ 1.08->1.32 V | 2 | 2 | 0 | - | yes |
+| logic_function | fast | 0 | 0 | 0 | - | yes |
+| logic_function | slow | 0 | 0 | 0 | - | yes |
+| logic_function | typ | 0 | 0 | 0 | - | yes |
+| logic_margin | fast | 415.64 | 415.21 | -0.42744 | 31.564 | yes |
+| logic_margin | slow | 319.88 | 320.21 | 0.32981 | 21.988 | yes |
+| logic_margin | typ | 365.41 | 365.67 | 0.26456 | 26.541 | yes |
+| loop_regulates | fast | 7.3577 | 7.3678 | 0.010069 | 4.2642 | yes |
+| loop_regulates | slow | -13.608 | -13.614 | -0.0058304 | 3.6392 | yes |
+| loop_regulates | typ | -4.0508 | -4.0462 | 0.0045747 | 4.5949 | yes |
+| mc_runs_ok | mc2 | 2 | 2 | 0 | - | yes |
+| offset_trimmed | fast | 0.36241 | 0.30302 | -0.059397 | 0.16376 | yes |
+| offset_trimmed | slow | 0.32331 | 0.6 | 0.27669 | 0.16767 | **NO** |
+| offset_trimmed | typ | -0.45983 | -0.41608 | 0.043755 | 0.15402 | yes |
+| parasitic_shift | typ in1 | -0.57639 | -0.58052 | -0.0041294 | 0.042361 | yes |
+| parasitic_shift | typ in2 | 0.0011671 | -0.0005428 | -0.0017099 | 0.099883 | yes |
+| powerup_agreement | typ dC 0 fF edge 20 ns | 0.0073149 | 0.0011226 | -0.0061923 | 0.0092685 | yes |
+| powerup_periods | typ dC 0 fF edge 20 ns default | 7 | 7 | 0 | 0.5 | yes |
+| reference_span_onchip | fast | 0.087455 | 0.074662 | -0.012793 | 0.091254 | yes |
+| reference_span_onchip | slow | 0.34035 | 0.43911 | 0.098756 | 0.065965 | **NO** |
+| reference_span_onchip | typ | 0.17136 | 0.18963 | 0.018269 | 0.082864 | yes |
+| resolution | fast | 0.74851 | 0.74922 | 0.00070773 | 0.085149 | yes |
+| resolution | slow | 0.77578 | 0.77478 | -0.0010018 | 0.082422 | yes |
+| resolution | typ | 0.6755 | 0.6755 | 0 | 0.09245 | yes |
+| resolution_vs_noise | fast | 2.6301 | 2.6326 | 0.0024869 | 0.036986 | yes |
+| resolution_vs_noise | slow | 2.1144 | 2.1117 | -0.0027306 | 0.088557 | yes |
+| resolution_vs_noise | typ | 2.3415 | 2.3415 | 0 | 0.065852 | yes |
+| sensitivity_trimmed | fast | 25.01 | 25.012 | 0.0021159 | 0.023969 | yes |
+| sensitivity_trimmed | slow | 24.961 | 24.919 | -0.041943 | 0.021067 | **NO** |
+| sensitivity_trimmed | typ | 25.076 | 25.065 | -0.011747 | 0.017374 | yes |
+| sensitivity_untrimmed | typ | -4.0508 | -4.0462 | 0.0045747 | 0.094923 | yes |
+| startup_periods | typ dC 0 fF VC0 -0.3 V | 8 | 8 | 0 | 0.4 | yes |
+| total_current | fast | 6.5283 | 6.5345 | 0.006178 | 0.84717 | yes |
+| total_current | slow | 5.4597 | 5.46 | 0.000263 | 0.95403 | yes |
+| total_current | typ | 5.5373 | 5.5383 | 0.000995 | 0.94627 | yes |
+| trimrange_id_covers | fast | 1 | 1 | 0 | - | yes |
+| trimrange_id_covers | slow | 1 | 1 | 0 | - | yes |
+| trimrange_id_covers | typ | 1 | 1 | 0 | - | yes |
+| trimrange_offset_ok | typ | 1 | 1 | 0 | - | yes |
+
+Three figures at slow are outside a tenth of their margin; the trim solve took the same codes
+on both sides (ID 11, IMI 10, dIB 4, offset 16), and the widths it started from differ by 0.1 %
+(S before trim 21.52 against 21.50 us/pF): the trimmed sensitivity 24.961 against 24.919 us/pF
+(a tenth of the margin 0.021), the trimmed offset 0.32 against 0.60 fF (0.17) and the on-chip
+reference span 0.34 against 0.44 % (0.066). Every figure passes its limit on both sides. These
+three stand in the list of unmet figures (issue 16). Typ and fast are within.
+
 ## Accuracy study
 
 Each held figure of the short form under the benches' settings against the same figure under
