@@ -278,3 +278,14 @@ The table of that run also marked the power-up agreement (0.0081 against 0.0154 
 a margin taken to the floor 0 of the row's rule; the margin is now taken to the limit 0.1 %FS
 only (`checker.EXTRA_BOUNDS`), and the difference is within a tenth of it. CPU: 5508 against 13 219 s for the whole short form (both campaigns in one
 run on 8 cores, so under load), a ratio of 2.4; 5 of 44 first-stage runs stopped and were rerun.
+
+## make check on 2 cores
+
+Clean clone of 28e4c8d, `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` (other runs on the other
+cores of the machine): after 46.9 min the short campaign (tests/test_check.py, one xdist
+worker) had 23 of its 45 first-stage runs and the other worker was in tests/test_regulation.py.
+The run was then given all 8 cores to finish within the session, so it has no 2-core end time;
+from the campaign's pace about 75-80 min on 2 cores, against 206 min at dd8f89d and the limit
+of 40 min (a listed miss). `make demo` (the short sign-off, both views) was not timed; the
+short campaign's CPU above and about 1.5 times that per period for the extracted top put it
+near 50-60 min on 2 cores (limit 30).
