@@ -286,6 +286,7 @@ cores of the machine): after 46.9 min the short campaign (tests/test_check.py, o
 worker) had 23 of its 45 first-stage runs and the other worker was in tests/test_regulation.py.
 The run was then given all 8 cores to finish within the session, so it has no 2-core end time;
 from the campaign's pace about 75-80 min on 2 cores, against 206 min at dd8f89d and the limit
-of 40 min (a listed miss). `make demo` (the short sign-off, both views) was not timed; the
-short campaign's CPU above and about 1.5 times that per period for the extracted top put it
-near 50-60 min on 2 cores (limit 30).
+of 40 min (a listed miss). `make demo` (the short sign-off, both views) was not timed; the short campaign's 6789
+CPU-s above (under load), the extracted campaign without Monte Carlo and logic at about 1.5
+times the CPU per period (typ, three points: 74 against 50 CPU-s per run) and the layout checks
+put it near 100 min on 2 cores (limit 30).
