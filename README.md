@@ -1,7 +1,8 @@
 # ocpwgen
 
 Generator of capacitance-to-pulse-width front ends on IHP SG13G2 (1.2 V sg13_lv devices), after the
-current-mode scheme of Nizza et al. (reference 000): a ramp VS drives the sensor, a gain-1/2 current
+current-mode scheme of the PWM interface paper ("A low-power interface for capacitive sensors with PWM
+output and intrinsic low pass characteristic", Section II): a ramp VS drives the sensor, a gain-1/2 current
 amplifier reads CX - CR, SA1 chops it, SA2 steers ID, C0 integrates, and a comparator with an AND gate
 closes the loop: tau = dC dVS / (2 ID). Variants: humidity, mems, touch.
 
@@ -73,7 +74,7 @@ From Python: `from ocpwgen import Interface; Interface(fs=256e-15, cx0=1e-12, fc
 
 ## Layout of the package
 
-- `ocpwgen.analysis`: hand analysis (eqs. of reference 000), plain functions in SI units
+- `ocpwgen.analysis`: hand analysis (equations of the PWM interface paper), plain functions in SI units
 - `ocpwgen.spec`: Interface, trim words, the frozen specification tables, variants, TOML
 - `ocpwgen.cells`: one typed frozen dataclass per cell
 - `ocpwgen.circuit`: device-level Subckt shared by the SPICE, CDL and layout writers
