@@ -67,10 +67,46 @@ def test_retry_point():
     p = bn.TransferPoint(0.0, TYP)
     op = "Warning: spice3 gmin stepping failed\nWarning: source stepping failed\nError: Transient op failed"
     tran = 'doAnalyses: TRAN:  Timestep too small; time = 8.9e-05: trouble with node "vs"'
-    assert bn.retry_point(p, op) == replace(p, solver=1)
-    assert bn.retry_point(p, tran) == replace(p, steps="reference")
+    T = I.period
+    assert bn.retry_point(p, op, T) == replace(p, solver=1)
+    assert bn.retry_point(replace(p, solver=1), op, T) is None
+    fine = bn.retry_point(p, tran, T)
+    assert fine == replace(p, max_step=T / bn.RETRY_STEP_DIVISION)
+    assert fine.max_step < bn.max_step(T, "bench")          # finer, never coarser
+    assert bn.retry_point(fine, tran, T) == replace(p, steps="reference")
+    assert bn.retry_point(replace(p, steps="reference"), tran, T) is None
     d = replace(p, steps="default")
-    assert bn.retry_point(d, tran) == replace(d, solver=1)
+    assert bn.retry_point(d, tran, T) == replace(d, solver=1)
+    assert bn.retry_point(replace(d, solver=1), tran, T) is None
+
+
+def test_run_retried_follows_the_chain(tmp_path):
+    """A point that stops twice is run three times (bench, finer step, reference), its CPU
+    summed; a point that runs through is run once."""
+    seen = []
+
+    def runner(decks, label="", jobs=None):
+        out = []
+        for d in decks:
+            seen.append(d.name)
+            ok = d.name in ("b.cir", "a_reference.cir")
+            out.append(RunResult(d, {"pmean": 0.03} if ok else {}, 1.0,
+                                 "" if ok else "Timestep too small", ok, 3.0))
+        return out
+
+    a, b = bn.TransferPoint(0.0, TYP, 4, 2), bn.TransferPoint(I.fs, TYP, 4, 2)
+
+    def write(p):
+        name = "a" if p.dc == 0 else "b"
+        name += "_reference" if p.steps == "reference" else "_fine" if p.max_step else ""
+        (tmp_path / f"{name}.cir").write_text("*")
+        return tmp_path / f"{name}.cir"
+
+    pts, decks, runs, cpu = bn.run_retried([a, b], [write(a), write(b)], write, "t", I.period,
+                                           runner)
+    assert seen == ["a.cir", "b.cir", "a_fine.cir", "a_reference.cir"]
+    assert pts == [replace(a, steps="reference"), b] and cpu == [9.0, 3.0]
+    assert "pmean" in runs[0].values and decks[0].name == "a_reference.cir"
 
 
 def test_identical_decks_run_once(tmp_path, monkeypatch):

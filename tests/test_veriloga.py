@@ -178,8 +178,11 @@ def test_transistor_point_reproduces_characterisation(tmp_path):
                           char["n_meas"])
     deck = va._write(tmp_path, pt.tag, va._deck(v, pt, v.interface.netlist(), None))
     r = run_deck(deck)
-    if "pmean" not in r.values:      # stopped: once more as the campaign does (benches.retry_point)
-        pt = bn.retry_point(pt, r.log)
+    for _ in range(bn.RETRIES):     # stopped: again as the campaign does (benches.retry_point)
+        q = None if "pmean" in r.values else bn.retry_point(pt, r.log, v.interface.period)
+        if q is None:
+            break
+        pt = q
         r = run_deck(va._write(tmp_path, pt.tag, va._deck(v, pt, v.interface.netlist(), None)))
     m = bn.parse_point(v.interface, pt, r.values, r.seconds)
     assert m.tau_mean is not None

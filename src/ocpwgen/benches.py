@@ -390,34 +390,67 @@ def write_point(iface: Interface, pt: TransferPoint, netlist: str | None, root: 
     return d / "mc.sp"
 
 
-def retry_point(p: TransferPoint, log: str) -> TransferPoint:
-    """The point to run once more after a run that gave no widths: the second option set for
-    the operating point (SOLVER_OPTIONS) if the log says no operating point was found, else
-    (the transient stopped: 'timestep too small', where the kit's PSP model returned NaN on a
-    far Newton iterate) the reference solver settings, with the operating point found as
-    before (the second option set failed the operating point of a trim verification point at
-    slow that the first had found)."""
+# A stopped bench transient is run once more under the same settings with the maximum step
+# at T / RETRY_STEP_DIVISION (finer than T/660, so no less accurate), and only if that stops
+# too under the reference settings. Where the stop falls depends on the exact step sequence
+# (docs/speed.md): the Verilog-A test's transistor point (humidity typ FS, 10 periods, bench
+# settings) stopped at 7.67 T at the ramp (node vs) in every run, and ran through at T/600,
+# T/661, T/700 and T/1000 with pmean within 2e-6 of each other, at about half the CPU of the
+# reference settings (issue 16).
+RETRY_STEP_DIVISION = 700
+RETRIES = 2        # at most this many further runs of a point that gave no widths
+
+
+def retry_point(p: TransferPoint, log: str, period: float) -> TransferPoint | None:
+    """The point to run next after a run that gave no widths, or None when none is left:
+    the second option set for the operating point (SOLVER_OPTIONS) if the log says no
+    operating point was found; else (the transient stopped: 'timestep too small', where the
+    kit's PSP model returned NaN on a far Newton iterate) the same settings with the maximum
+    step at period / RETRY_STEP_DIVISION, then the reference settings, with the operating
+    point found as before (the second option set failed the operating point of a trim
+    verification point at slow that the first had found)."""
     import re
     op_failed = re.search(r"operating point could not|no operating point|op failed|gmin stepping "
                           r"failed.*\n.*source stepping failed", log, re.I) is not None
     if op_failed or p.steps not in SOLVERS:
-        return replace(p, solver=1)
-    return replace(p, steps="reference")
+        return replace(p, solver=1) if p.solver == 0 else None
+    if p.steps != "reference" and p.max_step is None:
+        return replace(p, max_step=period / RETRY_STEP_DIVISION)
+    if p.steps != "reference":
+        return replace(p, steps="reference", max_step=None)
+    return None
+
+
+def run_retried(pts: list[TransferPoint], decks: list[Path], write, label: str, period: float,
+                runner=None) -> tuple[list[TransferPoint], list[Path], list, list[float]]:
+    """Run the decks of the points (runner: ngspice.run_many, or one with its signature); a
+    point whose run gave no widths is written (write(point) -> deck) and run again as
+    retry_point says, at most RETRIES times. Returns (the points as last run, their decks,
+    their RunResults, the CPU seconds of all runs of each point)."""
+    from .ngspice import run_many
+    run_many = runner or run_many
+    pts, decks = list(pts), list(decks)
+    runs = run_many(decks, label=label)
+    cpu = [r.cpu for r in runs]
+    for n in range(RETRIES):
+        todo = [(k, retry_point(pts[k], runs[k].log, period)) for k, r in enumerate(runs)
+                if "pmean" not in r.values]
+        todo = [(k, q) for k, q in todo if q is not None]
+        if not todo:
+            break
+        new = [write(q) for _, q in todo]
+        for (k, q), d, r in zip(todo, new, run_many(new, label=f"{label} (retry {n + 1})")):
+            pts[k], decks[k], runs[k] = q, d, r
+            cpu[k] += r.cpu
+    return pts, decks, runs, cpu
 
 
 def run_points(iface: Interface, pts: list[TransferPoint], netlist: str | None, root: Path,
                label: str) -> tuple[list[TransferPoint], list]:
-    """Write and run the points (ngspice.run_many); a point whose run gave no widths is run
-    once more as retry_point says. Returns (the points as run, their RunResults)."""
-    from .ngspice import run_many
-    pts = list(pts)
-    runs = run_many([write_point(iface, p, netlist, root) for p in pts], label=label)
-    retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
-    if retry:
-        alt = [retry_point(pts[k], runs[k].log) for k in retry]
-        for k, p, r in zip(retry, alt, run_many([write_point(iface, p, netlist, root) for p in alt],
-                                                label=label + " (retry)")):
-            pts[k], runs[k] = p, r
+    """Write and run the points; a point whose run gave no widths is run again as
+    retry_point says (run_retried). Returns (the points as run, their RunResults)."""
+    write = lambda p: write_point(iface, p, netlist, root)
+    pts, _, runs, _ = run_retried(pts, [write(p) for p in pts], write, label, iface.period)
     return pts, runs
 
 

@@ -114,7 +114,7 @@ class Campaign:
         self.points: dict[str, bn.TransferPoint] = {}
         self.meas: dict[str, bn.Measured] = {}
         self.errors: dict[str, str] = {}     # points that could not be written
-        self.retried: list[str] = []          # points measured with the second solver set
+        self.retried: list[str] = []          # points measured on a retry (benches.retry_point)
         self.bench: dict[str, str] = {}       # tag -> the bench that registered it first
         self.cpu: dict[str, float] = {}       # tag -> CPU seconds of its run (a cached result:
         # those of the run that made it, where recorded)
@@ -161,19 +161,11 @@ class Campaign:
         from .ngspice import toolchain_key
         for d in decks:         # the log fallback of _cached trusts a log of this toolchain only
             (d.parent / "toolchain.txt").write_text(toolchain_key())
-        runs = run_many(decks, label=label)
-        cpu = {p.tag: r.cpu for p, r in zip(todo, runs)}
-        retry = [k for k, r in enumerate(runs) if "pmean" not in r.values]
-        if retry:   # once more: with the second option set where no operating point was found,
-            # and under the reference solver settings where a bench transient stopped
-            alt = [bn.retry_point(todo[k], runs[k].log) for k in retry]
-            alt_decks = [bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
-                         for p in alt]
-            for k, d, r in zip(retry, alt_decks, run_many(alt_decks, label=label + " (retry)")):
-                cpu[todo[k].tag] += r.cpu
-                if "pmean" in r.values:
-                    self.retried.append(todo[k].tag)
-                    decks[k], runs[k] = d, r
+        write = lambda p: bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
+        ran, decks, runs, cpus = bn.run_retried(todo, decks, write, label, self.iface.period,
+                                                  run_many)
+        cpu = {p.tag: c for p, c in zip(todo, cpus)}
+        self.retried += [p.tag for p, q, r in zip(todo, ran, runs) if q != p and "pmean" in r.values]
         for p, d, r in zip(todo, decks, runs):
             self.meas[p.tag] = bn.parse_point(self.iface, p, r.values, r.seconds)
             self.cpu[p.tag] = cpu[p.tag]
@@ -730,7 +722,7 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     info["cost"] = {**cost, **cam.cost()}
     info["failed_runs"] = [t for t, m in cam.meas.items() if m.tau_mean is None]
     info["unwritable"] = cam.errors
-    info["retried_with_second_solver"] = cam.retried
+    info["retried"] = cam.retried          # points measured on a retry (benches.retry_point)
     rows = evaluate(v, figs, form, with_layout)
     for r in rows:
         r["view"] = view

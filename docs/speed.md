@@ -101,7 +101,7 @@ regeneratively inside the edge), one at the ramp's stop (2.67 T) and one at a pu
 and the ramp-stop run ran through at the same CPU (the other two were not tried alone).
 A run that still stops is run once more under the reference
 settings (`benches.retry_point`, used by the campaign, `ocpwgen sim` and the trim flow; listed
-in check_info.json as retried_with_second_solver).
+in check_info.json as retried).
 
 chgtol 1e-13 was tried in the whole short form (5 + 3 periods, `make bench` at 3b90de4):
 2.4 times less CPU than the reference, but the trimmed sensitivity at fast moved by 0.037 us/pF
