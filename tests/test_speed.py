@@ -225,3 +225,27 @@ def test_clock_pwl_is_the_pulse_waveform():
     line = next(ln for ln in logic.splitlines() if ln.startswith("VCK"))
     xs = [float(x) for x in line[line.index("(") + 1:-1].split()]
     assert xs[:2] == [0.0, v] and np.all(np.diff(xs[0::2]) > 0)
+
+
+def test_run_many_longest_first_results_in_order(tmp_path, monkeypatch):
+    """run_many starts the longest run first (deck_weight: simulated time, doubled with a
+    noise source or the reference settings) and returns results in input order."""
+    from ocpwgen import ngspice as ng
+    decks = []
+    for name, tran, extra in (("a", "1e-4", ""), ("b", "3e-4", ""), ("c", "2e-4", "trrandom"),
+                              ("d", "2.5e-4", "chgtol=1e-17"), ("e", "5u", "")):
+        d = tmp_path / name
+        d.mkdir()
+        (d / "bench.cir").write_text(f"* {name}\n{extra}\n.tran 1e-8 {tran} 0 5e-8\n.end\n")
+        decks.append(d / "bench.cir")
+    assert ng.deck_weight(decks[2]) == 4e-4 and ng.deck_weight(decks[3]) == 5e-4
+    assert ng.deck_weight(decks[4]) == 0.0 and ng.deck_weight(tmp_path / "none.cir") == 0.0
+    started = []
+
+    def fake(deck):
+        started.append(deck.parent.name)
+        return RunResult(deck, {"x": float(ord(deck.parent.name))}, 0.0, "", True, 0.0)
+    monkeypatch.setattr(ng, "run_deck", fake)
+    res = ng.run_many(decks, "t", jobs=1)
+    assert started == ["d", "c", "b", "a", "e"]
+    assert [r.deck.parent.name for r in res] == ["a", "b", "c", "d", "e"]

@@ -191,6 +191,28 @@ def _on_terminal() -> bool:
 PROGRESS_LINES = 10
 
 
+def deck_weight(deck: Path) -> float:
+    """A guess of a run's cost for ordering (not a measurement): the simulated time of its
+    .tran line, doubled for a bench with a noise source (trrandom: a sample every 40 ns)
+    and for the reference settings (chgtol 1e-17: about twice the time points); a driver
+    deck (mc.sp) is weighed by the bench.cir beside it. 0 when no .tran line is read."""
+    f = deck.parent / "bench.cir" if deck.suffix == ".sp" else deck
+    try:
+        text = f.read_text(errors="replace")
+    except OSError:
+        return 0.0
+    m = re.search(r"^\.tran\s+\S+\s+(\S+)", text, re.M | re.I)
+    try:
+        w = float(m.group(1)) if m else 0.0
+    except ValueError:       # a value with a unit suffix: order it as unknown
+        return 0.0
+    if "trrandom" in text:
+        w *= 2
+    if "chgtol=1e-17" in text:
+        w *= 2
+    return w
+
+
 def run_many(decks: list[Path], label: str = "ngspice", jobs: int | None = None) -> list[RunResult]:
     """Run decks in parallel over all cores (one ngspice thread each); results in input
     order. On a terminal a progress bar; otherwise one line per tenth of the group."""
@@ -202,7 +224,10 @@ def run_many(decks: list[Path], label: str = "ngspice", jobs: int | None = None)
     head = f"{label} ({n} runs, {jobs} jobs)"
     marks = {max(1, round(n * k / PROGRESS_LINES)) for k in range(1, PROGRESS_LINES + 1)}
     with ThreadPoolExecutor(jobs) as pool:
-        futs = {pool.submit(run_deck, d): k for k, d in enumerate(decks)}
+        # the longest runs first (deck_weight), so that no long run starts last while
+        # the other cores stand idle; results stay in input order
+        order = sorted(range(n), key=lambda k: -deck_weight(decks[k]))
+        futs = {pool.submit(run_deck, decks[k]): k for k in order}
         if _on_terminal():
             from rich.progress import Progress
             with Progress(transient=False) as prog:
