@@ -67,21 +67,23 @@ def test_retry_point():
     p = bn.TransferPoint(0.0, TYP)
     op = "Warning: spice3 gmin stepping failed\nWarning: source stepping failed\nError: Transient op failed"
     tran = 'doAnalyses: TRAN:  Timestep too small; time = 8.9e-05: trouble with node "vs"'
-    T = I.period
-    assert bn.retry_point(p, op, T) == replace(p, solver=1)
-    assert bn.retry_point(replace(p, solver=1), op, T) is None
-    fine = bn.retry_point(p, tran, T)
-    assert fine == replace(p, max_step=T / bn.RETRY_STEP_DIVISION)
-    assert fine.max_step < bn.max_step(T, "bench")          # finer, never coarser
-    assert bn.retry_point(fine, tran, T) == replace(p, steps="reference")
-    assert bn.retry_point(replace(p, steps="reference"), tran, T) is None
+    assert bn.retry_point(p, op) == replace(p, solver=1)
+    assert bn.retry_point(replace(p, solver=1), op) is None
+    shunt = bn.retry_point(p, tran)
+    assert shunt == replace(p, rshunt=True)
+    text, _ = bn.transfer_deck(I, shunt, I.netlist())
+    assert re.search(r"^\.options method=gear .*chgtol=1e-14 .* rshunt=1e15$", text, re.M)
+    assert "rshunt" not in bn.transfer_deck(I, p, I.netlist())[0]
+    assert shunt.tag == p.tag + "_rsh"
+    assert bn.retry_point(shunt, tran) == replace(p, steps="reference")
+    assert bn.retry_point(replace(p, steps="reference"), tran) is None
     d = replace(p, steps="default")
-    assert bn.retry_point(d, tran, T) == replace(d, solver=1)
-    assert bn.retry_point(replace(d, solver=1), tran, T) is None
+    assert bn.retry_point(d, tran) == replace(d, solver=1)
+    assert bn.retry_point(replace(d, solver=1), tran) is None
 
 
 def test_run_retried_follows_the_chain(tmp_path):
-    """A point that stops twice is run three times (bench, finer step, reference), its CPU
+    """A point that stops twice is run three times (bench, rshunt, reference), its CPU
     summed; a point that runs through is run once."""
     seen = []
 
@@ -98,13 +100,12 @@ def test_run_retried_follows_the_chain(tmp_path):
 
     def write(p):
         name = "a" if p.dc == 0 else "b"
-        name += "_reference" if p.steps == "reference" else "_fine" if p.max_step else ""
+        name += "_reference" if p.steps == "reference" else "_rsh" if p.rshunt else ""
         (tmp_path / f"{name}.cir").write_text("*")
         return tmp_path / f"{name}.cir"
 
-    pts, decks, runs, cpu = bn.run_retried([a, b], [write(a), write(b)], write, "t", I.period,
-                                           runner)
-    assert seen == ["a.cir", "b.cir", "a_fine.cir", "a_reference.cir"]
+    pts, decks, runs, cpu = bn.run_retried([a, b], [write(a), write(b)], write, "t", runner)
+    assert seen == ["a.cir", "b.cir", "a_rsh.cir", "a_reference.cir"]
     assert pts == [replace(a, steps="reference"), b] and cpu == [9.0, 3.0]
     assert "pmean" in runs[0].values and decks[0].name == "a_reference.cir"
 

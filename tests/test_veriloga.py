@@ -179,7 +179,7 @@ def test_transistor_point_reproduces_characterisation(tmp_path):
     deck = va._write(tmp_path, pt.tag, va._deck(v, pt, v.interface.netlist(), None))
     r = run_deck(deck)
     for _ in range(bn.RETRIES):     # stopped: again as the campaign does (benches.retry_point)
-        q = None if "pmean" in r.values else bn.retry_point(pt, r.log, v.interface.period)
+        q = None if "pmean" in r.values else bn.retry_point(pt, r.log)
         if q is None:
             break
         pt = q

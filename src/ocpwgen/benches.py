@@ -35,6 +35,7 @@ class TransferPoint:
     steps: str = "bench"              # solver settings: a key of SOLVERS, or "default"
     max_step: float | None = None     # None: max_step(T, steps)
     supply_ramp: bool = False         # start unpowered: VDD, VDDCA ramp from 0 (SUPPLY_RAMP), no .ic
+    rshunt: bool = False              # RETRY_RSHUNT from every node to ground (retry_point)
 
     def __post_init__(self):
         if self.steps not in SETTINGS:
@@ -77,6 +78,8 @@ class TransferPoint:
             t += f"_ms{self.max_step * 1e9:g}ns"
         if self.solver:
             t += f"_s{self.solver}"
+        if self.rshunt:
+            t += "_rsh"
         if self.mc_seed is not None:
             t += f"_mc{self.mc_seed}"
         if self.cpar1 or self.cpar2:
@@ -308,7 +311,8 @@ def transfer_deck(iface: Interface, pt: TransferPoint, netlist: str) -> tuple[st
              f"CR vs in2 {iface.cr:.6e}",
              xtop_line(iface, pt.cal)]
     if pt.steps in SOLVERS:
-        lines.append(SOLVERS[pt.steps].options(pt.trtol) + f" itl4=100 {SOLVER_OPTIONS[pt.solver]}")
+        lines.append(SOLVERS[pt.steps].options(pt.trtol) + f" itl4=100 {SOLVER_OPTIONS[pt.solver]}"
+                     + (f" rshunt={_e(RETRY_RSHUNT)}" if pt.rshunt else ""))
     elif pt.solver:     # default settings; the retry only changes how the op is found
         lines.append(f".options {SOLVER_OPTIONS[pt.solver]}")
     if pt.cpar1:
@@ -390,38 +394,43 @@ def write_point(iface: Interface, pt: TransferPoint, netlist: str | None, root: 
     return d / "mc.sp"
 
 
-# A stopped bench transient is run once more under the same settings with the maximum step
-# at T / RETRY_STEP_DIVISION (finer than T/660, so no less accurate), and only if that stops
+# A stopped bench transient is run once more under the same settings with a resistance of
+# RETRY_RSHUNT from every node to ground (ngspice's rshunt option), and only if that stops
 # too under the reference settings. Where the stop falls depends on the exact step sequence
-# (docs/speed.md): the Verilog-A test's transistor point (humidity typ FS, 10 periods, bench
-# settings) stopped at 7.67 T at the ramp (node vs) in every run, and ran through at T/600,
-# T/661, T/700 and T/1000 with pmean within 2e-6 of each other, at about half the CPU of the
-# reference settings (issue 16).
-RETRY_STEP_DIVISION = 700
+# (docs/speed.md). Two decks stopped in every run under the bench settings: the Verilog-A
+# test's transistor point (humidity typ FS, 10 periods: at 7.67 T, node vs) and the short
+# campaign's typ jitter point (FS/2 with noise, 17 periods: at 16.12 T, node vs, where the
+# reference-settings retry then ran alone for about 15 min at the end of a 2-core make check).
+# With rshunt = 1e15 both ran through at the bench settings' cost (pmean 0.2542037 against
+# 0.2542047-0.2542075 with finer maximum steps; 0.1463578 against 0.1463579 with abstol 1e-14
+# and 0.1463588 with vntol 1e-8); a finer maximum step (T/661, T/700) did not move the
+# jitter point's stop, rshunt = 1e13 stopped it earlier (issue 16). 1e15 ohm draws 1 fA at
+# 1 V: 3.3e-20 C over one period, 3.3 uV on a 10 fF node.
+RETRY_RSHUNT = 1e15
 RETRIES = 2        # at most this many further runs of a point that gave no widths
 
 
-def retry_point(p: TransferPoint, log: str, period: float) -> TransferPoint | None:
+def retry_point(p: TransferPoint, log: str) -> TransferPoint | None:
     """The point to run next after a run that gave no widths, or None when none is left:
     the second option set for the operating point (SOLVER_OPTIONS) if the log says no
     operating point was found; else (the transient stopped: 'timestep too small', where the
-    kit's PSP model returned NaN on a far Newton iterate) the same settings with the maximum
-    step at period / RETRY_STEP_DIVISION, then the reference settings, with the operating
-    point found as before (the second option set failed the operating point of a trim
-    verification point at slow that the first had found)."""
+    kit's PSP model returned NaN on a far Newton iterate) the same settings with rshunt
+    (RETRY_RSHUNT), then the reference settings, with the operating point found as before
+    (the second option set failed the operating point of a trim verification point at slow
+    that the first had found)."""
     import re
     op_failed = re.search(r"operating point could not|no operating point|op failed|gmin stepping "
                           r"failed.*\n.*source stepping failed", log, re.I) is not None
     if op_failed or p.steps not in SOLVERS:
         return replace(p, solver=1) if p.solver == 0 else None
-    if p.steps != "reference" and p.max_step is None:
-        return replace(p, max_step=period / RETRY_STEP_DIVISION)
+    if p.steps != "reference" and not p.rshunt:
+        return replace(p, rshunt=True)
     if p.steps != "reference":
-        return replace(p, steps="reference", max_step=None)
+        return replace(p, steps="reference", rshunt=False)
     return None
 
 
-def run_retried(pts: list[TransferPoint], decks: list[Path], write, label: str, period: float,
+def run_retried(pts: list[TransferPoint], decks: list[Path], write, label: str,
                 runner=None) -> tuple[list[TransferPoint], list[Path], list, list[float]]:
     """Run the decks of the points (runner: ngspice.run_many, or one with its signature); a
     point whose run gave no widths is written (write(point) -> deck) and run again as
@@ -433,7 +442,7 @@ def run_retried(pts: list[TransferPoint], decks: list[Path], write, label: str, 
     runs = run_many(decks, label=label)
     cpu = [r.cpu for r in runs]
     for n in range(RETRIES):
-        todo = [(k, retry_point(pts[k], runs[k].log, period)) for k, r in enumerate(runs)
+        todo = [(k, retry_point(pts[k], runs[k].log)) for k, r in enumerate(runs)
                 if "pmean" not in r.values]
         todo = [(k, q) for k, q in todo if q is not None]
         if not todo:
@@ -450,7 +459,7 @@ def run_points(iface: Interface, pts: list[TransferPoint], netlist: str | None, 
     """Write and run the points; a point whose run gave no widths is run again as
     retry_point says (run_retried). Returns (the points as run, their RunResults)."""
     write = lambda p: write_point(iface, p, netlist, root)
-    pts, _, runs, _ = run_retried(pts, [write(p) for p in pts], write, label, iface.period)
+    pts, _, runs, _ = run_retried(pts, [write(p) for p in pts], write, label)
     return pts, runs
 
 

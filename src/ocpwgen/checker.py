@@ -162,8 +162,7 @@ class Campaign:
         for d in decks:         # the log fallback of _cached trusts a log of this toolchain only
             (d.parent / "toolchain.txt").write_text(toolchain_key())
         write = lambda p: bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
-        ran, decks, runs, cpus = bn.run_retried(todo, decks, write, label, self.iface.period,
-                                                  run_many)
+        ran, decks, runs, cpus = bn.run_retried(todo, decks, write, label, run_many)
         cpu = {p.tag: c for p, c in zip(todo, cpus)}
         self.retried += [p.tag for p, q, r in zip(todo, ran, runs) if q != p and "pmean" in r.values]
         for p, d, r in zip(todo, decks, runs):

@@ -242,8 +242,8 @@ def reference_points(iface: Interface, corner, n_settle: int, n_meas: int,
 def measure(iface: Interface, pts: list, out: Path, label: str) -> tuple[list, list]:
     """Run the points (schematic, at benches.TRTOL_FINE); a point whose run gives no width is
     run again as the checker does (benches.retry_point: the second solver option set where no
-    operating point was found, seen at ss, -20 C; where the transient stopped, a finer
-    maximum step, then the reference settings). Returns (the points as run, benches.Measured
+    operating point was found, seen at ss, -20 C; where the transient stopped, rshunt at the
+    same settings, then the reference settings). Returns (the points as run, benches.Measured
     each)."""
     from .benches import TRTOL_FINE, parse_point, run_points
     pts = [replace(p, trtol=TRTOL_FINE) for p in pts]    # latch artefact at 3 (benches.py)

@@ -99,9 +99,10 @@ regeneratively inside the edge), one at the ramp's stop (2.67 T) and one at a pu
 (12 T + 0.9 us, drift bench at -20 C). With the clock written as a PWL with 10 corners per edge
 (the same waveform; every corner is a time point the solver must take) the four clock-edge runs
 and the ramp-stop run ran through at the same CPU (the other two were not tried alone).
-A run that still stops is run once more under the reference
-settings (`benches.retry_point`, used by the campaign, `ocpwgen sim` and the trim flow; listed
-in check_info.json as retried).
+A run that still stops is run again with rshunt = 1e15 at the same settings, and if that stops
+too under the reference settings (`benches.retry_point` and `benches.run_retried`, used by the
+campaign, `ocpwgen sim`, the trim flow and the Verilog-A test; listed in check_info.json as
+retried).
 
 chgtol 1e-13 was tried in the whole short form (5 + 3 periods, `make bench` at 3b90de4):
 2.4 times less CPU than the reference, but the trimmed sensitivity at fast moved by 0.037 us/pF
@@ -281,12 +282,71 @@ run on 8 cores, so under load), a ratio of 2.4; 5 of 44 first-stage runs stopped
 
 ## make check on 2 cores
 
-Clean clone of 28e4c8d, `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` (other runs on the other
-cores of the machine): after 46.9 min the short campaign (tests/test_check.py, one xdist
-worker) had 23 of its 45 first-stage runs and the other worker was in tests/test_regulation.py.
-The run was then given all 8 cores to finish within the session, so it has no 2-core end time;
-from the campaign's pace about 75-80 min on 2 cores, against 206 min at dd8f89d and the limit
-of 40 min (a listed miss). `make demo` (the short sign-off, both views) was not timed; the short campaign's 6789
-CPU-s above (under load), the extracted campaign without Monte Carlo and logic at about 1.5
-times the CPU per period (typ, three points: 74 against 50 CPU-s per run) and the layout checks
-put it near 100 min on 2 cores (limit 30).
+Clean clone of 150e15b, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, session of 2026-12-18:
+green, 409 passed, pytest 7939 s (132.3 min), 134 min with the set-up: over CI's cut of 120
+min. Two causes:
+
+- For its first hour the other six cores ran a profiled `make check` and ngspice experiments,
+  which slowed the two cores (a 3-period typ run took 41.9 CPU-s on an idle machine and about
+  60 s beside six busy cores). The worker with every module but tests/test_check.py finished
+  after about 95 min.
+- The short campaign's typ jitter point (FS/2 with noise, 17 periods) stopped under the bench
+  settings at 16.12 T (node vs) and its retry under the reference settings ran alone on one
+  core for about 15 min after every other run of the suite had ended. The same point had
+  stopped in the `make bench` run at 99b0243: the stop is in the deck, not chance. With
+  rshunt = 1e15 at the bench settings it runs through (so do abstol 1e-14 and vntol 1e-8; a
+  finer maximum step, T/661 or T/700, stops at the same instant): the retry is now rshunt at
+  the same settings first, the reference settings only after that (`benches.retry_point`).
+
+Earlier: 206 min at dd8f89d; 28e4c8d not timed to its end (estimated 75-80 min then).
+
+## Why 40 minutes on 2 cores is out of reach while every check stays
+
+The cost of one clock period of the humidity top (228 PSP transistors, 1111 circuit
+equations with the model's internal nodes) under the bench settings, typ, dC = 0, on an idle
+core (ngspice `acct`, 3 periods from the bench start): 41.9 CPU-s, 4570 time points (707
+rejected), 17 437 Newton iterations; 35.8 s of it loading the devices, 2.05 ms per
+iteration. So about 13 CPU-s per period; the maximum step does not set it (T/165, T/330 and
+T/660 took the same CPU within 5 %, widths within 1 ns), the switching events do.
+
+Transistor-level periods that `make check` simulates (the decks of the clean-clone run above):
+the short campaign about 480 periods of the whole top (39 steady-state points of 5 + 2
+periods, 4 drift points of 12 + 2 after a supply ramp, 3 jitter points of 5 + 16 with a noise
+source, start-up and line step 16 each, power-up 32 under the default settings) plus 18 short
+logic-alone runs; the planted netlist faults 84 periods; the two 5 ns runs of
+test_step_accuracy 14 periods at about 85 CPU-s each; the mems and touch transfer lines, the
+extracted transfer line, `ocpwgen sim` and the Verilog-A transistor point about 110 more. At
+13 CPU-s per period the short campaign alone is about 105 CPU-min, 52 min on two cores, before
+any other test; 40 min on two cores is 80 CPU-min for the whole suite.
+
+Levers measured this session and what they would give:
+
+- A start from a saved state (every node voltage at the end of a settled run, written by
+  ngspice's `wric`, set by `.ic`): from the same corner and dC the widths were within 1-2 ns
+  after 2 periods (typ dC = 0: -5.4, -1.0, -0.1 ns in periods 1-3; slow dC = 0: -6.5, -1.9,
+  -0.6 ns), from the same corner and another dC within 1 ns after 3 (typ FS from dC = 0: -310,
+  -17, -0.6 ns), and from typ's state at slow worse than the bench start (+12 384, +1905,
+  +1223 ns in periods 0-2). With other trim codes (offset code 0 from the nominal code's
+  state) the width was still 10 ns short after 5 periods (1894.9 against 1904.3 ns), worse
+  than the bench start. At best (every steady-state point after the first of its corner at
+  2 settle periods instead of 5) it would save about 117 periods, 25 CPU-min.
+- The maximum step: no gain (above).
+- Identical runs in two tests (`ocpwgen sim`'s typ points and Monte Carlo seed are decks of the
+  campaign): about 6 CPU-min.
+- Retries at the bench settings instead of the reference settings (kept): the Verilog-A
+  test's transistor point and the campaign's typ jitter point stopped under the bench
+  settings in every run; their reference-settings retries took about 300 and 900 CPU-s, the
+  second alone at the end of the suite. With rshunt = 1e15 both run through at the bench
+  settings' cost.
+- The longest runs first (kept): shortens the tail of a run group, not the CPU.
+
+Together about 35 CPU-min of an estimated 160 (the run above on two cores, less its slowing by the
+other cores): the suite would stay near 60 min on two cores. Fitting
+40 min needs fewer simulated periods than the checks of the issue's item 3 hold (every figure
+of the short form in `make check`), or a cheaper device evaluation than the kit's PSP model
+through OSDI. Neither is this project's to decide alone: the issue is marked blocked on that
+decision (`issues`), and the time stays in the list of unmet figures with its best figure.
+
+`make demo` (the short sign-off, schematic and extracted campaigns) was not timed; it holds the
+short campaign above (about 52 min on two cores by itself), so its 30 min is out of reach for
+the same reason.
