@@ -9,9 +9,11 @@ closes the loop: tau = dC dVS / (2 ID). Variants: humidity, mems, touch.
 ## Set-up (fresh machine)
 
     make demo     # installs into .venv; builds, simulates and signs off the humidity variant
-                  # (ocpwgen signoff humidity --form short: about 20 min on 8 cores)
+                  # (ocpwgen signoff humidity --form short; not timed since issue 16, see
+                  # docs/speed.md: the short campaign alone is about 52 min on 2 cores)
     make check    # the test suite (what CI runs through .ci/run); ends with the list of unmet figures
-                  # (two pytest-xdist workers, one module each; simulations on every core)
+                  # (two pytest-xdist workers, one module each; simulations on every core;
+                  # its time on 2 cores: docs/speed.md)
     make bench    # benchmark, not a test: the short form under the benches' solver settings and
                   # under the reference settings, CPU per bench and every figure side by side
     make long     # tests of tens of minutes kept out of make check (tests_long/)
