@@ -22,16 +22,36 @@ def _leaves(v):
     return [s for s in subckts(cells_of(VARIANTS[v].interface)) if not s.instances()]
 
 
+def swap_ports(cdl: str, cell: str, a: str, b: str) -> str:
+    """A deliberate test bug: ports a and b of `.SUBCKT cell` trade places in its line."""
+    out, hits = [], 0
+    for ln in cdl.splitlines():
+        w = ln.split()
+        if len(w) > 2 and w[0].upper() == ".SUBCKT" and w[1] == cell:
+            i, j = w.index(a), w.index(b)
+            w[i], w[j] = w[j], w[i]
+            ln, hits = " ".join(w), hits + 1
+        out.append(ln)
+    assert hits == 1, f"no single .SUBCKT {cell} line"
+    return "\n".join(out) + "\n"
+
+
 @pytest.fixture(scope="module")
 def checks(tmp_path_factory):
+    """The three builds; the humidity top through verify_all (DRC, LVS, port order of its
+    views), beside it DRC/LVS of the mems and touch leaves; then the two port swaps (issue
+    29): the top's IN1/IN2 in a copy of the build through verify_all, and cmp's INP/INM in
+    the top's CDL through LVS."""
     need("klayout", "kit")
+    from concurrent.futures import ThreadPoolExecutor
+    import shutil
     from ocpwgen.build import build
-    from ocpwgen.layout import run_drc_lvs
+    from ocpwgen.layout import run_drc_lvs, run_lvs, verify_all
     OUT = tmp_path_factory.mktemp("test_build_layout")
     builds = {v: OUT / v for v in ("humidity", "mems", "touch")}
     for v, d in builds.items():
         build(VARIANTS[v], d)
-    jobs = [("humidity", "top")]
+    jobs = []
     seen = set()
     for v in ("mems", "touch"):
         for s in _leaves(v):
@@ -41,14 +61,31 @@ def checks(tmp_path_factory):
             seen.add(key)
             jobs.append((v, s.name))
     tasks = [(k, v, c) for v, c in jobs for k in ("drc", "lvs")]
-    tasks.sort(key=lambda t: t[2] != "top")
-
-    res = run_drc_lvs((((k, v, c), k, str(builds[v] / "gds" / f"{c}.gds"),
-                        str(builds[v] / "cdl" / f"{c}.cdl"), c, str(builds[v] / "verify" / c / k))
-                       for k, v, c in tasks), max(2, min(8, os.cpu_count() or 2)))
-    for r in res.values():
+    n = max(1, min(8, len(os.sched_getaffinity(0))) - 1)
+    with ThreadPoolExecutor(1) as pool:
+        top = pool.submit(verify_all, builds["humidity"], ["top"], 2, False)
+        res = run_drc_lvs((((k, v, c), k, str(builds[v] / "gds" / f"{c}.gds"),
+                            str(builds[v] / "cdl" / f"{c}.cdl"), c, str(builds[v] / "verify" / c / k))
+                           for k, v, c in tasks), n)
+        ver = top.result()
+    res[("drc", "humidity", "top")] = ver["top"].drc
+    res[("lvs", "humidity", "top")] = ver["top"].lvs
+    jobs.insert(0, ("humidity", "top"))
+    d = builds["humidity"]
+    cdl = (d / "cdl" / "top.cdl").read_text()
+    swapped = OUT / "humidity_top_in1_in2"
+    shutil.copytree(d, swapped, ignore=shutil.ignore_patterns("verify"))
+    (swapped / "cdl" / "top.cdl").write_text(swap_ports(cdl, "top", "IN1", "IN2"))
+    leaf = OUT / "top_cmp_inp_inm.cdl"
+    leaf.write_text(swap_ports(cdl, "cmp", "INP", "INM"))
+    with ThreadPoolExecutor(2) as pool:
+        f_top = pool.submit(verify_all, swapped, ["top"], 2, False)
+        f_leaf = pool.submit(run_lvs, str(d / "gds" / "top.gds"), str(leaf), "top",
+                             str(OUT / "lvs_cmp_inp_inm"), False)
+        swaps = {"top": f_top.result()["top"], "leaf": f_leaf.result()}
+    for r in list(res.values()) + [swaps["top"], swaps["leaf"]]:
         print(r)
-    return builds, res, jobs, OUT
+    return builds, res, jobs, OUT, ver, swaps
 
 
 def test_views_written(checks):
@@ -108,3 +145,29 @@ def test_sa1_straight_fails_lvs_against_the_true_schematic(checks, tmp_path):
     r = run_lvs(str(d / "gds" / "top.gds"), str(bad), "top", str(tmp_path / "lvs"), verbose=False)
     print(r)
     assert not r.match
+
+
+def test_unchanged_top_passes_verify_all(checks):
+    """verify_all of the humidity top: DRC clean, LVS match and the ports of its CDL, SPICE,
+    LEF and Verilog-A views in the generator's order."""
+    c = checks[4]["top"]
+    assert c.ok, str(c)
+    assert c.lvs.reasons == [], c.lvs.reasons
+
+
+def test_top_ports_swapped_fail_verify_all(checks):
+    """Deliberate test bug: IN1 and IN2 swapped in the .SUBCKT line of a copy of the top's
+    CDL. The kit's LVS pairs pins by name and matches; verify_all fails it on the port
+    order, naming the CDL, while DRC stays clean."""
+    c = checks[5]["top"]
+    assert c.drc.clean, str(c.drc)
+    assert not c.lvs.match and not c.ok
+    assert any("cdl port" in q and "IN2" in q for q in c.lvs.reasons), c.lvs.reasons
+    assert not any("the kit's comparison" in q for q in c.lvs.reasons), c.lvs.reasons
+
+
+def test_leaf_ports_swapped_fail_lvs_at_the_top(checks):
+    """Deliberate test bug: INP and INM swapped in cmp's .SUBCKT line inside the top's CDL:
+    the comparator's inputs trade nets, and LVS of the unchanged top layout fails."""
+    r = checks[5]["leaf"]
+    assert not r.match and "the kit's comparison reported no match" in r.reasons, (r.reasons, r.problems[:6])

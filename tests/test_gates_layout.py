@@ -47,6 +47,7 @@ def buf():
 
 # (cell, device, sign): one device's W one grid step off; ng = m = 1, so the drawn W moves by
 # exactly one step
+L_FAULTS = [("gmirror", "M1", 1), ("gmirror", "M1", -1)]
 W_FAULTS = [("gmirror", "M1", +1), ("gmirror", "M1", -1), ("gcpair", "C1", +1), ("gcpair", "C1", -1)]
 
 
@@ -81,6 +82,10 @@ def gates(kit, tmp_path_factory):
         bad = layout.draw(faults.missize(sc[n], dev, dw_um=sign * grid), {},
                           str(out / f"w_{n}_{dev}_{sign:+d}"))
         jobs.append(("lvs", (n, dev, sign), bad.gds, drawn[n].cdl_path, n))
+    for n, dev, sign in L_FAULTS:
+        bad = layout.draw(faults.missize(sc[n], dev, dl_um=sign * grid), {},
+                          str(out / f"l_{n}_{dev}_{sign:+d}"))
+        jobs.append(("lvs", (n, dev, "L", sign), bad.gds, drawn[n].cdl_path, n))
 
     res = layout.run_drc_lvs((((k, key), k, g, c, cell, str(out / f"{k}_{'_'.join(map(str, key))}"))
                               for k, key, g, c, cell in jobs), 2)
@@ -218,6 +223,33 @@ def test_lvs_w_one_grid_step_fails(gates, kit, cell, device, sign):
     grid = kit["grid"]
     hit = [(a, b, s) for a, b, s in _device_pairs(r.lvsdb)
            if a and b and key in a and abs(a[key] - b[key] - sign * grid) < 1e-6]
+    assert len(hit) == 1, _device_pairs(r.lvsdb)
+    assert hit[0][2] != db.NetlistCrossReference.Match
+
+
+def test_lvs_tolerance_read_from_the_kit():
+    """The kit's LVS setup declares its tolerances per device class (read from its rule
+    decks): the inductor's 5 % and the diode's 1 % are there, the MOS (mos4) and MIM classes
+    declare none, so their W and L compare exactly: one grid step is just past the
+    tolerance and the unchanged cell (test_lvs_unmodified_pass) is the twin just inside it."""
+    need("kit")
+    from ocpwgen.layout.kit import lvs_tolerances
+    tol = lvs_tolerances()
+    assert tol["DeviceCustomInd"]["w"] == (0.0, 0.05) and tol["EnDiode"]["A"] == (0.0, 0.01)
+    assert "DeviceCustomMIM" not in tol
+    assert not any("mos" in c.lower() for c in tol), tol
+
+
+@pytest.mark.parametrize("cell,device,sign", L_FAULTS)
+def test_lvs_l_one_grid_step_fails(gates, kit, cell, device, sign):
+    """One MOS L one grid step off fails LVS, on that device: its extracted L is one grid
+    step off the schematic's and the pair is not a clean match."""
+    import klayout.db as db
+    r = gates["res"][("lvs", (cell, device, "L", sign))]
+    assert not r.match, f"{cell} {device} L {sign:+d} grid step passes LVS"
+    grid = kit["grid"]
+    hit = [(a, b, s) for a, b, s in _device_pairs(r.lvsdb)
+           if a and b and "L" in a and abs(a["L"] - b["L"] - sign * grid) < 1e-6]
     assert len(hit) == 1, _device_pairs(r.lvsdb)
     assert hit[0][2] != db.NetlistCrossReference.Match
 

@@ -160,7 +160,7 @@ def _verify(args) -> int:
     (out / "results").mkdir(parents=True, exist_ok=True)
     (out / "results" / "verify.json").write_text(json.dumps(rows, indent=1))
     print_table(f"ocpwgen verify {v.name}: DRC (full deck) and LVS (deep) of every cell", rows)
-    return 0 if all(r["pass"] for r in rows) else 1
+    return 0 if rows and all(r["pass"] for r in rows) else 1
 
 
 def _print_unmet(name: str | None) -> int:
@@ -236,6 +236,7 @@ def _trim(args) -> int:
 
 
 def _signoff(args) -> int:
+    from .checker import all_pass
     from .report import plot_check, print_table
     from .signoff import signoff
     v = load_variant(args.variant)
@@ -252,8 +253,7 @@ def _signoff(args) -> int:
               f"reference prototype {res['fom']['reference']['fom_pj']:.3g} pJ")
     print(f"written: {out / 'results' / 'spec.json'}, {out / 'datasheet.md'}")
     _print_unmet(v.name)
-    ok = all(r["pass"] is not False for r in res["rows"])
-    return 0 if ok else 1
+    return 0 if all_pass(res["rows"]) else 1   # an empty or info-only table is no pass
 
 
 def build_parser() -> argparse.ArgumentParser:

@@ -25,19 +25,29 @@ def fom(power_w: float, time_s: float, range_f: float, resolution_f: float) -> t
 
 
 def layout_rows(v: Variant, out: Path) -> list[dict]:
-    """DRC and LVS of every cell of the build (kit full decks) and the top's area."""
+    """DRC and LVS of every cell of the build (kit full decks, port order of the views) and
+    the top's area. A run that decides nothing (exit, report, missing view) is a FAIL row
+    with no measurement and its reason in the note; a build with no cell is one FAIL row."""
     from .layout import verify_all
     checks = verify_all(out)
     rows = []
+    if not checks:
+        rows.append({"name": "drc_errors", "unit": "count", "brief": v.row("drc_errors").brief,
+                     "limit": "0", "corner": "-", "view": "layout", "measured": None,
+                     "note": f"no cell in {out / 'gds'} and no variant description in {out}",
+                     "pass": False})
     for cell, c in checks.items():
         rows.append({"name": "drc_errors", "unit": "count", "brief": v.row("drc_errors").brief,
                      "limit": "0", "corner": cell, "view": "layout",
-                     "measured": float(sum(c.drc.counts.values())), "pass": c.drc.clean})
+                     "measured": None if c.drc.reason else float(sum(c.drc.counts.values())),
+                     "note": c.drc.reason, "pass": c.drc.clean})
         rows.append({"name": "lvs_errors", "unit": "count", "brief": v.row("lvs_errors").brief,
                      "limit": "0", "corner": cell, "view": "layout",
-                     "measured": float(len(c.lvs.problems) or (0 if c.lvs.match else 1)),
-                     "pass": c.lvs.match})
-    rows.append(area_row(v, lef_area_mm2((out / "lef" / "top.lef").read_text())))
+                     "measured": float(len(c.lvs.problems) + len(c.lvs.reasons)
+                                       or (0 if c.lvs.match else 1)),
+                     "note": "; ".join(c.lvs.reasons), "pass": c.lvs.match})
+    rows.append(area_row(v, lef_area_mm2((out / "lef" / "top.lef").read_text())
+                         if (out / "lef" / "top.lef").is_file() else None))
     return rows
 
 
@@ -168,7 +178,8 @@ def write_datasheet(v: Variant, out: Path, res: dict) -> Path:
     plots = sorted((out / "results").glob("*.png"))
     if plots:
         lines += ["", "## Plots", ""] + [f"![{p.stem}](results/{p.name})" for p in plots]
-    ok = all(r["pass"] is not False for r in rows)
+    from .checker import all_pass
+    ok = all_pass(rows)
     lines += ["", f"Result: {'PASS' if ok else 'FAIL'} ({sum(r['pass'] is False for r in rows)} "
               f"failing rows of {len(rows)})."]
     p = out / "datasheet.md"

@@ -201,21 +201,29 @@ def mim_cut(gds: str, out: str, cell: str, gap_um: float = 0.40) -> str:
     return out
 
 
-def missize(sc: Subckt, device: str, factor: float = 1.5, dw_um: float | None = None) -> Subckt:
+def missize(sc: Subckt, device: str, factor: float = 1.5, dw_um: float | None = None,
+            dl_um: float | None = None) -> Subckt:
     """Copy of `sc` with one MOS W (or cmim w) changed: scaled by `factor`, or, with dw_um,
-    moved by dw_um (um, per finger of a MOS: the drawn W changes by ng x dw_um; it must be a
-    whole number of kit grid steps). Draw it and compare with the original CDL."""
-    if dw_um is not None:
-        n = round(dw_um / kit_grid_um())
-        if n == 0 or abs(dw_um - n * kit_grid_um()) > 1e-9:
-            raise ValueError(f"dw_um {dw_um} is not a non-zero whole number of kit grid steps "
-                             f"({kit_grid_um()} um)")
+    moved by dw_um (um, per finger of a MOS: the drawn W changes by ng x dw_um); or, with
+    dl_um, one MOS L moved by dl_um. A move must be a whole number of kit grid steps. Draw it
+    and compare with the original CDL."""
+    for name, d in (("dw_um", dw_um), ("dl_um", dl_um)):
+        if d is not None:
+            n = round(d / kit_grid_um())
+            if n == 0 or abs(d - n * kit_grid_um()) > 1e-9:
+                raise ValueError(f"{name} {d} is not a non-zero whole number of kit grid steps "
+                                 f"({kit_grid_um()} um)")
     els = []
     hit = False
     for e in sc.elements:
         if getattr(e, "name", None) == device and isinstance(e, (Mos, Cmim)):
-            w = round(e.w + dw_um, 6) if dw_um is not None else round(e.w * factor, 3)
-            e = dataclasses.replace(e, w=w)
+            if dl_um is not None:
+                if not isinstance(e, Mos):
+                    raise ValueError(f"dl_um: {device} is not a MOS")
+                e = dataclasses.replace(e, l=round(e.l + dl_um, 6))
+            else:
+                w = round(e.w + dw_um, 6) if dw_um is not None else round(e.w * factor, 3)
+                e = dataclasses.replace(e, w=w)
             hit = True
         els.append(e)
     if not hit:

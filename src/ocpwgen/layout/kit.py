@@ -32,6 +32,32 @@ L = {
 }
 ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
+LVS_RULE_DECKS = os.path.join(KLAYOUT_TECH, "tech", "lvs", "rule_decks")
+
+
+def lvs_tolerances(deck_dir: str = LVS_RULE_DECKS) -> dict:
+    """The parameter tolerances the kit's LVS setup declares, read from its rule decks:
+    {Ruby device class: {parameter: (absolute, relative)}} from every
+    `RBA::EqualDeviceParameters::new(parameter_id('p'), abs, rel)` inside a `class X < ...`.
+    A class (or a built-in one such as the MOS4 of `mos4(...)`) that is not listed compares
+    its primary parameters exactly (KLayout's default): one grid step is past it."""
+    import re
+    out: dict = {}
+    for f in sorted(os.listdir(deck_dir)):
+        if not f.endswith(".lvs"):
+            continue
+        cls = None
+        for ln in open(os.path.join(deck_dir, f), errors="replace"):
+            m = re.match(r"\s*class\s+(\w+)\s*<", ln)
+            if m:
+                cls = m.group(1)
+            m = re.search(r"EqualDeviceParameters::new\(\s*parameter_id\('(\w+)'\)\s*,\s*"
+                          r"([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)", ln)
+            if m and cls:
+                out.setdefault(cls, {})[m.group(1)] = (float(m.group(2)), float(m.group(3)))
+    return out
+
+
 _loaded = False
 
 

@@ -16,14 +16,18 @@ from .kit import KLAYOUT_PYTHON, RUN_DRC, RUN_LVS, kit_env
 @dataclass
 class DrcResult:
     cell: str
-    clean: bool
+    clean: bool                     # exit 0, a report that parses as the kit's, zero items
     counts: Dict[str, int]          # category -> number of items (only categories with items)
     lyrdb: str
     seconds: float
     returncode: int
+    reason: str = ""                # why the run decides nothing (exit, report); "" if it does
 
     def __str__(self):
-        s = "CLEAN" if self.clean else "FAIL " + ", ".join(f"{k}:{v}" for k, v in sorted(self.counts.items()))
+        if self.reason:
+            s = f"FAIL ({self.reason})"
+        else:
+            s = "CLEAN" if self.clean else "FAIL " + ", ".join(f"{k}:{v}" for k, v in sorted(self.counts.items()))
         return f"DRC {self.cell}: {s} ({self.seconds:.1f} s)"
 
 
@@ -37,18 +41,51 @@ class LvsResult:
     problems: List[str] = field(default_factory=list)   # mismatching devices / nets / pins
     layout_devices: int = 0
     schematic_devices: int = 0
+    returncode: int = 0
+    reasons: List[str] = field(default_factory=list)    # every term of the verdict that failed
 
     def __str__(self):
-        s = "PASS" if self.match else "FAIL: " + "; ".join(self.problems[:8])
+        s = "PASS" if self.match else "FAIL: " + "; ".join((self.reasons + self.problems)[:8])
         return f"LVS {self.cell}: {s} ({self.seconds:.1f} s)"
 
 
-def parse_lyrdb(path: str) -> Dict[str, int]:
-    counts: Dict[str, int] = {}
-    root = ET.parse(path).getroot()
+# Rule categories every report of the kit's full deck declares (FEOL, BEOL, MIM and the top
+# metals; read off a clean report of ihp-sg13g2 0.3.0, 862 categories): a report without
+# them is not the full deck's, whatever its items say.
+REQUIRED_DRC_RULES = ("NW.b", "Act.a", "Gat.a", "Cnt.a", "Cnt.b", "M1.b", "M2.b", "V1.a",
+                      "MIM.b", "TM1.a", "TM2.a")
+KIT_DRC_DECK = "ihp-sg13g2.drc"
+
+
+def parse_lyrdb(path: str, cell: str | None = None) -> Dict[str, int]:
+    """Items per rule category of a KLayout report database written by the kit's DRC deck.
+    Raises ValueError (one line) when the file is missing, empty or truncated, when it was
+    not written by the kit's deck (generator), names another top cell than `cell`, lacks
+    one of REQUIRED_DRC_RULES among its categories or has no <items> section: such a
+    report decides nothing."""
+    try:
+        root = ET.parse(path).getroot()
+    except (OSError, ET.ParseError) as e:
+        raise ValueError(f"DRC report {os.path.basename(path)} unreadable: {e}") from None
+    if root.tag != "report-database":
+        raise ValueError(f"DRC report {os.path.basename(path)}: root <{root.tag}>, not <report-database>")
+    gen = root.findtext("generator") or ""
+    if KIT_DRC_DECK not in gen:
+        raise ValueError(f"DRC report {os.path.basename(path)}: generator {gen!r} is not the kit's {KIT_DRC_DECK}")
+    top = (root.findtext("top-cell") or "").strip()
+    if cell is not None and top != cell:
+        raise ValueError(f"DRC report {os.path.basename(path)}: top cell {top!r}, not {cell!r}")
+    cats = root.find("categories")
+    names = set() if cats is None else {(c.findtext("name") or "").strip().strip("'")
+                                        for c in cats.iter("category")}
+    missing = [r for r in REQUIRED_DRC_RULES if r not in names]
+    if missing:
+        raise ValueError(f"DRC report {os.path.basename(path)}: no rule categories {', '.join(missing)} "
+                         f"({len(names)} declared): not the full deck's report")
     items = root.find("items")
     if items is None:
-        return counts
+        raise ValueError(f"DRC report {os.path.basename(path)}: no <items> section")
+    counts: Dict[str, int] = {}
     for it in items.findall("item"):
         cat = (it.findtext("category") or "?").strip().strip("'")
         counts[cat] = counts.get(cat, 0) + 1
@@ -56,7 +93,10 @@ def parse_lyrdb(path: str) -> Dict[str, int]:
 
 
 def run_drc(gds: str, cell: str, run_dir: str = None, verbose: bool = True) -> DrcResult:
-    """Full deck (extra rules on), no density (block level)."""
+    """Full deck (extra rules on), no density (block level). Clean only with the kit
+    script's exit 0, its merged report (<layout>_<cell>_full.lyrdb) parsing as the full
+    deck's report of this cell (parse_lyrdb) and zero items; otherwise `reason` or the
+    counts say why."""
     run_dir = os.path.abspath(run_dir or os.path.join(os.path.dirname(gds), f"drc_{cell}"))
     os.makedirs(run_dir, exist_ok=True)
     for f in glob.glob(os.path.join(run_dir, "*.lyrdb")):
@@ -68,14 +108,20 @@ def run_drc(gds: str, cell: str, run_dir: str = None, verbose: bool = True) -> D
     dt = time.time() - t
     with open(os.path.join(run_dir, "run.log"), "w") as f:
         f.write(p.stdout + p.stderr)
-    dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb")) or glob.glob(os.path.join(run_dir, "*.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"DRC produced no lyrdb (rc={p.returncode}); see {run_dir}/run.log")
+    dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
     counts: Dict[str, int] = {}
-    for d in dbs:
-        for k, v in parse_lyrdb(d).items():
-            counts[k] = counts.get(k, 0) + v
-    r = DrcResult(cell, not counts, counts, dbs[0], dt, p.returncode)
+    reason = ""
+    if not dbs:
+        reason = f"no merged report *_full.lyrdb (exit {p.returncode}); see {run_dir}/run.log"
+    else:
+        try:
+            counts = parse_lyrdb(dbs[0], cell)
+        except ValueError as e:
+            reason = str(e)
+    if not reason and p.returncode != 0:
+        reason = f"kit DRC script exit {p.returncode}; see {run_dir}/run.log"
+    r = DrcResult(cell, not reason and not counts, counts, dbs[0] if dbs else "", dt,
+                  p.returncode, reason)
     if verbose:
         print(r)
     return r
@@ -129,6 +175,10 @@ def _lvsdb_problems(path: str) -> (List[str], int, int):
 
 
 def run_lvs(gds: str, cdl: str, cell: str, run_dir: str = None, verbose: bool = True) -> LvsResult:
+    """The kit's LVS (deep) of one cell. A match only with the kit script's exit 0, a
+    readable lvsdb, the comparison's own match line and every pin paired under its own
+    name; `reasons` lists each term that failed, `problems` the mismatches the lvsdb names.
+    Port order is not LVS's to see (pins pair by name): verify_all adds layout.ports."""
     run_dir = os.path.abspath(run_dir or os.path.join(os.path.dirname(gds), f"lvs_{cell}"))
     os.makedirs(run_dir, exist_ok=True)
     for f in glob.glob(os.path.join(run_dir, "*.log")) + glob.glob(os.path.join(run_dir, "*.lvsdb")):
@@ -141,21 +191,32 @@ def run_lvs(gds: str, cdl: str, cell: str, run_dir: str = None, verbose: bool = 
     log = p.stdout + p.stderr
     with open(os.path.join(run_dir, "run.log"), "w") as f:
         f.write(log)
-    match = "Comparison mode: PASS" in log or re.search(r"Congratulations!? Netlists match", log) is not None
+    said_match = "Comparison mode: PASS" in log or re.search(r"Congratulations!? Netlists match", log) is not None
     lvsdb = os.path.join(run_dir, f"{cell}.lvsdb")
     if not os.path.exists(lvsdb):
         cands = sorted(glob.glob(os.path.join(run_dir, "*.lvsdb")), key=os.path.getmtime)
         lvsdb = cands[-1] if cands else lvsdb
     problems, nl, ns = ([], 0, 0)
+    reasons: List[str] = []
+    if p.returncode != 0:
+        reasons.append(f"kit LVS script exit {p.returncode}")
     if os.path.exists(lvsdb):
         problems, nl, ns = _lvsdb_problems(lvsdb)
+        if any(q.startswith("(could not read lvsdb") for q in problems):
+            reasons.append("lvsdb unreadable")
     else:
-        problems = ["no lvsdb: " + log[-400:]]
-    if not match and not problems:
-        problems = [ln.strip()[-120:] for ln in log.splitlines() if "ERROR :" in ln][:4]
+        reasons.append("no lvsdb")
+    if any(q.startswith("pin name:") for q in problems):
+        reasons.append("pins paired under different names")
+    if not said_match:
+        reasons.append("the kit's comparison reported no match")
+        if not problems:
+            problems = [ln.strip()[-120:] for ln in log.splitlines() if "ERROR :" in ln][:4]
+    match = not reasons
     # MOS/cap problems first, taps and nets after
     problems.sort(key=lambda q: ("device" not in q, "tap" in q.lower()))
-    r = LvsResult(cell, match, os.path.join(run_dir, "run.log"), lvsdb, dt, problems, nl, ns)
+    r = LvsResult(cell, match, os.path.join(run_dir, "run.log"), lvsdb, dt, problems, nl, ns,
+                  p.returncode, reasons)
     if verbose:
         print(r)
     return r
@@ -193,26 +254,76 @@ def run_drc_lvs(tasks, jobs: int = None, verbose: bool = False) -> dict:
         return dict(ex.map(run, list(tasks)))
 
 
+def build_ports(build_dir) -> tuple[Dict[str, List[str]], Dict[str, tuple]] | None:
+    """(ports of every cell in the generator's order, {cell: (Verilog-A file, module)}) of a
+    build, from the variant description it holds (<variant>.toml); None if it holds none
+    or more than one."""
+    from pathlib import Path
+    from ..cells import cells_of
+    from ..netlist import subckts
+    from ..spec import from_toml
+    tomls = sorted(Path(build_dir).glob("*.toml"))
+    if len(tomls) != 1:
+        return None
+    v = from_toml(tomls[0].read_text(), str(tomls[0]))
+    ports = {s.name: list(s.ports) for s in subckts(cells_of(v.interface))}
+    return ports, {"top": (f"{v.name}_top.va", f"{v.name}_top_va")}
+
+
+def _missing(cell: str, kind: str, what: str):
+    if kind == "drc":
+        return DrcResult(cell, False, {}, "", 0.0, -1, what)
+    return LvsResult(cell, False, "", "", 0.0, [], 0, 0, -1, [what])
+
+
 def verify_all(build_dir, cells=None, jobs: int = None, verbose: bool = True) -> Dict[str, CellCheck]:
     """DRC (full deck, --no_density) and LVS (deep) of every cell written by
     `ocpwgen build` (<build_dir>/gds/<cell>.gds against <build_dir>/cdl/<cell>.cdl), all runs
-    in parallel (`jobs`, default nproc).  `cells`: names or Subckt objects (default: every
-    GDS in <build_dir>/gds).  Run directories: <build_dir>/verify/<cell>/{drc,lvs}.
-    Prints one line per check (failing rules with counts, mismatching devices/nets/pins)."""
+    in parallel (`jobs`, default nproc), and the port order of each cell's views
+    (layout.ports: CDL, SPICE, LEF and for the top the Verilog-A module against the
+    generator's order, read from the build's variant description), which fails its LVS.
+    `cells`: names or Subckt objects (default: every cell of the build's variant and every
+    GDS in <build_dir>/gds). A cell whose gds or cdl is missing, or a build without its
+    variant description, fails with the reason. Run directories:
+    <build_dir>/verify/<cell>/{drc,lvs}. Prints one line per check."""
+    from .ports import port_problems
     bd = os.path.abspath(str(build_dir))
+    known = build_ports(bd)
+    gds_dir = os.path.join(bd, "gds")
+    on_disk = sorted(os.path.splitext(f)[0] for f in os.listdir(gds_dir) if f.endswith(".gds")) \
+        if os.path.isdir(gds_dir) else []
     if cells is None:
-        names = sorted(os.path.splitext(f)[0] for f in os.listdir(os.path.join(bd, "gds")) if f.endswith(".gds"))
+        names = sorted(set(on_disk) | set(known[0] if known else ()))
     else:
         names = [getattr(c, "name", c) for c in cells]
-    tasks = []
+    tasks, absent = [], {}
     for n in names:
         gds, cdl = os.path.join(bd, "gds", n + ".gds"), os.path.join(bd, "cdl", n + ".cdl")
-        for f in (gds, cdl):
-            if not os.path.exists(f):
-                raise FileNotFoundError(f)
+        gone = [os.path.basename(f) for f in (gds, cdl) if not os.path.exists(f)]
+        if gone:
+            absent[n] = f"{' and '.join(gone)} missing from the build"
+            continue
         for kind in ("drc", "lvs"):
             tasks.append(((n, kind), kind, gds, cdl, n, os.path.join(bd, "verify", n, kind)))
     # big cells first: the longest runs start early
     tasks.sort(key=lambda t: -os.path.getsize(t[2]))
     res = run_drc_lvs(tasks, jobs, verbose)
-    return {n: CellCheck(n, res[(n, "drc")], res[(n, "lvs")]) for n in names}
+    out = {}
+    for n in names:
+        if n in absent:
+            out[n] = CellCheck(n, _missing(n, "drc", absent[n]), _missing(n, "lvs", absent[n]))
+            continue
+        lvs = res[(n, "lvs")]
+        if known is None:
+            bad = [f"{n}: the build holds no single variant description (*.toml): port order not checked"]
+        elif n not in known[0]:
+            bad = [f"{n}: not a cell of the build's variant: port order not checked"]
+        else:
+            bad = port_problems(bd, n, known[0][n], known[1].get(n))
+        if bad:
+            lvs.reasons = lvs.reasons + bad
+            lvs.match = False
+            if verbose:
+                print(lvs, flush=True)
+        out[n] = CellCheck(n, res[(n, "drc")], lvs)
+    return out

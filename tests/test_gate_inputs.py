@@ -1,0 +1,190 @@
+"""The DRC, LVS and port-order gates decide on positive evidence (issue 29): each is fed a
+missing, empty, truncated or garbled input, or a non-zero exit of the kit's script, and must
+fail with its reason; the well-formed input beside it must pass. The kit scripts are
+replaced by stand-ins that write the files a run would leave (no tool runs here); the
+lvsdb of tests/cases/gmirror.lvsdb was written by the kit's LVS (deep) on the project's
+gmirror cell, a match."""
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ocpwgen.layout import ports as lp
+from ocpwgen.layout import verify as vf
+
+CASES = Path(__file__).parent / "cases"
+KIT_GEN = "drc: script='/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc'"
+
+
+def lyrdb(cell="gm", gen=KIT_GEN, cats=vf.REQUIRED_DRC_RULES + ("M1.a",), items=(), with_items=True):
+    c = "".join(f"  <category>\n   <name>{n}</name>\n   <description>{n}</description>\n"
+                f"   <categories>\n   </categories>\n  </category>\n" for n in cats)
+    it = "".join(f"  <item>\n   <category>'{n}'</category>\n   <cell>{cell}</cell>\n  </item>\n"
+                 for n in items)
+    return (f"<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n <description>Main DRC"
+            f"</description>\n <generator>{gen}</generator>\n <top-cell>{cell}</top-cell>\n"
+            f" <categories>\n{c} </categories>\n <cells>\n </cells>\n"
+            + (f" <items>\n{it} </items>\n" if with_items else "") + "</report-database>\n")
+
+
+def fake_kit(monkeypatch, rc: int, files: dict[str, str], log: str = "done"):
+    """subprocess.run of the kit script: writes `files` into --run_dir, exits rc."""
+    def run(cmd, **kw):
+        rd = Path(next(a for a in cmd if a.startswith("--run_dir=")).split("=", 1)[1])
+        for name, text in files.items():
+            if text is None:
+                continue
+            src = CASES / text[5:] if text.startswith("case:") else None
+            if src is not None:
+                shutil.copy(src, rd / name)
+            else:
+                (rd / name).write_text(text)
+        return subprocess.CompletedProcess(cmd, rc, log, "")
+    monkeypatch.setattr(vf.subprocess, "run", run)
+
+
+# ---- DRC ---------------------------------------------------------------------------------
+
+def drc(monkeypatch, tmp_path, rc=0, report=lyrdb(), name="gm_gm_full.lyrdb"):
+    fake_kit(monkeypatch, rc, {name: report})
+    return vf.run_drc(str(tmp_path / "gm.gds"), "gm", str(tmp_path / "drc"), verbose=False)
+
+
+def test_drc_clean_report_passes(monkeypatch, tmp_path):
+    r = drc(monkeypatch, tmp_path)
+    assert r.clean and r.reason == "" and r.counts == {}
+
+
+def test_drc_items_fail_with_counts(monkeypatch, tmp_path):
+    r = drc(monkeypatch, tmp_path, report=lyrdb(items=("M1.b", "M1.b", "MIM.b")))
+    assert not r.clean and r.reason == "" and r.counts == {"M1.b": 2, "MIM.b": 1}
+
+
+@pytest.mark.parametrize("kind", ["missing", "empty", "truncated", "exit", "other cell",
+                                  "other deck", "no category", "no items", "not merged"])
+def test_drc_garbled_input_fails(monkeypatch, tmp_path, kind):
+    good = lyrdb()
+    report, rc, name = {
+        "missing": (None, 0, "gm_gm_full.lyrdb"),
+        "empty": ("", 0, "gm_gm_full.lyrdb"),
+        "truncated": (good[: len(good) // 2], 0, "gm_gm_full.lyrdb"),
+        "exit": (good, 1, "gm_gm_full.lyrdb"),
+        "other cell": (lyrdb(cell="other"), 0, "gm_gm_full.lyrdb"),
+        "other deck": (lyrdb(gen="drc: script='mine.drc'"), 0, "gm_gm_full.lyrdb"),
+        "no category": (lyrdb(cats=vf.REQUIRED_DRC_RULES[1:]), 0, "gm_gm_full.lyrdb"),
+        "no items": (lyrdb(with_items=False), 0, "gm_gm_full.lyrdb"),
+        "not merged": (good, 0, "gm_gm_main.lyrdb"),
+    }[kind]
+    r = drc(monkeypatch, tmp_path, rc, report, name)
+    assert not r.clean and r.reason, r
+    assert "FAIL" in str(r) and r.reason in str(r)
+
+
+def test_parse_lyrdb_missing_file_is_an_error(tmp_path):
+    with pytest.raises(ValueError, match="unreadable"):
+        vf.parse_lyrdb(str(tmp_path / "none.lyrdb"))
+
+
+# ---- LVS ---------------------------------------------------------------------------------
+
+MATCH_LOG = "INFO : Congratulations! Netlists match.\n| Outcome | Comparison mode: PASS (netlists match). |"
+
+
+def lvs(monkeypatch, tmp_path, rc=0, log=MATCH_LOG, db="case:gmirror.lvsdb"):
+    fake_kit(monkeypatch, rc, {"gmirror.lvsdb": db}, log)
+    return vf.run_lvs(str(tmp_path / "g.gds"), str(tmp_path / "g.cdl"), "gmirror",
+                      str(tmp_path / "lvs"), verbose=False)
+
+
+def test_lvs_match_passes(monkeypatch, tmp_path):
+    r = lvs(monkeypatch, tmp_path)
+    assert r.match and r.reasons == [] and r.problems == [], r
+
+
+@pytest.mark.parametrize("kind", ["exit", "no lvsdb", "garbled lvsdb", "garbled log", "empty log"])
+def test_lvs_garbled_input_fails(monkeypatch, tmp_path, kind):
+    rc, log, db = {"exit": (1, MATCH_LOG, "case:gmirror.lvsdb"),
+                   "no lvsdb": (0, MATCH_LOG, None),
+                   "garbled lvsdb": (0, MATCH_LOG, "#%lvsdb-klayout\nJ(\n W(gmirror\n"),
+                   "garbled log": (0, "Comparison mode: P@SS", "case:gmirror.lvsdb"),
+                   "empty log": (0, "", "case:gmirror.lvsdb")}[kind]
+    r = lvs(monkeypatch, tmp_path, rc, log, db)
+    assert not r.match and r.reasons, r
+    assert "FAIL" in str(r)
+
+
+# ---- port order --------------------------------------------------------------------------
+
+PORTS = ["VSS", "IREF", "IOUT"]
+SPICE = "* m\n.subckt gm VSS IREF\n+ IOUT w=1\nM1 IREF IREF VSS VSS n\n.ends gm\n"
+LEF = ("MACRO gm\n  CLASS BLOCK ;\n" + "".join(
+    f"  PIN {p}\n    DIRECTION INOUT ;\n    USE SIGNAL ;\n  END {p}\n" for p in PORTS) + "END gm\n")
+VA = "module gm_va(VSS, IREF, IOUT);\n  inout VSS;\nendmodule\n"
+
+
+def views(tmp_path, spice=SPICE, cdl=SPICE.upper().replace("W=1", ""), lef=LEF, va=VA):
+    for sub, ext, text in (("spice", "spice", spice), ("cdl", "cdl", cdl), ("lef", "lef", lef),
+                           ("veriloga", "va", va)):
+        (tmp_path / sub).mkdir(exist_ok=True)
+        if text is not None:
+            (tmp_path / sub / f"gm.{ext}").write_text(text)
+    return lp.port_problems(tmp_path, "gm", PORTS, ("gm.va", "gm_va"))
+
+
+def test_ports_agree(tmp_path):
+    assert views(tmp_path) == []
+
+
+@pytest.mark.parametrize("view", ["spice", "cdl", "lef", "va"])
+def test_two_ports_swapped_in_one_view_fail(tmp_path, view):
+    kw = {"spice": dict(spice=SPICE.replace("VSS IREF", "IREF VSS")),
+          "cdl": dict(cdl=SPICE.upper().replace("VSS IREF\n+ IOUT", "VSS IOUT\n+ IREF")),
+          "lef": dict(lef=LEF.replace("PIN IREF", "PIN TMP").replace("END IREF", "END TMP")
+                      .replace("PIN IOUT", "PIN IREF").replace("END IOUT", "END IREF")
+                      .replace("PIN TMP", "PIN IOUT").replace("END TMP", "END IOUT")),
+          "va": dict(va=VA.replace("IREF, IOUT", "IOUT, IREF"))}[view]
+    bad = views(tmp_path, **kw)
+    assert len(bad) == 1 and ("veriloga" if view == "va" else view) in bad[0], bad
+
+
+@pytest.mark.parametrize("view", ["spice", "cdl", "lef", "va"])
+def test_missing_view_fails(tmp_path, view):
+    bad = views(tmp_path, **{view: None})
+    assert len(bad) == 1, bad
+
+
+def test_lef_pin_without_direction_fails(tmp_path):
+    bad = views(tmp_path, lef=LEF.replace("    DIRECTION INOUT ;\n", "", 1))
+    assert bad and "direction" in bad[0]
+
+
+def test_subckt_ports_reader():
+    assert lp.subckt_ports(SPICE, "GM") == PORTS
+    assert lp.subckt_ports(SPICE, "other") is None
+    assert lp.va_ports(VA, "gm_va") == PORTS and lp.va_ports(VA, "x") is None
+    assert [n for n, _ in lp.lef_pins(LEF, "gm")] == PORTS and lp.lef_pins(LEF, "x") is None
+
+
+def test_verify_all_without_gds_or_description_fails(tmp_path):
+    """A build folder with no cells and no variant description gives no passing check, and
+    a listed cell with no gds or cdl fails with the reason (no tool runs)."""
+    (tmp_path / "gds").mkdir()
+    assert vf.verify_all(tmp_path, verbose=False) == {}
+    res = vf.verify_all(tmp_path, cells=["top"], verbose=False)
+    assert not res["top"].ok and "missing" in res["top"].drc.reason
+    assert "missing" in res["top"].lvs.reasons[0]
+
+
+def test_layout_rows_of_an_empty_build_fail(tmp_path):
+    """`ocpwgen verify` / signoff on a build folder with no cell: a FAIL row (with its reason)
+    and the area row FAIL, not an empty table that passes."""
+    from ocpwgen import VARIANTS
+    from ocpwgen.checker import all_pass
+    from ocpwgen.signoff import layout_rows
+    (tmp_path / "gds").mkdir()
+    rows = layout_rows(VARIANTS["humidity"], tmp_path)
+    assert [r["pass"] for r in rows] == [False, False] and rows[0]["note"]
+    assert not all_pass(rows) and not all_pass([])
