@@ -180,8 +180,13 @@ CMPO_CLOCK_FF = 2.0
 CMPO_CLOCKS = ("CK", "CKR", "CKRB", "C1", "C1B", "CH", "CHB", "P", "PB", "KICK")
 
 
-def cmpo_rows(to: dict, limit_ff: float = CMPO_CLOCK_FF) -> list[dict]:
-    """One layout row per clock or pulse net: its coupling onto CMPO, fF, held to the limit."""
+def cmpo_rows(to: dict, limit_ff: float = CMPO_CLOCK_FF, named: bool = True) -> list[dict]:
+    """One layout row per clock or pulse net: its coupling onto CMPO, fF, held to the limit.
+    named False (the extraction does not name CMPO): every row FAILs with no figure."""
+    if not named:
+        return [{"name": "cmpo_clock_coupling", "corner": k, "view": "layout", "measured": None,
+                 "limit": f"<= {limit_ff:g} fF", "note": "CMPO not named in the extraction",
+                 "pass": False} for k in CMPO_CLOCKS]
     return [{"name": "cmpo_clock_coupling", "corner": k, "view": "layout",
              "measured": to.get(k, 0.0) * 1e15, "limit": f"<= {limit_ff:g} fF",
              "pass": to.get(k, 0.0) * 1e15 <= limit_ff} for k in CMPO_CLOCKS]
@@ -190,7 +195,20 @@ def cmpo_rows(to: dict, limit_ff: float = CMPO_CLOCK_FF) -> list[dict]:
 def test_cmpo_rows_gate():
     assert cmpo_rows({"CKR": CMPO_CLOCK_FF * 1e-15})[1]["pass"] is True
     assert cmpo_rows({"CKR": CMPO_CLOCK_FF * 1.001e-15})[1]["pass"] is False
+    # a named net with no coupling line to a clock has 0 fF to it; an unnamed net has no figure
     assert all(r["pass"] for r in cmpo_rows({}))
+    assert not any(r["pass"] for r in cmpo_rows({}, named=False))
+    assert all(r["measured"] is None for r in cmpo_rows({}, named=False))
+
+
+def test_net_caps_tells_unnamed_nets():
+    """Deliberate test input: a netlist that names VC1 but not VC2. VC2 gets no figure."""
+    from ocpwgen.extract import net_caps
+    text = ".subckt top VDD VSS\nC1 VC1 CK 1e-15\nX1 VC1 VSS VDD VSS sg13_lv_nmos w=1u l=1u\n.ends top\n"
+    caps = net_caps(text, ("VC1", "VC2", "CK"))
+    assert caps["VC1"].named and caps["CK"].named and not caps["VC2"].named
+    assert caps["VC1"].to == {"CK": 1e-15}
+    assert not net_caps("", ("VC1",))["VC1"].named
 
 
 def test_clocks_keep_off_the_comparator_output(humidity):
@@ -200,7 +218,8 @@ def test_clocks_keep_off_the_comparator_output(humidity):
     in the list of unmet figures (view layout, row cmpo_clock_coupling, corner = the net)."""
     from ocpwgen.extract import net_caps
     _, _, e = humidity
-    rows = cmpo_rows(net_caps(e.netlist, ("CMPO",))["CMPO"].to)
+    cmpo = net_caps(e.netlist, ("CMPO",))["CMPO"]
+    rows = cmpo_rows(cmpo.to, named=cmpo.named)
     print({r["corner"]: round(r["measured"], 2) for r in rows})
     new, stale = unmet.reconcile("humidity", rows)
     assert not new and not stale, unmet.explain(new, stale)
@@ -209,11 +228,18 @@ def test_clocks_keep_off_the_comparator_output(humidity):
 COUPLING_TARGET_FF = 0.5
 
 
-def coupling_rows(sw: dict, target_ff: float = COUPLING_TARGET_FF) -> list[dict]:
+def coupling_rows(sw: dict, target_ff: float = COUPLING_TARGET_FF,
+                  named: dict | None = None) -> list[dict]:
     """One layout row per sensitive net: its largest coupling from a switching net, fF,
-    held to the target."""
+    held to the target. A net that `named` (net -> bool) marks as not named in the
+    extraction FAILs with no figure."""
     out = []
     for n, d in sw.items():
+        if named is not None and not named.get(n, False):
+            out.append({"name": "switching_coupling", "corner": n, "view": "layout",
+                        "measured": None, "limit": f"<= {target_ff:g} fF",
+                        "note": f"{n} not named in the extraction", "pass": False})
+            continue
         worst = max(d.values(), default=0.0) * 1e15
         out.append({"name": "switching_coupling", "corner": n, "view": "layout",
                     "measured": worst, "limit": f"<= {target_ff:g} fF", "pass": worst <= target_ff})
@@ -225,13 +251,17 @@ def test_coupling_rows_gate():
     assert coupling_rows(at)[0]["pass"] is True
     past = {"VC1": {"C1": COUPLING_TARGET_FF * 1e-15 * 1.001}}
     assert coupling_rows(past)[0]["pass"] is False
+    # one net of two not named: that row alone FAILs, with no figure
+    two = {"VC1": {"C1": 0.1e-15}, "VC2": {}}
+    rows = coupling_rows(two, named={"VC1": True, "VC2": False})
+    assert [r["pass"] for r in rows] == [True, False] and rows[1]["measured"] is None
 
 
 def test_switching_coupling_target(humidity):
     """Target: every switching net couples at most 0.5 fF onto each sensitive net; a net
     that misses stands in the list of unmet figures (view layout, corner = the net)."""
     caps, sw = _couplings(humidity)
-    rows = coupling_rows(sw)
+    rows = coupling_rows(sw, named={n: caps[n].named for n in sw})
     for r in rows:
         print(r["corner"], f"{r['measured']:.3f} fF", r["pass"])
     new, stale = unmet.reconcile("humidity", rows)
@@ -251,7 +281,7 @@ def test_clocks_keep_off_the_current_amplifier_nodes(humidity):
     caps = net_caps(e.netlist, nets)
     clocks = ("CK", "CKR", "CKRB", "C1", "C1B", "P", "PB", "KICK", "CMPO")
     for n in nets:
-        assert caps[n].total > 0, f"{n} not named in the extracted netlist"
+        assert caps[n].named, f"{n} not named in the extracted netlist"
     worst = {(n, k): round(c * 1e15, 3) for n in nets for k, c in caps[n].to.items()
              if k in clocks and c > 1e-15}
     print({n: max((round(c * 1e15, 2) for k, c in caps[n].to.items() if k in clocks), default=0)

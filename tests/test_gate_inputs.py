@@ -188,3 +188,39 @@ def test_layout_rows_of_an_empty_build_fail(tmp_path):
     rows = layout_rows(VARIANTS["humidity"], tmp_path)
     assert [r["pass"] for r in rows] == [False, False] and rows[0]["note"]
     assert not all_pass(rows) and not all_pass([])
+
+
+# ---- extraction (Magic) ---------------------------------------------------------------------
+
+def fake_magic(monkeypatch, rc: int, netlist: str | None, style_line: bool = True):
+    from ocpwgen import extract as ex
+    monkeypatch.setattr(ex, "magic_path", lambda: "magic")
+
+    def run(cmd, cwd=None, **kw):
+        if netlist is not None:
+            (Path(cwd) / "top_flat.spice").write_text(netlist)
+        log = f'Extraction style is now "{ex.magic_style(ex.RC_NOMINAL)}"\n' if style_line else ""
+        return subprocess.CompletedProcess(cmd, rc, log, "")
+    monkeypatch.setattr(ex.subprocess, "run", run)
+    return ex
+
+
+GOOD_NET = "* top\n.subckt top_flat VDD VSS\nX0 A B VSS VSS sg13_lv_nmos w=1u l=1u\nC0 A VSS 1e-15\n.ends\n"
+
+
+def test_magic_run_reads_its_own_netlist(monkeypatch, tmp_path):
+    ex = fake_magic(monkeypatch, 0, GOOD_NET)
+    assert ex.run_magic(tmp_path / "t.gds", "top", tmp_path / "w").spice == GOOD_NET
+
+
+@pytest.mark.parametrize("kind", ["no output", "stale output", "exit", "no devices", "style"])
+def test_magic_garbled_run_fails(monkeypatch, tmp_path, kind):
+    work = tmp_path / "w"
+    work.mkdir()
+    if kind == "stale output":      # an earlier run's netlist, then a run that writes none
+        (work / "top_flat.spice").write_text(GOOD_NET)
+    net = {"no output": None, "stale output": None, "exit": GOOD_NET,
+           "no devices": "* top\n.subckt top_flat VDD VSS\n.ends\n", "style": GOOD_NET}[kind]
+    ex = fake_magic(monkeypatch, 1 if kind == "exit" else 0, net, style_line=kind != "style")
+    with pytest.raises(RuntimeError):
+        ex.run_magic(tmp_path / "t.gds", "top", work)

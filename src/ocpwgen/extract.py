@@ -76,6 +76,9 @@ def run_magic(gds: Path, cell: str, work: Path, cthresh_ff: float = 0.01,
     style = magic_style(rc)
     work.mkdir(parents=True, exist_ok=True)
     flat = f"{cell}_flat"
+    for f in work.glob("*"):        # no output of an earlier run may be read as this one's
+        if f.is_file() and f.suffix in (".spice", ".ext", ".log", ".tcl"):
+            f.unlink()
     script = "\n".join([
         f"gds read {Path(gds).resolve()}",
         f"load {cell}",
@@ -102,7 +105,14 @@ def run_magic(gds: Path, cell: str, work: Path, cthresh_ff: float = 0.01,
     out = work / f"{flat}.spice"
     if not out.exists():
         raise RuntimeError(f"magic wrote no netlist (rc={p.returncode}); see {work / 'magic.log'}")
-    return MagicRun(out.read_text(), work / f"{flat}.ext", dt, log)
+    if p.returncode != 0:
+        raise RuntimeError(f"magic exit {p.returncode} (a netlist was written, not trusted); "
+                           f"see {work / 'magic.log'}")
+    text = out.read_text()
+    if not re.search(r"^\s*[XxMmCc]\S*\s", text, re.M):
+        raise RuntimeError(f"magic's netlist {out.name} holds no device or capacitor line; "
+                           f"see {work / 'magic.log'}")
+    return MagicRun(text, work / f"{flat}.ext", dt, log)
 
 
 def join_continuations(spice: str) -> str:
@@ -283,6 +293,8 @@ class NetCap:
     ground: float = 0.0        # F, to VSS/substrate
     coupling: float = 0.0      # F, to every other net
     to: dict = field(default_factory=dict)
+    named: bool = False        # the net is a node of some line of the netlist: its figures
+    # are measured; a net the extraction does not name has no figure (not 0 fF)
 
     @property
     def total(self) -> float:
@@ -298,9 +310,15 @@ def cap_line(ln: str) -> tuple[str, str, float] | None:
 
 
 def net_caps(spice: str, nets, ground=("VSS", "0", "sub!")) -> dict[str, NetCap]:
-    """Parasitic C (C lines only, not devices) on each of `nets`."""
+    """Parasitic C (C lines only, not devices) on each of `nets`; NetCap.named tells whether
+    the net is a node of any element or .subckt line at all."""
     res = {n: NetCap() for n in nets}
     for ln in spice.splitlines():
+        w = ln.split()
+        if w and not w[0].startswith(("*", "+", ".ends")):
+            for x in w[1:]:
+                if x in res:
+                    res[x].named = True
         cl = cap_line(ln)
         if cl is None:
             continue
