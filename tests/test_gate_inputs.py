@@ -224,3 +224,70 @@ def test_magic_garbled_run_fails(monkeypatch, tmp_path, kind):
     ex = fake_magic(monkeypatch, 1 if kind == "exit" else 0, net, style_line=kind != "style")
     with pytest.raises(RuntimeError):
         ex.run_magic(tmp_path / "t.gds", "top", work)
+
+
+# ---- benches: a short or failed run leaves no figure -----------------------------------------
+
+def fake_benches(monkeypatch, widths_of):
+    """ngspice stand-in for run_checks: every .meas a deck asks for gets a value; widths_of
+    (tag -> None for a run that gives nothing, or a width fraction per period) decides."""
+    import re
+    from ocpwgen import checker as ck
+    from ocpwgen.ngspice import RunResult
+
+    def run_many(decks, label="", jobs=None):
+        out = []
+        for d in decks:
+            cir = d.parent / "bench.cir"
+            text = cir.read_text()
+            if "noise v(" in text:          # the static .ac/.noise deck
+                vals = {"zin1": 1e6, "zin2": 1e6, "inoise_total": 1e-12}
+            else:
+                frac = widths_of(d.parent.name)
+                names = re.findall(r"^\.meas tran (\w+)", text, re.M)
+                vals = {} if frac is None else {
+                    n: (-1e-6 if n in ("itot", "ica") else
+                        1.2 * (frac(int(n[2:])) if n.startswith("pw") and callable(frac) else
+                               frac if not callable(frac) else 0.05)) for n in names}
+            out.append(RunResult(d, vals, 1.0, "" if vals else "no output", bool(vals), 1.0))
+        return out
+    monkeypatch.setattr(ck, "run_many", run_many)
+    return ck
+
+
+def test_a_jitter_seed_without_a_pulse_leaves_no_figure(monkeypatch, tmp_path):
+    """Deliberate test input: the typ noise run has one period without a pulse. The typ
+    resolution rows FAIL with that said; slow and fast (whole seeds) have their figure."""
+    from dataclasses import replace
+    from ocpwgen import VARIANTS
+    ck = fake_benches(monkeypatch, lambda tag: (lambda k: 0.0 if k == 8 else 0.05 + 1e-4 * (k % 3))
+                      if tag.startswith("typ") and "_n1" in tag else
+                      (lambda k: 0.05 + 1e-4 * (k % 3)) if "_n1" in tag else 0.05)
+    form = replace(ck.SHORT, benches=frozenset({"jitter"}))
+    rows = {(r["name"], r["corner"]): r for r in
+            ck.run_checks(VARIANTS["humidity"], tmp_path, form)["rows"]}
+    assert rows[("resolution", "typ")]["measured"] is None
+    assert rows[("resolution", "typ")]["pass"] is False
+    assert "without a pulse" in rows[("resolution", "typ")]["note"]
+    assert rows[("resolution", "slow")]["measured"] is not None
+
+
+def test_a_missing_trim_verification_run_leaves_no_trimmed_figure(monkeypatch, tmp_path):
+    """Deliberate test input: the verification step at slow gives no output. Slow's trimmed
+    rows FAIL and say so (no trimmed run on unverified codes); typ is trimmed."""
+    from dataclasses import replace
+    from ocpwgen import VARIANTS
+
+    def widths(tag):
+        if tag.startswith("trimstep_slow"):
+            return None
+        return 0.02 + 0.06 * ("dc0256" in tag)
+    ck = fake_benches(monkeypatch, widths)
+    form = replace(ck.SHORT, benches=frozenset({"trim"}))
+    res = ck.run_checks(VARIANTS["humidity"], tmp_path, form)
+    rows = {(r["name"], r["corner"]): r for r in res["rows"]}
+    assert res["info"]["trim_unverified"] == ["slow"]
+    assert rows[("sensitivity_trimmed", "slow")]["measured"] is None
+    assert "not verified" in rows[("sensitivity_trimmed", "slow")]["note"]
+    assert not list(tmp_path.glob("check/trimmed_slow*"))
+    assert list(tmp_path.glob("check/trimmed_typ*"))

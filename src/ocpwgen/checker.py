@@ -582,14 +582,20 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         if c not in pts_jt:
             figs.append(Figure("resolution", c, None, None, "no noise psd from .noise"))
             continue
-        seqs = [cam.widths(p[0]) for p in pts_jt[c]]
-        # a run without a pulse in every period is a malfunction, not a quiet output
-        seqs = [np.asarray(w) for w in seqs if len(w) == form.jitter_periods and min(w) > 0.01 * T]
+        raw = [cam.widths(p[0]) for p in pts_jt[c]]
+        # a seed with fewer widths than asked, or a period without a pulse (a malfunction,
+        # not a quiet output), leaves the corner without a figure: no seed is dropped
+        bad = [s + 1 for s, w in enumerate(raw)
+               if len(w) != form.jitter_periods or min(w, default=0.0) <= 0.01 * T]
+        seqs = [] if bad else [np.asarray(w) for w in raw]
         pred = math.sqrt(psd[c] * T / (2 * 32)) / iface.dvs
         res, single = _mean32_rms_bound(seqs) if seqs else (None, None)
         res = None if res is None else res / iface.sensitivity
         note = (f"injected {math.sqrt(psd[c]) * 1e15:.3g} fA/rtHz from .noise; prediction "
                 "sqrt(psd T / 64) / dVS; measured: white bound sigma(width) / sqrt(32)")
+        if bad:
+            note += (f"; seed(s) {', '.join(map(str, bad))} gave fewer than {form.jitter_periods} "
+                     "widths or a period without a pulse: no figure")
         if single is not None and not noise_acting(single / iface.sensitivity, pred * math.sqrt(32)):
             # the widths barely move: the noise source is not acting, so nothing was measured
             note += f"; single-period sigma {single / iface.sensitivity * 1e15:.3g} fF is below " \
@@ -697,8 +703,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         if c not in sols:
             continue
         tz = cam.tau(pts_vz[c][0])
-        if tz is not None:
-            sols[c] = offset_step(iface, sols[c], tz)
+        if tz is None:          # no verification step: the codes are not verified, no trimmed run
+            info.setdefault("trim_unverified", []).append(c)
+            del sols[c]
+            continue
+        sols[c] = offset_step(iface, sols[c], tz)
         # verified with the sensor at dC = 0 and fs at the solved codes
         codes = tuple(sorted(sols[c].codes().items()))
         pts_ver[c] = cam.add([P(dc, cn, codes=codes, temp=t, label="trimmed")
@@ -707,7 +716,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     for c in tcases:
         sol = sols.get(c)
         s, o = _line(cam, *pts_ver[c]) if c in pts_ver else (None, None)
-        note = "" if sol is None else (f"codes id {sol.id_code} imi {sol.imi_code} dib {sol.dib_code} offset "
+        note = ("the verification step gave no width: codes not verified, no trimmed run"
+                if c in info.get("trim_unverified", []) else "") if sol is None else (f"codes id {sol.id_code} imi {sol.imi_code} dib {sol.dib_code} offset "
                                        f"{sol.offset_code}; before {sol.sensitivity_before * 1e-6:.4g} "
                                        f"us/pF, {sol.offset_before * 1e15:.3g} fF"
                                        + (f"; clipped {','.join(sol.clipped)}" if sol.clipped else ""))
