@@ -291,3 +291,39 @@ def test_a_missing_trim_verification_run_leaves_no_trimmed_figure(monkeypatch, t
     assert "not verified" in rows[("sensitivity_trimmed", "slow")]["note"]
     assert not list(tmp_path.glob("check/trimmed_slow*"))
     assert list(tmp_path.glob("check/trimmed_typ*"))
+
+
+# ---- ngspice: a run counts only with exit 0 and every measurement it asks for ----------------
+
+def fake_ngspice(monkeypatch, tmp_path, rc: int, printed: str):
+    from ocpwgen import ngspice as ng
+    exe = tmp_path / "fake_ngspice"
+    exe.write_text(f"#!/bin/sh\ncat <<'EOF'\n{printed}\nEOF\nexit {rc}\n")
+    exe.chmod(0o755)
+    monkeypatch.setattr(ng, "ngspice_path", lambda: str(exe))
+    monkeypatch.setattr(ng, "write_spiceinit", lambda d: None)
+    return ng
+
+
+DECK = "* t\n.tran 1n 1u\n.meas tran pmean avg v(p) from=0 to=1u\n.meas tran pw5 avg v(p) from=0 to=1u\n.end\n"
+
+
+@pytest.mark.parametrize("kind", ["complete", "exit", "missing", "unparsed", "driver missing"])
+def test_run_deck_counts_only_complete_runs(monkeypatch, tmp_path, kind):
+    d = tmp_path / "run"
+    d.mkdir()
+    (d / "bench.cir").write_text(DECK)
+    deck = d / "bench.cir"
+    if kind == "driver missing":       # a control driver: the bench beside it asks
+        (d / "mc.sp").write_text("* driver\n.control\nsource bench.cir\nrun\nquit\n.endc\n.end\n")
+        deck = d / "mc.sp"
+    rc, printed = {"complete": (0, "pmean = 0.5\npw5 = 0.5"), "exit": (1, "pmean = 0.5\npw5 = 0.5"),
+                   "missing": (0, "pmean = 0.5"), "unparsed": (0, "pmean = 0.5\npw5 = failed"),
+                   "driver missing": (0, "pmean = 0.5")}[kind]
+    ng = fake_ngspice(monkeypatch, tmp_path, rc, printed)
+    r = ng.run_deck(deck)
+    if kind == "complete":
+        assert r.ok and r.values == {"pmean": 0.5, "pw5": 0.5} and r.reason == ""
+    else:
+        assert not r.ok and r.values == {} and r.reason, r
+        assert ("exit 1" in r.reason) if kind == "exit" else ("pw5" in r.reason)

@@ -115,6 +115,7 @@ class Campaign:
         self.meas: dict[str, bn.Measured] = {}
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured on a retry (benches.retry_point)
+        self.reasons: dict[str, str] = {}     # tag -> why its last run gave nothing (RunResult.reason)
         self.bench: dict[str, str] = {}       # tag -> the bench that registered it first
         self.cpu: dict[str, float] = {}       # tag -> CPU seconds of its run (a cached result:
         # those of the run that made it, where recorded)
@@ -166,6 +167,8 @@ class Campaign:
         cpu = {p.tag: c for p, c in zip(todo, cpus)}
         self.retried += [p.tag for p, q, r in zip(todo, ran, runs) if q != p and "pmean" in r.values]
         for p, d, r in zip(todo, decks, runs):
+            if not r.ok:
+                self.reasons[p.tag] = r.reason
             self.meas[p.tag] = bn.parse_point(self.iface, p, r.values, r.seconds)
             self.cpu[p.tag] = cpu[p.tag]
             if r.values:
@@ -233,9 +236,9 @@ def _cached(deck: Path, before: dict[str, str] | None = None) -> dict | None:
     if before and log.exists() and tk.exists() and tk.read_text() == toolchain_key() and all(
             (deck.parent / n).exists() and (deck.parent / n).read_text() == t
             for n, t in before.items()):
-        from .ngspice import _MEAS
+        from .ngspice import _MEAS, asked_measurements
         vals = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log.read_text())}
-        if "pmean" in vals:
+        if vals and all(n in vals for n in asked_measurements(deck)):
             return {"values": vals, "seconds": 0.0}
     return None
 
@@ -730,6 +733,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     info["runs"] = len(cam.meas)
     info["cost"] = {**cost, **cam.cost()}
     info["failed_runs"] = [t for t, m in cam.meas.items() if m.tau_mean is None]
+    info["failed_reasons"] = {t: cam.reasons.get(t, cam.errors.get(t, "no width"))
+                              for t in info["failed_runs"]}   # one line each
     info["unwritable"] = cam.errors
     info["retried"] = cam.retried          # points measured on a retry (benches.retry_point)
     rows = evaluate(v, figs, form, with_layout)

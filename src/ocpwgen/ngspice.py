@@ -153,10 +153,25 @@ class RunResult:
     log: str
     ok: bool
     cpu: float = 0.0          # CPU seconds of the ngspice process (user + system)
+    reason: str = ""          # why the run gave nothing (exit, a missing measurement)
+
+
+def asked_measurements(deck: Path) -> list[str]:
+    """Names (lower case) of the .meas lines of a deck, and of the bench.cir beside a
+    control driver (.sp) that sources it."""
+    texts = [deck.read_text(errors="replace")]
+    bench = deck.parent / "bench.cir"
+    if deck.suffix == ".sp" and bench.is_file():
+        texts.append(bench.read_text(errors="replace"))
+    return [n.lower() for t in texts
+            for n in re.findall(r"^\s*\.meas\w*\s+\w+\s+(\w+)", t, re.M | re.I)]
 
 
 def run_deck(deck: Path) -> RunResult:
     """Run one batch deck in its own directory; collect every `name = value` it prints.
+    A run counts (ok, values kept) only with ngspice's exit 0 and every measurement the
+    deck asks for (asked_measurements); otherwise its values are dropped and `reason`
+    says why, so no caller reads a figure from a run that failed.
     No wall-clock limit: a run is bounded by its deck (periods, iterations)."""
     run_dir = deck.parent
     write_spiceinit(run_dir)
@@ -176,9 +191,15 @@ def run_deck(deck: Path) -> RunResult:
             vals[m.group(1).lower()] = float(m.group(2))
         except ValueError:
             pass
-    if re.search(r"error|failed", log, re.I) and not vals:
-        ok = False
-    return RunResult(deck, vals, time.time() - t0, log, ok, usage.ru_utime + usage.ru_stime)
+    missing = [n for n in asked_measurements(deck) if n not in vals]
+    reason = (f"ngspice exit {p.returncode}" if p.returncode != 0 else
+              f"no measurement {', '.join(missing[:4])}" if missing else
+              "no value printed and an error in the log"
+              if re.search(r"error|failed", log, re.I) and not vals else "")
+    if reason:
+        ok, vals = False, {}
+    return RunResult(deck, vals, time.time() - t0, log, ok, usage.ru_utime + usage.ru_stime,
+                     reason)
 
 
 def _on_terminal() -> bool:
