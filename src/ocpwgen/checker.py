@@ -116,6 +116,7 @@ class Campaign:
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured on a retry (benches.retry_point)
         self.reasons: dict[str, str] = {}     # tag -> why its last run gave nothing (RunResult.reason)
+        self.retried_how: dict[str, str] = {}  # tag -> what the retry that measured it changed
         self.bench: dict[str, str] = {}       # tag -> the bench that registered it first
         self.cpu: dict[str, float] = {}       # tag -> CPU seconds of its run (a cached result:
         # those of the run that made it, where recorded)
@@ -165,7 +166,12 @@ class Campaign:
         write = lambda p: bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
         ran, decks, runs, cpus = bn.run_retried(todo, decks, write, label, run_many)
         cpu = {p.tag: c for p, c in zip(todo, cpus)}
-        self.retried += [p.tag for p, q, r in zip(todo, ran, runs) if q != p and "pmean" in r.values]
+        for p, q, r in zip(todo, ran, runs):
+            if q != p and "pmean" in r.values:
+                self.retried.append(p.tag)
+                self.retried_how[p.tag] = ("second operating-point option set" if q.solver else
+                                           "reference settings" if q.steps == "reference" else
+                                           f"rshunt {bn.RETRY_RSHUNT:g}" if q.rshunt else q.tag)
         for p, d, r in zip(todo, decks, runs):
             if not r.ok:
                 self.reasons[p.tag] = r.reason
@@ -737,6 +743,10 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                               for t in info["failed_runs"]}   # one line each
     info["unwritable"] = cam.errors
     info["retried"] = cam.retried          # points measured on a retry (benches.retry_point)
+    # a retry is a fact of the run, printed as a row (info): which points, and how
+    figs.append(Figure("retried_runs", "all", float(len(cam.retried)), None,
+                       "; ".join(f"{t}: {cam.retried_how[t]}" for t in cam.retried)
+                       or "every run measured at its first attempt"))
     rows = evaluate(v, figs, form, with_layout)
     for r in rows:
         r["view"] = view
@@ -816,11 +826,14 @@ def bench_of(v: Variant, row: str) -> str:
     return "other"
 
 
+ALL_BENCHES = ("retried_runs",)    # info rows of the whole run, whatever its benches
+
+
 def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) -> list[dict]:
     """One output row per (spec row, corner) and per extra figure. Spec rows that apply
     at a corner of the form and have no figure are reported as missing (FAIL)."""
     rows = []
-    figs = [f for f in figs if bench_of(v, f.row) in form.benches]
+    figs = [f for f in figs if f.row in ALL_BENCHES or bench_of(v, f.row) in form.benches]
     have = {(f.row, f.corner.split()[0]) for f in figs}
     for f in figs:
         try:
