@@ -139,3 +139,17 @@ def test_cli_prints_a_variants_entries(capsys):
     assert len(out) == len(want) + 1
     assert all(ln.split(" | ")[0] in ("mems", "all") for ln in out[1:])
     assert main(["unmet", "nokit"]) == 2
+
+
+@pytest.mark.parametrize("kind", ["missing", "empty", "garbled"])
+def test_a_missing_or_garbled_list_file_fails(tmp_path, kind):
+    """The list's input removed, emptied or cut: loading it raises, so the summary the
+    suite prints and every reconcile against it fail instead of reading an empty list
+    (a list with no entry is written `entry = []`)."""
+    p = tmp_path / "unmet.toml"
+    if kind == "empty":
+        p.write_text("")
+    elif kind == "garbled":
+        p.write_text(LIST[: len(LIST) // 2])
+    with pytest.raises((OSError, unmet.UnmetListError)):
+        unmet.load(p)

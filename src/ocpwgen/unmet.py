@@ -67,8 +67,11 @@ def parse(text: str, source: str = "unmet.toml") -> list[Entry]:
         d = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise UnmetListError(f"{source}: not valid TOML ({e})") from None
+    if "entry" not in d:      # an empty or cut file is not an empty list
+        raise UnmetListError(f"{source}: no [[entry]] table (a list with no entry is written "
+                             "`entry = []`)")
     out, seen = [], set()
-    for k, raw in enumerate(d.get("entry", [])):
+    for k, raw in enumerate(d["entry"]):
         where = f"{source}: entry {k + 1}"
         missing = [f for f in _REQUIRED if not isinstance(raw.get(f), str) or not raw[f].strip()]
         if missing:
