@@ -48,6 +48,7 @@ def buf():
 # (cell, device, sign): one device's W one grid step off; ng = m = 1, so the drawn W moves by
 # exactly one step
 L_FAULTS = [("gmirror", "M1", 1), ("gmirror", "M1", -1)]
+DRC_ALSO = ("gmirror", "M1", 1)     # one W and one L case also through DRC (about 40 s each)
 W_FAULTS = [("gmirror", "M1", +1), ("gmirror", "M1", -1), ("gcpair", "C1", +1), ("gcpair", "C1", -1)]
 
 
@@ -82,10 +83,14 @@ def gates(kit, tmp_path_factory):
         bad = layout.draw(faults.missize(sc[n], dev, dw_um=sign * grid), {},
                           str(out / f"w_{n}_{dev}_{sign:+d}"))
         jobs.append(("lvs", (n, dev, sign), bad.gds, drawn[n].cdl_path, n))
+        if (n, dev, sign) == DRC_ALSO:       # the damage is LVS's alone: DRC stays clean
+            jobs.append(("drc", (n, dev, "W", sign), bad.gds, None, n))
     for n, dev, sign in L_FAULTS:
         bad = layout.draw(faults.missize(sc[n], dev, dl_um=sign * grid), {},
                           str(out / f"l_{n}_{dev}_{sign:+d}"))
         jobs.append(("lvs", (n, dev, "L", sign), bad.gds, drawn[n].cdl_path, n))
+        if (n, dev, sign) == DRC_ALSO:
+            jobs.append(("drc", (n, dev, "L", sign), bad.gds, None, n))
 
     res = layout.run_drc_lvs((((k, key), k, g, c, cell, str(out / f"{k}_{'_'.join(map(str, key))}"))
                               for k, key, g, c, cell in jobs), 2)
@@ -238,6 +243,15 @@ def test_lvs_tolerance_read_from_the_kit():
     assert tol["DeviceCustomInd"]["w"] == (0.0, 0.05) and tol["EnDiode"]["A"] == (0.0, 0.01)
     assert "DeviceCustomMIM" not in tol
     assert not any("mos" in c.lower() for c in tol), tol
+
+
+@pytest.mark.parametrize("what", ["W", "L"])
+def test_missized_device_is_drc_clean(gates, what):
+    """The W and the L one grid step past the LVS tolerance are DRC clean: LVS alone
+    catches them."""
+    n, dev, sign = DRC_ALSO
+    r = gates["res"][("drc", (n, dev, what, sign))]
+    assert r.clean, str(r)
 
 
 @pytest.mark.parametrize("cell,device,sign", L_FAULTS)
