@@ -32,8 +32,29 @@ structure and hierarchy are drawn by this package (no kit standard cell or macro
 `draw()` is not thread-safe (the kit PCells are not); DRC/LVS runs can go in parallel.
 
 DRC: the kit's full deck, `--no_density` (density and fill belong to a finished tile), never
-`--disable_extra_rules`. LVS: `run_lvs.py --run_mode=deep`, hierarchical; pass = "Comparison
-mode: PASS" in the log.
+`--disable_extra_rules`. LVS: `run_lvs.py --run_mode=deep`, hierarchical.
+
+## What each gate needs to pass (issue 29)
+
+A gate passes on positive evidence only; anything else is a FAIL with its reason (`DrcResult.reason`,
+`LvsResult.reasons`, the row's note):
+
+| gate | passes only with | tests that garble its input |
+|---|---|---|
+| DRC (`run_drc`) | the kit script's exit 0; its merged report `<layout>_<cell>_full.lyrdb` parsing as the full deck's report of this cell (generator the kit's `ihp-sg13g2.drc`, top cell, the categories of `verify.REQUIRED_DRC_RULES` declared, an `<items>` section); zero items | tests/test_gate_inputs.py: report missing, empty, truncated, of another cell or deck, without a rule category or items section, only a partial report; exit 1 |
+| LVS (`run_lvs`) | exit 0; a readable lvsdb; the comparison's own match line; every pin paired under its own name | exit 1, no lvsdb, garbled lvsdb, garbled or empty log |
+| port order (`verify_all`, `layout.ports`) | the ports of the CDL and SPICE `.subckt` lines, the LEF pins (each with a DIRECTION) and, for the top, the Verilog-A module, all in the generator's order (read from the build's variant description) | a swap in each view, each view missing, a LEF pin without direction; the humidity top with IN1/IN2 swapped in a copy of its CDL (tests/test_build_layout.py) |
+| build | every cell of the variant has its gds and cdl; a build with no cell gives a FAIL row | empty gds folder; a listed cell without files |
+
+The kit's LVS pairs pins by name, so two ports swapped in a `.subckt` line pass it (the humidity
+top with IN1/IN2 swapped, and gmirror with IREF/IOUT swapped: "Netlists match"); the port-order
+check is what catches it. Two ports swapped in a leaf's line inside the top's CDL (cmp INP/INM)
+are caught by the top's LVS (tests/test_build_layout.py). The kit's LVS setup declares parameter
+tolerances only for its inductor (w, s, d: 5 %) and diode (A, P: 1 %) classes
+(`layout.kit.lvs_tolerances`, read from its rule decks); MOS and MIM compare W and L exactly, so
+one grid step is just past the tolerance: a MOS W and a MOS L one step off (either sign) and a
+cmim w one step off fail LVS on that device, and the W and L cases stay DRC clean
+(tests/test_gates_layout.py).
 
 ## Floorplan of a leaf cell
 
