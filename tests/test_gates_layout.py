@@ -327,7 +327,10 @@ def test_layout_rows_area_gate(tmp_path, monkeypatch):
     for hh, ok in ((h, True), (h + 5, False)):
         (tmp_path / "lef" / "top.lef").write_text(_lef(w, hh))
         rows = layout_rows(v, tmp_path)
-        assert [r["name"] for r in rows] == ["area"] and rows[0]["pass"] is ok, rows
+        area = [r for r in rows if r["name"] == "area"]
+        assert len(area) == 1 and area[0]["pass"] is ok, rows
+        # no cell checked (verify_all stood in by an empty result): a FAIL row, not a pass
+        assert [r["pass"] for r in rows if r["name"] != "area"] == [False], rows
 
 
 def _pr_boundary_mm2(gds, cell):
