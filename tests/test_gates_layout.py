@@ -47,6 +47,8 @@ def buf():
 
 # (cell, device, sign): one device's W one grid step off; ng = m = 1, so the drawn W moves by
 # exactly one step
+L_FAULTS = [("gmirror", "M1", 1), ("gmirror", "M1", -1)]
+DRC_ALSO = ("gmirror", "M1", 1)     # one W and one L case also through DRC (about 40 s each)
 W_FAULTS = [("gmirror", "M1", +1), ("gmirror", "M1", -1), ("gcpair", "C1", +1), ("gcpair", "C1", -1)]
 
 
@@ -81,6 +83,14 @@ def gates(kit, tmp_path_factory):
         bad = layout.draw(faults.missize(sc[n], dev, dw_um=sign * grid), {},
                           str(out / f"w_{n}_{dev}_{sign:+d}"))
         jobs.append(("lvs", (n, dev, sign), bad.gds, drawn[n].cdl_path, n))
+        if (n, dev, sign) == DRC_ALSO:       # the damage is LVS's alone: DRC stays clean
+            jobs.append(("drc", (n, dev, "W", sign), bad.gds, None, n))
+    for n, dev, sign in L_FAULTS:
+        bad = layout.draw(faults.missize(sc[n], dev, dl_um=sign * grid), {},
+                          str(out / f"l_{n}_{dev}_{sign:+d}"))
+        jobs.append(("lvs", (n, dev, "L", sign), bad.gds, drawn[n].cdl_path, n))
+        if (n, dev, sign) == DRC_ALSO:
+            jobs.append(("drc", (n, dev, "L", sign), bad.gds, None, n))
 
     res = layout.run_drc_lvs((((k, key), k, g, c, cell, str(out / f"{k}_{'_'.join(map(str, key))}"))
                               for k, key, g, c, cell in jobs), 2)
@@ -222,6 +232,42 @@ def test_lvs_w_one_grid_step_fails(gates, kit, cell, device, sign):
     assert hit[0][2] != db.NetlistCrossReference.Match
 
 
+def test_lvs_tolerance_read_from_the_kit():
+    """The kit's LVS setup declares its tolerances per device class (read from its rule
+    decks): the inductor's 5 % and the diode's 1 % are there, the MOS (mos4) and MIM classes
+    declare none, so their W and L compare exactly: one grid step is just past the
+    tolerance and the unchanged cell (test_lvs_unmodified_pass) is the twin just inside it."""
+    need("kit")
+    from ocpwgen.layout.kit import lvs_tolerances
+    tol = lvs_tolerances()
+    assert tol["DeviceCustomInd"]["w"] == (0.0, 0.05) and tol["EnDiode"]["A"] == (0.0, 0.01)
+    assert "DeviceCustomMIM" not in tol
+    assert not any("mos" in c.lower() for c in tol), tol
+
+
+@pytest.mark.parametrize("what", ["W", "L"])
+def test_missized_device_is_drc_clean(gates, what):
+    """The W and the L one grid step past the LVS tolerance are DRC clean: LVS alone
+    catches them."""
+    n, dev, sign = DRC_ALSO
+    r = gates["res"][("drc", (n, dev, what, sign))]
+    assert r.clean, str(r)
+
+
+@pytest.mark.parametrize("cell,device,sign", L_FAULTS)
+def test_lvs_l_one_grid_step_fails(gates, kit, cell, device, sign):
+    """One MOS L one grid step off fails LVS, on that device: its extracted L is one grid
+    step off the schematic's and the pair is not a clean match."""
+    import klayout.db as db
+    r = gates["res"][("lvs", (cell, device, "L", sign))]
+    assert not r.match, f"{cell} {device} L {sign:+d} grid step passes LVS"
+    grid = kit["grid"]
+    hit = [(a, b, s) for a, b, s in _device_pairs(r.lvsdb)
+           if a and b and "L" in a and abs(a["L"] - b["L"] - sign * grid) < 1e-6]
+    assert len(hit) == 1, _device_pairs(r.lvsdb)
+    assert hit[0][2] != db.NetlistCrossReference.Match
+
+
 # --- area -----------------------------------------------------------------------------------
 
 def _lef(w_nm, h_nm, name="top"):
@@ -281,7 +327,10 @@ def test_layout_rows_area_gate(tmp_path, monkeypatch):
     for hh, ok in ((h, True), (h + 5, False)):
         (tmp_path / "lef" / "top.lef").write_text(_lef(w, hh))
         rows = layout_rows(v, tmp_path)
-        assert [r["name"] for r in rows] == ["area"] and rows[0]["pass"] is ok, rows
+        area = [r for r in rows if r["name"] == "area"]
+        assert len(area) == 1 and area[0]["pass"] is ok, rows
+        # no cell checked (verify_all stood in by an empty result): a FAIL row, not a pass
+        assert [r["pass"] for r in rows if r["name"] != "area"] == [False], rows
 
 
 def _pr_boundary_mm2(gds, cell):

@@ -115,6 +115,8 @@ class Campaign:
         self.meas: dict[str, bn.Measured] = {}
         self.errors: dict[str, str] = {}     # points that could not be written
         self.retried: list[str] = []          # points measured on a retry (benches.retry_point)
+        self.reasons: dict[str, str] = {}     # tag -> why its last run gave nothing (RunResult.reason)
+        self.retried_how: dict[str, str] = {}  # tag -> what the retry that measured it changed
         self.bench: dict[str, str] = {}       # tag -> the bench that registered it first
         self.cpu: dict[str, float] = {}       # tag -> CPU seconds of its run (a cached result:
         # those of the run that made it, where recorded)
@@ -164,8 +166,15 @@ class Campaign:
         write = lambda p: bn.write_point(self.iface, p, self.netlist_for(p.corner.name), self.root)
         ran, decks, runs, cpus = bn.run_retried(todo, decks, write, label, run_many)
         cpu = {p.tag: c for p, c in zip(todo, cpus)}
-        self.retried += [p.tag for p, q, r in zip(todo, ran, runs) if q != p and "pmean" in r.values]
+        for p, q, r in zip(todo, ran, runs):
+            if q != p and "pmean" in r.values:
+                self.retried.append(p.tag)
+                self.retried_how[p.tag] = ("second operating-point option set" if q.solver else
+                                           "reference settings" if q.steps == "reference" else
+                                           f"rshunt {bn.RETRY_RSHUNT:g}" if q.rshunt else q.tag)
         for p, d, r in zip(todo, decks, runs):
+            if not r.ok:
+                self.reasons[p.tag] = r.reason
             self.meas[p.tag] = bn.parse_point(self.iface, p, r.values, r.seconds)
             self.cpu[p.tag] = cpu[p.tag]
             if r.values:
@@ -233,9 +242,9 @@ def _cached(deck: Path, before: dict[str, str] | None = None) -> dict | None:
     if before and log.exists() and tk.exists() and tk.read_text() == toolchain_key() and all(
             (deck.parent / n).exists() and (deck.parent / n).read_text() == t
             for n, t in before.items()):
-        from .ngspice import _MEAS
+        from .ngspice import _MEAS, asked_measurements
         vals = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log.read_text())}
-        if "pmean" in vals:
+        if vals and all(n in vals for n in asked_measurements(deck)):
             return {"values": vals, "seconds": 0.0}
     return None
 
@@ -582,14 +591,20 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         if c not in pts_jt:
             figs.append(Figure("resolution", c, None, None, "no noise psd from .noise"))
             continue
-        seqs = [cam.widths(p[0]) for p in pts_jt[c]]
-        # a run without a pulse in every period is a malfunction, not a quiet output
-        seqs = [np.asarray(w) for w in seqs if len(w) == form.jitter_periods and min(w) > 0.01 * T]
+        raw = [cam.widths(p[0]) for p in pts_jt[c]]
+        # a seed with fewer widths than asked, or a period without a pulse (a malfunction,
+        # not a quiet output), leaves the corner without a figure: no seed is dropped
+        bad = [s + 1 for s, w in enumerate(raw)
+               if len(w) != form.jitter_periods or min(w, default=0.0) <= 0.01 * T]
+        seqs = [] if bad else [np.asarray(w) for w in raw]
         pred = math.sqrt(psd[c] * T / (2 * 32)) / iface.dvs
         res, single = _mean32_rms_bound(seqs) if seqs else (None, None)
         res = None if res is None else res / iface.sensitivity
         note = (f"injected {math.sqrt(psd[c]) * 1e15:.3g} fA/rtHz from .noise; prediction "
                 "sqrt(psd T / 64) / dVS; measured: white bound sigma(width) / sqrt(32)")
+        if bad:
+            note += (f"; seed(s) {', '.join(map(str, bad))} gave fewer than {form.jitter_periods} "
+                     "widths or a period without a pulse: no figure")
         if single is not None and not noise_acting(single / iface.sensitivity, pred * math.sqrt(32)):
             # the widths barely move: the noise source is not acting, so nothing was measured
             note += f"; single-period sigma {single / iface.sensitivity * 1e15:.3g} fF is below " \
@@ -697,8 +712,11 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         if c not in sols:
             continue
         tz = cam.tau(pts_vz[c][0])
-        if tz is not None:
-            sols[c] = offset_step(iface, sols[c], tz)
+        if tz is None:          # no verification step: the codes are not verified, no trimmed run
+            info.setdefault("trim_unverified", []).append(c)
+            del sols[c]
+            continue
+        sols[c] = offset_step(iface, sols[c], tz)
         # verified with the sensor at dC = 0 and fs at the solved codes
         codes = tuple(sorted(sols[c].codes().items()))
         pts_ver[c] = cam.add([P(dc, cn, codes=codes, temp=t, label="trimmed")
@@ -707,7 +725,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     for c in tcases:
         sol = sols.get(c)
         s, o = _line(cam, *pts_ver[c]) if c in pts_ver else (None, None)
-        note = "" if sol is None else (f"codes id {sol.id_code} imi {sol.imi_code} dib {sol.dib_code} offset "
+        note = ("the verification step gave no width: codes not verified, no trimmed run"
+                if c in info.get("trim_unverified", []) else "") if sol is None else (f"codes id {sol.id_code} imi {sol.imi_code} dib {sol.dib_code} offset "
                                        f"{sol.offset_code}; before {sol.sensitivity_before * 1e-6:.4g} "
                                        f"us/pF, {sol.offset_before * 1e15:.3g} fF"
                                        + (f"; clipped {','.join(sol.clipped)}" if sol.clipped else ""))
@@ -720,8 +739,14 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     info["runs"] = len(cam.meas)
     info["cost"] = {**cost, **cam.cost()}
     info["failed_runs"] = [t for t, m in cam.meas.items() if m.tau_mean is None]
+    info["failed_reasons"] = {t: cam.reasons.get(t, cam.errors.get(t, "no width"))
+                              for t in info["failed_runs"]}   # one line each
     info["unwritable"] = cam.errors
     info["retried"] = cam.retried          # points measured on a retry (benches.retry_point)
+    # a retry is a fact of the run, printed as a row (info): which points, and how
+    figs.append(Figure("retried_runs", "all", float(len(cam.retried)), None,
+                       "; ".join(f"{t}: {cam.retried_how[t]}" for t in cam.retried)
+                       or "every run measured at its first attempt"))
     rows = evaluate(v, figs, form, with_layout)
     for r in rows:
         r["view"] = view
@@ -801,11 +826,14 @@ def bench_of(v: Variant, row: str) -> str:
     return "other"
 
 
+ALL_BENCHES = ("retried_runs",)    # info rows of the whole run, whatever its benches
+
+
 def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) -> list[dict]:
     """One output row per (spec row, corner) and per extra figure. Spec rows that apply
     at a corner of the form and have no figure are reported as missing (FAIL)."""
     rows = []
-    figs = [f for f in figs if bench_of(v, f.row) in form.benches]
+    figs = [f for f in figs if f.row in ALL_BENCHES or bench_of(v, f.row) in form.benches]
     have = {(f.row, f.corner.split()[0]) for f in figs}
     for f in figs:
         try:
