@@ -330,25 +330,12 @@ def test_run_deck_counts_only_complete_runs(monkeypatch, tmp_path, kind):
 
 
 def test_a_retried_run_is_a_printed_row(monkeypatch, tmp_path):
-    """Deliberate test input: the typ dC = 0 transfer run stops at its first attempt and
-    runs through with rshunt. The run's table says so in an info row; with no retry the row
-    says every run was measured at its first attempt."""
+    """Deliberate test input: the typ dC = 0 transfer run gives nothing at its first attempt
+    and runs through with rshunt. The run's table says so in an info row."""
     from dataclasses import replace
     from ocpwgen import VARIANTS
-    from ocpwgen.ngspice import RunResult
-    import re
-    from ocpwgen import checker as ck
-
-    def run_many(decks, label="", jobs=None):
-        out = []
-        for d in decks:
-            names = re.findall(r"^\.meas tran (\w+)", (d.parent / "bench.cir").read_text(), re.M)
-            stop = d.parent.name == "typ_dc0000.00fF"
-            vals = {} if stop else {n: (-1e-6 if n in ("itot", "ica") else 0.03 + 0.05 * ("0256" in d.parent.name))
-                                    for n in names}
-            out.append(RunResult(d, vals, 1.0, "Timestep too small" if stop else "", not stop, 1.0))
-        return out
-    monkeypatch.setattr(ck, "run_many", run_many)
+    ck = fake_benches(monkeypatch, lambda tag: None if tag == "typ_dc0000.00fF"
+                      else 0.03 + 0.05 * ("0256" in tag))
     form = replace(ck.SHORT, benches=frozenset({"transfer"}))
     rows = {r["name"]: r for r in ck.run_checks(VARIANTS["humidity"], tmp_path, form)["rows"]}
     r = rows["retried_runs"]

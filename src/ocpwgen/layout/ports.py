@@ -13,13 +13,8 @@ from pathlib import Path
 def subckt_ports(text: str, cell: str) -> list[str] | None:
     """Ports of `.subckt cell` in a SPICE or CDL text ('+' continuation lines joined, upper
     case, parameters name=value dropped); None if the text defines no such subckt."""
-    lines: list[str] = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    for ln in lines:
+    from ..extract import join_continuations
+    for ln in join_continuations(text).splitlines():
         w = ln.split()
         if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == cell.lower():
             return [x.upper() for x in w[2:] if "=" not in x]
