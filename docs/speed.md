@@ -298,6 +298,13 @@ min. Two causes:
   finer maximum step, T/661 or T/700, stops at the same instant): the retry is now rshunt at
   the same settings first, the reference settings only after that (`benches.retry_point`).
 
+Clean clone of d7fcf8b (the rshunt retry, longest runs first), the same command, same session
+(08:16 to 10:13): green, 411 passed, pytest 6977 s, 116.7 min with the set-up: under the cut by
+3 min. Other test runs used four to six of the other cores for most of it, so this too is an
+upper bound. The typ jitter point stopped under the bench settings again and ran through with
+rshunt, but that retry still ran alone for about 6 min at the end of the first stage (retries
+start after the whole group).
+
 Earlier: 206 min at dd8f89d; 28e4c8d not timed to its end (estimated 75-80 min then).
 
 ## Why 40 minutes on 2 cores is out of reach while every check stays
