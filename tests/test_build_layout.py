@@ -13,6 +13,7 @@ from conftest import need
 from ocpwgen import VARIANTS
 from ocpwgen.cells import cells_of
 from ocpwgen.netlist import TOP_PORTS, subckts
+from ocpwgen.layout.ports import lef_pins
 from ocpwgen.signoff import area_row, lef_area_mm2
 
 AREA_MM2 = VARIANTS["humidity"].row("area").hi      # frozen spec row 'area' (humidity): 0.08
@@ -97,7 +98,14 @@ def test_views_written(checks):
     cdl = (d / "cdl" / "top.cdl").read_text()
     assert f".SUBCKT top {' '.join(TOP_PORTS)}\n" in cdl
     assert "ptap1" in cdl and "ntap1" in cdl
-    assert "MACRO top" in (d / "lef" / "top.lef").read_text()
+    lef = (d / "lef" / "top.lef").read_text()
+    assert "MACRO top" in lef
+    # the top's LEF pins, as a designer reads them: clock and trim words in, pulse and ramp
+    # out, sensor pins and supplies both ways; the supplies marked POWER / GROUND
+    dirs = dict(lef_pins(lef, "top"))
+    assert [dirs[p] for p in ("CK", "TOS0", "CAL1", "P", "VS", "IN1", "IN2", "VDD", "VDDCA", "VSS")] \
+        == ["INPUT"] * 3 + ["OUTPUT"] * 2 + ["INOUT"] * 5
+    assert lef.count("USE POWER ;") == 2 and lef.count("USE GROUND ;") == 1
     assert not list(OUT.glob(".humidity.*")), "temporary build directory left behind"
 
 

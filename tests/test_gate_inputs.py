@@ -14,6 +14,10 @@ import pytest
 
 from ocpwgen.layout import ports as lp
 from ocpwgen.layout import verify as vf
+from ocpwgen import pins
+from ocpwgen.cells import cells_of
+from ocpwgen.netlist import subckts
+from ocpwgen.spec import load_variant
 
 CASES = Path(__file__).parent / "cases"
 KIT_GEN = "drc: script='/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc'"
@@ -159,6 +163,52 @@ def test_missing_view_fails(tmp_path, view):
 def test_lef_pin_without_direction_fails(tmp_path):
     bad = views(tmp_path, lef=LEF.replace("    DIRECTION INOUT ;\n", "", 1))
     assert bad and "direction" in bad[0]
+
+
+CMP_PORTS = ["VDD", "VSS", "INP", "INM", "OUT", "IB"]
+
+
+def cmp_lef(dirs):
+    return ("MACRO cmp\n  CLASS BLOCK ;\n" + "".join(
+        f"  PIN {p}\n    DIRECTION {d} ;\n    USE SIGNAL ;\n  END {p}\n" for p, d in zip(CMP_PORTS, dirs))
+        + "END cmp\n")
+
+
+@pytest.mark.parametrize("pin", range(len(CMP_PORTS)))
+def test_lef_pin_direction_against_the_port_table(tmp_path, pin):
+    """The comparator's LEF with the table's directions passes; one pin given another
+    direction (each pin in turn, the others right) fails, naming that pin."""
+    right = [pins.direction("cmp", p) for p in CMP_PORTS]
+    assert right == ["INOUT", "INOUT", "INPUT", "INPUT", "OUTPUT", "INPUT"]
+    spice = ".subckt cmp " + " ".join(CMP_PORTS) + "\n.ends cmp\n"
+    for sub, ext, text in (("spice", "spice", spice), ("cdl", "cdl", spice), ("lef", "lef", cmp_lef(right))):
+        (tmp_path / sub).mkdir(exist_ok=True)
+        (tmp_path / sub / f"cmp.{ext}").write_text(text)
+    assert lp.port_problems(tmp_path, "cmp", CMP_PORTS) == []
+    wrong = list(right)
+    wrong[pin] = "OUTPUT" if right[pin] != "OUTPUT" else "INPUT"
+    (tmp_path / "lef" / "cmp.lef").write_text(cmp_lef(wrong))
+    bad = lp.port_problems(tmp_path, "cmp", CMP_PORTS)
+    assert len(bad) == 1 and f"pin {CMP_PORTS[pin]} has direction {wrong[pin]}" in bad[0], bad
+
+
+@pytest.mark.parametrize("name", ["humidity", "mems", "touch"])
+def test_port_table_agrees_with_the_netlist(name):
+    """Every net an INPUT reads has one driver (an OUTPUT or the cell's own input port)."""
+    assert pins.drive_problems(subckts(cells_of(load_variant(name).interface))) == []
+
+
+@pytest.mark.parametrize("cell,rule,expect", [
+    # deliberate test bugs on a copy of the table: P of logic as an input leaves the top's
+    # net P with no driver (and P inside logic with two); IM1 of rampgen as an output gives
+    # the top's IM1 two drivers
+    ("logic", (("CK|CMP|P", "INPUT"), ("PB|C1|C1B|CKR|CKRB|KICK", "OUTPUT")), "net P read by"),
+    ("rampgen", (("CK|CKB|IBRG|IM2", "INPUT"), ("VS|IM1", "OUTPUT")), "net IM1 has 2 drivers"),
+])
+def test_port_table_fault_fails_the_drive_check(monkeypatch, cell, rule, expect):
+    monkeypatch.setitem(pins._RULES, cell, rule)
+    bad = pins.drive_problems(subckts(cells_of(load_variant("humidity").interface)))
+    assert any(expect in b for b in bad), bad
 
 
 def test_subckt_ports_reader():

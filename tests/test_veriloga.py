@@ -176,14 +176,11 @@ def test_transistor_point_reproduces_characterisation(tmp_path):
     k = max(range(len(e["dc"])), key=lambda j: e["dc"][j])
     pt = bn.TransferPoint(e["dc"][k], corners_of(v.interface)["typ"], char["n_settle"],
                           char["n_meas"])
-    deck = va._write(tmp_path, pt.tag, va._deck(v, pt, v.interface.netlist(), None))
-    r = run_deck(deck)
-    for _ in range(bn.RETRIES):     # stopped: again as the campaign does (benches.retry_point)
-        q = None if "pmean" in r.values else bn.retry_point(pt, r.log)
-        if q is None:
-            break
-        pt = q
-        r = run_deck(va._write(tmp_path, pt.tag, va._deck(v, pt, v.interface.netlist(), None)))
+    write = lambda p: va._write(tmp_path, p.tag, va._deck(v, p, v.interface.netlist(), None))
+    # a stopped run is run again as the campaign does (benches.run_retried, retry_point)
+    pts, _, runs, _ = bn.run_retried([pt], [write(pt)], write, "transistor point",
+                                     runner=lambda decks, label: [run_deck(d) for d in decks])
+    pt, r = pts[0], runs[0]
     m = bn.parse_point(v.interface, pt, r.values, r.seconds)
     assert m.tau_mean is not None
     tau_fs = e["fit"]["sensitivity"] * v.interface.fs + e["fit"]["offset_s"]

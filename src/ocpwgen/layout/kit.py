@@ -63,7 +63,11 @@ _loaded = False
 
 def load_pcells():
     """Register the kit's SG13_dev PCell library in this process (idempotent).
-    PCell generation is not thread-safe: call draw() from one thread only."""
+    PCell generation is not thread-safe: call draw() from one thread only. The kit's loader
+    writes each preprocessed PCell module to <temp dir>/<module>_pre.py, imports it and
+    deletes it; two processes loading at once (pytest workers, parallel builds) removed each
+    other's files (FileNotFoundError on /tmp/via_stack_code_pre.py, four pytest workers on
+    one test file). The loader runs here with a temp dir of this process's own."""
     global _loaded
     if _loaded:
         return
@@ -73,8 +77,16 @@ def load_pcells():
             sys.path.insert(0, p)
     import io
     import contextlib
-    with contextlib.redirect_stdout(io.StringIO()):
-        import sg13g2_pycell_lib  # noqa: F401  (registers library SG13_dev)
+    import shutil
+    import tempfile
+    own, before = tempfile.mkdtemp(prefix="ocpwgen_pcells_"), tempfile.tempdir
+    tempfile.tempdir = own
+    try:
+        with contextlib.redirect_stdout(io.StringIO()):
+            import sg13g2_pycell_lib  # noqa: F401  (registers library SG13_dev)
+    finally:
+        tempfile.tempdir = before
+        shutil.rmtree(own, ignore_errors=True)
     _loaded = True
 
 

@@ -1,13 +1,16 @@
 """Port order of a cell across its delivered views. LVS pairs pins by name, so two ports
 swapped in a .subckt line pass it (the kit's LVS on the humidity top and on gmirror: match);
 a user who instantiates the SPICE view by position, or a tool that reads the LEF or the
-Verilog-A module, would then connect the wrong nets. port_problems compares, in order, the
+Verilog-A module, would then connect the wrong nets; a LEF pin with the wrong
+direction would mislead a placer or a reader of the LEF. port_problems compares, in order, the
 ports of the .subckt line of the CDL (what LVS reads), of the SPICE view, the LEF pins and,
 for the top, the Verilog-A module, against the ports the generator gave the cell."""
 from __future__ import annotations
 
 import re
 from pathlib import Path
+
+from ..pins import direction
 
 
 def subckt_ports(text: str, cell: str) -> list[str] | None:
@@ -43,14 +46,11 @@ def va_ports(text: str, module: str) -> list[str] | None:
     return [x.strip().upper() for x in m.group(1).split(",") if x.strip()]
 
 
-LEF_DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
-
-
 def port_problems(build_dir: str | Path, cell: str, expected: list[str] | tuple[str, ...],
                   va: tuple[str, str] | None = None) -> list[str]:
     """One line per view of `cell` under build_dir whose port list differs from `expected`
     (the generator's order) or is missing: cdl/<cell>.cdl and spice/<cell>.spice (.subckt
-    line), lef/<cell>.lef (PIN order, each with a DIRECTION of LEF_DIRECTIONS) and, with
+    line), lef/<cell>.lef (PIN order, each PIN's DIRECTION that of ocpwgen.pins) and, with
     va = (file name under veriloga/, module), the Verilog-A module. [] when all agree."""
     bd = Path(build_dir)
     want = [p.upper() for p in expected]
@@ -66,8 +66,9 @@ def port_problems(build_dir: str | Path, cell: str, expected: list[str] | tuple[
             pins = lef_pins(text, cell)
             views[view] = None if pins is None else [n for n, _ in pins]
             for n, d in pins or []:
-                if d not in LEF_DIRECTIONS:
-                    bad.append(f"{cell}: LEF pin {n} has direction {d}, not one of {'/'.join(LEF_DIRECTIONS)}")
+                if d != direction(cell, n):
+                    bad.append(f"{cell}: LEF pin {n} has direction {d}, the port table's is "
+                               f"{direction(cell, n)}")
         else:
             views[view] = subckt_ports(text, cell)
     if va is not None:

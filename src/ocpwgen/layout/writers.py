@@ -5,6 +5,7 @@ from typing import List
 
 import klayout.db as db
 
+from .. import pins
 from ..circuit import Cmim, Inst, Mos, Res
 from .leaf import Geometry, fmt_um
 from .kit import L
@@ -51,9 +52,10 @@ def _r(b: db.Box, org: db.Point) -> str:
             f"{(b.right - org.x) / 1000:.3f} {(b.top - org.y) / 1000:.3f} ;")
 
 
-def lef_text(cell: db.Cell, geo: Geometry, ports, power=("VDD",), ground=("VSS",)) -> str:
+def lef_text(cell: db.Cell, geo: Geometry, ports) -> str:
     """MACRO: SIZE from prBoundary, PIN = the Metal3 stub on the bottom edge (plus the whole
-    connected Metal3 shape of this cell), OBS = all other routing metal (merged)."""
+    connected Metal3 shape of this cell), OBS = all other routing metal (merged). DIRECTION
+    and USE of each PIN from the cell's port table (ocpwgen.pins)."""
     ly = cell.layout()
     bb = geo.bbox
     org = db.Point(bb.left, bb.bottom)
@@ -70,8 +72,7 @@ def lef_text(cell: db.Cell, geo: Geometry, ports, power=("VDD",), ground=("VSS",
     pin_reg = db.Region()
     for p in ports:
         b = geo.pins[p]
-        use = "POWER" if p in power else "GROUND" if p in ground else "SIGNAL"
-        o += [f"  PIN {p}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT", "      LAYER Metal3 ;",
+        o += [f"  PIN {p}", f"    DIRECTION {pins.direction(cell.name, p)} ;", f"    USE {pins.use(p)} ;", "    PORT", "      LAYER Metal3 ;",
               f"        {_r(b, org)}", "    END", f"  END {p}"]
         pin_reg.insert(b)
     o.append("  OBS")

@@ -43,7 +43,7 @@ A gate passes on positive evidence only; anything else is a FAIL with its reason
 |---|---|---|
 | DRC (`run_drc`) | the kit script's exit 0; its merged report `<layout>_<cell>_full.lyrdb` parsing as the full deck's report of this cell (generator the kit's `ihp-sg13g2.drc`, top cell, the categories of `verify.REQUIRED_DRC_RULES` declared, an `<items>` section); zero items | tests/test_gate_inputs.py: report missing, empty, truncated, of another cell or deck, without a rule category or items section, only a partial report; exit 1 |
 | LVS (`run_lvs`) | exit 0; a readable lvsdb; the comparison's own match line; every pin paired under its own name | exit 1, no lvsdb, garbled lvsdb, garbled or empty log |
-| port order (`verify_all`, `layout.ports`) | the ports of the CDL and SPICE `.subckt` lines, the LEF pins (each with a DIRECTION) and, for the top, the Verilog-A module, all in the generator's order (read from the build's variant description) | a swap in each view, each view missing, a LEF pin without direction; the humidity top with IN1/IN2 swapped in a copy of its CDL (tests/test_build_layout.py) |
+| port order (`verify_all`, `layout.ports`) | the ports of the CDL and SPICE `.subckt` lines, the LEF pins and, for the top, the Verilog-A module, all in the generator's order (read from the build's variant description); each LEF pin's DIRECTION that of the port table `ocpwgen.pins` (clock, trim words and mux select INPUT; P and VS of the top OUTPUT; sensor pins, C0 nodes and supplies INOUT, supplies USE POWER / GROUND), a table checked against the netlist (every net an INPUT reads has one driver, `pins.drive_problems`) | a swap in each view, each view missing, a LEF pin without direction, each comparator pin in turn with another direction, two table faults that the drive check catches (tests/test_gate_inputs.py); the humidity top with IN1/IN2 swapped in a copy of its CDL, the built top's LEF directions (tests/test_build_layout.py) |
 | build | every cell of the variant has its gds and cdl; a build with no cell gives a FAIL row | empty gds folder; a listed cell without files |
 
 The kit's LVS pairs pins by name, so two ports swapped in a `.subckt` line pass it (the humidity
