@@ -13,6 +13,7 @@ from conftest import need
 from ocpwgen import VARIANTS
 from ocpwgen.cells import cells_of
 from ocpwgen.netlist import TOP_PORTS, subckts
+from faults.netlist import swap_ports
 from ocpwgen.layout.ports import lef_pins
 from ocpwgen.signoff import area_row, lef_area_mm2
 
@@ -23,26 +24,12 @@ def _leaves(v):
     return [s for s in subckts(cells_of(VARIANTS[v].interface)) if not s.instances()]
 
 
-def swap_ports(cdl: str, cell: str, a: str, b: str) -> str:
-    """A deliberate test bug: ports a and b of `.SUBCKT cell` trade places in its line."""
-    out, hits = [], 0
-    for ln in cdl.splitlines():
-        w = ln.split()
-        if len(w) > 2 and w[0].upper() == ".SUBCKT" and w[1] == cell:
-            i, j = w.index(a), w.index(b)
-            w[i], w[j] = w[j], w[i]
-            ln, hits = " ".join(w), hits + 1
-        out.append(ln)
-    assert hits == 1, f"no single .SUBCKT {cell} line"
-    return "\n".join(out) + "\n"
-
-
 @pytest.fixture(scope="module")
 def checks(tmp_path_factory):
     """The three builds; the humidity top through verify_all (DRC, LVS, port order of its
-    views), beside it DRC/LVS of the mems and touch leaves; then the two port swaps (issue
-    29): the top's IN1/IN2 in a copy of the build through verify_all, and cmp's INP/INM in
-    the top's CDL through LVS."""
+    views), beside it DRC/LVS of the mems and touch leaves; then the two port swaps
+    (tests/faults/netlist.py swap_ports): the top's IN1/IN2 in a copy of the build through
+    verify_all, and cmp's INP/INM in the top's CDL through LVS."""
     need("klayout", "kit")
     from concurrent.futures import ThreadPoolExecutor
     import shutil
@@ -140,9 +127,9 @@ def test_top_not_black_boxed(checks):
 
 
 def test_sa1_straight_fails_lvs_against_the_true_schematic(checks, tmp_path):
-    """Planted fault (issue 7): SA1 wired straight-through in the CDL of the top; LVS of
+    """Deliberate test bug: SA1 wired straight-through in the CDL of the top; LVS of
     the true layout against it must fail."""
-    from ocpwgen.faults import sa1_straight
+    from faults.netlist import sa1_straight
     from ocpwgen.layout import run_lvs
     builds = checks[0]
     d = builds["humidity"]

@@ -1,5 +1,5 @@
-"""Planted faults (issue 7): each is made on a generated copy and must make a named check
-fail. Netlist faults are simulated through the specification checker; layout faults on
+"""The deliberate test faults of tests/faults: each is applied to a generated copy and must
+make a named check fail. Netlist faults are simulated through the specification checker; layout faults on
 humidity's own cells go through the kit's full DRC deck and LVS. A table of fault,
 expected check and caught is printed; the test fails unless every fault is caught."""
 from __future__ import annotations
@@ -9,7 +9,7 @@ from pathlib import Path
 
 from conftest import need
 from ocpwgen import VARIANTS, unmet
-from ocpwgen import faults as nf
+from faults import netlist as nf
 from ocpwgen.checker import SHORT, run_checks
 
 V = VARIANTS["humidity"]
@@ -38,7 +38,7 @@ def _layout_faults(tmp: Path) -> list[tuple[str, str, bool, str]]:
     need("klayout", "kit")
     from ocpwgen import layout
     from ocpwgen.cells import cells_of
-    from ocpwgen.layout import faults as lf
+    from faults import layout as lf
     from ocpwgen.netlist import subckts
     cells = {s.name: s for s in subckts(cells_of(V.interface))}
     d = tmp / "layout"
@@ -66,7 +66,7 @@ def _layout_faults(tmp: Path) -> list[tuple[str, str, bool, str]]:
 
 
 def fault_rows(table) -> list[dict]:
-    """One row (view fault) per planted fault: caught or not, by the check named."""
+    """One row (view fault) per fault: caught or not, by the check named."""
     return [{"name": f"fault: {name}", "corner": check, "view": "fault", "measured": 1.0 if caught else 0.0,
              "limit": "caught", "pass": bool(caught)} for name, check, caught, _ in table]
 
@@ -76,7 +76,7 @@ def test_fault_rows_gate():
     assert [r["pass"] for r in rows] == [True, False]
 
 
-def test_every_planted_fault_is_caught(tmp_path):
+def test_every_fault_is_caught(tmp_path):
     """Each fault is caught by its check, or the miss stands in the list of unmet figures."""
     need("ngspice", "kit")
     table = []
@@ -90,3 +90,27 @@ def test_every_planted_fault_is_caught(tmp_path):
         print(f"{name:<{w}}  {check:<28}  {'yes' if caught else 'NO':<6}  {figs}")
     new, stale = unmet.reconcile("humidity", fault_rows(table))
     assert not new and not stale, unmet.explain(new, stale)
+
+
+def test_faults_live_in_tests_only():
+    """Nothing in the package can apply a fault: no faults module, no fault parameter of the
+    logic's generator or bench, and the word 'planted' nowhere in src/; every fault function
+    under tests/faults says in its first words that it is a deliberate test bug."""
+    import importlib.util
+    import inspect
+    from faults import layout as lf
+    from ocpwgen import benches, netlist
+    for mod in ("ocpwgen.faults", "ocpwgen.layout.faults"):
+        assert importlib.util.find_spec(mod) is None, mod
+    assert list(inspect.signature(netlist.logic).parameters) == ["c"]
+    assert "delay_l" not in inspect.signature(benches.logic_deck).parameters
+    src = Path(__file__).parent.parent / "src"
+    hits = [str(p) for p in src.rglob("*") if p.is_file() and "planted" in p.read_text(errors="replace").lower()]
+    assert hits == [], hits
+    for mod in (nf, lf):
+        assert mod.__doc__.startswith("Deliberate test bugs"), mod.__name__
+        public = [f for n, f in inspect.getmembers(mod, inspect.isfunction)
+                  if f.__module__ == mod.__name__ and not n.startswith("_")]
+        assert len(public) >= 4
+        for f in public:
+            assert (f.__doc__ or "").startswith("Deliberate test bug"), f.__name__

@@ -2,8 +2,8 @@
 
 - DRC (kit full deck, --no_density): a Metal1 gap and a MIM gap one grid step below the rule
   (M1.b, MIM.b) fail that rule; the same gaps exactly at the rule leave the whole deck clean.
-  The rule values and the 5 nm grid come from the kit's DRC decks (faults.kit_rule_um,
-  faults.kit_grid_um), and the gap in each written GDS is measured, not assumed.
+  The rule values and the 5 nm grid come from the kit's DRC decks (layout.kit.kit_rule_um,
+  layout.kit.kit_grid_um), and the gap in each written GDS is measured, not assumed.
 - LVS (kit deck, deep): one device's W one grid step off, either way (an NMOS W, a cmim w),
   fails against the unmodified CDL, on that device's W; the unmodified cells pass.
 - area: a top boundary just over the variant's area limit (one LEF step, 1 nm, and one grid
@@ -55,16 +55,15 @@ W_FAULTS = [("gmirror", "M1", +1), ("gmirror", "M1", -1), ("gcpair", "C1", +1), 
 @pytest.fixture(scope="module")
 def kit():
     need("klayout", "kit")
-    from ocpwgen.layout import faults
-    return {"grid": faults.kit_grid_um(), "M1.b": faults.kit_rule_um("M1.b"),
-            "MIM.b": faults.kit_rule_um("MIM.b")}
+    from ocpwgen.layout.kit import kit_grid_um, kit_rule_um
+    return {"grid": kit_grid_um(), "M1.b": kit_rule_um("M1.b"), "MIM.b": kit_rule_um("MIM.b")}
 
 
 @pytest.fixture(scope="module")
 def gates(kit, tmp_path_factory):
     """Draw the cells, plant the gaps and W changes, run every DRC/LVS on 2 workers."""
     from ocpwgen import layout
-    from ocpwgen.layout import faults
+    from faults import layout as faults
     out = tmp_path_factory.mktemp("gates")
     sc = {"gmirror": mirror(), "gcpair": cpair()}
     drawn = {n: layout.draw(s, {}, str(out / "cells")) for n, s in sc.items()}
@@ -96,7 +95,7 @@ def gates(kit, tmp_path_factory):
                               for k, key, g, c, cell in jobs), 2)
     for k, v in res.items():
         print(k, v)
-    return {"drawn": drawn, "gaps": gaps, "res": res, "sc": sc}
+    return {"drawn": drawn, "gaps": gaps, "res": res, "sc": sc, "grid": grid}
 
 
 # --- the kit's values -----------------------------------------------------------------------
@@ -105,25 +104,25 @@ def test_rule_values_from_the_kit(kit):
     """The values are the kit's (read, not typed): on the grid and of the kind of a space rule."""
     grid = kit["grid"]
     assert 0 < grid < 0.1
-    from ocpwgen.layout import faults
+    from ocpwgen.layout.kit import kit_rule_sources
     for rule in ("M1.b", "MIM.b"):
         v = kit[rule]
         assert 0 < v < 10, (rule, v)
         assert abs(v / grid - round(v / grid)) < 1e-9, f"{rule} {v} um is off the {grid} um grid"
-        src = faults.kit_rule_sources(rule)
+        src = kit_rule_sources(rule)
         assert any(k.split(" ")[0].endswith(".drc") for k in src), src   # a deck checks it
         print(f"\n{rule} {v} um: {src}")
     print(f"kit grid {grid} um")
 
 
 def test_off_grid_requests_refused(gates):
-    from ocpwgen.layout import faults
+    from faults import layout as faults
     base = gates["drawn"]["gmirror"]
-    half = gates["gaps"][("M1.b", "at")][0] + 0.5 * faults.kit_grid_um()
+    half = gates["gaps"][("M1.b", "at")][0] + 0.5 * gates["grid"]
     with pytest.raises(ValueError):
         faults.m1_gap(base.gds, base.gds + ".x.gds", base.cell, half)
     with pytest.raises(ValueError):
-        faults.missize(mirror(), "M1", dw_um=0.5 * faults.kit_grid_um())
+        faults.missize(mirror(), "M1", dw_um=0.5 * gates["grid"])
 
 
 # --- DRC ------------------------------------------------------------------------------------

@@ -1,5 +1,6 @@
 """Layout generator: demo cells drawn from ocpwgen.circuit objects must be DRC clean (kit full
-deck, --no_density) and LVS clean (kit deck, deep), and planted faults must be caught.
+deck, --no_density) and LVS clean (kit deck, deep), and the deliberate test faults of
+tests/faults/layout.py, applied to copies, must be caught.
 
 All cells are drawn serially (kit PCells are not thread-safe), then every DRC/LVS job runs in
 a thread pool.  Outputs go to a pytest tmp_path_factory folder of this run.  A missing klayout
@@ -82,14 +83,14 @@ CELLS = [(inv(), {}), (mirror(), {}), (tgate(), {}), (nand2(), {}), (cpair(), {}
 def results(tmp_path_factory):
     need("klayout", "kit")
     from ocpwgen import layout
-    from ocpwgen.layout import faults
+    from faults import layout as faults
     OUT = tmp_path_factory.mktemp("test_layout")
     drawn = {sc.name: layout.draw(sc, lib, str(OUT)) for sc, lib in CELLS}
     jobs = []
     for r in drawn.values():
         jobs.append(("drc", r.cell, r.gds, None, r.cell))
         jobs.append(("lvs", r.cell, r.gds, r.cdl_path, r.cell))
-    # planted faults, on copies
+    # deliberate test faults (tests/faults/layout.py), on copies
     fd = OUT / "faults"
     fd.mkdir(exist_ok=True)
     mir, cap, na = drawn["mirror"], drawn["cpair"], drawn["nand2"]

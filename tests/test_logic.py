@@ -1,22 +1,24 @@
-"""The loop logic alone (benches.logic_deck): a planted fault that brings the races back
-(the delay line drawn with minimum-length devices, margins of a few gate delays as in the
-logic before issue 15) fails both the margin row and the function row. The logic as drawn
-is held at three corners by the checker's short form (tests/test_check.py)."""
+"""The loop logic alone (benches.logic_deck): a deliberate test bug that brings the races back
+(tests/faults/netlist.py: the delay line with minimum-length devices in a copy of the bench,
+margins of a few gate delays as in the logic before the delay line) fails both the margin
+row and the function row. The logic as drawn is held at three corners by the checker's
+short form (tests/test_check.py)."""
 from __future__ import annotations
 
 from conftest import need
+from faults.netlist import delay_line_minimum_length
 from ocpwgen import VARIANTS
 from ocpwgen import benches as bn
 from ocpwgen import checker as ck
 from ocpwgen.ngspice import corners_of, run_deck
 
 
-def _run(tmp_path, delay_l):
+def _run(tmp_path, fault):
     iface = VARIANTS["humidity"].interface
     c = corners_of(iface)["typ"]
-    d = tmp_path / f"logic_l{delay_l}"
+    d = tmp_path / f"logic_{fault.__name__}"
     d.mkdir()
-    (d / "bench.cir").write_text(bn.logic_deck(iface, c, bn.CK_EDGE, "bench", delay_l))
+    (d / "bench.cir").write_text(fault(bn.logic_deck(iface, c, bn.CK_EDGE, "bench")))
     (d / "gate.cir").write_text(bn.gate_deck(iface, c, bn.CK_EDGE))
     run_deck(d / "bench.cir")
     run_deck(d / "gate.cir")
@@ -26,13 +28,13 @@ def _run(tmp_path, delay_l):
 
 def test_minimum_length_delay_line_fails(tmp_path):
     need("ngspice", "kit")
-    t, gate = _run(tmp_path, 0.13)
+    t, gate = _run(tmp_path, delay_line_minimum_length)
     g = ck.logic_margin_gates(t, gate)
     errs = ck.logic_errors(t, bn.logic_expected())
     print(f"delay line at L 0.13 um: margins {[f'{m * 1e9:.3f}' for m in t.margins.values()]} ns, "
           f"gate {gate * 1e12:.1f} ps, {errs} periods wrong")
-    assert g is None or g < ck.LOGIC_MARGIN_GATES, f"planted race not caught: {g} gate delays"
-    assert errs > 0, "planted race not caught by the function row"
+    assert g is None or g < ck.LOGIC_MARGIN_GATES, f"race fault not caught: {g} gate delays"
+    assert errs > 0, "race fault not caught by the function row"
 
 
 def test_expected_pattern():

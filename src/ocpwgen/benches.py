@@ -492,6 +492,7 @@ class LineFit:
     offset_f: float        # F equivalent
     inl_endpoint: float    # % of FS
     inl_bestfit: float     # % of FS
+    inl_at: float          # F: the dC of the point that sets inl_endpoint
 
 
 def fit_transfer(dcs: list[float], taus: list[float]) -> LineFit:
@@ -499,9 +500,11 @@ def fit_transfer(dcs: list[float], taus: list[float]) -> LineFit:
     slope, icpt = np.polyfit(x, y, 1)
     span = y[-1] - y[0]
     end_line = y[0] + (x - x[0]) * span / (x[-1] - x[0])
-    inl_ep = float(np.max(np.abs(y - end_line)) / abs(span) * 100)
+    dev = np.abs(y - end_line)
+    inl_ep = float(np.max(dev) / abs(span) * 100)
     inl_bf = float(np.max(np.abs(y - (slope * x + icpt))) / abs(span) * 100)
-    return LineFit(float(slope), float(icpt), float(icpt / slope), inl_ep, inl_bf)
+    return LineFit(float(slope), float(icpt), float(icpt / slope), inl_ep, inl_bf,
+                   float(x[int(np.argmax(dev))]))
 
 
 def static_deck(iface: Interface, corner: Corner, netlist: str | None = None) -> str:
@@ -571,7 +574,7 @@ def logic_expected(pattern=LOGIC_PATTERN) -> list[tuple[float, bool]]:
 
 
 def logic_deck(iface: Interface, corner: Corner, edge: float, steps: str = "bench",
-               delay_l: float | None = None, pattern=LOGIC_PATTERN) -> str:
+               pattern=LOGIC_PATTERN) -> str:
     """The logic cell alone with ideal CK (edges `edge`) and CMP (2 ns edges) following
     `pattern`; a chain of GATE_CHAIN tl_inv on CK gives the gate delay. Writes the nodes
     of LOGIC_NODES to logic.txt (wrdata)."""
@@ -582,7 +585,7 @@ def logic_deck(iface: Interface, corner: Corner, edge: float, steps: str = "benc
     if not edge > 0:
         raise ValueError(f"clock edge {edge!r} must be positive")
     lg = cells_of(iface).logic
-    cells = (nl.inv(), nl.nor2(), nl.logic(lg) if delay_l is None else nl.logic(lg, delay_l))
+    cells = (nl.inv(), nl.nor2(), nl.logic(lg))
     T, v = iface.period, corner.vdd
     pts, ce = [(0.0, 0.0)], 2e-9
     for k, cmp in enumerate(pattern):
@@ -631,6 +634,11 @@ LOGIC_RACES = {
     "KICK window closed -> qs follows (ck fall)": ("cka fall", "w fall"),
     "fs cleared -> P may start (ck fall)": ("ck fall", "y fall"),
 }
+
+
+# a race's earlier-named event that follows its later one within this fraction of T is the
+# race lost in that period (every race but the fifth keeps tens of ns; the fifth about T/2)
+RACE_LOST = 0.1
 
 
 def gate_deck(iface: Interface, corner: Corner, edge: float) -> str:
@@ -684,6 +692,9 @@ def parse_logic(path: Path, iface: Interface, vdd: float, n_periods: int) -> Log
     for name, (late, early) in LOGIC_RACES.items():
         a, b = ev[late], ev[early]
         gaps = [x - b[b <= x].max() for x in a if (b <= x).any() and x - b[b <= x].max() < 0.6 * T]
+        # the race lost in a period: its earlier-named event comes after the later one
+        # (a negative margin)
+        gaps += [x - b[b > x].min() for x in a if (b > x).any() and b[b > x].min() - x < RACE_LOST * T]
         margins[name] = min(gaps) if gaps else float("nan")
     widths, kicks = [], []
     for k in range(1, n_periods):

@@ -252,7 +252,8 @@ def _cached(deck: Path, before: dict[str, str] | None = None) -> dict | None:
 def _line(c: Campaign, p0, p1) -> tuple[float | None, float | None]:
     """(sensitivity s/F, offset F) from two points at dC = p0.dc and p1.dc."""
     t0, t1 = c.tau(p0), c.tau(p1)
-    if t0 is None or t1 is None or p1.dc == p0.dc or t1 == t0:
+    if t0 is None or t1 is None or not (math.isfinite(t0) and math.isfinite(t1)) \
+            or p1.dc == p0.dc or t1 == t0:
         return None, None
     s = (t1 - t0) / (p1.dc - p0.dc)
     return s, (t0 - s * p0.dc) / s
@@ -302,7 +303,7 @@ def logic_errors(t: bn.LogicTiming, expected: list[tuple[float, bool]]) -> int:
     a missing period counts as wrong."""
     bad = max(0, len(expected) - len(t.widths))
     for (w, kick), mw, mk in zip(expected, t.widths, t.kicks):
-        bad += abs(mw - w) > LOGIC_WIDTH_TOL or not (mk >= LOGIC_KICK_ON if kick else mk <= LOGIC_KICK_OFF)
+        bad += not abs(mw - w) <= LOGIC_WIDTH_TOL or not (mk >= LOGIC_KICK_ON if kick else mk <= LOGIC_KICK_OFF)
     return bad
 
 
@@ -418,19 +419,29 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                 lg[key] = None
         expected = bn.logic_expected()
         for c in form.corners:
-            runs = [lg.get((c, e, st)) for e in LOGIC_EDGES for st in bn.STEPS]
-            errs = None if None in runs else sum(logic_errors(t, expected) for t in runs)
+            keys = [(e, st) for e in LOGIC_EDGES for st in bn.STEPS]
+            per_run = [None if lg.get((c, e, st)) is None else logic_errors(lg[(c, e, st)], expected)
+                       for e, st in keys]
+            errs = None if None in per_run else sum(per_run)
+            wrong = "; ".join(f"{e * 1e9:g} ns edge, {st} settings: "
+                              + ("no run" if n is None else f"{n} period(s) differ")
+                              for (e, st), n in zip(keys, per_run) if n != 0)
             figs.append(Figure("logic_function", c, errs, 0.0,
-                               f"periods of {len(runs)} runs x {len(expected)} whose P or KICK "
-                               "differ from the pattern (1 and 20 ns edges, default and bench settings)"))
+                               f"periods of {len(keys)} runs x {len(expected)} whose P or KICK "
+                               "differ from the pattern (1 and 20 ns edges, default and bench settings)"
+                               + (f"; {wrong}" if wrong else "")))
             per_edge = [(e, lg.get((c, e, "bench")), gd.get((c, e))) for e in LOGIC_EDGES]
             gm = [None if t is None or g is None else logic_margin_gates(t, g) for e, t, g in per_edge]
             note = "; ".join(
                 f"{e * 1e9:g} ns edge: gate {g * 1e12:.1f} ps, smallest "
                 f"{min(t.margins, key=t.margins.get)} {min(t.margins.values()) * 1e9:.2f} ns"
-                for (e, t, g), m in zip(per_edge, gm) if m is not None)
+                if m is not None else f"{e * 1e9:g} ns edge: " + (
+                    "no run" if t is None else "no gate delay" if g is None else "no margin of "
+                    + (", ".join(k for k, x in t.margins.items() if not math.isfinite(x)) or "any race"))
+                for (e, t, g), m in zip(per_edge, gm))
+            bind = "" if None in gm else f"binding: {per_edge[gm.index(min(gm))][0] * 1e9:g} ns edge; "
             figs.append(Figure("logic_margin", c, None if None in gm else min(gm), None,
-                               "smallest race margin in gate delays (bench settings); " + note))
+                               "smallest race margin in gate delays (bench settings); " + bind + note))
             info.setdefault("logic", {})[c] = {
                 f"{e * 1e9:g}ns_{st}": None if lg.get((c, e, st)) is None else
                 {"gate_delay": gd.get((c, e)), "margins": lg[(c, e, st)].margins,
@@ -519,14 +530,16 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                            None if fit is None else (fit.sensitivity / s_nom - 1) * 100, 0.0,
                            f"untrimmed S within {REGULATES_PCT:g} % of eq. 6"))
         figs.append(Figure("inl", c, None if fit is None else fit.inl_endpoint, 0.0,
-                           f"best-fit {fit.inl_bestfit:.3g} %FS" if fit else ""))
+                           f"at dC = {fit.inl_at * 1e15:.4g} fF; best-fit {fit.inl_bestfit:.3g} %FS"
+                           if fit else ""))
         itot = [m.itot + m.ica for m in ms if m and m.itot is not None and m.ica is not None]
         ica = [m.ica for m in ms if m and m.ica is not None]
         full = len(itot) == len(pts)
+        at = lambda vals: f"at dC = {pts[vals.index(max(vals))].dc * 1e15:.4g} fF" if full else ""
         figs.append(Figure("total_current", c, max(itot) * 1e6 if full else None, None,
-                           "max over the transfer points"))
+                           f"max over the transfer points, {at(itot)}"))
         figs.append(Figure("ca_current", c, max(ica) * 1e6 if full else None,
-                           4 * iface.ibias * 1e6, "prediction 4 IBIAS (eq. 13)"))
+                           4 * iface.ibias * 1e6, f"prediction 4 IBIAS (eq. 13); max {at(ica)}"))
         if fit:
             figs.append(Figure("offset_untrimmed", c, fit.offset_f * 1e15, None, "fF, info"))
     # ---- parasitic ---------------------------------------------------------------------
@@ -579,13 +592,15 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
     # ---- drift -------------------------------------------------------------------------
     dt = iface.temp_max - iface.temp_min
     for c in form.drift_corners:
-        (sa, oa), (sb, ob) = (_line(cam, *pts_dr[c][t]) for t in (iface.temp_min, iface.temp_max))
+        lines = {t: _line(cam, *pts_dr[c][t]) for t in (iface.temp_min, iface.temp_max)}
+        (sa, oa), (sb, ob) = lines[iface.temp_min], lines[iface.temp_max]
         okd = None not in (sa, sb)
+        gone = "no transfer line at " + ", ".join(f"{t:g} C" for t, (s, _) in lines.items() if s is None)
         figs.append(Figure("drift_sensitivity", c,
                            (sb - sa) / (0.5 * (sa + sb)) / dt * 1e6 if okd else None, None,
-                           f"S {sa * 1e-6:.4g} -> {sb * 1e-6:.4g} us/pF" if okd else ""))
+                           f"S {sa * 1e-6:.4g} -> {sb * 1e-6:.4g} us/pF" if okd else gone))
         figs.append(Figure("drift_offset", c, (ob - oa) / fs / dt * 1e6 if okd else None, None,
-                           f"offset {oa * 1e15:.3g} -> {ob * 1e15:.3g} fF" if okd else ""))
+                           f"offset {oa * 1e15:.3g} -> {ob * 1e15:.3g} fF" if okd else gone))
     # ---- jitter ------------------------------------------------------------------------
     for c in form.corners:
         if c not in pts_jt:
@@ -615,10 +630,12 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
         figs.append(Figure("resolution_vs_noise", c, None if res is None else res / pred, 1.0,
                            "measured white bound / .noise prediction"))
     # ---- Monte Carlo: chopping ---------------------------------------------------------
-    offs, sens, offs_nc, n_sat = [], [], [], 0
+    offs, sens, offs_nc, n_sat, lost = [], [], [], 0, []
     for k in range(form.mc):
         s, o = _line(cam, *pts_mc[k])
-        if s is not None:
+        if s is None:
+            lost.append(form.seed + k)
+        else:
             sens.append(s)
             offs.append(o)
             t_nc = cam.tau(pts_nc[k][0])
@@ -632,7 +649,8 @@ def run_checks(v: Variant, out: Path, form: Form = SHORT, with_layout: dict | No
                   "offset_nochop_ff": [o * 1e15 for o in offs_nc], "nochop_saturated": n_sat,
                   "sensitivity_us_pf": [s * 1e-6 for s in sens]}
     figs.append(Figure("mc_runs_ok", f"mc{form.mc}", float(n_ok), float(form.mc),
-                       "samples that produced a transfer line"))
+                       "samples that produced a transfer line"
+                       + (f"; seed(s) {', '.join(map(str, lost))} gave none" if lost else "")))
     if n_ok > 1:
         figs.append(Figure("mc_offset_sigma", f"mc{form.mc} chop", float(np.std(offs, ddof=1)) * 1e15,
                            None, "fF; trim covers it if mean +/- 3 sigma is in the array range"))
@@ -834,7 +852,7 @@ def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) ->
     at a corner of the form and have no figure are reported as missing (FAIL)."""
     rows = []
     figs = [f for f in figs if f.row in ALL_BENCHES or bench_of(v, f.row) in form.benches]
-    have = {(f.row, f.corner.split()[0]) for f in figs}
+    have = {(f.row, f.corner) for f in figs}
     for f in figs:
         try:
             sr = v.row(f.row)
@@ -850,13 +868,12 @@ def evaluate(v: Variant, figs: list[Figure], form: Form, layout: dict | None) ->
             rows.append(_row(f, "", None, EXTRA_LIMIT.get(f.row, "must hold"), ok))
         else:
             rows.append(_row(f, "", None, "info", None))
+    from .unmet import row_corners
     for sr in v.spec:
         if sr.bench not in form.benches:
             continue
-        corners = {"drift": form.drift_corners,
-                   "parasitic": form.parasitic_corners}.get(sr.bench, form.corners)
-        for c in corners:
-            if sr.applies(c) and (sr.name, c) not in have:
+        for c in row_corners(v, sr, form):
+            if (sr.name, c) not in have:
                 rows.append(_row(Figure(sr.name, c, None), sr.unit, sr.brief, sr.limit_text(), False))
     for r in (layout or {}).get("rows", []):
         rows.append(r)

@@ -103,8 +103,9 @@ def bias(c: Bias) -> Subckt:
 DELAY_L = 4.0
 
 
-def _delay(n: str, a: str, y: str, length: float = DELAY_L) -> list[Mos]:
-    """Non-inverting delay a -> y: two long-channel inverters (flat devices)."""
+def _delay(n: str, a: str, y: str) -> list[Mos]:
+    """Non-inverting delay a -> y: two long-channel inverters (flat devices, L DELAY_L)."""
+    length = DELAY_L
     m = f"{n.lower()}m"
     return [Mos(f"{n}N1", m, a, "VSS", "VSS", N, 0.15, length),
             Mos(f"{n}P1", m, a, "VDD", "VDD", P, 0.3, length),
@@ -294,7 +295,7 @@ def comparator(c: Comparator) -> Subckt:
         "cmp: PMOS-input two-stage comparator; OUT high when INP > INM")
 
 
-def logic(c: Logic, delay_l: float = DELAY_L) -> Subckt:
+def logic(c: Logic) -> Subckt:
     """Loop logic. P = NOT(ck) AND cmp, the first pulse of each low phase only.
     State is held on three pseudo-static bits (_bit: a loaded node written only by forced
     paths, read by an inverter, held by a weak keeper; no cross-coupled minimum gates):
@@ -316,7 +317,7 @@ def logic(c: Logic, delay_l: float = DELAY_L) -> Subckt:
     edge that ends P. CK enters through a Schmitt trigger (_schmitt): a slow clock edge
     (20 ns) crossed the plain input inverter's threshold in the middle of a 4-8 ns solver
     step under ngspice's default settings, and the Newton iterates of that step ran away
-    (issue 15: docs/logic.md, power-up). delay_l is the delay devices' length (um)."""
+    (docs/logic.md, power-up). The delay devices are DELAY_L long (um)."""
     i = lambda n, a, y: Inst(n, "tl_inv", ("VDD", "VSS", a, y))
     nor = lambda n, a, b, y: Inst(n, "tl_nor2", ("VDD", "VSS", a, b, y))
     return Subckt("logic", ("VDD", "VSS", "CK", "CMP", "P", "PB", "C1", "C1B", "CKR", "CKRB",
@@ -344,8 +345,8 @@ def logic(c: Logic, delay_l: float = DELAY_L) -> Subckt:
         Mos("DR", "dns", "ck2", "VSS", "VSS", N, 0.15, 0.13),
         *_bit("D", "dns", "dnb"), i("I20", "dnb", "dn"),
         # delay line and the clear pulse y
-        i("I24", "ckb1", "ckd"), *_delay("DA", "ckd", "cka", delay_l), *_delay("DB", "cka", "ckb", delay_l),
-        *_delay("DC", "ckb", "ckc", delay_l),
+        i("I24", "ckb1", "ckd"), *_delay("DA", "ckd", "cka"), *_delay("DB", "cka", "ckb"),
+        *_delay("DC", "ckb", "ckc"),
         i("I11", "ckb", "ckbb"), nor("Y1", "ckbb", "ckc", "y"),
         # qs: clocked inverter fb -> qs, on while cka is low
         i("I21", "cka", "ckab"),
@@ -359,7 +360,7 @@ def logic(c: Logic, delay_l: float = DELAY_L) -> Subckt:
         nor("K1", "wb", "q", "KICK")),
         "logic: p = NOT(ck) AND cmp (first pulse of the phase only); phases C1/C1B (SA1, SA1b) and CKR/CKRB (ramp);\n"
         "KICK = ck AND (no pulse in the previous low phase): start-up aid; state bits fs/dns/qs;\n"
-        f"delay line ck -> cka -> ckb -> ckc (L {delay_l:g} um) orders them")
+        f"delay line ck -> cka -> ckb -> ckc (L {DELAY_L:g} um) orders them")
 
 
 def cmim_wl(c: float) -> tuple[float, float]:

@@ -22,6 +22,7 @@ jitter figure has been measured and OSDI models get no transient noise in ngspic
 from __future__ import annotations
 
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -447,9 +448,12 @@ def compare(v: Variant, osdi: Path, root: Path, char: dict) -> dict:
         pts = [bn.TransferPoint(dc, cdefs[c], char["n_settle"], char["n_meas"]) for dc in e["dc"]]
         r = run_model(v, osdi, root / f"cmp_{c}", pts, p)
         tau_m = [x[0].tau_mean for x in r]
-        err = [abs(a - b) / tau_fs * 100 for a, b in zip(tau_m, e["tau"])]
+        err = [math.nan if a is None or b is None else abs(a - b) / tau_fs * 100
+               for a, b in zip(tau_m, e["tau"])]
+        whole = len(err) == len(e["tau"]) and all(math.isfinite(x) for x in err)
         res["corners"][c] = {"dc": e["dc"], "tau_transistor": e["tau"], "tau_model": tau_m,
-                             "err_pct_fs": err, "max_err_pct_fs": max(err),
+                             "err_pct_fs": err, "max_err_pct_fs": max(err) if whole else None,
+                             "worst_dc": e["dc"][err.index(max(err))] if whole else None,
                              "model_cpu_s_per_period": float(np.mean(
                                  [x[2] for x in r])) / (char["n_settle"] + char["n_meas"]),
                              "transistor_cpu_s_per_period": float(np.mean(e["cpu_s_per_period"]))}
@@ -461,8 +465,9 @@ def compare(v: Variant, osdi: Path, root: Path, char: dict) -> dict:
         e = char["corners"].get(c, {})
         tau_fs = e["fit"]["sensitivity"] * iface.fs + e["fit"]["offset_s"]
         err = [abs(a - b) / tau_fs * 100 for a, b in zip(w, s["widths"])]
+        whole = err and len(w) == len(s["widths"]) and all(math.isfinite(x) for x in err)
         res["step"][c] = {"widths_transistor": s["widths"], "widths_model": w,
-                          "err_pct_fs": err, "max_err_pct_fs": max(err) if err else None}
+                          "err_pct_fs": err, "max_err_pct_fs": max(err) if whole else None}
     return res
 
 
@@ -550,10 +555,15 @@ def full_bench(v: Variant, out: Path, run_transistor: bool = False, **char_kw) -
 def summary(res: dict) -> str:
     lines = []
     for c, e in res["corners"].items():
-        lines.append(f"{c:5s} transfer max |model - transistor| = {e['max_err_pct_fs']:.3f} % FS "
-                     f"at dC = {', '.join(f'{d * 1e15:.0f}' for d in e['dc'])} fF")
+        m = e["max_err_pct_fs"]
+        lines.append(f"{c:5s} transfer max |model - transistor| = "
+                     f"{'missing' if m is None else f'{m:.3f}'} % FS "
+                     + ("" if e.get("worst_dc") is None else f"at dC = {e['worst_dc'] * 1e15:.0f} fF ")
+                     + f"(of {', '.join(f'{d * 1e15:.0f}' for d in e['dc'])} fF)")
     for c, e in res["step"].items():
-        lines.append(f"{c:5s} step     max |model - transistor| = {e['max_err_pct_fs']:.3f} % FS "
+        m = e["max_err_pct_fs"]
+        lines.append(f"{c:5s} step     max |model - transistor| = "
+                     f"{'missing' if m is None else f'{m:.3f}'} % FS "
                      f"over {len(e['err_pct_fs'])} periods")
     if "speed" in res:
         s = res["speed"]

@@ -10,6 +10,5 @@ cannot drift.  See docs/layout.md.
 from .draw import LayoutResult, draw, draw_library
 from .verify import DrcResult, LvsResult, run_drc, run_lvs
 from .verify import CellCheck, run_drc_lvs, verify_all
-from . import faults
 
-__all__ = ["draw", "draw_library", "verify_all", "run_drc_lvs", "CellCheck", "LayoutResult", "run_drc", "run_lvs", "DrcResult", "LvsResult", "faults"]
+__all__ = ["draw", "draw_library", "verify_all", "run_drc_lvs", "CellCheck", "LayoutResult", "run_drc", "run_lvs", "DrcResult", "LvsResult"]

@@ -1,7 +1,12 @@
-"""Kit access: paths, layer numbers (from the kit's sg13g2.map / sg13g2.lyp), PCell loading."""
+"""Kit access: paths, layer numbers (from the kit's sg13g2.map / sg13g2.lyp), the DRC rule
+values and grid and the LVS tolerances read from the kit's decks, PCell loading."""
 from __future__ import annotations
 
+import functools
+import glob
+import json
 import os
+import re
 import sys
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -56,6 +61,78 @@ def lvs_tolerances(deck_dir: str = LVS_RULE_DECKS) -> dict:
             if m and cls:
                 out.setdefault(cls, {})[m.group(1)] = (float(m.group(2)), float(m.group(3)))
     return out
+
+
+DRC_DECKS = os.path.join(KLAYOUT_TECH, "tech", "drc", "rule_decks")
+_RULES_JSON = os.path.join(DRC_DECKS, "sg13g2_tech_default.json")
+_MAXIMAL = os.path.join(DRC_DECKS, "sg13g2_maximal.drc")
+_OFFGRID = os.path.join(DRC_DECKS, "geometry", "3_1_offgrid.drc")
+
+
+@functools.lru_cache(maxsize=None)
+def _json_rules() -> dict:
+    with open(_RULES_JSON) as f:
+        return json.load(f)["drc_rules"]
+
+
+@functools.lru_cache(maxsize=None)
+def kit_grid_um() -> float:
+    """The manufacturing grid (um): "grid" of the kit's DRC rule values
+    (rule_decks/sg13g2_tech_default.json), which must agree with GRID of the kit's offgrid
+    deck (rule_decks/geometry/3_1_offgrid.drc)."""
+    g = float(_json_rules()["grid"])
+    with open(_OFFGRID) as f:
+        m = re.search(r"GRID\s*=\s*([\d.]+)\.nm", f.read())
+    if m is None or abs(float(m.group(1)) * 1e-3 - g) > 1e-12:
+        raise RuntimeError(f"kit grid: {_RULES_JSON} says {g} um, {_OFFGRID} says "
+                           f"{m.group(1) + ' nm' if m else 'nothing'}")
+    return g
+
+
+@functools.lru_cache(maxsize=None)
+def kit_rule_sources(rule: str) -> dict:
+    """{source: value in um} of rule `rule` (e.g. "M1.b", "MIM.b") in the kit's DRC decks:
+    each deck of rule_decks/**.drc whose output('<rule>') reads drc_rules['KEY'] (the value
+    of KEY in sg13g2_tech_default.json), the sg13g2_maximal.drc block that outputs "<rule>"
+    with one literal N.um (or whose layer X.dup is defined with one; the extra rules, run
+    unless --disable_extra_rules), and the json
+    key <rule> with "." as "_" (a value, not a check)."""
+    rules = _json_rules()
+    found = {}
+    pat = re.compile(r"\.output\(\s*['\"]" + re.escape(rule) + r"['\"]")
+    for path in sorted(glob.glob(os.path.join(DRC_DECKS, "**", "*.drc"), recursive=True)):
+        with open(path, encoding="utf-8") as f:
+            text = f.read()
+        for m in pat.finditer(text):
+            block = text[max(0, text.rfind(".output(", 0, m.start())):m.start()]
+            if path == _MAXIMAL:
+                block = block[block.rfind("->"):] if "->" in block else ""
+                nums = re.findall(r"([\d.]+)\.um\b", block)
+                d = re.fullmatch(r"->\s*do\s+(\w+)\.dup\s+end\.\(\)", block.strip())
+                if not nums and d:               # a derived layer: its definition's value
+                    dm = re.search(rf"^{d.group(1)}\s*=\s*(.*)$", text, re.M)
+                    nums = re.findall(r"([\d.]+)\.um\b", dm.group(1)) if dm else []
+                if len(nums) == 1:
+                    found[path] = float(nums[0])
+            else:
+                keys = re.findall(r"drc_rules\['(\w+)'\]", block)
+                if keys:
+                    found[f"{path} (drc_rules['{keys[0]}'])"] = float(rules[keys[0]])
+    key = {k.lower(): k for k in rules}.get(rule.replace(".", "_").lower())
+    if key is not None:
+        found[f"{_RULES_JSON} ({key})"] = float(rules[key])
+    return found
+
+
+def kit_rule_um(rule: str) -> float:
+    """The value (um) the kit's full DRC deck checks rule `rule` with (kit_rule_sources: at
+    least one deck must check it, and every source must agree)."""
+    found = kit_rule_sources(rule)
+    if not any(k.split(" ")[0].endswith(".drc") for k in found):
+        raise KeyError(f"rule {rule} is checked by no deck under {DRC_DECKS} (found: {found})")
+    if len({round(v, 9) for v in found.values()}) > 1:
+        raise RuntimeError(f"rule {rule}: the kit's decks disagree: {found}")
+    return next(iter(found.values()))
 
 
 _loaded = False

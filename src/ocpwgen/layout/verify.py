@@ -204,6 +204,8 @@ def run_lvs(gds: str, cdl: str, cell: str, run_dir: str = None, verbose: bool = 
         problems, nl, ns = _lvsdb_problems(lvsdb)
         if any(q.startswith("(could not read lvsdb") for q in problems):
             reasons.append("lvsdb unreadable")
+        elif any(not q.startswith("pin name:") for q in problems):
+            reasons.append("the lvsdb's cross-reference holds mismatches")
     else:
         reasons.append("no lvsdb")
     if any(q.startswith("pin name:") for q in problems):

@@ -1,93 +1,20 @@
-"""Planted faults for checking the checkers: each works on a copy and returns its path
-(or, for missize, a modified Subckt to draw and compare against the original CDL).
+"""Deliberate test bugs in layouts, for the DRC and LVS gates to catch: a Metal1 gap and a MIM
+gap below the kit's spacing rule (DRC), one device's W or L changed (LVS), a net opened, two
+nets shorted and two pin labels swapped (LVS). Each works on a copy and returns its path (or,
+for missize, a changed Subckt to draw and compare against the original CDL); none touches
+the product or its sources, and nothing under src/ can apply one.
 
-Gap sizes are on the kit's manufacturing grid (kit_grid_um); the rule values a test plants
-around come from the kit's DRC deck (kit_rule_um), not from numbers typed here."""
+Gap sizes are on the kit's manufacturing grid (kit_grid_um); the rule values a test sets
+them around come from the kit's DRC deck (kit_rule_um), not from numbers typed here."""
 from __future__ import annotations
 
 import dataclasses
-import functools
-import glob
-import json
 import os
-import re
 
 import klayout.db as db
 
-from ..circuit import Mos, Cmim, Subckt
-from .kit import KLAYOUT_TECH, L
-
-DRC_DECKS = os.path.join(KLAYOUT_TECH, "tech", "drc", "rule_decks")
-_RULES_JSON = os.path.join(DRC_DECKS, "sg13g2_tech_default.json")
-_MAXIMAL = os.path.join(DRC_DECKS, "sg13g2_maximal.drc")
-_OFFGRID = os.path.join(DRC_DECKS, "geometry", "3_1_offgrid.drc")
-
-
-@functools.lru_cache(maxsize=None)
-def _json_rules() -> dict:
-    with open(_RULES_JSON) as f:
-        return json.load(f)["drc_rules"]
-
-
-@functools.lru_cache(maxsize=None)
-def kit_grid_um() -> float:
-    """The manufacturing grid (um): "grid" of the kit's DRC rule values
-    (rule_decks/sg13g2_tech_default.json), which must agree with GRID of the kit's offgrid
-    deck (rule_decks/geometry/3_1_offgrid.drc)."""
-    g = float(_json_rules()["grid"])
-    with open(_OFFGRID) as f:
-        m = re.search(r"GRID\s*=\s*([\d.]+)\.nm", f.read())
-    if m is None or abs(float(m.group(1)) * 1e-3 - g) > 1e-12:
-        raise RuntimeError(f"kit grid: {_RULES_JSON} says {g} um, {_OFFGRID} says "
-                           f"{m.group(1) + ' nm' if m else 'nothing'}")
-    return g
-
-
-@functools.lru_cache(maxsize=None)
-def kit_rule_sources(rule: str) -> dict:
-    """{source: value in um} of rule `rule` (e.g. "M1.b", "MIM.b") in the kit's DRC decks:
-    each deck of rule_decks/**.drc whose output('<rule>') reads drc_rules['KEY'] (the value
-    of KEY in sg13g2_tech_default.json), the sg13g2_maximal.drc block that outputs "<rule>"
-    with one literal N.um (or whose layer X.dup is defined with one; the extra rules, run
-    unless --disable_extra_rules), and the json
-    key <rule> with "." as "_" (a value, not a check)."""
-    rules = _json_rules()
-    found = {}
-    pat = re.compile(r"\.output\(\s*['\"]" + re.escape(rule) + r"['\"]")
-    for path in sorted(glob.glob(os.path.join(DRC_DECKS, "**", "*.drc"), recursive=True)):
-        with open(path, encoding="utf-8") as f:
-            text = f.read()
-        for m in pat.finditer(text):
-            block = text[max(0, text.rfind(".output(", 0, m.start())):m.start()]
-            if path == _MAXIMAL:
-                block = block[block.rfind("->"):] if "->" in block else ""
-                nums = re.findall(r"([\d.]+)\.um\b", block)
-                d = re.fullmatch(r"->\s*do\s+(\w+)\.dup\s+end\.\(\)", block.strip())
-                if not nums and d:               # a derived layer: its definition's value
-                    dm = re.search(rf"^{d.group(1)}\s*=\s*(.*)$", text, re.M)
-                    nums = re.findall(r"([\d.]+)\.um\b", dm.group(1)) if dm else []
-                if len(nums) == 1:
-                    found[path] = float(nums[0])
-            else:
-                keys = re.findall(r"drc_rules\['(\w+)'\]", block)
-                if keys:
-                    found[f"{path} (drc_rules['{keys[0]}'])"] = float(rules[keys[0]])
-    key = {k.lower(): k for k in rules}.get(rule.replace(".", "_").lower())
-    if key is not None:
-        found[f"{_RULES_JSON} ({key})"] = float(rules[key])
-    return found
-
-
-def kit_rule_um(rule: str) -> float:
-    """The value (um) the kit's full DRC deck checks rule `rule` with (kit_rule_sources: at
-    least one deck must check it, and every source must agree)."""
-    found = kit_rule_sources(rule)
-    if not any(k.split(" ")[0].endswith(".drc") for k in found):
-        raise KeyError(f"rule {rule} is checked by no deck under {DRC_DECKS} (found: {found})")
-    if len({round(v, 9) for v in found.values()}) > 1:
-        raise RuntimeError(f"rule {rule}: the kit's decks disagree: {found}")
-    return next(iter(found.values()))
-
+from ocpwgen.circuit import Mos, Cmim, Subckt
+from ocpwgen.layout.kit import L, kit_grid_um, kit_rule_um
 
 def _gap_dbu(ly: db.Layout, gap_um: float) -> int:
     """gap_um in database units; it must be a whole number of kit grid steps."""
@@ -121,8 +48,9 @@ _M1_PIECE_W, _M1_PIECE_H = 400, 300
 
 
 def m1_gap(gds: str, out: str, cell: str, gap_um: float = 0.10) -> str:
-    """Add a Metal1 piece exactly gap_um right of the right-most Metal1 shape, level with the
-    middle of its longest right edge (below M1.b: expect M1.b). gap_um: whole grid steps."""
+    """Deliberate test bug (breaks DRC M1.b): add a Metal1 piece exactly gap_um right of the
+    right-most Metal1 shape, level with the middle of its longest right edge (below M1.b:
+    expect M1.b). gap_um: whole grid steps."""
     ly, top = _load(gds, cell)
     g = _gap_dbu(ly, gap_um)
     m1 = ly.layer(*L["Metal1"])
@@ -166,11 +94,11 @@ def _slot_x(plate: db.Box, vias: db.Region, g: int, min_w: int, grid: int) -> in
 
 
 def mim_cut(gds: str, out: str, cell: str, gap_um: float = 0.40) -> str:
-    """Cut a gap_um slot across the left-most MIM plate, leaving two MIM pieces exactly gap_um
-    apart (below MIM.b: expect MIM.b). The slot runs between two columns of the plate's vias
-    (Vmim/TopVia1) where it fits, so each piece keeps whole vias (MIM.h) and the TopMetal1
-    plate is left as it is. gap_um: whole grid steps. The copy is written without PCell
-    context (the cmim cells are plain cells in it)."""
+    """Deliberate test bug (breaks DRC MIM.b): cut a gap_um slot across the left-most MIM plate,
+    leaving two MIM pieces exactly gap_um apart (below MIM.b: expect MIM.b). The slot runs
+    between two columns of the plate's vias (Vmim/TopVia1) where it fits, so each piece keeps
+    whole vias (MIM.h) and the TopMetal1 plate is left as it is. gap_um: whole grid steps.
+    The copy is written without PCell context (the cmim cells are plain cells in it)."""
     ly, top = _load(gds, cell)
     g = _gap_dbu(ly, gap_um)
     mim = ly.layer(*L["MIM"])
@@ -203,10 +131,10 @@ def mim_cut(gds: str, out: str, cell: str, gap_um: float = 0.40) -> str:
 
 def missize(sc: Subckt, device: str, factor: float = 1.5, dw_um: float | None = None,
             dl_um: float | None = None) -> Subckt:
-    """Copy of `sc` with one MOS W (or cmim w) changed: scaled by `factor`, or, with dw_um,
-    moved by dw_um (um, per finger of a MOS: the drawn W changes by ng x dw_um); or, with
-    dl_um, one MOS L moved by dl_um. A move must be a whole number of kit grid steps. Draw it
-    and compare with the original CDL."""
+    """Deliberate test bug (breaks LVS): a copy of `sc` with one MOS W (or cmim w) changed:
+    scaled by `factor`, or, with dw_um, moved by dw_um (um, per finger of a MOS: the drawn W
+    changes by ng x dw_um); or, with dl_um, one MOS L moved by dl_um. A move must be a whole
+    number of kit grid steps. Draw it and compare with the original CDL."""
     for name, d in (("dw_um", dw_um), ("dl_um", dl_um)):
         if d is not None:
             n = round(d / kit_grid_um())
@@ -387,14 +315,15 @@ def _flatten_cells(ly, top, cells):
 
 
 def open_net(gds: str, out: str, cell: str, net: str) -> str:
-    """Open port `net` of `cell` between devices: walk its connectivity (diffusion, poly,
-    Metal1..TopMetal1 and cmim plates joined by Cont, Via1..Via4, TopVia1, Vmim) from its pin
-    label and remove one group of vias/contacts joining two conductors whose loss leaves device
-    terminals on both sides, so the devices of the net end up on two nets (a lone floating pin
-    is accepted by the LVS and is not an open). A cut inside a child cell is made after
-    flattening every placement of the cells on its path into the copy (the LVS then flattens
-    that schematic cell alike), so only `net` opens and the rest of the hierarchy stays.
-    Raises ValueError if no such cut exists (a net with one device terminal)."""
+    """Deliberate test bug (breaks LVS): open port `net` of `cell` between devices: walk its
+    connectivity (diffusion, poly, Metal1..TopMetal1 and cmim plates joined by Cont,
+    Via1..Via4, TopVia1, Vmim) from its pin label and remove one group of vias/contacts
+    joining two conductors whose loss leaves device terminals on both sides, so the devices
+    of the net end up on two nets (a lone floating pin is accepted by the LVS and is not an
+    open). A cut inside a child cell is made after flattening every placement of the cells on
+    its path into the copy (the LVS then flattens that schematic cell alike), so only `net`
+    opens and the rest of the hierarchy stays. Raises ValueError if no such cut exists (a net
+    with one device terminal)."""
     if os.path.abspath(out) == os.path.abspath(gds):
         raise ValueError("open_net writes a copy: out must differ from gds")
     ly, top = _load(gds, cell)
@@ -409,7 +338,8 @@ def open_net(gds: str, out: str, cell: str, net: str) -> str:
 
 
 def short_nets(gds: str, out: str, cell: str, net_a: str, net_b: str) -> str:
-    """Draw a Metal3 bar joining the pin stubs of two ports on the bottom edge."""
+    """Deliberate test bug (breaks LVS): a Metal3 bar joining the pin stubs of two ports on the
+    bottom edge."""
     ly, top = _load(gds, cell)
     a, b = _pin(ly, top, net_a), _pin(ly, top, net_b)
     top.shapes(ly.layer(*L["Metal3"])).insert(
@@ -419,7 +349,8 @@ def short_nets(gds: str, out: str, cell: str, net_a: str, net_b: str) -> str:
 
 
 def swap_labels(gds: str, out: str, cell: str, net_a: str, net_b: str) -> str:
-    """Exchange two pin labels (topology unchanged: only the pin-name check catches it)."""
+    """Deliberate test bug (breaks LVS): exchange two pin labels (topology unchanged: only the
+    pin-name check catches it)."""
     ly, top = _load(gds, cell)
     for s in top.shapes(ly.layer(*L["Metal3.text"])).each():
         t = s.text

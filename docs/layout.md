@@ -176,14 +176,15 @@ All cells and tops of the three variants: DRC 0 (full deck, `--no_density`), LVS
   plates; plates of equal nets are joined on the Metal4 cap channel (bottom plates via Metal5,
   top plates via TopVia1/TopMetal1). No common-centroid split of the c0pair caps yet.
 
-## Checks and planted faults (tests/test_layout.py)
+## Checks and deliberate test faults (tests/test_layout.py)
 
 The test builds its cells from `ocpwgen.circuit` objects (inverter, mirror, transmission gate,
 nand2, cmim pair, MOS+cmim cell, rhigh+MOS cell, a 2-level hierarchy with a core), requires
-DRC 0 and LVS pass for each, and plants faults on copies: a 0.10 um Metal1 gap (caught as
+DRC 0 and LVS pass for each, and applies faults to copies: a 0.10 um Metal1 gap (caught as
 M1.b), a 0.40 um slot through a MIM plate (MIM.b), a device drawn at 1.5x W (LVS fail), an open
-net (LVS fail) and a Metal3 bar between two pins (short, LVS fail).
-`ocpwgen.layout.faults` also has `swap_labels` (pin-name check).
+net (LVS fail) and a Metal3 bar between two pins (short, LVS fail). The faults are test code
+(tests/faults/layout.py, which also has `swap_labels`, a pin-name fault); nothing in the
+package can apply one.
 
 `open_net(gds, out, cell, net)` walks the net's connectivity from its pin label (diffusion, poly,
 Metal1..TopMetal1, cmim plates; Cont, Via1..Via4, TopVia1, Vmim) and removes one via/contact
@@ -197,7 +198,7 @@ flattened copy without the cut still passes. Measured: 31 port nets of the humid
 
 ## Tests
 
-`tests/test_layout.py` (demo cells + planted faults) and `tests/test_build_layout.py` (builds
+`tests/test_layout.py` (demo cells + deliberate test faults) and `tests/test_build_layout.py` (builds
 humidity, mems and touch; DRC/LVS of the humidity top and of the distinct leaf cells of mems
 and touch; humidity area <= 0.08 mm2) take 7 min together on 2 cores
 (`taskset -c 0,1 pytest tests/test_layout.py tests/test_build_layout.py`).

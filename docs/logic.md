@@ -11,7 +11,7 @@ The loop logic (`netlist.logic`) makes the output pulse and the start-up aid:
 
 Rerun: `ocpwgen check humidity --form short` (logic alone at typ, slow, fast, both edges, both
 solver settings; power-up at typ) or `--form full` (power-up at every corner, dC = 0 and FS,
-1 ns and 20 ns edges, default and bench settings); `pytest tests/test_logic.py` (planted race).
+1 ns and 20 ns edges, default and bench settings); `pytest tests/test_logic.py` (the race fault of tests/faults/netlist.py).
 
 ## What was wrong (the logic before this issue)
 
@@ -107,7 +107,7 @@ logic run's own chain read a delay 11 times shorter, a time step holding several
 Under ngspice's default settings (trap, reltol 1e-3, trtol 7, 20 ns maximum step) every period
 of the pattern gives the expected P width and KICK at every corner and both edges (the checker
 row logic_function counts the periods that differ: 0). With the delay line drawn at minimum
-length (a planted fault, `tests/test_logic.py`) the margins collapse to a few gate delays and
+length (a deliberate test bug applied to a copy of the bench, `tests/test_logic.py`) the margins collapse to a few gate delays and
 periods go wrong: both rows fail.
 
 ## Power-up (checker rows powerup_periods, powerup_agreement)
