@@ -445,21 +445,14 @@ def test_trim_and_drift_items():
 
 
 @pytest.mark.parametrize("name,pos,kind", [
-    (n, p, k) for n in ("sensitivity_trimmed", "offset_trimmed") for p in POS
-    for k in _kinds(V.row(n).lo, V.row(n).hi)])
-def test_trimmed_row_one_case(name, pos, kind):
-    """A trimmed row with one case past its limit, without a figure or row fails it alone."""
+    (n, p, k) for n in ("sensitivity_trimmed", "offset_trimmed", "drift_sensitivity", "drift_offset")
+    for p in POS for k in _kinds(V.row(n).lo, V.row(n).hi)])
+def test_trim_or_drift_row_one_item(name, pos, kind):
+    """A trimmed row with one case (corner or trim temperature), or a drift row with one
+    corner, past its limit, without a figure or row fails it alone."""
     sr = V.row(name)
-    _row_over_items(name, TRIM_ITEMS, _bench_form(name), sr.lo, sr.hi, pos, kind)
-
-
-@pytest.mark.parametrize("name,pos,kind", [
-    (n, p, k) for n in ("drift_sensitivity", "drift_offset") for p in POS
-    for k in _kinds(V.row(n).lo, V.row(n).hi)])
-def test_drift_row_one_corner(name, pos, kind):
-    """A drift row with one corner past its limit, without a figure or row fails it alone."""
-    sr = V.row(name)
-    _row_over_items(name, DRIFT_ITEMS, _bench_form(name), sr.lo, sr.hi, pos, kind)
+    items = DRIFT_ITEMS if name.startswith("drift") else TRIM_ITEMS
+    _row_over_items(name, items, _bench_form(name), sr.lo, sr.hi, pos, kind)
 
 
 def _corner_temp(tag):
