@@ -102,6 +102,8 @@ def results(tmp_path_factory):
                  na.cdl_path, "nand2"))
     jobs.append(("lvs", "f_short", faults.short_nets(mir.gds, str(fd / "short.gds"), "mirror", "IREF", "IOUT"),
                  mir.cdl_path, "mirror"))
+    jobs.append(("lvs", "f_labels", faults.swap_labels(mir.gds, str(fd / "labels.gds"), "mirror", "IREF", "IOUT"),
+                 mir.cdl_path, "mirror"))
 
     res = layout.run_drc_lvs((((k, t), k, g, c, cell, str(OUT / f"{k}_{t}"))
                               for k, t, g, c, cell in jobs), max(2, min(4, os.cpu_count() or 2)))
@@ -145,7 +147,7 @@ def test_fault_mim_gap(results):
     assert "MIM.b" in results[1][("drc", "f_mim_gap")].counts
 
 
-@pytest.mark.parametrize("tag", ["f_missized", "f_open", "f_short"])
+@pytest.mark.parametrize("tag", ["f_missized", "f_open", "f_short", "f_labels"])
 def test_fault_lvs(results, tag):
     r = results[1][("lvs", tag)]
     assert not r.match and r.problems
