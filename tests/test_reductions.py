@@ -156,6 +156,7 @@ def test_inl_larger_bend_sets_the_figure_either_way(bends):
     assert f.inl_endpoint == pytest.approx(15e-9 / (S * FS) * 100, rel=1e-9)
     assert f.inl_endpoint == pytest.approx(ep, rel=1e-9)
     assert f.inl_bestfit == pytest.approx(bf, rel=1e-9)
+    assert f.inl_at == DCS[max(bends, key=lambda k: abs(bends[k]))]     # the point that set it
 
 
 def test_inl_same_for_reversed_point_order():
@@ -370,6 +371,10 @@ def test_checker_currents_are_maxima_over_the_points(monkeypatch, tmp_path, reve
     for c, x in CORNER_EXTRA.items():
         assert rows[("total_current", c)]["measured"] == pytest.approx((6.1e-6 + 1.1 * x) * 1e6, rel=1e-12)
         assert rows[("ca_current", c)]["measured"] == pytest.approx((2.5e-6 + x / 10) * 1e6, rel=1e-12)
+        # the note names the point that set each maximum: the sum at FS (dC = 0 reversed),
+        # the CA current at FS/2 in either order
+        assert f"at dC = {0.0 if reverse else FS * 1e15:.4g} fF" in rows[("total_current", c)]["note"]
+        assert f"at dC = {FS * 1e15 / 2:.4g} fF" in rows[("ca_current", c)]["note"]
 
 
 @pytest.mark.parametrize("reverse", [False, True])
