@@ -305,6 +305,19 @@ upper bound. The typ jitter point stopped under the bench settings again and ran
 rshunt, but that retry still ran alone for about 6 min at the end of the first stage (retries
 start after the whole group).
 
+Two more clean clones, the same command, session of 2026-12-18 (11:19 to 16:19), neither on an
+idle machine:
+- f145f2b (issue 29's gates), on cores 0-1 from 11:29: green, 479 passed, pytest 7168 s (119.5
+  min), 1:59:46 with the set-up. Beside it: a 3-core device-fault campaign for its first 80
+  min, single-core unit tests, and for its last 33 min the run below on cores 2-3.
+- 027dbdf (issue 30's tests and mended gates), on cores 2-3 from 13:02: green, 716 passed,
+  pytest 7470 s (124.5 min), 2:05:10 with the set-up. Beside it for most of its time: the run
+  above, then 2-core extraction and transfer runs on cores 4-7. The 237 tests added since
+  f145f2b are unit tests on synthetic inputs (about 5 s together on one core); the time added is
+  the load beside it.
+In both, the typ jitter point stopped under the bench settings and its rshunt retry ran alone
+for about 10 min at the end of the first stage.
+
 Earlier: 206 min at dd8f89d; 28e4c8d not timed to its end (estimated 75-80 min then).
 
 ## Why 40 minutes on 2 cores is out of reach while every check stays
